@@ -1,0 +1,37 @@
+# Rhovell build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all generated check-generated demo pytest signoff test clean
+
+all: generated
+
+# netlists and stimulus from their generators
+generated:
+	$(PYTHON) scripts/gen_levels.py
+	$(PYTHON) scripts/gen_stimulus.py
+
+check-generated:
+	$(PYTHON) scripts/gen_levels.py --check
+	$(PYTHON) scripts/gen_stimulus.py --check
+
+# the main job: checkerboard at typical
+demo: check-generated
+	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole
+signoff: check-generated
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: check-generated pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+Rhovell write margin
+
+.param code=3
+.param level=0
+
+* supplies
+* The write driver's pull-down source sits at the trial level for the whole
+* run, so WBL reaches it as soon as WDE rises and before WWL does.
+Vdd vdd 0 {vdd}
+Vlevel vssw 0 {level}
+
+* stimulus, one write of 0 to row 0
+Vclk clk_in 0 pwl(0 0 5n 0 5.15n {vdd} 30n {vdd} 30.15n 0)
+Vcen cen_in 0 pwl(0 {vdd} 1u {vdd})
+Vwen wen_in 0 pwl(0 {vdd} 1u {vdd})
+Vdata d_in 0 pwl(0 0 1u 0)
+Vaddress a_in 0 pwl(0 0 1u 0)
+Vwa0 wa0_in 0 pwl(0 {vdd*(code - 2*floor(code/2))} 1u {vdd*(code - 2*floor(code/2))})
+Vwa1 wa1_in 0 pwl(0 {vdd*floor(code/2)} 1u {vdd*floor(code/2)})
+
+* input buffers
+Xbclk clk clk_in vdd 0 sg13g2_buf_2
+Xbcen cen cen_in vdd 0 sg13g2_buf_2
+Xbwen wen wen_in vdd 0 sg13g2_buf_2
+Xbdata d d_in vdd 0 sg13g2_buf_2
+Xbaddress a a_in vdd 0 sg13g2_buf_2
+Xbwa0 wa0 wa0_in vdd 0 sg13g2_buf_2
+Xbwa1 wa1 wa1_in vdd 0 sg13g2_buf_2
+
+* input latches
+Xlcen cen le cenl vdd 0 rhovell_inlat
+Xlwen wen le wenl vdd 0 rhovell_inlat
+Xldata d le dl vdd 0 rhovell_inlat
+Xla0 a le al0 vdd 0 rhovell_inlat
+Xla1 a le al1 vdd 0 rhovell_inlat
+Xla2 a le al2 vdd 0 rhovell_inlat
+Xla3 a le al3 vdd 0 rhovell_inlat
+
+* control, decoder, assist and write driver of one column
+Xctrl clk cenl wenl le wde wwe rph pre_n hdr pdp vdd 0 rhovell_ctrl
+Xdec al0 al1 al2 al3 wwe rph
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 rhovell_rowdec
+Xassist hdr pdp wa0 wa1 vddc vdd 0 rhovell_assist
+Xdriver dl wde wbl wblb vssw vdd 0 rhovell_wdrv
+
+* column of 16 cells
+* The read bitline is tied to VDD, its precharged level. No read happens here.
+Xcell0 wwl0 rwl0 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell1 wwl1 rwl1 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell2 wwl2 rwl2 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell3 wwl3 rwl3 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell4 wwl4 rwl4 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell5 wwl5 rwl5 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell6 wwl6 rwl6 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell7 wwl7 rwl7 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell8 wwl8 rwl8 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell9 wwl9 rwl9 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell10 wwl10 rwl10 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell11 wwl11 rwl11 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell12 wwl12 rwl12 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell13 wwl13 rwl13 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell14 wwl14 rwl14 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+Xcell15 wwl15 rwl15 wbl wblb vdd vddc vdd 0 rhovell_bitcell
+
+* column wire
+Cwbl wbl 0 6f
+Cwblb wblb 0 6f
+Cvddc vddc 0 6f
+
+* the other 15 columns on the shared lines
+* Word lines carry 15 more cells' gates and 8 fF of wire, latch enable 15
+* more latches and its wire.
+Cwde wde 0 30f
+Chdr hdr 0 60f
+Cpdp pdp 0 40f
+Cle le 0 70f
+Cwwl0 wwl0 0 20f
+Cwwl1 wwl1 0 20f
+Cwwl2 wwl2 0 20f
+Cwwl3 wwl3 0 20f
+Cwwl4 wwl4 0 20f
+Cwwl5 wwl5 0 20f
+Cwwl6 wwl6 0 20f
+Cwwl7 wwl7 0 20f
+Cwwl8 wwl8 0 20f
+Cwwl9 wwl9 0 20f
+Cwwl10 wwl10 0 20f
+Cwwl11 wwl11 0 20f
+Cwwl12 wwl12 0 20f
+Cwwl13 wwl13 0 20f
+Cwwl14 wwl14 0 20f
+Cwwl15 wwl15 0 20f
+
+* every cell starts holding 1
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)={vdd} v(xcell1.qb)=0
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0 v(xcell3.q)={vdd} v(xcell3.qb)=0
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0 v(xcell5.q)={vdd} v(xcell5.qb)=0
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0 v(xcell7.q)={vdd} v(xcell7.qb)=0
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0 v(xcell9.q)={vdd} v(xcell9.qb)=0
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0 v(xcell11.q)={vdd} v(xcell11.qb)=0
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0 v(xcell13.q)={vdd} v(xcell13.qb)=0
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0 v(xcell15.q)={vdd} v(xcell15.qb)=0
+
+.option method=gear reltol=1e-4
+.csparam supply={vdd}
+
+.control
+save v(xcell0.q) v(xcell0.qb) v(wwl0) v(hdr)
+set lo = -0.3
+set hi = 0.75
+set best = -0.3
+set step = 1
+
+* bisect the trial level, one write cycle a step
+* A step passes when the cell holds 0 long after the headers are back on.
+while $step <= 8
+  let trial = ($lo + $hi) / 2
+  set level = "$&trial"
+  alterparam level = $level
+  reset
+  tran 10p 45n
+  meas tran t_hdr_off when v(hdr)=$&supply/2 fall=1
+  let late = t_hdr_off + 5n
+  if late > 44n
+    echo "wm error: headers back on at $&t_hdr_off s, too late to judge"
+    quit 1
+  end
+  meas tran q_end find v(xcell0.q) at=44n
+  meas tran qb_end find v(xcell0.qb) at=44n
+  if q_end < $&supply/2 and qb_end > $&supply/2
+    set pass = 1
+    set lo = "$level"
+  else
+    set pass = 0
+    set hi = "$level"
+  end
+  echo "wm_step $step level $level pass $pass q $&q_end qb $&qb_end"
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* rerun the last passing level twice
+* Q a fixed time after WWL rises is taken mid-flip, where a fresh mismatch
+* draw would move it, so two equal readings show the sample was kept.
+alterparam level = $lo
+reset
+tran 10p 45n
+meas tran t_wwl_on when v(wwl0)=$&supply/2 rise=1
+let probe_time = t_wwl_on + 0.3n
+set probe = "$&probe_time"
+meas tran q_first find v(xcell0.q) at=$probe
+let first = q_first
+set first = "$&first"
+alterparam level = $lo
+reset
+tran 10p 45n
+meas tran q_second find v(xcell0.q) at=$probe
+let error = 1000 * abs(q_second - $first)
+echo "wm_repeat level $lo q_first $first q_second $&q_second"
+echo "repeat_error_mv = $&error"
+.endc
+
+.end

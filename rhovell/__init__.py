@@ -1,0 +1,1 @@
+"""Rhovell SRAM macro tools"""
