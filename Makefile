@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated demo pytest signoff test clean
+.PHONY: all generated check-generated cosim demo pytest signoff test clean
 
-all: generated
+all: generated cosim
 
 # netlists and stimulus from their generators
 generated:
@@ -17,15 +17,21 @@ check-generated:
 	$(PYTHON) scripts/gen_levels.py --check
 	$(PYTHON) scripts/gen_stimulus.py --check
 
+# self-test image for the d_cosim bench
+cosim:
+	sh scripts/build_bist_cosim.sh
+
 # the main job: checkerboard at typical
 demo: check-generated
-	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --samples 0
+	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --at vdd=1.2 --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: check-generated
+signoff: check-generated cosim
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -4,7 +4,9 @@ Rhovell checkerboard write and read at 20 MHz
 .include ../cells/rhovell_macro.spice
 .include trimmed_array_stimulus.inc
 
+* fixed code until the model selects one for the corner
 .param code=3
+.param code_from_model=0
 .param code0={code - 2*floor(code/2)}
 .param code1={floor(code/2)}
 
@@ -82,18 +84,20 @@ Cl13 q13 0 10f
 Cl14 q14 0 10f
 Cl15 q15 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 .csparam code_used={code}
+.csparam code_source={code_from_model}
 .csparam stop={t_stop}
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 20p $&stop
+tran 1n $&stop
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
 wrdata trimmed_array_waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 echo "code = $&code_used"
+echo "code_from_model = $&code_source"
 .endc
 
 .end

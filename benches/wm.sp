@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vlevel vssw 0 {level}
 
 * stimulus, one write of 0 to row 0
-Vclk clk_in 0 pwl(0 0 5n 0 5.15n {vdd} 30n {vdd} 30.15n 0)
+Vclk clk_in 0 pwl(0 0 2n 0 2.15n {vdd} 27n {vdd} 27.15n 0)
 Vcen cen_in 0 pwl(0 {vdd} 1u {vdd})
 Vwen wen_in 0 pwl(0 {vdd} 1u {vdd})
 Vdata d_in 0 pwl(0 0 1u 0)
@@ -19,26 +19,19 @@ Vwa0 wa0_in 0 pwl(0 {vdd*(code - 2*floor(code/2))} 1u {vdd*(code - 2*floor(code/
 Vwa1 wa1_in 0 pwl(0 {vdd*floor(code/2)} 1u {vdd*floor(code/2)})
 
 * input buffers
+* They drive the latched inputs directly. Every input is static through
+* the write, so the input latches are left out to save run time.
 Xbclk clk clk_in vdd 0 sg13g2_buf_2
-Xbcen cen cen_in vdd 0 sg13g2_buf_2
-Xbwen wen wen_in vdd 0 sg13g2_buf_2
-Xbdata d d_in vdd 0 sg13g2_buf_2
-Xbaddress a a_in vdd 0 sg13g2_buf_2
+Xbcen cenl cen_in vdd 0 sg13g2_buf_2
+Xbwen wenl wen_in vdd 0 sg13g2_buf_2
+Xbdata dl d_in vdd 0 sg13g2_buf_2
+Xbaddress al a_in vdd 0 sg13g2_buf_2
 Xbwa0 wa0 wa0_in vdd 0 sg13g2_buf_2
 Xbwa1 wa1 wa1_in vdd 0 sg13g2_buf_2
 
-* input latches
-Xlcen cen le cenl vdd 0 rhovell_inlat
-Xlwen wen le wenl vdd 0 rhovell_inlat
-Xldata d le dl vdd 0 rhovell_inlat
-Xla0 a le al0 vdd 0 rhovell_inlat
-Xla1 a le al1 vdd 0 rhovell_inlat
-Xla2 a le al2 vdd 0 rhovell_inlat
-Xla3 a le al3 vdd 0 rhovell_inlat
-
 * control, decoder, assist and write driver of one column
 Xctrl clk cenl wenl le wde wwe rph pre_n hdr pdp vdd 0 rhovell_ctrl
-Xdec al0 al1 al2 al3 wwe rph
+Xdec al al al al wwe rph
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 rhovell_rowdec
@@ -70,8 +63,8 @@ Cwblb wblb 0 6f
 Cvddc vddc 0 6f
 
 * the other 15 columns on the shared lines
-* Word lines carry 15 more cells' gates and 8 fF of wire, latch enable 15
-* more latches and its wire.
+* Word lines carry 15 more cells' gates and 8 fF of wire, latch enable the
+* 22 input latches and its wire.
 Cwde wde 0 30f
 Chdr hdr 0 60f
 Cpdp pdp 0 40f
@@ -103,33 +96,35 @@ Cwwl15 wwl15 0 20f
 .ic v(xcell12.q)={vdd} v(xcell12.qb)=0 v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)={vdd} v(xcell14.qb)=0 v(xcell15.q)={vdd} v(xcell15.qb)=0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .csparam supply={vdd}
 
 .control
-save v(xcell0.q) v(xcell0.qb) v(wwl0) v(hdr)
+save v(xcell0.q) v(xcell0.qb) v(hdr)
 set lo = -0.3
 set hi = 0.75
-set best = -0.3
 set step = 1
 
 * bisect the trial level, one write cycle a step
-* A step passes when the cell holds 0 long after the headers are back on.
+* A step passes when the cell holds 0 within a fifth of the supply of each
+* rail at the end of the cycle, long after the headers are back on. Near the
+* trip a write can leave both nodes below threshold, where the cell resolves
+* over tens of ns, and such a step fails.
 while $step <= 8
   let trial = ($lo + $hi) / 2
   set level = "$&trial"
   alterparam level = $level
   reset
-  tran 10p 45n
+  tran 100p 52n 0 1n
   meas tran t_hdr_off when v(hdr)=$&supply/2 fall=1
   let late = t_hdr_off + 5n
-  if late > 44n
-    echo "wm error: headers back on at $&t_hdr_off s, too late to judge"
+  if late > 51n
+    echo "Error: headers back on at $&t_hdr_off s, too late to judge the write"
     quit 1
   end
-  meas tran q_end find v(xcell0.q) at=44n
-  meas tran qb_end find v(xcell0.qb) at=44n
-  if q_end < $&supply/2 and qb_end > $&supply/2
+  meas tran q_end find v(xcell0.q) at=51n
+  meas tran qb_end find v(xcell0.qb) at=51n
+  if q_end < 0.2 * $&supply and qb_end > 0.8 * $&supply
     set pass = 1
     set lo = "$level"
   else
@@ -142,23 +137,27 @@ while $step <= 8
 end
 
 * rerun the last passing level twice
-* Q a fixed time after WWL rises is taken mid-flip, where a fresh mismatch
-* draw would move it, so two equal readings show the sample was kept.
+* Q is probed where it crossed mid-supply in the first rerun. A fresh
+* mismatch draw would move that steep edge, so two equal readings show that
+* the sample was kept. The first reading is carried between plots as whole
+* and fractional millivolts to keep its digits.
 alterparam level = $lo
 reset
-tran 10p 45n
-meas tran t_wwl_on when v(wwl0)=$&supply/2 rise=1
-let probe_time = t_wwl_on + 0.3n
-set probe = "$&probe_time"
+tran 100p 52n 0 1n
+meas tran t_flip when v(xcell0.q)=$&supply/2 fall=1
+set probe = "$&t_flip"
 meas tran q_first find v(xcell0.q) at=$probe
-let first = q_first
-set first = "$&first"
+let first_mv = 1000 * q_first
+let first_whole = floor(first_mv)
+let first_rest = first_mv - first_whole
+set first_whole = "$&first_whole"
+set first_rest = "$&first_rest"
 alterparam level = $lo
 reset
-tran 10p 45n
+tran 100p 52n 0 1n
 meas tran q_second find v(xcell0.q) at=$probe
-let error = 1000 * abs(q_second - $first)
-echo "wm_repeat level $lo q_first $first q_second $&q_second"
+let error = abs(1000 * q_second - $first_whole - $first_rest)
+echo "wm_repeat level $lo q_first_mv $first_whole + $first_rest q_second $&q_second"
 echo "repeat_error_mv = $&error"
 .endc
 

@@ -67,6 +67,13 @@ XNTS TN VDD TS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XNTL TS PDP VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
 XCT TN VSS cap_cmim w=2.50u l=2.50u
 
+* hold TN low until CLK falls
+* With the clock stopped high, leakage through the off reset pMOS would
+* recharge TN in about 2 us at 125 C and restart the write window. The
+* keeper turns on only after the word-line window, so it never adds to the
+* timed charge, and the reset pMOS overpowers it at CLK fall.
+XNTK TN TD1 VSS VSS sg13_lv_nmos w=0.15u l=1.00u ng=1
+
 * PDP = XS and TN high, two stages
 * TN drives the NAND directly, so the loop that ends the pulse is two gates.
 * The wide pMOS on TN moves the trip up, so TN stays clear of ground while

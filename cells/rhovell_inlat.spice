@@ -3,7 +3,7 @@
 .subckt rhovell_inlat D EN Q VDD VSS
 
 * invert the clock
-* Drives four minimum gates only.
+* Drives one input-stage gate and one keeper gate.
 XPC ENB EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNC ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
@@ -14,7 +14,7 @@ XPD2 X EN PD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XND2 X ENB ND VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XND1 ND D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-* feedback inverter
+* buffer X for the keeper
 * Minimum size, it sees only the keeper gates.
 XPF Y X VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XNF Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -27,7 +27,7 @@ XPLD2 X RPH_N PL VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XNLD2 X RPH NL VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNLD1 NL SO VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-* feedback inverter
+* buffer X for the keeper
 XPF Y X VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XNF Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rhovell core and macro netlist generator."""
+"""Rhovell generated netlists: core, macro and row decoder."""
 
 import pathlib
 import sys
@@ -101,9 +101,64 @@ def macro():
     return "\n".join(lines)
 
 
+def rowdec():
+    ports = " ".join(["A0 A1 A2 A3 WWE RPH", bus("WWL", ROWS), bus("RWL", ROWS), "VDD VSS"])
+    lines = [HEADER.format(title="Rhovell row decoder and word line drivers"),
+             f".subckt rhovell_rowdec {ports}", ""]
+
+    lines += ["* invert the address",
+              "* Each true and complement bit drives two predecoder inputs."]
+    for bit in range(4):
+        lines.append(f"XPA{bit} A{bit}_N A{bit} VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1")
+        lines.append(f"XNA{bit} A{bit}_N A{bit} VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1")
+    lines.append("")
+
+    for group, low, high in (("PL", 0, 1), ("PH", 2, 3)):
+        lines += [f"* predecode A{high}:A{low} to active-low lines",
+                  "* Series nMOS at 0.40 um pull each line down across four NOR inputs."]
+        for line in range(4):
+            first = f"A{low}" if line & 1 else f"A{low}_N"
+            second = f"A{high}" if line & 2 else f"A{high}_N"
+            net = f"{group}{line}_N"
+            lines.append(f"XP{group}{line}A {net} {first} VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1")
+            lines.append(f"XP{group}{line}B {net} {second} VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1")
+            lines.append(f"XN{group}{line}B {net} {second} N{group}{line} VSS sg13_lv_nmos w=0.40u l=0.13u ng=1")
+            lines.append(f"XN{group}{line}A N{group}{line} {first} VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1")
+        lines.append("")
+
+    lines += ["* select rows, a NOR2 of one line from each group",
+              "* Series pMOS at 0.40 um are enough because the select settles in the",
+              "* low phase, long before WWE or RPH."]
+    for row in range(ROWS):
+        low, high = f"PL{row % 4}_N", f"PH{row // 4}_N"
+        lines.append(f"XPS{row}A PS{row} {high} VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1")
+        lines.append(f"XPS{row}B SEL{row} {low} PS{row} VDD sg13_lv_pmos w=0.40u l=0.13u ng=1")
+        lines.append(f"XNS{row}A SEL{row} {low} VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1")
+        lines.append(f"XNS{row}B SEL{row} {high} VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1")
+    lines.append("")
+
+    for kind, enable in (("W", "WWE"), ("R", "RPH")):
+        lines += [f"* gate {kind}WL with {enable} and drive it",
+                  f"* The NAND2 is active low, so exactly one inverter follows it. {enable} is",
+                  "* the late input and sits next to the output. The driver gives edges",
+                  "* under 1 ns into 20 fF at ss, 0.75 V, -40 C."]
+        for row in range(ROWS):
+            net = f"{kind}WN{row}"
+            lines.append(f"XP{kind}{row}A {net} SEL{row} VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1")
+            lines.append(f"XP{kind}{row}B {net} {enable} VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1")
+            lines.append(f"XN{kind}{row}B {net} {enable} N{kind}{row} VSS sg13_lv_nmos w=0.60u l=0.13u ng=1")
+            lines.append(f"XN{kind}{row}A N{kind}{row} SEL{row} VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1")
+            lines.append(f"XP{kind}D{row} {kind}WL{row} {net} VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=1")
+            lines.append(f"XN{kind}D{row} {kind}WL{row} {net} VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1")
+        lines.append("")
+    lines += [".ends rhovell_rowdec", ""]
+    return "\n".join(lines)
+
+
 def main():
     root = pathlib.Path(__file__).resolve().parent.parent
-    outputs = {"cells/rhovell_core.spice": core(), "cells/rhovell_macro.spice": macro()}
+    outputs = {"cells/rhovell_core.spice": core(), "cells/rhovell_macro.spice": macro(),
+               "cells/rhovell_rowdec.spice": rowdec()}
     check = "--check" in sys.argv[1:]
     stale = []
     for name, text in outputs.items():

@@ -1,0 +1,208 @@
+Rhovell read energy and standby current
+
+.param code=3
+
+* supplies
+* The bench's buffers and output loads have their own supply, so Vdd
+* carries the macro's current alone.
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* stimulus
+* One write of the all-ones word to row 0, the clock stopped low for 2 us,
+* then five reads of row 0 at 20 MHz. Inputs move mid low phase.
+Vclk clk_in 0 pwl(0 0 10n 0 10.15n {vdd} 35n {vdd} 35.15n 0
++ 2100n 0 2100.15n {vdd} 2125n {vdd} 2125.15n 0
++ 2150n 0 2150.15n {vdd} 2175n {vdd} 2175.15n 0
++ 2200n 0 2200.15n {vdd} 2225n {vdd} 2225.15n 0
++ 2250n 0 2250.15n {vdd} 2275n {vdd} 2275.15n 0
++ 2300n 0 2300.15n {vdd} 2325n {vdd} 2325.15n 0)
+Vcen cen_in 0 pwl(0 {vdd} 3u {vdd})
+Vwen wen_in 0 pwl(0 {vdd} 2087.5n {vdd} 2087.65n 0)
+Vdata d_in 0 pwl(0 {vdd} 3u {vdd})
+Vaddress a_in 0 pwl(0 0 3u 0)
+Vwa0 wa0_in 0 pwl(0 {vdd*(code - 2*floor(code/2))} 3u {vdd*(code - 2*floor(code/2))})
+Vwa1 wa1_in 0 pwl(0 {vdd*floor(code/2)} 3u {vdd*floor(code/2)})
+
+* input buffers, one a pin
+Xbclk clk clk_in vbench 0 sg13g2_buf_2
+Xbcen cen cen_in vbench 0 sg13g2_buf_2
+Xbwen wen wen_in vbench 0 sg13g2_buf_2
+Xba0 a0 a_in vbench 0 sg13g2_buf_2
+Xba1 a1 a_in vbench 0 sg13g2_buf_2
+Xba2 a2 a_in vbench 0 sg13g2_buf_2
+Xba3 a3 a_in vbench 0 sg13g2_buf_2
+Xbd0 d0 d_in vbench 0 sg13g2_buf_2
+Xbd1 d1 d_in vbench 0 sg13g2_buf_2
+Xbd2 d2 d_in vbench 0 sg13g2_buf_2
+Xbd3 d3 d_in vbench 0 sg13g2_buf_2
+Xbd4 d4 d_in vbench 0 sg13g2_buf_2
+Xbd5 d5 d_in vbench 0 sg13g2_buf_2
+Xbd6 d6 d_in vbench 0 sg13g2_buf_2
+Xbd7 d7 d_in vbench 0 sg13g2_buf_2
+Xbd8 d8 d_in vbench 0 sg13g2_buf_2
+Xbd9 d9 d_in vbench 0 sg13g2_buf_2
+Xbd10 d10 d_in vbench 0 sg13g2_buf_2
+Xbd11 d11 d_in vbench 0 sg13g2_buf_2
+Xbd12 d12 d_in vbench 0 sg13g2_buf_2
+Xbd13 d13 d_in vbench 0 sg13g2_buf_2
+Xbd14 d14 d_in vbench 0 sg13g2_buf_2
+Xbd15 d15 d_in vbench 0 sg13g2_buf_2
+Xbwa0 wa0 wa0_in vbench 0 sg13g2_buf_2
+Xbwa1 wa1 wa1_in vbench 0 sg13g2_buf_2
+
+* macro
+Xmacro clk cen wen a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ wa0 wa1
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 rhovell_macro
+
+* output loads
+Xload0 q_load0 q0 vbench 0 sg13g2_inv_1
+Cq0 q0 0 10f
+Xload1 q_load1 q1 vbench 0 sg13g2_inv_1
+Cq1 q1 0 10f
+Xload2 q_load2 q2 vbench 0 sg13g2_inv_1
+Cq2 q2 0 10f
+Xload3 q_load3 q3 vbench 0 sg13g2_inv_1
+Cq3 q3 0 10f
+Xload4 q_load4 q4 vbench 0 sg13g2_inv_1
+Cq4 q4 0 10f
+Xload5 q_load5 q5 vbench 0 sg13g2_inv_1
+Cq5 q5 0 10f
+Xload6 q_load6 q6 vbench 0 sg13g2_inv_1
+Cq6 q6 0 10f
+Xload7 q_load7 q7 vbench 0 sg13g2_inv_1
+Cq7 q7 0 10f
+Xload8 q_load8 q8 vbench 0 sg13g2_inv_1
+Cq8 q8 0 10f
+Xload9 q_load9 q9 vbench 0 sg13g2_inv_1
+Cq9 q9 0 10f
+Xload10 q_load10 q10 vbench 0 sg13g2_inv_1
+Cq10 q10 0 10f
+Xload11 q_load11 q11 vbench 0 sg13g2_inv_1
+Cq11 q11 0 10f
+Xload12 q_load12 q12 vbench 0 sg13g2_inv_1
+Cq12 q12 0 10f
+Xload13 q_load13 q13 vbench 0 sg13g2_inv_1
+Cq13 q13 0 10f
+Xload14 q_load14 q14 vbench 0 sg13g2_inv_1
+Cq14 q14 0 10f
+Xload15 q_load15 q15 vbench 0 sg13g2_inv_1
+Cq15 q15 0 10f
+
+* every cell starts at 0 and every output latch low
+* Row 0 then flips to 1 on the write. The latch states are set because an
+* operating point can leave a latch balanced, drawing crowbar current.
+.ic v(xmacro.xcore.xb0_0.q)=0 v(xmacro.xcore.xb0_0.qb)={vdd} v(xmacro.xcore.xb0_1.q)=0 v(xmacro.xcore.xb0_1.qb)={vdd} v(xmacro.xcore.xb0_2.q)=0 v(xmacro.xcore.xb0_2.qb)={vdd} v(xmacro.xcore.xb0_3.q)=0 v(xmacro.xcore.xb0_3.qb)={vdd}
+.ic v(xmacro.xcore.xb0_4.q)=0 v(xmacro.xcore.xb0_4.qb)={vdd} v(xmacro.xcore.xb0_5.q)=0 v(xmacro.xcore.xb0_5.qb)={vdd} v(xmacro.xcore.xb0_6.q)=0 v(xmacro.xcore.xb0_6.qb)={vdd} v(xmacro.xcore.xb0_7.q)=0 v(xmacro.xcore.xb0_7.qb)={vdd}
+.ic v(xmacro.xcore.xb0_8.q)=0 v(xmacro.xcore.xb0_8.qb)={vdd} v(xmacro.xcore.xb0_9.q)=0 v(xmacro.xcore.xb0_9.qb)={vdd} v(xmacro.xcore.xb0_10.q)=0 v(xmacro.xcore.xb0_10.qb)={vdd} v(xmacro.xcore.xb0_11.q)=0 v(xmacro.xcore.xb0_11.qb)={vdd}
+.ic v(xmacro.xcore.xb0_12.q)=0 v(xmacro.xcore.xb0_12.qb)={vdd} v(xmacro.xcore.xb0_13.q)=0 v(xmacro.xcore.xb0_13.qb)={vdd} v(xmacro.xcore.xb0_14.q)=0 v(xmacro.xcore.xb0_14.qb)={vdd} v(xmacro.xcore.xb0_15.q)=0 v(xmacro.xcore.xb0_15.qb)={vdd}
+.ic v(xmacro.xcore.xb1_0.q)=0 v(xmacro.xcore.xb1_0.qb)={vdd} v(xmacro.xcore.xb1_1.q)=0 v(xmacro.xcore.xb1_1.qb)={vdd} v(xmacro.xcore.xb1_2.q)=0 v(xmacro.xcore.xb1_2.qb)={vdd} v(xmacro.xcore.xb1_3.q)=0 v(xmacro.xcore.xb1_3.qb)={vdd}
+.ic v(xmacro.xcore.xb1_4.q)=0 v(xmacro.xcore.xb1_4.qb)={vdd} v(xmacro.xcore.xb1_5.q)=0 v(xmacro.xcore.xb1_5.qb)={vdd} v(xmacro.xcore.xb1_6.q)=0 v(xmacro.xcore.xb1_6.qb)={vdd} v(xmacro.xcore.xb1_7.q)=0 v(xmacro.xcore.xb1_7.qb)={vdd}
+.ic v(xmacro.xcore.xb1_8.q)=0 v(xmacro.xcore.xb1_8.qb)={vdd} v(xmacro.xcore.xb1_9.q)=0 v(xmacro.xcore.xb1_9.qb)={vdd} v(xmacro.xcore.xb1_10.q)=0 v(xmacro.xcore.xb1_10.qb)={vdd} v(xmacro.xcore.xb1_11.q)=0 v(xmacro.xcore.xb1_11.qb)={vdd}
+.ic v(xmacro.xcore.xb1_12.q)=0 v(xmacro.xcore.xb1_12.qb)={vdd} v(xmacro.xcore.xb1_13.q)=0 v(xmacro.xcore.xb1_13.qb)={vdd} v(xmacro.xcore.xb1_14.q)=0 v(xmacro.xcore.xb1_14.qb)={vdd} v(xmacro.xcore.xb1_15.q)=0 v(xmacro.xcore.xb1_15.qb)={vdd}
+.ic v(xmacro.xcore.xb2_0.q)=0 v(xmacro.xcore.xb2_0.qb)={vdd} v(xmacro.xcore.xb2_1.q)=0 v(xmacro.xcore.xb2_1.qb)={vdd} v(xmacro.xcore.xb2_2.q)=0 v(xmacro.xcore.xb2_2.qb)={vdd} v(xmacro.xcore.xb2_3.q)=0 v(xmacro.xcore.xb2_3.qb)={vdd}
+.ic v(xmacro.xcore.xb2_4.q)=0 v(xmacro.xcore.xb2_4.qb)={vdd} v(xmacro.xcore.xb2_5.q)=0 v(xmacro.xcore.xb2_5.qb)={vdd} v(xmacro.xcore.xb2_6.q)=0 v(xmacro.xcore.xb2_6.qb)={vdd} v(xmacro.xcore.xb2_7.q)=0 v(xmacro.xcore.xb2_7.qb)={vdd}
+.ic v(xmacro.xcore.xb2_8.q)=0 v(xmacro.xcore.xb2_8.qb)={vdd} v(xmacro.xcore.xb2_9.q)=0 v(xmacro.xcore.xb2_9.qb)={vdd} v(xmacro.xcore.xb2_10.q)=0 v(xmacro.xcore.xb2_10.qb)={vdd} v(xmacro.xcore.xb2_11.q)=0 v(xmacro.xcore.xb2_11.qb)={vdd}
+.ic v(xmacro.xcore.xb2_12.q)=0 v(xmacro.xcore.xb2_12.qb)={vdd} v(xmacro.xcore.xb2_13.q)=0 v(xmacro.xcore.xb2_13.qb)={vdd} v(xmacro.xcore.xb2_14.q)=0 v(xmacro.xcore.xb2_14.qb)={vdd} v(xmacro.xcore.xb2_15.q)=0 v(xmacro.xcore.xb2_15.qb)={vdd}
+.ic v(xmacro.xcore.xb3_0.q)=0 v(xmacro.xcore.xb3_0.qb)={vdd} v(xmacro.xcore.xb3_1.q)=0 v(xmacro.xcore.xb3_1.qb)={vdd} v(xmacro.xcore.xb3_2.q)=0 v(xmacro.xcore.xb3_2.qb)={vdd} v(xmacro.xcore.xb3_3.q)=0 v(xmacro.xcore.xb3_3.qb)={vdd}
+.ic v(xmacro.xcore.xb3_4.q)=0 v(xmacro.xcore.xb3_4.qb)={vdd} v(xmacro.xcore.xb3_5.q)=0 v(xmacro.xcore.xb3_5.qb)={vdd} v(xmacro.xcore.xb3_6.q)=0 v(xmacro.xcore.xb3_6.qb)={vdd} v(xmacro.xcore.xb3_7.q)=0 v(xmacro.xcore.xb3_7.qb)={vdd}
+.ic v(xmacro.xcore.xb3_8.q)=0 v(xmacro.xcore.xb3_8.qb)={vdd} v(xmacro.xcore.xb3_9.q)=0 v(xmacro.xcore.xb3_9.qb)={vdd} v(xmacro.xcore.xb3_10.q)=0 v(xmacro.xcore.xb3_10.qb)={vdd} v(xmacro.xcore.xb3_11.q)=0 v(xmacro.xcore.xb3_11.qb)={vdd}
+.ic v(xmacro.xcore.xb3_12.q)=0 v(xmacro.xcore.xb3_12.qb)={vdd} v(xmacro.xcore.xb3_13.q)=0 v(xmacro.xcore.xb3_13.qb)={vdd} v(xmacro.xcore.xb3_14.q)=0 v(xmacro.xcore.xb3_14.qb)={vdd} v(xmacro.xcore.xb3_15.q)=0 v(xmacro.xcore.xb3_15.qb)={vdd}
+.ic v(xmacro.xcore.xb4_0.q)=0 v(xmacro.xcore.xb4_0.qb)={vdd} v(xmacro.xcore.xb4_1.q)=0 v(xmacro.xcore.xb4_1.qb)={vdd} v(xmacro.xcore.xb4_2.q)=0 v(xmacro.xcore.xb4_2.qb)={vdd} v(xmacro.xcore.xb4_3.q)=0 v(xmacro.xcore.xb4_3.qb)={vdd}
+.ic v(xmacro.xcore.xb4_4.q)=0 v(xmacro.xcore.xb4_4.qb)={vdd} v(xmacro.xcore.xb4_5.q)=0 v(xmacro.xcore.xb4_5.qb)={vdd} v(xmacro.xcore.xb4_6.q)=0 v(xmacro.xcore.xb4_6.qb)={vdd} v(xmacro.xcore.xb4_7.q)=0 v(xmacro.xcore.xb4_7.qb)={vdd}
+.ic v(xmacro.xcore.xb4_8.q)=0 v(xmacro.xcore.xb4_8.qb)={vdd} v(xmacro.xcore.xb4_9.q)=0 v(xmacro.xcore.xb4_9.qb)={vdd} v(xmacro.xcore.xb4_10.q)=0 v(xmacro.xcore.xb4_10.qb)={vdd} v(xmacro.xcore.xb4_11.q)=0 v(xmacro.xcore.xb4_11.qb)={vdd}
+.ic v(xmacro.xcore.xb4_12.q)=0 v(xmacro.xcore.xb4_12.qb)={vdd} v(xmacro.xcore.xb4_13.q)=0 v(xmacro.xcore.xb4_13.qb)={vdd} v(xmacro.xcore.xb4_14.q)=0 v(xmacro.xcore.xb4_14.qb)={vdd} v(xmacro.xcore.xb4_15.q)=0 v(xmacro.xcore.xb4_15.qb)={vdd}
+.ic v(xmacro.xcore.xb5_0.q)=0 v(xmacro.xcore.xb5_0.qb)={vdd} v(xmacro.xcore.xb5_1.q)=0 v(xmacro.xcore.xb5_1.qb)={vdd} v(xmacro.xcore.xb5_2.q)=0 v(xmacro.xcore.xb5_2.qb)={vdd} v(xmacro.xcore.xb5_3.q)=0 v(xmacro.xcore.xb5_3.qb)={vdd}
+.ic v(xmacro.xcore.xb5_4.q)=0 v(xmacro.xcore.xb5_4.qb)={vdd} v(xmacro.xcore.xb5_5.q)=0 v(xmacro.xcore.xb5_5.qb)={vdd} v(xmacro.xcore.xb5_6.q)=0 v(xmacro.xcore.xb5_6.qb)={vdd} v(xmacro.xcore.xb5_7.q)=0 v(xmacro.xcore.xb5_7.qb)={vdd}
+.ic v(xmacro.xcore.xb5_8.q)=0 v(xmacro.xcore.xb5_8.qb)={vdd} v(xmacro.xcore.xb5_9.q)=0 v(xmacro.xcore.xb5_9.qb)={vdd} v(xmacro.xcore.xb5_10.q)=0 v(xmacro.xcore.xb5_10.qb)={vdd} v(xmacro.xcore.xb5_11.q)=0 v(xmacro.xcore.xb5_11.qb)={vdd}
+.ic v(xmacro.xcore.xb5_12.q)=0 v(xmacro.xcore.xb5_12.qb)={vdd} v(xmacro.xcore.xb5_13.q)=0 v(xmacro.xcore.xb5_13.qb)={vdd} v(xmacro.xcore.xb5_14.q)=0 v(xmacro.xcore.xb5_14.qb)={vdd} v(xmacro.xcore.xb5_15.q)=0 v(xmacro.xcore.xb5_15.qb)={vdd}
+.ic v(xmacro.xcore.xb6_0.q)=0 v(xmacro.xcore.xb6_0.qb)={vdd} v(xmacro.xcore.xb6_1.q)=0 v(xmacro.xcore.xb6_1.qb)={vdd} v(xmacro.xcore.xb6_2.q)=0 v(xmacro.xcore.xb6_2.qb)={vdd} v(xmacro.xcore.xb6_3.q)=0 v(xmacro.xcore.xb6_3.qb)={vdd}
+.ic v(xmacro.xcore.xb6_4.q)=0 v(xmacro.xcore.xb6_4.qb)={vdd} v(xmacro.xcore.xb6_5.q)=0 v(xmacro.xcore.xb6_5.qb)={vdd} v(xmacro.xcore.xb6_6.q)=0 v(xmacro.xcore.xb6_6.qb)={vdd} v(xmacro.xcore.xb6_7.q)=0 v(xmacro.xcore.xb6_7.qb)={vdd}
+.ic v(xmacro.xcore.xb6_8.q)=0 v(xmacro.xcore.xb6_8.qb)={vdd} v(xmacro.xcore.xb6_9.q)=0 v(xmacro.xcore.xb6_9.qb)={vdd} v(xmacro.xcore.xb6_10.q)=0 v(xmacro.xcore.xb6_10.qb)={vdd} v(xmacro.xcore.xb6_11.q)=0 v(xmacro.xcore.xb6_11.qb)={vdd}
+.ic v(xmacro.xcore.xb6_12.q)=0 v(xmacro.xcore.xb6_12.qb)={vdd} v(xmacro.xcore.xb6_13.q)=0 v(xmacro.xcore.xb6_13.qb)={vdd} v(xmacro.xcore.xb6_14.q)=0 v(xmacro.xcore.xb6_14.qb)={vdd} v(xmacro.xcore.xb6_15.q)=0 v(xmacro.xcore.xb6_15.qb)={vdd}
+.ic v(xmacro.xcore.xb7_0.q)=0 v(xmacro.xcore.xb7_0.qb)={vdd} v(xmacro.xcore.xb7_1.q)=0 v(xmacro.xcore.xb7_1.qb)={vdd} v(xmacro.xcore.xb7_2.q)=0 v(xmacro.xcore.xb7_2.qb)={vdd} v(xmacro.xcore.xb7_3.q)=0 v(xmacro.xcore.xb7_3.qb)={vdd}
+.ic v(xmacro.xcore.xb7_4.q)=0 v(xmacro.xcore.xb7_4.qb)={vdd} v(xmacro.xcore.xb7_5.q)=0 v(xmacro.xcore.xb7_5.qb)={vdd} v(xmacro.xcore.xb7_6.q)=0 v(xmacro.xcore.xb7_6.qb)={vdd} v(xmacro.xcore.xb7_7.q)=0 v(xmacro.xcore.xb7_7.qb)={vdd}
+.ic v(xmacro.xcore.xb7_8.q)=0 v(xmacro.xcore.xb7_8.qb)={vdd} v(xmacro.xcore.xb7_9.q)=0 v(xmacro.xcore.xb7_9.qb)={vdd} v(xmacro.xcore.xb7_10.q)=0 v(xmacro.xcore.xb7_10.qb)={vdd} v(xmacro.xcore.xb7_11.q)=0 v(xmacro.xcore.xb7_11.qb)={vdd}
+.ic v(xmacro.xcore.xb7_12.q)=0 v(xmacro.xcore.xb7_12.qb)={vdd} v(xmacro.xcore.xb7_13.q)=0 v(xmacro.xcore.xb7_13.qb)={vdd} v(xmacro.xcore.xb7_14.q)=0 v(xmacro.xcore.xb7_14.qb)={vdd} v(xmacro.xcore.xb7_15.q)=0 v(xmacro.xcore.xb7_15.qb)={vdd}
+.ic v(xmacro.xcore.xb8_0.q)=0 v(xmacro.xcore.xb8_0.qb)={vdd} v(xmacro.xcore.xb8_1.q)=0 v(xmacro.xcore.xb8_1.qb)={vdd} v(xmacro.xcore.xb8_2.q)=0 v(xmacro.xcore.xb8_2.qb)={vdd} v(xmacro.xcore.xb8_3.q)=0 v(xmacro.xcore.xb8_3.qb)={vdd}
+.ic v(xmacro.xcore.xb8_4.q)=0 v(xmacro.xcore.xb8_4.qb)={vdd} v(xmacro.xcore.xb8_5.q)=0 v(xmacro.xcore.xb8_5.qb)={vdd} v(xmacro.xcore.xb8_6.q)=0 v(xmacro.xcore.xb8_6.qb)={vdd} v(xmacro.xcore.xb8_7.q)=0 v(xmacro.xcore.xb8_7.qb)={vdd}
+.ic v(xmacro.xcore.xb8_8.q)=0 v(xmacro.xcore.xb8_8.qb)={vdd} v(xmacro.xcore.xb8_9.q)=0 v(xmacro.xcore.xb8_9.qb)={vdd} v(xmacro.xcore.xb8_10.q)=0 v(xmacro.xcore.xb8_10.qb)={vdd} v(xmacro.xcore.xb8_11.q)=0 v(xmacro.xcore.xb8_11.qb)={vdd}
+.ic v(xmacro.xcore.xb8_12.q)=0 v(xmacro.xcore.xb8_12.qb)={vdd} v(xmacro.xcore.xb8_13.q)=0 v(xmacro.xcore.xb8_13.qb)={vdd} v(xmacro.xcore.xb8_14.q)=0 v(xmacro.xcore.xb8_14.qb)={vdd} v(xmacro.xcore.xb8_15.q)=0 v(xmacro.xcore.xb8_15.qb)={vdd}
+.ic v(xmacro.xcore.xb9_0.q)=0 v(xmacro.xcore.xb9_0.qb)={vdd} v(xmacro.xcore.xb9_1.q)=0 v(xmacro.xcore.xb9_1.qb)={vdd} v(xmacro.xcore.xb9_2.q)=0 v(xmacro.xcore.xb9_2.qb)={vdd} v(xmacro.xcore.xb9_3.q)=0 v(xmacro.xcore.xb9_3.qb)={vdd}
+.ic v(xmacro.xcore.xb9_4.q)=0 v(xmacro.xcore.xb9_4.qb)={vdd} v(xmacro.xcore.xb9_5.q)=0 v(xmacro.xcore.xb9_5.qb)={vdd} v(xmacro.xcore.xb9_6.q)=0 v(xmacro.xcore.xb9_6.qb)={vdd} v(xmacro.xcore.xb9_7.q)=0 v(xmacro.xcore.xb9_7.qb)={vdd}
+.ic v(xmacro.xcore.xb9_8.q)=0 v(xmacro.xcore.xb9_8.qb)={vdd} v(xmacro.xcore.xb9_9.q)=0 v(xmacro.xcore.xb9_9.qb)={vdd} v(xmacro.xcore.xb9_10.q)=0 v(xmacro.xcore.xb9_10.qb)={vdd} v(xmacro.xcore.xb9_11.q)=0 v(xmacro.xcore.xb9_11.qb)={vdd}
+.ic v(xmacro.xcore.xb9_12.q)=0 v(xmacro.xcore.xb9_12.qb)={vdd} v(xmacro.xcore.xb9_13.q)=0 v(xmacro.xcore.xb9_13.qb)={vdd} v(xmacro.xcore.xb9_14.q)=0 v(xmacro.xcore.xb9_14.qb)={vdd} v(xmacro.xcore.xb9_15.q)=0 v(xmacro.xcore.xb9_15.qb)={vdd}
+.ic v(xmacro.xcore.xb10_0.q)=0 v(xmacro.xcore.xb10_0.qb)={vdd} v(xmacro.xcore.xb10_1.q)=0 v(xmacro.xcore.xb10_1.qb)={vdd} v(xmacro.xcore.xb10_2.q)=0 v(xmacro.xcore.xb10_2.qb)={vdd} v(xmacro.xcore.xb10_3.q)=0 v(xmacro.xcore.xb10_3.qb)={vdd}
+.ic v(xmacro.xcore.xb10_4.q)=0 v(xmacro.xcore.xb10_4.qb)={vdd} v(xmacro.xcore.xb10_5.q)=0 v(xmacro.xcore.xb10_5.qb)={vdd} v(xmacro.xcore.xb10_6.q)=0 v(xmacro.xcore.xb10_6.qb)={vdd} v(xmacro.xcore.xb10_7.q)=0 v(xmacro.xcore.xb10_7.qb)={vdd}
+.ic v(xmacro.xcore.xb10_8.q)=0 v(xmacro.xcore.xb10_8.qb)={vdd} v(xmacro.xcore.xb10_9.q)=0 v(xmacro.xcore.xb10_9.qb)={vdd} v(xmacro.xcore.xb10_10.q)=0 v(xmacro.xcore.xb10_10.qb)={vdd} v(xmacro.xcore.xb10_11.q)=0 v(xmacro.xcore.xb10_11.qb)={vdd}
+.ic v(xmacro.xcore.xb10_12.q)=0 v(xmacro.xcore.xb10_12.qb)={vdd} v(xmacro.xcore.xb10_13.q)=0 v(xmacro.xcore.xb10_13.qb)={vdd} v(xmacro.xcore.xb10_14.q)=0 v(xmacro.xcore.xb10_14.qb)={vdd} v(xmacro.xcore.xb10_15.q)=0 v(xmacro.xcore.xb10_15.qb)={vdd}
+.ic v(xmacro.xcore.xb11_0.q)=0 v(xmacro.xcore.xb11_0.qb)={vdd} v(xmacro.xcore.xb11_1.q)=0 v(xmacro.xcore.xb11_1.qb)={vdd} v(xmacro.xcore.xb11_2.q)=0 v(xmacro.xcore.xb11_2.qb)={vdd} v(xmacro.xcore.xb11_3.q)=0 v(xmacro.xcore.xb11_3.qb)={vdd}
+.ic v(xmacro.xcore.xb11_4.q)=0 v(xmacro.xcore.xb11_4.qb)={vdd} v(xmacro.xcore.xb11_5.q)=0 v(xmacro.xcore.xb11_5.qb)={vdd} v(xmacro.xcore.xb11_6.q)=0 v(xmacro.xcore.xb11_6.qb)={vdd} v(xmacro.xcore.xb11_7.q)=0 v(xmacro.xcore.xb11_7.qb)={vdd}
+.ic v(xmacro.xcore.xb11_8.q)=0 v(xmacro.xcore.xb11_8.qb)={vdd} v(xmacro.xcore.xb11_9.q)=0 v(xmacro.xcore.xb11_9.qb)={vdd} v(xmacro.xcore.xb11_10.q)=0 v(xmacro.xcore.xb11_10.qb)={vdd} v(xmacro.xcore.xb11_11.q)=0 v(xmacro.xcore.xb11_11.qb)={vdd}
+.ic v(xmacro.xcore.xb11_12.q)=0 v(xmacro.xcore.xb11_12.qb)={vdd} v(xmacro.xcore.xb11_13.q)=0 v(xmacro.xcore.xb11_13.qb)={vdd} v(xmacro.xcore.xb11_14.q)=0 v(xmacro.xcore.xb11_14.qb)={vdd} v(xmacro.xcore.xb11_15.q)=0 v(xmacro.xcore.xb11_15.qb)={vdd}
+.ic v(xmacro.xcore.xb12_0.q)=0 v(xmacro.xcore.xb12_0.qb)={vdd} v(xmacro.xcore.xb12_1.q)=0 v(xmacro.xcore.xb12_1.qb)={vdd} v(xmacro.xcore.xb12_2.q)=0 v(xmacro.xcore.xb12_2.qb)={vdd} v(xmacro.xcore.xb12_3.q)=0 v(xmacro.xcore.xb12_3.qb)={vdd}
+.ic v(xmacro.xcore.xb12_4.q)=0 v(xmacro.xcore.xb12_4.qb)={vdd} v(xmacro.xcore.xb12_5.q)=0 v(xmacro.xcore.xb12_5.qb)={vdd} v(xmacro.xcore.xb12_6.q)=0 v(xmacro.xcore.xb12_6.qb)={vdd} v(xmacro.xcore.xb12_7.q)=0 v(xmacro.xcore.xb12_7.qb)={vdd}
+.ic v(xmacro.xcore.xb12_8.q)=0 v(xmacro.xcore.xb12_8.qb)={vdd} v(xmacro.xcore.xb12_9.q)=0 v(xmacro.xcore.xb12_9.qb)={vdd} v(xmacro.xcore.xb12_10.q)=0 v(xmacro.xcore.xb12_10.qb)={vdd} v(xmacro.xcore.xb12_11.q)=0 v(xmacro.xcore.xb12_11.qb)={vdd}
+.ic v(xmacro.xcore.xb12_12.q)=0 v(xmacro.xcore.xb12_12.qb)={vdd} v(xmacro.xcore.xb12_13.q)=0 v(xmacro.xcore.xb12_13.qb)={vdd} v(xmacro.xcore.xb12_14.q)=0 v(xmacro.xcore.xb12_14.qb)={vdd} v(xmacro.xcore.xb12_15.q)=0 v(xmacro.xcore.xb12_15.qb)={vdd}
+.ic v(xmacro.xcore.xb13_0.q)=0 v(xmacro.xcore.xb13_0.qb)={vdd} v(xmacro.xcore.xb13_1.q)=0 v(xmacro.xcore.xb13_1.qb)={vdd} v(xmacro.xcore.xb13_2.q)=0 v(xmacro.xcore.xb13_2.qb)={vdd} v(xmacro.xcore.xb13_3.q)=0 v(xmacro.xcore.xb13_3.qb)={vdd}
+.ic v(xmacro.xcore.xb13_4.q)=0 v(xmacro.xcore.xb13_4.qb)={vdd} v(xmacro.xcore.xb13_5.q)=0 v(xmacro.xcore.xb13_5.qb)={vdd} v(xmacro.xcore.xb13_6.q)=0 v(xmacro.xcore.xb13_6.qb)={vdd} v(xmacro.xcore.xb13_7.q)=0 v(xmacro.xcore.xb13_7.qb)={vdd}
+.ic v(xmacro.xcore.xb13_8.q)=0 v(xmacro.xcore.xb13_8.qb)={vdd} v(xmacro.xcore.xb13_9.q)=0 v(xmacro.xcore.xb13_9.qb)={vdd} v(xmacro.xcore.xb13_10.q)=0 v(xmacro.xcore.xb13_10.qb)={vdd} v(xmacro.xcore.xb13_11.q)=0 v(xmacro.xcore.xb13_11.qb)={vdd}
+.ic v(xmacro.xcore.xb13_12.q)=0 v(xmacro.xcore.xb13_12.qb)={vdd} v(xmacro.xcore.xb13_13.q)=0 v(xmacro.xcore.xb13_13.qb)={vdd} v(xmacro.xcore.xb13_14.q)=0 v(xmacro.xcore.xb13_14.qb)={vdd} v(xmacro.xcore.xb13_15.q)=0 v(xmacro.xcore.xb13_15.qb)={vdd}
+.ic v(xmacro.xcore.xb14_0.q)=0 v(xmacro.xcore.xb14_0.qb)={vdd} v(xmacro.xcore.xb14_1.q)=0 v(xmacro.xcore.xb14_1.qb)={vdd} v(xmacro.xcore.xb14_2.q)=0 v(xmacro.xcore.xb14_2.qb)={vdd} v(xmacro.xcore.xb14_3.q)=0 v(xmacro.xcore.xb14_3.qb)={vdd}
+.ic v(xmacro.xcore.xb14_4.q)=0 v(xmacro.xcore.xb14_4.qb)={vdd} v(xmacro.xcore.xb14_5.q)=0 v(xmacro.xcore.xb14_5.qb)={vdd} v(xmacro.xcore.xb14_6.q)=0 v(xmacro.xcore.xb14_6.qb)={vdd} v(xmacro.xcore.xb14_7.q)=0 v(xmacro.xcore.xb14_7.qb)={vdd}
+.ic v(xmacro.xcore.xb14_8.q)=0 v(xmacro.xcore.xb14_8.qb)={vdd} v(xmacro.xcore.xb14_9.q)=0 v(xmacro.xcore.xb14_9.qb)={vdd} v(xmacro.xcore.xb14_10.q)=0 v(xmacro.xcore.xb14_10.qb)={vdd} v(xmacro.xcore.xb14_11.q)=0 v(xmacro.xcore.xb14_11.qb)={vdd}
+.ic v(xmacro.xcore.xb14_12.q)=0 v(xmacro.xcore.xb14_12.qb)={vdd} v(xmacro.xcore.xb14_13.q)=0 v(xmacro.xcore.xb14_13.qb)={vdd} v(xmacro.xcore.xb14_14.q)=0 v(xmacro.xcore.xb14_14.qb)={vdd} v(xmacro.xcore.xb14_15.q)=0 v(xmacro.xcore.xb14_15.qb)={vdd}
+.ic v(xmacro.xcore.xb15_0.q)=0 v(xmacro.xcore.xb15_0.qb)={vdd} v(xmacro.xcore.xb15_1.q)=0 v(xmacro.xcore.xb15_1.qb)={vdd} v(xmacro.xcore.xb15_2.q)=0 v(xmacro.xcore.xb15_2.qb)={vdd} v(xmacro.xcore.xb15_3.q)=0 v(xmacro.xcore.xb15_3.qb)={vdd}
+.ic v(xmacro.xcore.xb15_4.q)=0 v(xmacro.xcore.xb15_4.qb)={vdd} v(xmacro.xcore.xb15_5.q)=0 v(xmacro.xcore.xb15_5.qb)={vdd} v(xmacro.xcore.xb15_6.q)=0 v(xmacro.xcore.xb15_6.qb)={vdd} v(xmacro.xcore.xb15_7.q)=0 v(xmacro.xcore.xb15_7.qb)={vdd}
+.ic v(xmacro.xcore.xb15_8.q)=0 v(xmacro.xcore.xb15_8.qb)={vdd} v(xmacro.xcore.xb15_9.q)=0 v(xmacro.xcore.xb15_9.qb)={vdd} v(xmacro.xcore.xb15_10.q)=0 v(xmacro.xcore.xb15_10.qb)={vdd} v(xmacro.xcore.xb15_11.q)=0 v(xmacro.xcore.xb15_11.qb)={vdd}
+.ic v(xmacro.xcore.xb15_12.q)=0 v(xmacro.xcore.xb15_12.qb)={vdd} v(xmacro.xcore.xb15_13.q)=0 v(xmacro.xcore.xb15_13.qb)={vdd} v(xmacro.xcore.xb15_14.q)=0 v(xmacro.xcore.xb15_14.qb)={vdd} v(xmacro.xcore.xb15_15.q)=0 v(xmacro.xcore.xb15_15.qb)={vdd}
+.ic v(xmacro.xr0.x)={vdd} v(xmacro.xr1.x)={vdd} v(xmacro.xr2.x)={vdd} v(xmacro.xr3.x)={vdd}
+.ic v(xmacro.xr4.x)={vdd} v(xmacro.xr5.x)={vdd} v(xmacro.xr6.x)={vdd} v(xmacro.xr7.x)={vdd}
+.ic v(xmacro.xr8.x)={vdd} v(xmacro.xr9.x)={vdd} v(xmacro.xr10.x)={vdd} v(xmacro.xr11.x)={vdd}
+.ic v(xmacro.xr12.x)={vdd} v(xmacro.xr13.x)={vdd} v(xmacro.xr14.x)={vdd} v(xmacro.xr15.x)={vdd}
+
+.include ../cells/rhovell_macro.spice
+.include ../cells/rhovell_core.spice
+
+.option method=gear reltol=1e-4 klu
+.csparam supply={vdd}
+
+.control
+save i(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 100p 2.35u 0 5n
+
+* idle current, late in the stopped-clock window
+* The earlier half-window shows that the current has settled.
+meas tran i_early avg i(vdd) from=0.5u to=1u
+meas tran i_idle avg i(vdd) from=1u to=2u
+
+* charge of the five reads, one cycle each
+meas tran charge_reads integ i(vdd) from=2.1u to=2.35u
+
+* outputs at the end of the last read
+let read_errors = 0
+let last = length(time) - 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let output = v(q$bit)[last]
+  if output < supply / 2
+    let read_errors = read_errors + 1
+  end
+end
+
+* report
+let standby = -1e9 * i_idle
+let early = -1e9 * i_early
+let energy = -1e12 * charge_reads * supply / 5
+let dynamic = energy + 1e12 * i_idle * 50n * supply
+echo "i_standby_na = $&standby"
+echo "i_standby_early_na = $&early"
+echo "e_read_pj = $&energy"
+echo "e_read_dynamic_pj = $&dynamic"
+echo "read_errors = $&read_errors"
+.endc
+
+.end

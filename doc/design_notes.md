@@ -38,3 +38,32 @@ Status: open. The model selects the code per corner, so a larger step at ss
 means a lower code there. The band is to be shown by the model bench's droop
 figures (pending). A detector that trips at a fixed share of VDD near
 threshold needs a reference, which this first cut does not have.
+
+## Input latch output fall near its limit
+
+The first input latch drove Q with a 0.50 um nMOS and a 1.00 um pMOS. Into
+15 fF, Q fell in 0.96 ns at ss, 0.75 V, -40 C against a 1 ns budget. The
+driver is now 0.70/1.20 um, and Q falls in 0.76 ns there.
+
+## Word-line fall slow at ss
+
+With 0.30 um pMOS in the gating NAND2 and a 0.80 um nMOS in the driver, WWE
+to WWL fall took 1.42 ns at ss, 0.75 V, -40 C and the edge took 0.80 ns,
+because the weak NAND2 pull-up was slow to charge the driver's gate. The NAND2
+pMOS is now 0.60 um and the driver nMOS 1.00 um, giving 0.99 ns and 0.56 ns.
+
+## Headers turned off again with the clock held high
+
+With CLK held high after a write at sf, 0.75 V, 125 C, the droop timer node
+(TN), left floating near 0.2 V after the pulse, was recharged by the off reset
+pMOS in about 2.4 us. The TDONE inverter flipped back, the word-line window
+restarted, the headers turned off and stayed off, and VDDC floated down to
+0.43 V within 10 us (half_select bench, case with CLK held high).
+
+Cause: nothing held TN low once the pulse had ended.
+
+Fix: an nMOS keeper (0.15/1.00 um) gated by TD1 holds TN low from the end of
+the word-line window until CLK falls. It never adds to the timed charge, so
+the droop is unchanged (tt code 3: 25.4 % before, 25.4 % after). The project
+row stop_high_headers now holds the case at every corner, and the planted
+fault ctrl_timer_keeper_missing removes the keeper again.
