@@ -114,6 +114,11 @@ Cl15 q15 0 10f
 
 .control
 save v(clk) v(cen) v(wen) v(a0) v(d0) v(q0) v(q15) v(test_done) v(test_fail) v(fail_addr0) v(fail_addr1) v(fail_addr2) v(fail_addr3)
+
+* keep the usual time-step control
+* Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which
+* makes this run 1.6 times longer. The benches without bridges run at 7.
+set xtrtol=7
 tran 1n $&stop
 
 * read the status pins at the end of the run

@@ -84,7 +84,10 @@ Cl13 q13 0 10f
 Cl14 q14 0 10f
 Cl15 q15 0 10f
 
-.option method=gear reltol=1e-3 klu
+* solver
+* KLU stopped with 'timestep too small' in the clock buffer at sf, 0.75 V,
+* -40 C, where the default sparse solver runs through.
+.option method=gear reltol=1e-3
 .csparam code_used={code}
 .csparam code_source={code_from_model}
 .csparam stop={t_stop}

@@ -33,12 +33,51 @@ SystemVerilog, and every figure below comes from ngspice on the kit's models.
 
 ## Results
 
-Every figure is from a schematic simulation (no layout is drawn yet), at the
-code 3 that the benches use until the model selects one. A row of the
-specification that is not met, or whose bench or part does not exist yet, is
-listed in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/rhovell.toml` on a clean
+clone (the CI job), which simulates the schematic of every block with the
+estimated wire loads of `scripts/gen_levels.py`, at assist code 3. The
+specification's array rows ask for the extracted array at the code that the
+model selects; neither the layout nor the model exists yet, so those rows are
+met here on the schematic at code 3 only, and both parts stand in
+`signoff/pending`. Mismatch rows use the fixed seeds of the sign-off command.
 
-RESULTS_TABLE
+| row | figure | limit | corners | source |
+|---|---|---|---|---|
+| array_typical | 0 bit errors | 0 | tt, 1.2 V, 27 C | schematic |
+| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | schematic, code 3 |
+| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | schematic, code 3 |
+| read_access | 8.31 ns worst (ss) | at most 20 ns | all five, 0.75 V | schematic |
+| march_done, march_fail | DONE 1 (at 8.23 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | schematic macro, self-test in d_cosim |
+| wm_mean, wm_sigma | 161.3 mV, 13.3 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
+| goal wm_4sigma_mv | 107.9 mV | at least 50 mV | as above | schematic |
+| hsnm goals, mean minus 4 sigma | 250.7 mV (ff) to 288.1 mV (ss) | at least 80 mV | all five, 0.75 V, 125 C, 64 samples | schematic, one cell |
+| half_select | 0 flips, smallest held differential 483 mV (fs, -40 C) | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, one column |
+| half_select_mismatch | 0 flips | 0 | fs and ff, 125 C, 32 samples | schematic |
+| read_energy | 1.62 pJ | at most 2 pJ | tt, 1.2 V, 27 C | schematic macro |
+| standby_current | 21.5 nA | at most 200 nA | tt, 1.2 V, 27 C | schematic macro, from a transient |
+| bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
+| bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
+| bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
+| model_wm_agreement | not measured | at most 25 mV | | the model is not built |
+| array_0v70 (stretch) | 0 bit errors at ss, sf, fs, ff; access 13.5 ns (ss) | 0 | 0.7 V | schematic, code 3 |
+
+The project adds rows of its own in `signoff/rhovell.toml`:
+
+| row | figure | limit | why |
+|---|---|---|---|
+| rbl_worst_read | 0 read errors, RBL at 1315 mV | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
+| stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
+| wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
+| array_code_from_model | 0 | at least 1 | the array rows must run at the model's code; pending until the model exists |
+
+The self-test's stock flow counts routing and KLayout DRC markers, but it
+leaves out the kit's chip-level density and coverage rules, which judge a
+filled chip and not a small logic block. `bist_flow` prints their markers as
+`density_markers` (15 on the unfilled block).
+
+A row that is not met, or whose bench or part does not exist yet, is listed in
+`signoff/pending` with its reason, and so is every part of the specification
+that is not built yet.
 
 ## Getting started
 
@@ -113,4 +152,32 @@ must read it before you release TEST.
 
 ## Run time
 
-RUN_TIME
+The figures are from this machine (8 cores), with one thread for each ngspice
+run.
+
+| run | wall time | note |
+|---|---|---|
+| trimmed_array at ff, 1.32 V (`signoff sim ... --corner ff --at vdd=1.32 -j 1`) | 15.5 min | with KLU, while four other runs shared the machine |
+| trimmed_array at sf, 0.75 V, sparse solver | 18.0 min | the solver that the bench now uses |
+| march at tt (whole March C-, about 8.3 us) | about 45 min | with `xtrtol = 7`, beside one other run |
+| whole CI (`.ci/run`) | 63 min | the first whole run (spec check 3,585 s, faults 161 s), in which march timed out at its former 45-minute limit and trimmed_array at sf, 0.75 V still used KLU; signoff runs 16 trimmed_array runs, 64 wm, 80 half_select and 320 hsnm runs, and the two faults |
+
+The heavy runs are far over six CPU-minutes. A time point of the macro costs
+about 23 ms of device evaluation for its 3,700 PSP transistors, and a cycle
+needs about 125 time points. These were tried to shorten the runs:
+
+- A maximum step of 1 ns in place of 20 ps, which leaves the step control to
+  ngspice. It is in the benches.
+- KLU in place of the sparse solver. It cut the column benches' time by half
+  and is kept there, but in trimmed_array it stopped with 'timestep too small'
+  in the bench's clock buffer at sf, 0.75 V and at tt, 0.7 V, so that bench
+  uses the sparse solver.
+- The trapezoidal method, which stopped with 'timestep too small' at 0.75 V.
+- trtol = 20 and reltol = 2e-3, which saved 14 % to 26 % of the iterations
+  of a 400 ns window. They were not taken, because they loosen the accuracy
+  of the access time for a small gain.
+- In the march bench, `xtrtol = 7`, because an XSPICE device otherwise sets
+  trtol to 1 for the whole circuit.
+
+The checkerboard cannot be shortened: the rows ask for the pattern and its
+inverse in all 16 words, which is 64 accesses at 20 MHz.
