@@ -85,9 +85,10 @@ Cl14 q14 0 10f
 Cl15 q15 0 10f
 
 * solver
-* KLU stopped with 'timestep too small' in the clock buffer at sf, 0.75 V,
-* -40 C, where the default sparse solver runs through.
-.option method=gear reltol=1e-3
+* Both solvers stop with 'timestep too small' at one corner: KLU in the clock
+* buffer at sf, 0.75 V, -40 C, and the sparse solver on CLK at tt, 0.75 V.
+* KLU passes every other corner and is the faster, so it is kept.
+.option method=gear reltol=1e-3 klu
 .csparam code_used={code}
 .csparam code_source={code_from_model}
 .csparam stop={t_stop}

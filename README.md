@@ -5,8 +5,9 @@ IHP SG13G2, built from sg13_lv_nmos and sg13_lv_pmos alone. It writes and reads
 from 0.75 V to 1.32 V and from -40 C to 125 C at 20 MHz. A write assist droops
 each column's cell supply by a 2-bit code, so that slow dice still write at
 0.75 V, and a March C- self-test lets a tester find each die's minimum supply
-and the code to program. The circuit is hand-written SPICE, the self-test is
-SystemVerilog, and every figure below comes from ngspice on the kit's models.
+and the code to program. The circuit is hand-written SPICE and the self-test is
+SystemVerilog. The circuit figures below come from ngspice on the kit's models,
+and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -44,9 +45,9 @@ met here on the schematic at code 3 only, and both parts stand in
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
 | array_typical | 0 bit errors | 0 | tt, 1.2 V, 27 C | schematic |
-| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | schematic, code 3 |
+| array_0v75 | 0 bit errors at tt, ss, fs, ff; sf gives no value (ngspice stops, see below) | 0 | all five, 0.75 V | schematic, code 3 |
 | array_1v32 | 0 bit errors | 0 | all five, 1.32 V | schematic, code 3 |
-| read_access | 8.31 ns worst (ss) | at most 20 ns | all five, 0.75 V | schematic |
+| read_access | 8.31 ns worst (ss); sf gives no value | at most 20 ns | all five, 0.75 V | schematic |
 | march_done, march_fail | DONE 1 (at 8.23 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | schematic macro, self-test in d_cosim |
 | wm_mean, wm_sigma | 161.3 mV, 13.3 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
 | goal wm_4sigma_mv | 107.9 mV | at least 50 mV | as above | schematic |
@@ -158,9 +159,9 @@ run.
 | run | wall time | note |
 |---|---|---|
 | trimmed_array at ff, 1.32 V (`signoff sim ... --corner ff --at vdd=1.32 -j 1`) | 15.5 min | with KLU, while four other runs shared the machine |
-| trimmed_array at sf, 0.75 V, sparse solver | 18.0 min | the solver that the bench now uses |
+| trimmed_array at sf, 0.75 V, sparse solver | 18.0 min | 0 bit errors, 5.13 ns |
 | march at tt (whole March C-, about 8.3 us) | about 45 min | with `xtrtol = 7`, beside one other run |
-| whole CI (`.ci/run`) | 63 min | the first whole run (spec check 3,585 s, faults 161 s), in which march timed out at its former 45-minute limit and trimmed_array at sf, 0.75 V still used KLU; signoff runs 16 trimmed_array runs, 64 wm, 80 half_select and 320 hsnm runs, and the two faults |
+| whole CI (`.ci/run`) | 63 min | the first whole run (spec check 3,585 s, faults 161 s), in which march timed out at its former 45-minute limit; signoff runs 16 trimmed_array runs, 64 wm, 80 half_select and 320 hsnm runs, and the two faults |
 
 The heavy runs are far over six CPU-minutes. A time point of the macro costs
 about 23 ms of device evaluation for its 3,700 PSP transistors, and a cycle
@@ -168,10 +169,12 @@ needs about 125 time points. These were tried to shorten the runs:
 
 - A maximum step of 1 ns in place of 20 ps, which leaves the step control to
   ngspice. It is in the benches.
-- KLU in place of the sparse solver. It cut the column benches' time by half
-  and is kept there, but in trimmed_array it stopped with 'timestep too small'
-  in the bench's clock buffer at sf, 0.75 V and at tt, 0.7 V, so that bench
-  uses the sparse solver.
+- KLU in place of the sparse solver. It cut the column benches' time by half.
+  In trimmed_array it stops with 'timestep too small' in the bench's clock
+  buffer at sf, 0.75 V (and at tt, 0.7 V, a stretch row). The sparse solver
+  runs that corner through (0 bit errors, 5.13 ns, from `signoff sim` at sf,
+  0.75 V) but stops on CLK at tt, 0.75 V. KLU is kept, and array_0v75 and
+  read_access stay pending on the sf run until the bench runs at every corner.
 - The trapezoidal method, which stopped with 'timestep too small' at 0.75 V.
 - trtol = 20 and reltol = 2e-3, which saved 14 % to 26 % of the iterations
   of a 400 ns window. They were not taken, because they loosen the accuracy

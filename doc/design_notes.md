@@ -67,3 +67,14 @@ the word-line window until CLK falls. It never adds to the timed charge, so
 the droop is unchanged (tt code 3: 25.4 % before, 25.4 % after). The project
 row stop_high_headers now holds the case at every corner, and the planted
 fault ctrl_timer_keeper_missing removes the keeper again.
+
+## Checkerboard bench stops in the solver at one corner
+
+The trimmed_array bench stops with 'timestep too small' at sf, 0.75 V, -40 C
+with KLU (in the bench's clock buffer, 1.03 us into the run), and at
+tt, 0.75 V with the sparse solver (on CLK, 12 ns into the run). The macro
+itself works at sf, 0.75 V: the sparse-solver run gave 0 bit errors and a
+5.13 ns access. The cause is not found yet. The cells start from the
+operating point, which may leave some of them near their metastable point,
+and setting their states with .ic is the next thing to try. The bench keeps
+KLU, and array_0v75 and read_access are pending on the sf run.
