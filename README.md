@@ -34,9 +34,11 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from `signoff run signoff/rhovell.toml` on a clean
-clone (the CI job), which simulates the schematic of every block with the
-estimated wire loads of `scripts/gen_levels.py`, at assist code 3. The
+The figures below come from the first whole `signoff run signoff/rhovell.toml`
+on a clean clone (the CI job), which simulates the schematic of every block
+with the estimated wire loads of `scripts/gen_levels.py`, at assist code 3.
+The march figures come from `signoff sim signoff/rhovell.toml march` at tt,
+because that whole run stopped the march at its former 45-minute limit. The
 specification's array rows ask for the extracted array at the code that the
 model selects; neither the layout nor the model exists yet, so those rows are
 met here on the schematic at code 3 only, and both parts stand in
