@@ -39,7 +39,8 @@ Xdec al al al al wwe rph
 + vdd 0 rhovell_rowdec
 Xassist hdr pdp wa0 wa1 vddc vdd 0 rhovell_assist
 Xdriver dl wde wbl wblb 0 vdd 0 rhovell_wdrv
-Xread rbl pre_n rph q_out vdd 0 rhovell_rdpath
+Xprecharge rbl pre_n vdd rhovell_precharge
+Xread rbl rph q_out vdd 0 rhovell_rdpath
 
 * output load
 Xload q_load q_out vdd 0 sg13g2_inv_1

@@ -1,10 +1,6 @@
 * Rhovell read path, one column
 
-.subckt rhovell_rdpath RBL PRE_N RPH Q VDD VSS
-
-* precharge RBL
-* Restores a fully discharged RBL to 95 % within 5 ns at ss, 0.75 V, -40 C.
-XPPRE RBL PRE_N VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
+.subckt rhovell_rdpath RBL RPH Q VDD VSS
 
 * sense RBL with a high trip point
 * Wide pMOS against a narrow nMOS puts the trip above mid-supply, so SO

@@ -25,7 +25,7 @@ def bus(name, count):
 def core():
     ports = " ".join([bus("WWL", ROWS), bus("RWL", ROWS), bus("WBL", COLUMNS),
                       bus("WBLB", COLUMNS), bus("RBL", COLUMNS),
-                      "HDR PDP WA0 WA1 VDD VSS"])
+                      "HDR PDP WA0 WA1 PRE_N VDD VSS"])
     lines = [HEADER.format(title="Rhovell core"), f".subckt rhovell_core {ports}", ""]
 
     lines.append("* bitcells, one word a row")
@@ -39,6 +39,11 @@ def core():
     lines.append("* column assist")
     for column in range(COLUMNS):
         lines.append(f"XA{column} HDR PDP WA0 WA1 VDDC{column} VDD VSS rhovell_assist")
+    lines.append("")
+
+    lines.append("* read bitline precharge")
+    for column in range(COLUMNS):
+        lines.append(f"XP{column} RBL{column} PRE_N VDD rhovell_precharge")
     lines.append("")
 
     lines.append("* estimated wire loads")
@@ -84,13 +89,13 @@ def macro():
     lines.append("* array core")
     core_ports = " ".join([bus("WWL", ROWS), bus("RWL", ROWS), bus("WBL", COLUMNS),
                            bus("WBLB", COLUMNS), bus("RBL", COLUMNS),
-                           "HDR PDP WA0 WA1 VDD VSS"])
+                           "HDR PDP WA0 WA1 PRE_N VDD VSS"])
     lines.append(f"XCORE {core_ports} rhovell_core")
     lines.append("")
 
     lines.append("* read paths")
     for column in range(COLUMNS):
-        lines.append(f"XR{column} RBL{column} PRE_N RPH Q{column} VDD VSS rhovell_rdpath")
+        lines.append(f"XR{column} RBL{column} RPH Q{column} VDD VSS rhovell_rdpath")
     lines.append("")
 
     lines.append("* estimated wire loads of the periphery")
