@@ -7,11 +7,8 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire estimates at about 0.2 fF/um for Metal2 and Metal3, on a bitcell
-# pitch of 2.6 um across and 1.9 um down. The drawn core replaces them
-# with extracted capacitance.
-ROW_WIRE_FF = 8
-COLUMN_WIRE_FF = 6
+# Wire estimates of the periphery at about 0.2 fF/um. The drawn core
+# brings its own extracted wire capacitance.
 PERIPHERY_WIRE_FF = 9
 LATCH_ENABLE_WIRE_FF = 12
 
@@ -46,14 +43,7 @@ def core():
         lines.append(f"XP{column} RBL{column} PRE_N VDD rhovell_precharge")
     lines.append("")
 
-    lines.append("* estimated wire loads")
-    for row in range(ROWS):
-        lines.append(f"CWWL{row} WWL{row} VSS {ROW_WIRE_FF}f")
-        lines.append(f"CRWL{row} RWL{row} VSS {ROW_WIRE_FF}f")
-    for column in range(COLUMNS):
-        for net in ("WBL", "WBLB", "RBL", "VDDC"):
-            lines.append(f"C{net}{column} {net}{column} VSS {COLUMN_WIRE_FF}f")
-    lines += ["", ".ends rhovell_core", ""]
+    lines += [".ends rhovell_core", ""]
     return "\n".join(lines)
 
 

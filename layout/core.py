@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+"""Rhovell core layout"""
+
+import os
+import pathlib
+import sys
+
+KLAYOUT_PYTHON = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/gds/rhovell_core.gds"
+
+ROWS = 16
+COLUMNS = 16
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "pSD": (14, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+}
+
+# rule values (um), from the SG13G2 layout rules
+CONT = 0.16                  # Cnt.a
+POLY_ENCLOSURE = 0.07        # Cnt.d
+CONT_POLY_TO_ACTIV = 0.14    # Cnt.e
+VIA = 0.19                   # V1.a, Vn.a
+TOP_VIA = 0.42               # TV1.a
+TOP_VIA_ENCLOSURE = 0.42     # TV1.d
+TOP_METAL_WIDTH = 1.64       # TM1.a
+NWELL_ENCLOSURE = 0.31       # NW.c
+PSD_ENCLOSURE = 0.18         # as the pMOS PCell draws it, so the rows' pSD merge (pSD.b)
+PSD_ENCLOSURE_Y = 0.225
+TAP_LENGTH = 0.55            # ntap1 nBuLay at least 1 um both ways, NBL.a
+PTAP_SIZE = (0.42, 0.48)     # pSD.k area, pSD.j 0.3 from the PD gates
+
+# drawn widths (um)
+POLY_PAD = 0.30              # CONT + 2 * POLY_ENCLOSURE
+M1_CONT_PAD = (0.35, 0.26)   # poly contact with Via1 above, M1.c1 and M1.d
+M1_VIA_PAD = (0.29, 0.32)    # Via1 on a diffusion contact, V1.c1 and M1.d
+MN_VIA_PAD = (0.44, 0.33)    # Metal2 to Metal4 via landing, Mn.d area 0.144
+RAIL = 0.30
+M2_LINE = 0.20
+M3_LINE = 0.24
+STRIPE = 0.50
+STRIPE_X = 1.15              # supply stripes, outside the array
+
+# bitcell frame (um)
+CELL_WIDTH = 6.60
+CELL_HEIGHT = 2.60
+NMOS_Y = 0.45                # bottom of the nMOS row
+WWL_Y = 1.09                 # pass-gate contacts and WWL
+RWL_Y = 1.55                 # read-gate and Q contacts and RWL
+PMOS_Y = 1.95                # bottom of the pull-up row
+AXIS = 4.13                  # mirror line of the two inverters
+GATE_PITCH = 1.21            # PD0 gate to PD1 gate
+
+# column foot (um), y below the array
+FOOT_LEG_Y = -0.70           # bottom of the leg row
+FOOT_PDP_Y = -0.94
+FOOT_SWITCH_Y = -2.05        # bottom of the code switch row
+FOOT_WA0_Y = -2.37
+FOOT_WA1_Y = -2.83
+FOOT_NWELL_TOP = -3.00
+FOOT_PMOS_TOP = -3.35
+FOOT_HDR_Y = -4.70
+FOOT_PRE_Y = -5.16
+FOOT_VDD_Y = -5.70
+FOOT_BOTTOM = -6.30
+
+# column tracks on Metal3, x within a column
+RBL_X = 0.15
+WBL_X = 2.19
+VDDC_X = AXIS
+WBLB_X = 2 * AXIS - WBL_X
+
+# MIM capacitors over the array (um)
+MIM_SIDE = 8.0
+MIM_M5_MARGIN = 0.6
+ISLAND = 1.2
+ISLAND_GAP = 0.6
+CAP_ROW_Y = (2.80, 14.00)    # bottom of each row's Metal5 plate
+STRAP = 1.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+devices = {}
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def centred(cell, name, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def wire(cell, name, x1, y1, x2, y2, width):
+    if x1 == x2:
+        box(cell, name, x1 - width / 2, y1, x2 + width / 2, y2)
+    else:
+        box(cell, name, x1, y1 - width / 2, x2, y2 + width / 2)
+
+
+def device(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in devices:
+        devices[key] = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return devices[key]
+
+
+def extent(pcell, name):
+    result = db.DBox()
+    for shape in pcell.each_shape(layer[name]):
+        result += shape.dbbox()
+    return result
+
+
+class Placed:
+    """A PCell placed at x, y (its diffusion's lower left), mirrored in x if asked."""
+
+    def __init__(self, parent, pcell, x, y, mirror=False):
+        active = extent(pcell, "Activ")
+        if mirror:
+            trans = db.DTrans(db.DTrans.M90, x + active.right, y)
+        else:
+            trans = db.DTrans(x, y)
+        parent.insert(db.DCellInstArray(pcell.cell_index(), trans))
+        contacts = {round(shape.dbbox().center().x, 3) for shape in pcell.each_shape(layer["Cont"])}
+        gates = {round(shape.dbbox().center().x, 3) for shape in pcell.each_shape(layer["GatPoly"])}
+        self.columns = sorted(round((trans * db.DPoint(c, 0)).x, 3) for c in contacts)
+        self.gates = sorted(round((trans * db.DPoint(g, 0)).x, 3) for g in gates)
+        active = trans * active
+        self.bottom, self.top = active.bottom, active.top
+        self.left, self.right = active.left, active.right
+        poly = trans * extent(pcell, "GatPoly")
+        self.poly_bottom, self.poly_top = poly.bottom, poly.top
+
+
+def poly_contact(cell, x, y, via=False):
+    """A contacted poly pad centred at x, y, with Via1 onto Metal2 if asked."""
+    centred(cell, "GatPoly", x, y, POLY_PAD)
+    centred(cell, "Cont", x, y, CONT)
+    centred(cell, "Metal1", x, y, *M1_CONT_PAD)
+    if via:
+        centred(cell, "Via1", x, y, VIA)
+
+
+def via_up(cell, x, y, top):
+    """Vias from a Metal1 contact column at x, y up to Metal2 or Metal3."""
+    centred(cell, "Metal1", x, y, *M1_VIA_PAD)
+    centred(cell, "Via1", x, y, VIA)
+    centred(cell, "Metal2", x, y, *MN_VIA_PAD)
+    if top == "Metal3":
+        centred(cell, "Via2", x, y, VIA)
+
+
+def stack(cell, x, y, low, high):
+    """A via stack between two metals at x, y, each metal with a landing pad."""
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    for index in range(order.index(low), order.index(high)):
+        centred(cell, vias[index], x, y, VIA)
+        for metal in order[index:index + 2]:
+            pad = M1_VIA_PAD if metal == "Metal1" else MN_VIA_PAD
+            centred(cell, metal, x, y, *pad)
+
+
+def draw_bitcell():
+    cell = layout.create_cell("rhovell_bitcell")
+    pd_cell = device("nmos", w="0.3u", l="0.13u", ng=1)
+    pg_cell = device("nmos", w="0.22u", l="0.13u", ng=1)
+    read_cell = device("nmos", w="0.4u", l="0.13u", ng=1)
+    pu_cell = device("pmos", w="0.15u", l="0.2u", ng=1)
+
+    # read stack, then the two mirrored halves
+    rpg = Placed(cell, read_cell, 0.0, NMOS_Y)
+    rpd = Placed(cell, read_cell, rpg.right + 0.21, NMOS_Y)
+    pg0 = Placed(cell, pg_cell, rpd.right + 0.21, NMOS_Y)
+    pd0 = Placed(cell, pd_cell, pg0.right + 0.21, NMOS_Y)
+    gate0 = pd0.gates[0]
+    gate1 = gate0 + GATE_PITCH
+    pd1 = Placed(cell, pd_cell, 2 * AXIS - pd0.right, NMOS_Y, mirror=True)
+    pg1 = Placed(cell, pg_cell, 2 * AXIS - pg0.right, NMOS_Y, mirror=True)
+    offset = extent(pu_cell, "GatPoly").center().x
+    pu_width = extent(pu_cell, "Activ").right
+    pu0 = Placed(cell, pu_cell, gate0 - offset, PMOS_Y)
+    pu1 = Placed(cell, pu_cell, gate1 + offset - pu_width, PMOS_Y, mirror=True)
+    assert abs(pd1.gates[0] - gate1) < 1e-6 and abs(pu1.gates[0] - gate1) < 1e-6
+
+    contact_y = NMOS_Y + 0.15
+    pmos_contact_y = PMOS_Y + 0.15
+
+    # rails and wells
+    wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
+    wire(cell, "Metal1", 0, CELL_HEIGHT, CELL_WIDTH, CELL_HEIGHT, RAIL)
+    box(cell, "NWell", 0, PMOS_Y - NWELL_ENCLOSURE, CELL_WIDTH, CELL_HEIGHT)
+    box(cell, "pSD", pu0.left - PSD_ENCLOSURE, PMOS_Y - PSD_ENCLOSURE_Y, pu1.right + PSD_ENCLOSURE, CELL_HEIGHT)
+    tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
+    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(0.30, CELL_HEIGHT - TAP_LENGTH / 2)))
+    tap_p = device("ptap1", w=f"{PTAP_SIZE[0]}u", l=f"{PTAP_SIZE[1]}u")
+    cell.insert(db.DCellInstArray(tap_p.cell_index(), db.DTrans(AXIS - PTAP_SIZE[0] / 2, -PTAP_SIZE[1] / 2)))
+
+    # word lines
+    wire(cell, "Metal2", 0, WWL_Y, CELL_WIDTH, WWL_Y, M2_LINE)
+    wire(cell, "Metal2", 0, RWL_Y, CELL_WIDTH, RWL_Y, M2_LINE)
+
+    # source straps to VSS
+    for x in (rpd.columns[1], pd0.columns[1], pd1.columns[0]):
+        wire(cell, "Metal1", x, 0, x, contact_y, CONT)
+
+    # read stack middle node
+    wire(cell, "Metal1", rpg.columns[1], contact_y, rpd.columns[0], contact_y, CONT)
+
+    # bit lines and read bit line onto Metal3
+    for x in (rpg.columns[0], pg0.columns[0], pg1.columns[1]):
+        via_up(cell, x, contact_y, "Metal3")
+
+    # gates: pass gates onto WWL, read gate onto RWL
+    for placed in (pg0, pg1):
+        x = placed.gates[0]
+        wire(cell, "GatPoly", x, placed.poly_top - 0.05, x, WWL_Y, 0.13)
+        poly_contact(cell, x, WWL_Y, via=True)
+    x = rpg.gates[0]
+    wire(cell, "GatPoly", x, rpg.poly_top - 0.05, x, RWL_Y, 0.13)
+    poly_contact(cell, x, RWL_Y, via=True)
+
+    # inverter gates, PD to PU, as wide as the PU gate to avoid notches at the pads
+    for gate in (gate0, gate1):
+        wire(cell, "GatPoly", gate, pd0.poly_top - 0.05, gate, pu0.poly_bottom + 0.05, 0.20)
+
+    # storage node Q: PG0, PD0 and PU0 drains, RPD gate, PD1/PU1 gate
+    q_x = pg0.columns[1] + 0.19
+    half = CONT / 2
+    box(cell, "Metal1", pg0.columns[1] - half, NMOS_Y, pd0.columns[0] + half, NMOS_Y + 0.30)
+    wire(cell, "Metal1", q_x, contact_y, q_x, pmos_contact_y, CONT)
+    box(cell, "Metal1", q_x - half, PMOS_Y + 0.02, pu0.columns[0] + half, PMOS_Y + 0.28)
+    x = rpd.gates[0]
+    wire(cell, "GatPoly", x, rpd.poly_top - 0.05, x, RWL_Y, 0.13)
+    poly_contact(cell, x, RWL_Y)
+    poly_contact(cell, gate1, RWL_Y)
+    wire(cell, "Metal1", x, RWL_Y, gate1, RWL_Y, M1_CONT_PAD[1])
+
+    # storage node QB, the mirror image
+    qb_x = 2 * AXIS - q_x
+    box(cell, "Metal1", pd1.columns[1] - half, NMOS_Y, pg1.columns[0] + half, NMOS_Y + 0.30)
+    wire(cell, "Metal1", qb_x, contact_y, qb_x, pmos_contact_y, CONT)
+    box(cell, "Metal1", pu1.columns[1] - half, PMOS_Y + 0.02, qb_x + half, PMOS_Y + 0.28)
+    poly_contact(cell, gate0, WWL_Y)
+    wire(cell, "Metal1", gate0, WWL_Y, qb_x, WWL_Y, M1_CONT_PAD[1])
+
+    # column supply VDDC onto Metal3
+    wire(cell, "Metal1", pu0.columns[1], pmos_contact_y, pu1.columns[0], pmos_contact_y, 0.32)
+    via_up(cell, VDDC_X, pmos_contact_y, "Metal3")
+
+    # column lines on Metal3
+    for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
+        wire(cell, "Metal3", x, 0, x, CELL_HEIGHT, M3_LINE)
+    return cell
+
+
+def draw_foot():
+    cell = layout.create_cell("rhovell_foot")
+    switch_cell = device("nmos", w="0.6u", l="0.13u", ng=1)
+    leg_cell = device("nmos", w="0.15u", l="0.6u", ng=1)
+    header_cell = device("pmos", w="2u", l="0.13u", ng=2)
+    precharge_cell = device("pmos", w="0.8u", l="0.13u", ng=1)
+
+    # rails and well
+    wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
+    wire(cell, "Metal1", 0, FOOT_VDD_Y, CELL_WIDTH, FOOT_VDD_Y, RAIL)
+    box(cell, "NWell", 0, FOOT_NWELL_TOP, CELL_WIDTH, FOOT_BOTTOM)
+    tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
+    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(1.60, FOOT_VDD_Y - TAP_LENGTH / 2)))
+
+    # control lines
+    for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_HDR_Y, FOOT_PRE_Y):
+        wire(cell, "Metal2", 0, y, CELL_WIDTH, y, M2_LINE)
+
+    # legs and their code switches, one stack each
+    switch_inputs = (FOOT_WA0_Y, FOOT_WA1_Y, FOOT_WA1_Y)
+    sources = []
+    for index, leg_x in enumerate((0.60, 2.35, 4.55)):
+        leg = Placed(cell, leg_cell, leg_x, FOOT_LEG_Y)
+        switch = Placed(cell, switch_cell, leg.columns[1] - 0.66, FOOT_SWITCH_Y)
+        leg_y = leg.bottom + 0.15
+        switch_y = switch.bottom + 0.30
+        wire(cell, "Metal1", leg.columns[0], leg_y, leg.columns[0], 0, CONT)
+        wire(cell, "GatPoly", leg.gates[0], leg.poly_bottom + 0.05, leg.gates[0], FOOT_PDP_Y, 0.13)
+        poly_contact(cell, leg.gates[0], FOOT_PDP_Y, via=True)
+        wire(cell, "Metal1", leg.columns[1], leg_y, switch.columns[1], switch_y, CONT)
+        gate_y = switch_inputs[index]
+        wire(cell, "GatPoly", switch.gates[0], switch.poly_bottom + 0.05, switch.gates[0], gate_y, 0.13)
+        poly_contact(cell, switch.gates[0], gate_y, via=True)
+        centred(cell, "Metal1", switch.columns[0], switch_y, *M1_VIA_PAD)
+        centred(cell, "Via1", switch.columns[0], switch_y, VIA)
+        sources.append((switch.columns[0], switch_y))
+
+    # switch sources onto VDDC through a Metal2 strap
+    left, right = sources[0][0], sources[-1][0]
+    y = sources[0][1]
+    box(cell, "Metal2", left - MN_VIA_PAD[0] / 2, y - MN_VIA_PAD[1] / 2,
+        right + MN_VIA_PAD[0] / 2, y + MN_VIA_PAD[1] / 2)
+    centred(cell, "Via2", VDDC_X, y, VIA)
+
+    # header, drain under VDDC, both gates onto HDR
+    header_width = extent(header_cell, "Activ")
+    header = Placed(cell, header_cell, VDDC_X - header_width.center().x,
+                    FOOT_PMOS_TOP - header_width.height())
+    via_up(cell, header.columns[1], (header.bottom + header.top) / 2, "Metal3")
+    for x in (header.columns[0], header.columns[2]):
+        wire(cell, "Metal1", x, (header.bottom + header.top) / 2, x, FOOT_VDD_Y, CONT)
+    for x in header.gates:
+        wire(cell, "GatPoly", x, header.poly_bottom + 0.05, x, FOOT_HDR_Y, 0.13)
+    wire(cell, "GatPoly", header.gates[0] - 0.065, FOOT_HDR_Y, header.gates[1] + 0.065, FOOT_HDR_Y, POLY_PAD)
+    poly_contact(cell, header.columns[1], FOOT_HDR_Y, via=True)
+
+    # RBL precharge, drain under RBL, gate pad beside the drain
+    precharge_size = extent(precharge_cell, "Activ")
+    precharge = Placed(cell, precharge_cell, 0, FOOT_PMOS_TOP - precharge_size.height())
+    via_up(cell, precharge.columns[0], (precharge.bottom + precharge.top) / 2, "Metal3")
+    x = precharge.columns[1]
+    wire(cell, "Metal1", x, (precharge.bottom + precharge.top) / 2, x, FOOT_VDD_Y, CONT)
+    x = precharge.gates[0]
+    wire(cell, "GatPoly", x, precharge.poly_bottom + 0.05, x, FOOT_PRE_Y, 0.13)
+    wire(cell, "GatPoly", precharge.columns[0], FOOT_PRE_Y, x + 0.065, FOOT_PRE_Y, POLY_PAD)
+    poly_contact(cell, precharge.columns[0], FOOT_PRE_Y, via=True)
+
+    # column lines on Metal3
+    for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
+        wire(cell, "Metal3", x, FOOT_BOTTOM, x, 0, M3_LINE)
+    return cell
+
+
+def label(cell, name, text, x, y, width, height):
+    centred(cell, name, x, y, width, height)
+    cell.shapes(layer[name]).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def row_y(row, offset):
+    """The y of a line at offset within the bitcell, in the array frame."""
+    if row % 2:
+        return (row + 1) * CELL_HEIGHT - offset
+    return row * CELL_HEIGHT + offset
+
+
+def draw_capacitors(top):
+    """One MIM capacitor per column over the array, even columns below, odd above."""
+    mim = device("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+    plate = MIM_SIDE + 2 * MIM_M5_MARGIN
+    for column in range(COLUMNS):
+        x = column * CELL_WIDTH + VDDC_X
+        bottom = CAP_ROW_Y[column % 2]
+        top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(x - MIM_SIDE / 2, bottom + MIM_M5_MARGIN)))
+        if column % 2:
+            island_y = bottom + plate + ISLAND_GAP + ISLAND / 2
+        else:
+            island_y = bottom - ISLAND_GAP - ISLAND / 2
+        mim_centre = bottom + plate / 2
+
+        # top plate to this column's VDDC
+        reach = TOP_VIA / 2 + TOP_VIA_ENCLOSURE
+        tab_end = island_y + reach if column % 2 else island_y - reach
+        wire(top, "TopMetal1", x, min(tab_end, mim_centre), x, max(tab_end, mim_centre), TOP_METAL_WIDTH)
+        centred(top, "Metal5", x, island_y, ISLAND)
+        centred(top, "TopVia1", x, island_y, TOP_VIA)
+        centred(top, "Via4", x, island_y, VIA)
+        centred(top, "Metal4", x, island_y, *MN_VIA_PAD)
+        centred(top, "Via3", x, island_y, VIA)
+
+    # bottom plates to VSS
+    left = -STRIPE_X
+    for index, bottom in enumerate(CAP_ROW_Y):
+        y = bottom + (MIM_SIDE + 2 * MIM_M5_MARGIN) / 2
+        last = (COLUMNS - 2 + index) * CELL_WIDTH + VDDC_X
+        wire(top, "Metal5", left - MN_VIA_PAD[0] / 2, y, last, y, STRAP)
+        stack(top, left, y, "Metal3", "Metal5")
+
+
+def main():
+    bitcell = draw_bitcell()
+    foot = draw_foot()
+    top = layout.create_cell("rhovell_core")
+    width = COLUMNS * CELL_WIDTH
+    height = ROWS * CELL_HEIGHT
+
+    # array, rows mirrored in y
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            x = column * CELL_WIDTH
+            if row % 2:
+                trans = db.DTrans(db.DTrans.M0, x, (row + 1) * CELL_HEIGHT)
+            else:
+                trans = db.DTrans(x, row * CELL_HEIGHT)
+            top.insert(db.DCellInstArray(bitcell.cell_index(), trans))
+
+    # column feet
+    for column in range(COLUMNS):
+        top.insert(db.DCellInstArray(foot.cell_index(), db.DTrans(column * CELL_WIDTH, 0)))
+
+    # supply stripes: VSS on the left, VDD on the right
+    vss_x, vdd_x = -STRIPE_X, width + STRIPE_X
+    wire(top, "Metal3", vss_x, FOOT_BOTTOM, vss_x, height, STRIPE)
+    wire(top, "Metal3", vdd_x, FOOT_BOTTOM, vdd_x, height, STRIPE)
+    for y in [2 * k * CELL_HEIGHT for k in range(ROWS // 2 + 1)]:
+        wire(top, "Metal1", vss_x - M1_VIA_PAD[0] / 2, y, 0, y, RAIL)
+        stack(top, vss_x, y, "Metal1", "Metal3")
+    for y in [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)] + [FOOT_VDD_Y]:
+        wire(top, "Metal1", width, y, vdd_x + M1_VIA_PAD[0] / 2, y, RAIL)
+        stack(top, vdd_x, y, "Metal1", "Metal3")
+
+    draw_capacitors(top)
+
+    # port labels
+    for row in range(ROWS):
+        label(top, "Metal2.pin", f"WWL{row}", 0.3, row_y(row, WWL_Y), 0.4, M2_LINE)
+        label(top, "Metal2.pin", f"RWL{row}", 0.3, row_y(row, RWL_Y), 0.4, M2_LINE)
+    for column in range(COLUMNS):
+        x = column * CELL_WIDTH
+        for name, offset in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X)):
+            label(top, "Metal3.pin", f"{name}{column}", x + offset, FOOT_BOTTOM + 0.25, M3_LINE, 0.4)
+    for name, y in (("PDP", FOOT_PDP_Y), ("WA0", FOOT_WA0_Y), ("WA1", FOOT_WA1_Y),
+                    ("HDR", FOOT_HDR_Y), ("PRE_N", FOOT_PRE_Y)):
+        label(top, "Metal2.pin", name, 0.3, y, 0.4, M2_LINE)
+    label(top, "Metal3.pin", "VSS", vss_x, FOOT_BOTTOM + 0.25, STRIPE, 0.4)
+    label(top, "Metal3.pin", "VDD", vdd_x, FOOT_BOTTOM + 0.25, STRIPE, 0.4)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
