@@ -1,10 +1,11 @@
 # Rhovell build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated cosim demo pytest signoff test clean
+.PHONY: all generated check-generated cosim layout layout-png demo pytest signoff test clean
 
 all: generated cosim
 
@@ -21,6 +22,13 @@ check-generated:
 cosim:
 	sh scripts/build_bist_cosim.sh
 
+# drawn core, and its picture
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # the main job: checkerboard at typical
 demo: check-generated
 	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --at vdd=1.2 --samples 0
@@ -29,7 +37,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: check-generated cosim
+signoff: check-generated cosim layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
