@@ -51,31 +51,32 @@ STRIPE = 0.50
 STRIPE_X = 1.15              # supply stripes, outside the array
 
 # bitcell frame (um)
-CELL_WIDTH = 6.60
+CELL_WIDTH = 5.40
 CELL_HEIGHT = 2.60
 NMOS_Y = 0.45                # bottom of the nMOS row
 WWL_Y = 1.09                 # pass-gate contacts and WWL
 RWL_Y = 1.55                 # read-gate and Q contacts and RWL
 PMOS_Y = 1.95                # bottom of the pull-up row
-AXIS = 4.13                  # mirror line of the two inverters
-GATE_PITCH = 1.21            # PD0 gate to PD1 gate
+AXIS = 3.27                  # mirror line of the two inverters
+ACTIV_SPACE = 0.21           # Act.b
+Q_STRIP_OFFSET = 0.20        # storage node strap, clear of the inverter gate pad
 
 # column foot (um), y below the array
-FOOT_LEG_Y = -0.70           # bottom of the leg row
-FOOT_PDP_Y = -0.94
-FOOT_SWITCH_Y = -2.05        # bottom of the code switch row
-FOOT_WA0_Y = -2.37
-FOOT_WA1_Y = -2.83
-FOOT_NWELL_TOP = -3.00
-FOOT_PMOS_TOP = -3.35
-FOOT_HDR_Y = -4.70
-FOOT_PRE_Y = -5.16
-FOOT_VDD_Y = -5.70
-FOOT_BOTTOM = -6.30
+FOOT_LEG_Y = -0.90           # bottom of the leg row, 0.3 um below the row 0 taps (pSD.j)
+FOOT_PDP_Y = -1.14
+FOOT_SWITCH_Y = -2.25        # bottom of the code switch row
+FOOT_WA0_Y = -2.57
+FOOT_WA1_Y = -3.03
+FOOT_NWELL_TOP = -3.20
+FOOT_PMOS_TOP = -3.55
+FOOT_HDR_Y = -4.90
+FOOT_PRE_Y = -5.36
+FOOT_VDD_Y = -5.90
+FOOT_BOTTOM = -6.50
 
 # column tracks on Metal3, x within a column
 RBL_X = 0.15
-WBL_X = 2.19
+WBL_X = 1.68
 VDDC_X = AXIS
 WBLB_X = 2 * AXIS - WBL_X
 
@@ -176,95 +177,106 @@ def stack(cell, x, y, low, high):
 
 def draw_bitcell():
     cell = layout.create_cell("rhovell_bitcell")
-    pd_cell = device("nmos", w="0.3u", l="0.13u", ng=1)
+    read_cell = device("nmos", w="0.8u", l="0.13u", ng=2)
     pg_cell = device("nmos", w="0.22u", l="0.13u", ng=1)
-    read_cell = device("nmos", w="0.4u", l="0.13u", ng=1)
-    pu_cell = device("pmos", w="0.15u", l="0.2u", ng=1)
+    pd_cell = device("nmos", w="0.6u", l="0.13u", ng=2)
+    pu_cell = device("pmos", w="0.3u", l="0.2u", ng=2)
 
-    # read stack, then the two mirrored halves
-    rpg = Placed(cell, read_cell, 0.0, NMOS_Y)
-    rpd = Placed(cell, read_cell, rpg.right + 0.21, NMOS_Y)
-    pg0 = Placed(cell, pg_cell, rpd.right + 0.21, NMOS_Y)
-    pd0 = Placed(cell, pd_cell, pg0.right + 0.21, NMOS_Y)
-    gate0 = pd0.gates[0]
-    gate1 = gate0 + GATE_PITCH
-    pd1 = Placed(cell, pd_cell, 2 * AXIS - pd0.right, NMOS_Y, mirror=True)
+    # read stack RPG-RPD, then PG0, the PD pair and PG1 about the axis
+    # The two PD and the two PU share their middle diffusion, each pair
+    # one two-finger PCell, so both halves are exact mirror images.
+    read = Placed(cell, read_cell, 0.0, NMOS_Y)
+    pg0 = Placed(cell, pg_cell, read.right + ACTIV_SPACE, NMOS_Y)
+    pd_width = extent(pd_cell, "Activ").width()
+    pd = Placed(cell, pd_cell, AXIS - pd_width / 2, NMOS_Y)
     pg1 = Placed(cell, pg_cell, 2 * AXIS - pg0.right, NMOS_Y, mirror=True)
-    offset = extent(pu_cell, "GatPoly").center().x
-    pu_width = extent(pu_cell, "Activ").right
-    pu0 = Placed(cell, pu_cell, gate0 - offset, PMOS_Y)
-    pu1 = Placed(cell, pu_cell, gate1 + offset - pu_width, PMOS_Y, mirror=True)
-    assert abs(pd1.gates[0] - gate1) < 1e-6 and abs(pu1.gates[0] - gate1) < 1e-6
+    pu_width = extent(pu_cell, "Activ").width()
+    pu = Placed(cell, pu_cell, AXIS - pu_width / 2, PMOS_Y)
+    assert pd.left - pg0.right >= ACTIV_SPACE - 1e-9
 
     contact_y = NMOS_Y + 0.15
     pmos_contact_y = PMOS_Y + 0.15
+    half = CONT / 2
 
-    # rails and wells
+    # rails, wells and taps
     wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
     wire(cell, "Metal1", 0, CELL_HEIGHT, CELL_WIDTH, CELL_HEIGHT, RAIL)
     box(cell, "NWell", 0, PMOS_Y - NWELL_ENCLOSURE, CELL_WIDTH, CELL_HEIGHT)
-    box(cell, "pSD", pu0.left - PSD_ENCLOSURE, PMOS_Y - PSD_ENCLOSURE_Y, pu1.right + PSD_ENCLOSURE, CELL_HEIGHT)
+    box(cell, "pSD", pu.left - PSD_ENCLOSURE, PMOS_Y - PSD_ENCLOSURE_Y, pu.right + PSD_ENCLOSURE, CELL_HEIGHT)
     tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
     cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(0.30, CELL_HEIGHT - TAP_LENGTH / 2)))
+
+    # substrate tap between PG1 and the next cell's read stack
+    # pSD must stay 0.3 um from every nMOS gate (pSD.j), which only this gap allows.
     tap_p = device("ptap1", w=f"{PTAP_SIZE[0]}u", l=f"{PTAP_SIZE[1]}u")
-    cell.insert(db.DCellInstArray(tap_p.cell_index(), db.DTrans(AXIS - PTAP_SIZE[0] / 2, -PTAP_SIZE[1] / 2)))
+    tap_x = (pg1.gates[0] + CELL_WIDTH + read.gates[0]) / 2
+    cell.insert(db.DCellInstArray(tap_p.cell_index(),
+                                  db.DTrans(tap_x - PTAP_SIZE[0] / 2, -PTAP_SIZE[1] / 2)))
 
     # word lines
     wire(cell, "Metal2", 0, WWL_Y, CELL_WIDTH, WWL_Y, M2_LINE)
     wire(cell, "Metal2", 0, RWL_Y, CELL_WIDTH, RWL_Y, M2_LINE)
 
-    # source straps to VSS
-    for x in (rpd.columns[1], pd0.columns[1], pd1.columns[0]):
+    # read stack middle node, widened for M1.d
+    centred(cell, "Metal1", read.columns[1], (read.bottom + read.top) / 2, 0.24, read.top - read.bottom)
+
+    # sources to VSS
+    for x in (read.columns[2], pd.columns[1]):
         wire(cell, "Metal1", x, 0, x, contact_y, CONT)
 
-    # read stack middle node
-    wire(cell, "Metal1", rpg.columns[1], contact_y, rpd.columns[0], contact_y, CONT)
-
     # bit lines and read bit line onto Metal3
-    for x in (rpg.columns[0], pg0.columns[0], pg1.columns[1]):
+    for x in (read.columns[0], pg0.columns[0], pg1.columns[1]):
         via_up(cell, x, contact_y, "Metal3")
 
-    # gates: pass gates onto WWL, read gate onto RWL
+    # pass gates onto WWL
     for placed in (pg0, pg1):
         x = placed.gates[0]
         wire(cell, "GatPoly", x, placed.poly_top - 0.05, x, WWL_Y, 0.13)
         poly_contact(cell, x, WWL_Y, via=True)
-    x = rpg.gates[0]
-    wire(cell, "GatPoly", x, rpg.poly_top - 0.05, x, RWL_Y, 0.13)
-    poly_contact(cell, x, RWL_Y, via=True)
 
-    # inverter gates, PD to PU, as wide as the PU gate to avoid notches at the pads
-    for gate in (gate0, gate1):
-        wire(cell, "GatPoly", gate, pd0.poly_top - 0.05, gate, pu0.poly_bottom + 0.05, 0.20)
+    # read gate onto RWL, its pad shifted out to clear the RPD pad
+    x = read.gates[0]
+    wire(cell, "GatPoly", x, read.poly_top - 0.05, x, RWL_Y, 0.13)
+    poly_contact(cell, x + 0.065 - POLY_PAD / 2, RWL_Y, via=True)
 
-    # storage node Q: PG0, PD0 and PU0 drains, RPD gate, PD1/PU1 gate
-    q_x = pg0.columns[1] + 0.19
-    half = CONT / 2
-    box(cell, "Metal1", pg0.columns[1] - half, NMOS_Y, pd0.columns[0] + half, NMOS_Y + 0.30)
+    # storage node Q: PG0, PD and PU drains, RPD gate, the QB-side inverter gate
+    q_x = pg0.columns[1] + Q_STRIP_OFFSET
+    box(cell, "Metal1", pg0.columns[1] - half, NMOS_Y, pd.columns[0] + half, NMOS_Y + 0.30)
     wire(cell, "Metal1", q_x, contact_y, q_x, pmos_contact_y, CONT)
-    box(cell, "Metal1", q_x - half, PMOS_Y + 0.02, pu0.columns[0] + half, PMOS_Y + 0.28)
-    x = rpd.gates[0]
-    wire(cell, "GatPoly", x, rpd.poly_top - 0.05, x, RWL_Y, 0.13)
-    poly_contact(cell, x, RWL_Y)
-    poly_contact(cell, gate1, RWL_Y)
-    wire(cell, "Metal1", x, RWL_Y, gate1, RWL_Y, M1_CONT_PAD[1])
+    box(cell, "Metal1", q_x - half, PMOS_Y + 0.02, pu.columns[0] + half, PMOS_Y + 0.28)
+    x = read.gates[1]
+    wire(cell, "GatPoly", x, read.poly_top - 0.05, x, RWL_Y, 0.13)
+    rpd_pad = x - 0.065 + POLY_PAD / 2
+    poly_contact(cell, rpd_pad, RWL_Y)
+    gate_pad(cell, pd.gates[1], pu.gates[1], RWL_Y, pd.poly_top, pu.poly_bottom)
+    wire(cell, "Metal1", rpd_pad, RWL_Y, pd.gates[1], RWL_Y, M1_CONT_PAD[1])
 
     # storage node QB, the mirror image
     qb_x = 2 * AXIS - q_x
-    box(cell, "Metal1", pd1.columns[1] - half, NMOS_Y, pg1.columns[0] + half, NMOS_Y + 0.30)
+    box(cell, "Metal1", pd.columns[2] - half, NMOS_Y, pg1.columns[0] + half, NMOS_Y + 0.30)
     wire(cell, "Metal1", qb_x, contact_y, qb_x, pmos_contact_y, CONT)
-    box(cell, "Metal1", pu1.columns[1] - half, PMOS_Y + 0.02, qb_x + half, PMOS_Y + 0.28)
-    poly_contact(cell, gate0, WWL_Y)
-    wire(cell, "Metal1", gate0, WWL_Y, qb_x, WWL_Y, M1_CONT_PAD[1])
+    box(cell, "Metal1", pu.columns[2] - half, PMOS_Y + 0.02, qb_x + half, PMOS_Y + 0.28)
+    gate_pad(cell, pd.gates[0], pu.gates[0], WWL_Y, pd.poly_top, pu.poly_bottom)
+    wire(cell, "Metal1", pd.gates[0], WWL_Y, qb_x, WWL_Y, M1_CONT_PAD[1])
 
     # column supply VDDC onto Metal3
-    wire(cell, "Metal1", pu0.columns[1], pmos_contact_y, pu1.columns[0], pmos_contact_y, 0.32)
-    via_up(cell, VDDC_X, pmos_contact_y, "Metal3")
+    via_up(cell, pu.columns[1], pmos_contact_y, "Metal3")
 
     # column lines on Metal3
     for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
         wire(cell, "Metal3", x, 0, x, CELL_HEIGHT, M3_LINE)
     return cell
+
+
+def gate_pad(cell, pd_x, pu_x, y, pd_top, pu_bottom):
+    """An inverter gate from the PD finger at pd_x to the PU finger at pu_x, contacted at y."""
+    width = 0.20
+    wire(cell, "GatPoly", pd_x, pd_top - 0.05, pd_x, y, width)
+    wire(cell, "GatPoly", pu_x, y, pu_x, pu_bottom + 0.05, width)
+    left = min(pd_x - POLY_PAD / 2, pu_x - width / 2)
+    right = max(pd_x + POLY_PAD / 2, pu_x + width / 2)
+    box(cell, "GatPoly", left, y - POLY_PAD / 2, right, y + POLY_PAD / 2)
+    poly_contact(cell, pd_x, y)
 
 
 def draw_foot():
@@ -279,7 +291,7 @@ def draw_foot():
     wire(cell, "Metal1", 0, FOOT_VDD_Y, CELL_WIDTH, FOOT_VDD_Y, RAIL)
     box(cell, "NWell", 0, FOOT_NWELL_TOP, CELL_WIDTH, FOOT_BOTTOM)
     tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
-    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(1.60, FOOT_VDD_Y - TAP_LENGTH / 2)))
+    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(1.25, FOOT_VDD_Y - TAP_LENGTH / 2)))
 
     # control lines
     for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_HDR_Y, FOOT_PRE_Y):
@@ -288,7 +300,7 @@ def draw_foot():
     # legs and their code switches, one stack each
     switch_inputs = (FOOT_WA0_Y, FOOT_WA1_Y, FOOT_WA1_Y)
     sources = []
-    for index, leg_x in enumerate((0.60, 2.35, 4.55)):
+    for index, leg_x in enumerate((0.15, 1.80, 3.45)):
         leg = Placed(cell, leg_cell, leg_x, FOOT_LEG_Y)
         switch = Placed(cell, switch_cell, leg.columns[1] - 0.66, FOOT_SWITCH_Y)
         leg_y = leg.bottom + 0.15
