@@ -26,9 +26,9 @@ LAYERS = {
 }
 
 # rule values (um), from the SG13G2 layout rules
+GATE = 0.13                  # Gat.a, the drawn gate length
 CONT = 0.16                  # Cnt.a
 POLY_ENCLOSURE = 0.07        # Cnt.d
-CONT_POLY_TO_ACTIV = 0.14    # Cnt.e
 VIA = 0.19                   # V1.a, Vn.a
 TOP_VIA = 0.42               # TV1.a
 TOP_VIA_ENCLOSURE = 0.42     # TV1.d
@@ -40,7 +40,9 @@ TAP_LENGTH = 0.55            # ntap1 nBuLay at least 1 um both ways, NBL.a
 PTAP_SIZE = (0.42, 0.48)     # pSD.k area, pSD.j 0.3 from the PD gates
 
 # drawn widths (um)
-POLY_PAD = 0.30              # CONT + 2 * POLY_ENCLOSURE
+POLY_PAD = CONT + 2 * POLY_ENCLOSURE
+OVERLAP = 0.05               # of a drawn wire onto a PCell's own shape
+INVERTER_GATE = 0.20         # poly from PD to PU, as wide as the PU gate
 M1_CONT_PAD = (0.35, 0.26)   # poly contact with Via1 above, M1.c1 and M1.d
 M1_VIA_PAD = (0.29, 0.32)    # Via1 on a diffusion contact, V1.c1 and M1.d
 MN_VIA_PAD = (0.44, 0.33)    # Metal2 to Metal4 via landing, Mn.d area 0.144
@@ -60,6 +62,7 @@ PMOS_Y = 1.95                # bottom of the pull-up row
 AXIS = 3.27                  # mirror line of the two inverters
 ACTIV_SPACE = 0.21           # Act.b
 Q_STRIP_OFFSET = 0.20        # storage node strap, clear of the inverter gate pad
+TAP_X = 0.30                 # n-well tap on the VDD rail
 
 # column foot (um), y below the array
 FOOT_LEG_Y = -0.90           # bottom of the leg row, 0.3 um below the row 0 taps (pSD.j)
@@ -73,6 +76,8 @@ FOOT_HDR_Y = -4.90
 FOOT_PRE_Y = -5.36
 FOOT_VDD_Y = -5.90
 FOOT_BOTTOM = -6.50
+FOOT_LEG_X = (0.15, 1.80, 3.45)
+FOOT_TAP_X = 1.25
 
 # column tracks on Metal3, x within a column
 RBL_X = 0.15
@@ -125,6 +130,10 @@ def extent(pcell, name):
     return result
 
 
+def contact_columns(pcell):
+    return sorted({round(shape.dbbox().center().x, 3) for shape in pcell.each_shape(layer["Cont"])})
+
+
 class Placed:
     """A PCell placed at x, y (its diffusion's lower left), mirrored in x if asked."""
 
@@ -135,9 +144,8 @@ class Placed:
         else:
             trans = db.DTrans(x, y)
         parent.insert(db.DCellInstArray(pcell.cell_index(), trans))
-        contacts = {round(shape.dbbox().center().x, 3) for shape in pcell.each_shape(layer["Cont"])}
         gates = {round(shape.dbbox().center().x, 3) for shape in pcell.each_shape(layer["GatPoly"])}
-        self.columns = sorted(round((trans * db.DPoint(c, 0)).x, 3) for c in contacts)
+        self.columns = sorted(round((trans * db.DPoint(c, 0)).x, 3) for c in contact_columns(pcell))
         self.gates = sorted(round((trans * db.DPoint(g, 0)).x, 3) for g in gates)
         active = trans * active
         self.bottom, self.top = active.bottom, active.top
@@ -182,7 +190,7 @@ def draw_bitcell():
     pd_cell = device("nmos", w="0.6u", l="0.13u", ng=2)
     pu_cell = device("pmos", w="0.3u", l="0.2u", ng=2)
 
-    # read stack RPG-RPD, then PG0, the PD pair and PG1 about the axis
+    # place the read stack, PG0, the PD pair and PG1 about the axis
     # The two PD and the two PU share their middle diffusion, each pair
     # one two-finger PCell, so both halves are exact mirror images.
     read = Placed(cell, read_cell, 0.0, NMOS_Y)
@@ -198,60 +206,60 @@ def draw_bitcell():
     pmos_contact_y = PMOS_Y + 0.15
     half = CONT / 2
 
-    # rails, wells and taps
+    # draw the rails, wells and n-well tap
     wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
     wire(cell, "Metal1", 0, CELL_HEIGHT, CELL_WIDTH, CELL_HEIGHT, RAIL)
     box(cell, "NWell", 0, PMOS_Y - NWELL_ENCLOSURE, CELL_WIDTH, CELL_HEIGHT)
     box(cell, "pSD", pu.left - PSD_ENCLOSURE, PMOS_Y - PSD_ENCLOSURE_Y, pu.right + PSD_ENCLOSURE, CELL_HEIGHT)
     tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
-    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(0.30, CELL_HEIGHT - TAP_LENGTH / 2)))
+    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(TAP_X, CELL_HEIGHT - TAP_LENGTH / 2)))
 
-    # substrate tap between PG1 and the next cell's read stack
+    # tap the substrate between PG1 and the next cell's read stack
     # pSD must stay 0.3 um from every nMOS gate (pSD.j), which only this gap allows.
     tap_p = device("ptap1", w=f"{PTAP_SIZE[0]}u", l=f"{PTAP_SIZE[1]}u")
     tap_x = (pg1.gates[0] + CELL_WIDTH + read.gates[0]) / 2
     cell.insert(db.DCellInstArray(tap_p.cell_index(),
                                   db.DTrans(tap_x - PTAP_SIZE[0] / 2, -PTAP_SIZE[1] / 2)))
 
-    # word lines
+    # run the word lines
     wire(cell, "Metal2", 0, WWL_Y, CELL_WIDTH, WWL_Y, M2_LINE)
     wire(cell, "Metal2", 0, RWL_Y, CELL_WIDTH, RWL_Y, M2_LINE)
 
-    # read stack middle node, widened for M1.d
+    # widen the read stack's middle node for M1.d
     centred(cell, "Metal1", read.columns[1], (read.bottom + read.top) / 2, 0.24, read.top - read.bottom)
 
-    # sources to VSS
+    # tie the sources to VSS
     for x in (read.columns[2], pd.columns[1]):
         wire(cell, "Metal1", x, 0, x, contact_y, CONT)
 
-    # bit lines and read bit line onto Metal3
+    # take the bit lines and the read bit line to Metal3
     for x in (read.columns[0], pg0.columns[0], pg1.columns[1]):
         via_up(cell, x, contact_y, "Metal3")
 
-    # pass gates onto WWL
+    # contact the pass gates to WWL
     for placed in (pg0, pg1):
         x = placed.gates[0]
-        wire(cell, "GatPoly", x, placed.poly_top - 0.05, x, WWL_Y, 0.13)
+        wire(cell, "GatPoly", x, placed.poly_top - OVERLAP, x, WWL_Y, GATE)
         poly_contact(cell, x, WWL_Y, via=True)
 
-    # read gate onto RWL, its pad shifted out to clear the RPD pad
+    # contact the read gate to RWL, its pad shifted clear of the RPD pad
     x = read.gates[0]
-    wire(cell, "GatPoly", x, read.poly_top - 0.05, x, RWL_Y, 0.13)
-    poly_contact(cell, x + 0.065 - POLY_PAD / 2, RWL_Y, via=True)
+    wire(cell, "GatPoly", x, read.poly_top - OVERLAP, x, RWL_Y, GATE)
+    poly_contact(cell, x + GATE / 2 - POLY_PAD / 2, RWL_Y, via=True)
 
-    # storage node Q: PG0, PD and PU drains, RPD gate, the QB-side inverter gate
+    # join Q: PG0, PD and PU drains, RPD gate, the other inverter's gate
     q_x = pg0.columns[1] + Q_STRIP_OFFSET
     box(cell, "Metal1", pg0.columns[1] - half, NMOS_Y, pd.columns[0] + half, NMOS_Y + 0.30)
     wire(cell, "Metal1", q_x, contact_y, q_x, pmos_contact_y, CONT)
     box(cell, "Metal1", q_x - half, PMOS_Y + 0.02, pu.columns[0] + half, PMOS_Y + 0.28)
     x = read.gates[1]
-    wire(cell, "GatPoly", x, read.poly_top - 0.05, x, RWL_Y, 0.13)
-    rpd_pad = x - 0.065 + POLY_PAD / 2
+    wire(cell, "GatPoly", x, read.poly_top - OVERLAP, x, RWL_Y, GATE)
+    rpd_pad = x - GATE / 2 + POLY_PAD / 2
     poly_contact(cell, rpd_pad, RWL_Y)
     gate_pad(cell, pd.gates[1], pu.gates[1], RWL_Y, pd.poly_top, pu.poly_bottom)
     wire(cell, "Metal1", rpd_pad, RWL_Y, pd.gates[1], RWL_Y, M1_CONT_PAD[1])
 
-    # storage node QB, the mirror image
+    # join QB, the mirror image
     qb_x = 2 * AXIS - q_x
     box(cell, "Metal1", pd.columns[2] - half, NMOS_Y, pg1.columns[0] + half, NMOS_Y + 0.30)
     wire(cell, "Metal1", qb_x, contact_y, qb_x, pmos_contact_y, CONT)
@@ -259,10 +267,10 @@ def draw_bitcell():
     gate_pad(cell, pd.gates[0], pu.gates[0], WWL_Y, pd.poly_top, pu.poly_bottom)
     wire(cell, "Metal1", pd.gates[0], WWL_Y, qb_x, WWL_Y, M1_CONT_PAD[1])
 
-    # column supply VDDC onto Metal3
+    # take the column supply VDDC to Metal3
     via_up(cell, pu.columns[1], pmos_contact_y, "Metal3")
 
-    # column lines on Metal3
+    # run the column lines
     for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
         wire(cell, "Metal3", x, 0, x, CELL_HEIGHT, M3_LINE)
     return cell
@@ -270,11 +278,10 @@ def draw_bitcell():
 
 def gate_pad(cell, pd_x, pu_x, y, pd_top, pu_bottom):
     """An inverter gate from the PD finger at pd_x to the PU finger at pu_x, contacted at y."""
-    width = 0.20
-    wire(cell, "GatPoly", pd_x, pd_top - 0.05, pd_x, y, width)
-    wire(cell, "GatPoly", pu_x, y, pu_x, pu_bottom + 0.05, width)
-    left = min(pd_x - POLY_PAD / 2, pu_x - width / 2)
-    right = max(pd_x + POLY_PAD / 2, pu_x + width / 2)
+    wire(cell, "GatPoly", pd_x, pd_top - OVERLAP, pd_x, y, INVERTER_GATE)
+    wire(cell, "GatPoly", pu_x, y, pu_x, pu_bottom + OVERLAP, INVERTER_GATE)
+    left = min(pd_x - POLY_PAD / 2, pu_x - INVERTER_GATE / 2)
+    right = max(pd_x + POLY_PAD / 2, pu_x + INVERTER_GATE / 2)
     box(cell, "GatPoly", left, y - POLY_PAD / 2, right, y + POLY_PAD / 2)
     poly_contact(cell, pd_x, y)
 
@@ -286,44 +293,46 @@ def draw_foot():
     header_cell = device("pmos", w="2u", l="0.13u", ng=2)
     precharge_cell = device("pmos", w="0.8u", l="0.13u", ng=1)
 
-    # rails and well
+    # draw the rails, well and tap
     wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
     wire(cell, "Metal1", 0, FOOT_VDD_Y, CELL_WIDTH, FOOT_VDD_Y, RAIL)
     box(cell, "NWell", 0, FOOT_NWELL_TOP, CELL_WIDTH, FOOT_BOTTOM)
     tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
-    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(1.25, FOOT_VDD_Y - TAP_LENGTH / 2)))
+    cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(FOOT_TAP_X, FOOT_VDD_Y - TAP_LENGTH / 2)))
 
-    # control lines
+    # run the control lines
     for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_HDR_Y, FOOT_PRE_Y):
         wire(cell, "Metal2", 0, y, CELL_WIDTH, y, M2_LINE)
 
-    # legs and their code switches, one stack each
+    # draw the legs and their code switches, one stack each
+    # Each switch's drain sits under its leg's drain.
+    switch_drain = max(contact_columns(switch_cell))
     switch_inputs = (FOOT_WA0_Y, FOOT_WA1_Y, FOOT_WA1_Y)
     sources = []
-    for index, leg_x in enumerate((0.15, 1.80, 3.45)):
+    for index, leg_x in enumerate(FOOT_LEG_X):
         leg = Placed(cell, leg_cell, leg_x, FOOT_LEG_Y)
-        switch = Placed(cell, switch_cell, leg.columns[1] - 0.66, FOOT_SWITCH_Y)
-        leg_y = leg.bottom + 0.15
-        switch_y = switch.bottom + 0.30
+        switch = Placed(cell, switch_cell, leg.columns[1] - switch_drain, FOOT_SWITCH_Y)
+        leg_y = (leg.bottom + leg.top) / 2
+        switch_y = (switch.bottom + switch.top) / 2
         wire(cell, "Metal1", leg.columns[0], leg_y, leg.columns[0], 0, CONT)
-        wire(cell, "GatPoly", leg.gates[0], leg.poly_bottom + 0.05, leg.gates[0], FOOT_PDP_Y, 0.13)
+        wire(cell, "GatPoly", leg.gates[0], leg.poly_bottom + OVERLAP, leg.gates[0], FOOT_PDP_Y, GATE)
         poly_contact(cell, leg.gates[0], FOOT_PDP_Y, via=True)
         wire(cell, "Metal1", leg.columns[1], leg_y, switch.columns[1], switch_y, CONT)
         gate_y = switch_inputs[index]
-        wire(cell, "GatPoly", switch.gates[0], switch.poly_bottom + 0.05, switch.gates[0], gate_y, 0.13)
+        wire(cell, "GatPoly", switch.gates[0], switch.poly_bottom + OVERLAP, switch.gates[0], gate_y, GATE)
         poly_contact(cell, switch.gates[0], gate_y, via=True)
         centred(cell, "Metal1", switch.columns[0], switch_y, *M1_VIA_PAD)
         centred(cell, "Via1", switch.columns[0], switch_y, VIA)
         sources.append((switch.columns[0], switch_y))
 
-    # switch sources onto VDDC through a Metal2 strap
+    # join the switch sources to VDDC through a Metal2 strap
     left, right = sources[0][0], sources[-1][0]
     y = sources[0][1]
     box(cell, "Metal2", left - MN_VIA_PAD[0] / 2, y - MN_VIA_PAD[1] / 2,
         right + MN_VIA_PAD[0] / 2, y + MN_VIA_PAD[1] / 2)
     centred(cell, "Via2", VDDC_X, y, VIA)
 
-    # header, drain under VDDC, both gates onto HDR
+    # place the header, drain under VDDC, both gates on HDR
     header_width = extent(header_cell, "Activ")
     header = Placed(cell, header_cell, VDDC_X - header_width.center().x,
                     FOOT_PMOS_TOP - header_width.height())
@@ -331,22 +340,22 @@ def draw_foot():
     for x in (header.columns[0], header.columns[2]):
         wire(cell, "Metal1", x, (header.bottom + header.top) / 2, x, FOOT_VDD_Y, CONT)
     for x in header.gates:
-        wire(cell, "GatPoly", x, header.poly_bottom + 0.05, x, FOOT_HDR_Y, 0.13)
-    wire(cell, "GatPoly", header.gates[0] - 0.065, FOOT_HDR_Y, header.gates[1] + 0.065, FOOT_HDR_Y, POLY_PAD)
+        wire(cell, "GatPoly", x, header.poly_bottom + OVERLAP, x, FOOT_HDR_Y, GATE)
+    wire(cell, "GatPoly", header.gates[0] - GATE / 2, FOOT_HDR_Y, header.gates[1] + GATE / 2, FOOT_HDR_Y, POLY_PAD)
     poly_contact(cell, header.columns[1], FOOT_HDR_Y, via=True)
 
-    # RBL precharge, drain under RBL, gate pad beside the drain
+    # place the RBL precharge, drain under RBL, gate pad beside the drain
     precharge_size = extent(precharge_cell, "Activ")
     precharge = Placed(cell, precharge_cell, 0, FOOT_PMOS_TOP - precharge_size.height())
     via_up(cell, precharge.columns[0], (precharge.bottom + precharge.top) / 2, "Metal3")
     x = precharge.columns[1]
     wire(cell, "Metal1", x, (precharge.bottom + precharge.top) / 2, x, FOOT_VDD_Y, CONT)
     x = precharge.gates[0]
-    wire(cell, "GatPoly", x, precharge.poly_bottom + 0.05, x, FOOT_PRE_Y, 0.13)
-    wire(cell, "GatPoly", precharge.columns[0], FOOT_PRE_Y, x + 0.065, FOOT_PRE_Y, POLY_PAD)
+    wire(cell, "GatPoly", x, precharge.poly_bottom + OVERLAP, x, FOOT_PRE_Y, GATE)
+    wire(cell, "GatPoly", precharge.columns[0], FOOT_PRE_Y, x + GATE / 2, FOOT_PRE_Y, POLY_PAD)
     poly_contact(cell, precharge.columns[0], FOOT_PRE_Y, via=True)
 
-    # column lines on Metal3
+    # continue the column lines to the foot's edge
     for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
         wire(cell, "Metal3", x, FOOT_BOTTOM, x, 0, M3_LINE)
     return cell
@@ -378,7 +387,7 @@ def draw_capacitors(top):
             island_y = bottom - ISLAND_GAP - ISLAND / 2
         mim_centre = bottom + plate / 2
 
-        # top plate to this column's VDDC
+        # tie the top plate to this column's VDDC
         reach = TOP_VIA / 2 + TOP_VIA_ENCLOSURE
         tab_end = island_y + reach if column % 2 else island_y - reach
         wire(top, "TopMetal1", x, min(tab_end, mim_centre), x, max(tab_end, mim_centre), TOP_METAL_WIDTH)
@@ -388,7 +397,7 @@ def draw_capacitors(top):
         centred(top, "Metal4", x, island_y, *MN_VIA_PAD)
         centred(top, "Via3", x, island_y, VIA)
 
-    # bottom plates to VSS
+    # tie the bottom plates to VSS
     left = -STRIPE_X
     for index, bottom in enumerate(CAP_ROW_Y):
         y = bottom + (MIM_SIDE + 2 * MIM_M5_MARGIN) / 2
@@ -404,7 +413,7 @@ def main():
     width = COLUMNS * CELL_WIDTH
     height = ROWS * CELL_HEIGHT
 
-    # array, rows mirrored in y
+    # place the array, odd rows mirrored in y
     for row in range(ROWS):
         for column in range(COLUMNS):
             x = column * CELL_WIDTH
@@ -414,11 +423,11 @@ def main():
                 trans = db.DTrans(x, row * CELL_HEIGHT)
             top.insert(db.DCellInstArray(bitcell.cell_index(), trans))
 
-    # column feet
+    # place the column feet
     for column in range(COLUMNS):
         top.insert(db.DCellInstArray(foot.cell_index(), db.DTrans(column * CELL_WIDTH, 0)))
 
-    # supply stripes: VSS on the left, VDD on the right
+    # join the rails on Metal3 stripes, VSS left and VDD right
     vss_x, vdd_x = -STRIPE_X, width + STRIPE_X
     wire(top, "Metal3", vss_x, FOOT_BOTTOM, vss_x, height, STRIPE)
     wire(top, "Metal3", vdd_x, FOOT_BOTTOM, vdd_x, height, STRIPE)
@@ -431,7 +440,7 @@ def main():
 
     draw_capacitors(top)
 
-    # port labels
+    # label the ports
     for row in range(ROWS):
         label(top, "Metal2.pin", f"WWL{row}", 0.3, row_y(row, WWL_Y), 0.4, M2_LINE)
         label(top, "Metal2.pin", f"RWL{row}", 0.3, row_y(row, RWL_Y), 0.4, M2_LINE)
