@@ -180,3 +180,100 @@ def highest_pass(steps):
     if best >= lowest_fail:
         raise MeasurementError(f"a pass at {best:g} is not below a fail at {lowest_fail:g}")
     return best
+
+
+# column supply droop
+
+# HDR has left this share of the supply when the headers start to turn back on.
+HEADER_OFF_SHARE = 0.9
+
+
+def window_end_droop(time, vddc, hdr, supply):
+    """Droop of VDDC below the supply at the end of the first write window, as a fraction of supply.
+
+    The window is the span in which HDR is above HEADER_OFF_SHARE of the
+    supply, so the headers are off. Its end is the interpolated instant at
+    which HDR falls back through that level, just before the headers start
+    to restore VDDC.
+    """
+    time = np.asarray(time, dtype=float)
+    vddc = np.asarray(vddc, dtype=float)
+    hdr = np.asarray(hdr, dtype=float)
+    if time.ndim != 1 or time.size < 2 or vddc.shape != time.shape or hdr.shape != time.shape:
+        raise MeasurementError("need equal 1-D time, VDDC and HDR arrays of at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vddc)) and np.all(np.isfinite(hdr))):
+        raise MeasurementError("nan or inf in the droop waveforms")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not supply > 0:
+        raise MeasurementError(f"supply {supply} is not positive")
+
+    level = HEADER_OFF_SHARE * supply
+    off = hdr > level
+    starts = np.flatnonzero(~off[:-1] & off[1:])
+    if not starts.size:
+        raise MeasurementError("HDR never rises: no write window")
+    ends = np.flatnonzero(off[:-1] & ~off[1:])
+    ends = ends[ends >= starts[0]]
+    if not ends.size:
+        raise MeasurementError("HDR never falls back: the write window does not end in the run")
+
+    index = ends[0]
+    fraction = (hdr[index] - level) / (hdr[index] - hdr[index + 1])
+    at_end = vddc[index] + fraction * (vddc[index + 1] - vddc[index])
+    return float((supply - at_end) / supply)
+
+
+# clock and header edges
+
+def crossings(time, signal, threshold, direction):
+    """Times at which signal crosses threshold, upward (direction 1) or downward (-1), interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("need equal 1-D time and signal arrays of at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("nan or inf in a waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if direction not in (1, -1):
+        raise ValueError(f"direction {direction} is not 1 or -1")
+
+    above = direction * (signal - threshold) > 0
+    indices = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - signal[indices]) / (signal[indices + 1] - signal[indices])
+    return time[indices] + fraction * (time[indices + 1] - time[indices])
+
+
+def write_window_slack(time, clock, hdr, supply):
+    """Smallest time from the headers' return to the next clock fall, over every write of the run.
+
+    A write is a rise of HDR through half the supply, and the headers are
+    back on where HDR falls through it again. The slack of the write is the
+    first clock fall after that minus the header return. Returns
+    (slack, header return after its clock rise) of the worst write, in s.
+    """
+    if not supply > 0:
+        raise MeasurementError(f"supply {supply} is not positive")
+    half = supply / 2
+    clock_rises = crossings(time, clock, half, 1)
+    clock_falls = crossings(time, clock, half, -1)
+    header_offs = crossings(time, hdr, half, 1)
+    header_ons = crossings(time, hdr, half, -1)
+    if not header_offs.size:
+        raise MeasurementError("no write window: HDR never rises")
+
+    worst = None
+    for start in header_offs:
+        returns = header_ons[header_ons > start]
+        if not returns.size:
+            raise MeasurementError(f"the headers turned off at {start:g} s and never came back on")
+        back = returns[0]
+        earlier = clock_rises[clock_rises < start]
+        falls = clock_falls[clock_falls > (earlier[-1] if earlier.size else time[0])]
+        if not earlier.size or not falls.size:
+            raise MeasurementError(f"the write at {start:g} s has no clock rise before it or fall after it")
+        slack = falls[0] - back
+        if worst is None or slack < worst[0]:
+            worst = (float(slack), float(back - earlier[-1]))
+    return worst
