@@ -20,6 +20,8 @@ def load(name):
 
 wm_post = load("wm_post")
 half_select_post = load("half_select_post")
+stop_high_post = load("stop_high_post")
+droop_post = load("droop_post")
 
 SUPPLY = 0.75
 
@@ -94,9 +96,12 @@ def test_wm_rejects_a_pass_above_a_fail():
 # half-select waveforms
 
 PERIOD = 50e-9
-RISES = [5e-9 + PERIOD * k for k in range(6)]
-HOLD = 1e-6
-END = RISES[-1] + HOLD + 25e-9 + 25e-9
+RISES = [5e-9 + PERIOD * k for k in range(5)]
+END = RISES[-1] + 50e-9
+
+# headers off 1 ns after each write's clock rise, back on 12 ns later
+HEADER_DELAY = 1e-9
+HEADER_WIDTH = 12e-9
 
 
 def pulse_train(time, starts, width):
@@ -106,19 +111,20 @@ def pulse_train(time, starts, width):
     return signal
 
 
-def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 1, 0, 0, 0)):
+def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 1, 0, 0), widths=None):
     """Waveforms of a clean run, with one unselected cell dipped or flipped on request.
 
     dip = (row, time, held differential) lowers that cell's Q - QB for 1 ns.
     flip_at = (row, time) swaps its state from that time on.
+    widths gives each write's header-off time in place of HEADER_WIDTH.
     """
-    time = np.union1d(np.linspace(0.0, RISES[-1] + 60e-9, 30001), np.linspace(RISES[-1], END, 2001))
-    widths = [25e-9] * 5 + [HOLD]
-    clock = np.zeros_like(time)
-    for rise, width in zip(RISES, widths):
-        clock[(time >= rise) & (time < rise + width)] = SUPPLY
+    time = np.linspace(0.0, END, 25001)
+    clock = pulse_train(time, RISES, 25e-9)
     writes = [rise for rise, (operation, _) in zip(RISES, half_select_post.SEQUENCE) if operation == "write"]
-    header = pulse_train(time, [rise + 1e-9 for rise in writes], 12e-9)
+    header = np.zeros_like(time)
+    for number, rise in enumerate(writes):
+        width = widths[number] if widths else HEADER_WIDTH
+        header[(time >= rise + HEADER_DELAY) & (time < rise + HEADER_DELAY + width)] = SUPPLY
 
     data = {"time": time, "v(clk)": clock, "v(hdr)": header,
             "v(vddc)": np.full_like(time, SUPPLY), "v(rbl)": np.full_like(time, SUPPLY)}
@@ -154,22 +160,24 @@ def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 1, 0, 0, 0))
 def test_half_select_clean_run():
     print("checking a clean run")
     result = half_select_post.measure(synthetic_run(), SUPPLY)
-    assert (result.flips, result.stop_high_flips, result.read_errors, result.write_errors) == (0, 0, 0, 0)
+    assert (result.flips, result.read_errors, result.write_errors) == (0, 0, 0)
     assert result.min_held == pytest.approx(SUPPLY)
-    assert result.vddc_hold == pytest.approx(SUPPLY)
-    assert result.hold_headers_off == 0
+    assert result.window_slack == pytest.approx(25e-9 - HEADER_DELAY - HEADER_WIDTH, abs=0.01e-9)
+    assert result.header_return == pytest.approx(HEADER_DELAY + HEADER_WIDTH, abs=0.01e-9)
 
 
-def test_half_select_headers_off_again_under_the_held_clock():
-    print("checking headers that turn off again while the clock is held high")
-    data = synthetic_run()
-    time = data["time"]
-    rearmed = time > RISES[5] + 0.4 * HOLD
-    data["v(hdr)"] = np.where(rearmed & (time < RISES[5] + HOLD), SUPPLY, data["v(hdr)"])
-    data["v(vddc)"] = np.where(rearmed, SUPPLY - 0.3 * (time - RISES[5] - 0.4 * HOLD) / HOLD, SUPPLY)
-    result = half_select_post.measure(data, SUPPLY)
-    assert result.hold_headers_off == 1
-    assert result.vddc_hold == pytest.approx(SUPPLY - 0.3 * 0.6, abs=2e-3)
+def test_half_select_slack_of_the_slowest_write_in_either_order():
+    print("checking the write window slack of the slowest write both ways round")
+    for widths in ((12e-9, 20e-9, 12e-9, 12e-9), (12e-9, 12e-9, 12e-9, 20e-9)):
+        result = half_select_post.measure(synthetic_run(widths=widths), SUPPLY)
+        assert result.window_slack == pytest.approx(4e-9, abs=0.01e-9)
+        assert result.header_return == pytest.approx(21e-9, abs=0.01e-9)
+
+
+def test_half_select_slack_goes_negative_past_the_clock_fall():
+    print("checking headers that come back after CLK fall")
+    result = half_select_post.measure(synthetic_run(widths=(12e-9, 12e-9, 30e-9, 12e-9)), SUPPLY)
+    assert result.window_slack == pytest.approx(-6e-9, abs=0.01e-9)
 
 
 def test_half_select_dip_in_a_write_window():
@@ -198,14 +206,13 @@ def test_half_select_lowest_of_two_dips_in_either_order():
 def test_half_select_flip_in_the_writes():
     print("checking a flip during the regular writes")
     result = half_select_post.measure(synthetic_run(flip_at=(4, RISES[1] + 6e-9)), SUPPLY)
-    assert (result.flips, result.stop_high_flips) == (1, 0)
+    assert result.flips == 1
     assert result.min_held == pytest.approx(-SUPPLY)
 
 
-def test_half_select_flip_under_the_held_clock():
-    print("checking a flip with the clock held high")
-    result = half_select_post.measure(synthetic_run(flip_at=(15, RISES[5] + 500e-9)), SUPPLY)
-    assert (result.flips, result.stop_high_flips) == (1, 1)
+def test_half_select_flip_in_the_read_cycle():
+    print("checking a flip after the last write")
+    assert half_select_post.measure(synthetic_run(flip_at=(15, RISES[4] + 30e-9)), SUPPLY).flips == 1
 
 
 def test_half_select_wrong_read():
@@ -222,15 +229,8 @@ def test_half_select_undecided_read_counts_as_error():
 
 def test_half_select_failed_write():
     print("checking a write that did not take")
-    result = half_select_post.measure(synthetic_run(row0=(1, 1, 1, 0, 0, 0)), SUPPLY)
+    result = half_select_post.measure(synthetic_run(row0=(1, 1, 1, 0, 0)), SUPPLY)
     assert (result.write_errors, result.read_errors) == (1, 0)
-
-
-def test_half_select_low_column_supply_in_the_hold():
-    print("checking the column supply under the held clock")
-    data = synthetic_run()
-    data["v(vddc)"] = np.where(data["time"] > RISES[5] + 100e-9, 0.2, SUPPLY)
-    assert half_select_post.measure(data, SUPPLY).vddc_hold == pytest.approx(0.2)
 
 
 def test_half_select_rejects_a_missing_clock_cycle():
@@ -249,6 +249,14 @@ def test_half_select_rejects_a_run_without_writes():
         half_select_post.measure(data, SUPPLY)
 
 
+def test_half_select_rejects_headers_that_never_return():
+    print("checking a write whose headers stay off")
+    data = synthetic_run()
+    data["v(hdr)"] = np.where(data["time"] > RISES[3] + 2e-9, SUPPLY, data["v(hdr)"])
+    with pytest.raises(MeasurementError, match="never came back"):
+        half_select_post.measure(data, SUPPLY)
+
+
 def test_half_select_rejects_a_balanced_start():
     print("checking a cell that starts metastable")
     data = synthetic_run()
@@ -260,18 +268,10 @@ def test_half_select_rejects_a_balanced_start():
         half_select_post.measure(data, SUPPLY)
 
 
-def test_half_select_rejects_a_clock_that_never_falls():
-    print("checking a held clock with no fall")
-    data = synthetic_run()
-    data["v(clk)"] = np.where(data["time"] > RISES[5], SUPPLY, data["v(clk)"])
-    with pytest.raises(MeasurementError, match="never falls"):
-        half_select_post.measure(data, SUPPLY)
-
-
 def test_half_select_rejects_a_truncated_run():
     print("checking a run that stops early")
     data = synthetic_run()
-    keep = data["time"] < RISES[5] + 20e-9
+    keep = data["time"] < RISES[4] + 20e-9
     with pytest.raises(MeasurementError, match="too soon"):
         half_select_post.measure({name: values[keep] for name, values in data.items()}, SUPPLY)
 
@@ -289,3 +289,119 @@ def test_half_select_reads_its_wrdata_file(tmp_path):
     path.write_text(" ".join(half_select_post.columns()) + "\n1 2 3\n")
     with pytest.raises(MeasurementError):
         half_select_post.read_wrdata(path, half_select_post.columns())
+
+
+# stopped clock
+
+HOLD = 2e-6
+HOLD_RISE = 5e-9
+
+
+def held_run(rearm_at=None, flip=None, written=True):
+    """One write of 0 to row 0 and the clock held high, rows 1 to 15 holding 1."""
+    time = np.union1d(np.linspace(0.0, 60e-9, 6001), np.linspace(60e-9, HOLD_RISE + HOLD + 30e-9, 2001))
+    clock = np.where((time >= HOLD_RISE) & (time < HOLD_RISE + HOLD), SUPPLY, 0.0)
+    header = np.where((time >= HOLD_RISE + 1e-9) & (time < HOLD_RISE + 13e-9), SUPPLY, 0.0)
+    vddc = np.full_like(time, SUPPLY)
+    if rearm_at is not None:
+        rearmed = (time > rearm_at) & (time < HOLD_RISE + HOLD)
+        header = np.where(rearmed, SUPPLY, header)
+        vddc = np.where(rearmed, SUPPLY - 0.1 * (time - rearm_at) / 1e-6, SUPPLY)
+    data = {"time": time, "v(clk)": clock, "v(hdr)": header, "v(vddc)": vddc}
+    q0 = np.where(time > HOLD_RISE + 10e-9, 0.0, SUPPLY) if written else np.full_like(time, SUPPLY)
+    data["v(xcell0.q)"], data["v(xcell0.qb)"] = q0, SUPPLY - q0
+    for row in range(1, 16):
+        q = np.full_like(time, SUPPLY)
+        if flip == row:
+            q = np.where(time > HOLD_RISE + 0.5 * HOLD, 0.0, SUPPLY)
+        data[f"v(xcell{row}.q)"], data[f"v(xcell{row}.qb)"] = q, SUPPLY - q
+    return data
+
+
+def test_stop_high_clean_hold():
+    print("checking a held clock with the headers back on")
+    result = stop_high_post.measure(held_run(), SUPPLY)
+    assert (result.headers_off, result.flips, result.write_errors) == (0, 0, 0)
+    assert result.vddc_hold == pytest.approx(SUPPLY)
+
+
+def test_stop_high_headers_off_again():
+    print("checking headers that turn off again under the held clock")
+    result = stop_high_post.measure(held_run(rearm_at=HOLD_RISE + 0.4 * HOLD), SUPPLY)
+    assert result.headers_off == 1
+    assert result.vddc_hold == pytest.approx(SUPPLY - 0.1 * 0.6 * HOLD / 1e-6, abs=2e-3)
+
+
+def test_stop_high_rearm_before_the_judged_half_is_still_caught():
+    print("checking headers that turn off early in the hold and stay off")
+    assert stop_high_post.measure(held_run(rearm_at=HOLD_RISE + 0.1 * HOLD), SUPPLY).headers_off == 1
+
+
+def test_stop_high_flip_and_failed_write():
+    print("checking a flipped neighbour and a write that did not take")
+    result = stop_high_post.measure(held_run(flip=9, written=False), SUPPLY)
+    assert (result.flips, result.write_errors) == (1, 1)
+
+
+def test_stop_high_rejects_a_short_hold():
+    print("checking a clock that is not held")
+    data = held_run()
+    data["v(clk)"] = np.where(data["time"] > HOLD_RISE + 25e-9, 0.0, data["v(clk)"])
+    with pytest.raises(MeasurementError, match="held high for"):
+        stop_high_post.measure(data, SUPPLY)
+
+
+def test_stop_high_rejects_a_clock_that_never_falls():
+    print("checking a held clock with no fall")
+    data = held_run()
+    data["v(clk)"] = np.where(data["time"] > HOLD_RISE, SUPPLY, 0.0)
+    with pytest.raises(MeasurementError, match="never falls"):
+        stop_high_post.measure(data, SUPPLY)
+
+
+def test_stop_high_rejects_a_run_without_a_write():
+    print("checking a run where the headers never turned off")
+    data = held_run()
+    data["v(hdr)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasurementError, match="no write window"):
+        stop_high_post.measure(data, SUPPLY)
+
+
+def test_stop_high_reads_its_wrdata_file(tmp_path):
+    print("checking the file reader on a missing column")
+    path = tmp_path / "stop_high.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 0.75\n")
+    with pytest.raises(MeasurementError, match="no column"):
+        stop_high_post.read_wrdata(path, stop_high_post.columns())
+
+
+# column supply droop
+
+def write_droop_files(folder, droops, supply=SUPPLY):
+    """One wrdata file a code: HDR high from 2 to 14 ns, VDDC ramping down to its droop by 8 ns."""
+    time = np.linspace(0.0, 30e-9, 3001)
+    header = np.interp(time, [0, 2e-9, 2.1e-9, 14e-9, 14.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
+    for code, (zeros, ones) in enumerate(droops):
+        columns = [time, header]
+        for droop in (zeros, ones):
+            columns.append(np.interp(time, [0, 3e-9, 8e-9, 14.05e-9, 16e-9, 30e-9],
+                                     [supply, supply, supply * (1 - droop), supply * (1 - droop), supply, supply]))
+        lines = ["time v(hdr) v(vddc_a) v(vddc_b)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+        (folder / f"droop_code{code}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_droop_post_known_droops(tmp_path):
+    print("checking the droop at each code and pattern")
+    write_droop_files(tmp_path, [(0.0, 0.0), (0.10, 0.09), (0.20, 0.18), (0.30, 0.27)])
+    result = droop_post.droops(tmp_path, SUPPLY)
+    assert result[1, "zeros"] == pytest.approx(10.0, abs=0.05)
+    assert result[3, "zeros"] == pytest.approx(30.0, abs=0.05)
+    assert result[3, "ones"] == pytest.approx(27.0, abs=0.05)
+    assert result[0, "ones"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_droop_post_rejects_a_missing_code(tmp_path):
+    print("checking a run with a code missing")
+    write_droop_files(tmp_path, [(0.0, 0.0), (0.1, 0.1), (0.2, 0.2)])
+    with pytest.raises(FileNotFoundError):
+        droop_post.droops(tmp_path, SUPPLY)

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from rhovell.measure import Butterfly, MeasurementError, butterfly_snm, highest_pass, read_wrdata
+from rhovell.measure import (Butterfly, MeasurementError, butterfly_snm, crossings, highest_pass, read_wrdata,
+                             window_end_droop, write_window_slack)
 
 SWEEP = np.linspace(0.0, 1.0, 1001)
 
@@ -217,3 +218,77 @@ def test_highest_pass_rejects(steps, message):
     print(f"bad bisection: {steps}")
     with pytest.raises(MeasurementError, match=message):
         highest_pass(steps)
+
+
+# edges, write window and droop
+
+TIME = np.linspace(0.0, 50e-9, 5001)
+SUPPLY = 0.75
+
+
+def pulse(start, stop, high=SUPPLY):
+    return np.interp(TIME, [0, start, start + 0.1e-9, stop, stop + 0.1e-9, 50e-9], [0, 0, high, high, 0, 0])
+
+
+def test_crossings_both_directions():
+    print("checking rising and falling crossings")
+    signal = pulse(10e-9, 30e-9)
+    assert crossings(TIME, signal, SUPPLY / 2, 1) == pytest.approx([10.05e-9], abs=1e-12)
+    assert crossings(TIME, signal, SUPPLY / 2, -1) == pytest.approx([30.05e-9], abs=1e-12)
+
+
+def test_crossings_rejects_garbled_input():
+    print("checking crossings on bad arrays")
+    with pytest.raises(MeasurementError):
+        crossings(TIME[:10], pulse(10e-9, 30e-9), 0.3, 1)
+    with pytest.raises(MeasurementError):
+        crossings(TIME[::-1], pulse(10e-9, 30e-9), 0.3, 1)
+
+
+def test_write_window_slack_known_answer():
+    print("checking the slack of one write")
+    clock = pulse(2e-9, 27e-9)
+    header = pulse(3e-9, 17e-9)
+    slack, back = write_window_slack(TIME, clock, header, SUPPLY)
+    assert slack == pytest.approx(10e-9, abs=1e-12)
+    assert back == pytest.approx(15e-9, abs=1e-12)
+
+
+def test_write_window_slack_rejects_no_write():
+    print("checking a run without a write")
+    with pytest.raises(MeasurementError, match="HDR never rises"):
+        write_window_slack(TIME, pulse(2e-9, 27e-9), np.zeros_like(TIME), SUPPLY)
+
+
+def test_window_end_droop_known_answer():
+    print("checking the droop at the end of the window")
+    header = pulse(3e-9, 17e-9)
+    vddc = np.interp(TIME, [0, 4e-9, 8e-9, 17.05e-9, 19e-9, 50e-9], [0.75, 0.75, 0.5, 0.48, 0.75, 0.75])
+    # HDR falls through 90 % of the supply at 17.01 ns
+    expected = 0.5 - 0.02 * (17.01e-9 - 8e-9) / (17.05e-9 - 8e-9)
+    assert window_end_droop(TIME, vddc, header, SUPPLY) == pytest.approx((0.75 - expected) / 0.75, abs=1e-4)
+
+
+def test_window_end_droop_is_not_the_restored_level():
+    print("checking that the droop is taken before the headers restore VDDC")
+    header = pulse(3e-9, 17e-9)
+    vddc = np.interp(TIME, [0, 4e-9, 8e-9, 17.05e-9, 17.5e-9, 50e-9], [0.75, 0.75, 0.525, 0.525, 0.75, 0.75])
+    assert window_end_droop(TIME, vddc, header, SUPPLY) == pytest.approx(0.30, abs=1e-3)
+
+
+@pytest.mark.parametrize("header, message", [
+    (np.zeros_like(TIME), "never rises"),
+    (np.where(TIME > 3e-9, SUPPLY, 0.0), "never falls back"),
+])
+def test_window_end_droop_rejects_a_missing_window(header, message):
+    print(f"checking a header that {message}")
+    with pytest.raises(MeasurementError, match=message):
+        window_end_droop(TIME, np.full_like(TIME, SUPPLY), header, SUPPLY)
+
+
+def test_window_end_droop_rejects_nan():
+    print("checking nan in the waveforms")
+    vddc = np.full_like(TIME, SUPPLY)
+    vddc[100] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        window_end_droop(TIME, vddc, pulse(3e-9, 17e-9), SUPPLY)
