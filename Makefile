@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated cosim demo pytest signoff test clean
+.PHONY: all generated check-generated cosim crossings demo pytest signoff test clean
 
 all: generated cosim
 
@@ -24,6 +24,10 @@ cosim:
 # the main job: checkerboard at typical
 demo: check-generated
 	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --at vdd=1.2 --samples 0
+
+# column benches at the crossings of the ranges, outside CI
+crossings: check-generated
+	$(PYTHON) scripts/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

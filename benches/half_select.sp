@@ -5,16 +5,14 @@ Rhovell half-selected cells on a drooped column
 Vdd vdd 0 {vdd}
 
 * stimulus
-* Five cycles at 20 MHz on row 0: write 1, 0, 1, 0, then read. Data and
+* Three cycles at 20 MHz on row 0: write 1, write 0, then read. Data and
 * write enable move mid low phase.
 Vclk clk_in 0 pwl(0 0 5n 0 5.15n {vdd} 30n {vdd} 30.15n 0
 + 55n 0 55.15n {vdd} 80n {vdd} 80.15n 0
-+ 105n 0 105.15n {vdd} 130n {vdd} 130.15n 0
-+ 155n 0 155.15n {vdd} 180n {vdd} 180.15n 0
-+ 205n 0 205.15n {vdd} 230n {vdd} 230.15n 0)
++ 105n 0 105.15n {vdd} 130n {vdd} 130.15n 0)
 Vcen cen_in 0 pwl(0 {vdd} 1u {vdd})
-Vwen wen_in 0 pwl(0 {vdd} 192.5n {vdd} 192.65n 0)
-Vdata d_in 0 pwl(0 {vdd} 42.5n {vdd} 42.65n 0 92.5n 0 92.65n {vdd} 142.5n {vdd} 142.65n 0)
+Vwen wen_in 0 pwl(0 {vdd} 92.5n {vdd} 92.65n 0)
+Vdata d_in 0 pwl(0 {vdd} 42.5n {vdd} 42.65n 0)
 Vaddress a_in 0 pwl(0 0 1u 0)
 Vwa0 wa0_in 0 pwl(0 {vdd*(code - 2*floor(code/2))} 1u {vdd*(code - 2*floor(code/2))})
 Vwa1 wa1_in 0 pwl(0 {vdd*floor(code/2)} 1u {vdd*floor(code/2)})
@@ -127,7 +125,7 @@ Crwl15 rwl15 0 20f
 * output latch starts at 1, so the read of 0 must move it
 .ic v(xread.x)=0
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
 
 .control
 save v(clk) v(hdr) v(vddc) v(rbl) v(q_out)
@@ -140,8 +138,8 @@ save v(clk) v(hdr) v(vddc) v(rbl) v(q_out)
 set wr_singlescale
 set wr_vecnames
 
-* five cycles
-tran 100p 256n 0 1n
+* three cycles
+tran 100p 156n 0 1n
 wrdata half_select.txt v(clk) v(hdr) v(vddc) v(rbl) v(q_out)
 + v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
 + v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb)

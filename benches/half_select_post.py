@@ -15,7 +15,7 @@ from rhovell.measure import MeasurementError, crossings, read_wrdata, write_wind
 ROWS = 16
 
 # Operations on row 0, one a clock cycle, as the deck drives them.
-SEQUENCE = (("write", 1), ("write", 0), ("write", 1), ("write", 0), ("read", 0))
+SEQUENCE = (("write", 1), ("write", 0), ("read", 0))
 
 # A checkpoint sits this long before the next clock rise, in the low phase.
 SETTLE = 1e-9

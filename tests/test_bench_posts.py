@@ -96,7 +96,7 @@ def test_wm_rejects_a_pass_above_a_fail():
 # half-select waveforms
 
 PERIOD = 50e-9
-RISES = [5e-9 + PERIOD * k for k in range(5)]
+RISES = [5e-9 + PERIOD * k for k in range(3)]
 END = RISES[-1] + 50e-9
 
 # headers off 1 ns after each write's clock rise, back on 12 ns later
@@ -111,7 +111,7 @@ def pulse_train(time, starts, width):
     return signal
 
 
-def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 1, 0, 0), widths=None):
+def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 0), widths=None):
     """Waveforms of a clean run, with one unselected cell dipped or flipped on request.
 
     dip = (row, time, held differential) lowers that cell's Q - QB for 1 ns.
@@ -152,7 +152,7 @@ def synthetic_run(dip=None, flip_at=None, read_value=0, row0=(1, 0, 1, 0, 0), wi
 
     # output follows the read from its access time
     output = np.zeros_like(time)
-    output[time >= RISES[4] + 5e-9] = SUPPLY * read_value
+    output[time >= RISES[2] + 5e-9] = SUPPLY * read_value
     data["v(q_out)"] = output
     return data
 
@@ -168,7 +168,7 @@ def test_half_select_clean_run():
 
 def test_half_select_slack_of_the_slowest_write_in_either_order():
     print("checking the write window slack of the slowest write both ways round")
-    for widths in ((12e-9, 20e-9, 12e-9, 12e-9), (12e-9, 12e-9, 12e-9, 20e-9)):
+    for widths in ((12e-9, 20e-9), (20e-9, 12e-9)):
         result = half_select_post.measure(synthetic_run(widths=widths), SUPPLY)
         assert result.window_slack == pytest.approx(4e-9, abs=0.01e-9)
         assert result.header_return == pytest.approx(21e-9, abs=0.01e-9)
@@ -176,7 +176,7 @@ def test_half_select_slack_of_the_slowest_write_in_either_order():
 
 def test_half_select_slack_goes_negative_past_the_clock_fall():
     print("checking headers that come back after CLK fall")
-    result = half_select_post.measure(synthetic_run(widths=(12e-9, 12e-9, 30e-9, 12e-9)), SUPPLY)
+    result = half_select_post.measure(synthetic_run(widths=(12e-9, 30e-9)), SUPPLY)
     assert result.window_slack == pytest.approx(-6e-9, abs=0.01e-9)
 
 
@@ -190,7 +190,7 @@ def test_half_select_dip_in_a_write_window():
 
 def test_half_select_ignores_a_dip_outside_the_windows():
     print("checking a dip in a read cycle")
-    data = synthetic_run(dip=(7, RISES[4] + 10e-9, 0.1))
+    data = synthetic_run(dip=(7, RISES[2] + 10e-9, 0.1))
     assert half_select_post.measure(data, SUPPLY).min_held == pytest.approx(SUPPLY)
 
 
@@ -198,7 +198,7 @@ def test_half_select_lowest_of_two_dips_in_either_order():
     print("checking the worst of two dips both ways round")
     for first, second in ((0.2, 0.4), (0.4, 0.2)):
         data = synthetic_run(dip=(3, RISES[0] + 5e-9, first))
-        other = synthetic_run(dip=(11, RISES[2] + 5e-9, second))
+        other = synthetic_run(dip=(11, RISES[1] + 5e-9, second))
         data["v(xcell11.q)"], data["v(xcell11.qb)"] = other["v(xcell11.q)"], other["v(xcell11.qb)"]
         assert half_select_post.measure(data, SUPPLY).min_held == pytest.approx(0.2, abs=1e-3)
 
@@ -212,7 +212,7 @@ def test_half_select_flip_in_the_writes():
 
 def test_half_select_flip_in_the_read_cycle():
     print("checking a flip after the last write")
-    assert half_select_post.measure(synthetic_run(flip_at=(15, RISES[4] + 30e-9)), SUPPLY).flips == 1
+    assert half_select_post.measure(synthetic_run(flip_at=(15, RISES[2] + 30e-9)), SUPPLY).flips == 1
 
 
 def test_half_select_wrong_read():
@@ -229,7 +229,7 @@ def test_half_select_undecided_read_counts_as_error():
 
 def test_half_select_failed_write():
     print("checking a write that did not take")
-    result = half_select_post.measure(synthetic_run(row0=(1, 1, 1, 0, 0)), SUPPLY)
+    result = half_select_post.measure(synthetic_run(row0=(1, 1, 1)), SUPPLY)
     assert (result.write_errors, result.read_errors) == (1, 0)
 
 
@@ -252,7 +252,7 @@ def test_half_select_rejects_a_run_without_writes():
 def test_half_select_rejects_headers_that_never_return():
     print("checking a write whose headers stay off")
     data = synthetic_run()
-    data["v(hdr)"] = np.where(data["time"] > RISES[3] + 2e-9, SUPPLY, data["v(hdr)"])
+    data["v(hdr)"] = np.where(data["time"] > RISES[1] + 2e-9, SUPPLY, data["v(hdr)"])
     with pytest.raises(MeasurementError, match="never came back"):
         half_select_post.measure(data, SUPPLY)
 
@@ -271,7 +271,7 @@ def test_half_select_rejects_a_balanced_start():
 def test_half_select_rejects_a_truncated_run():
     print("checking a run that stops early")
     data = synthetic_run()
-    keep = data["time"] < RISES[4] + 20e-9
+    keep = data["time"] < RISES[2] + 20e-9
     with pytest.raises(MeasurementError, match="too soon"):
         half_select_post.measure({name: values[keep] for name, values in data.items()}, SUPPLY)
 
