@@ -109,12 +109,13 @@ set step = 1
 * A step passes when the cell holds 0 within a fifth of the supply of each
 * rail at the end of the cycle, long after the headers are back on. Near the
 * trip a write can leave both nodes below threshold, where the cell resolves
-* over tens of ns, and such a step fails.
+* over tens of ns, and such a step fails. The level source is altered in
+* place, because a reset re-parses the whole column and costs a quarter of
+* the run.
 while $step <= 8
   let trial = ($lo + $hi) / 2
   set level = "$&trial"
-  alterparam level = $level
-  reset
+  alter vlevel dc = $level
   tran 100p 52n 0 1n
   meas tran t_hdr_off when v(hdr)=$&supply/2 fall=1
   let late = t_hdr_off + 5n
@@ -127,6 +128,14 @@ while $step <= 8
   if q_end < 0.2 * $&supply and qb_end > 0.8 * $&supply
     set pass = 1
     set lo = "$level"
+    meas tran t_flip when v(xcell0.q)=$&supply/2 fall=1
+    set probe = "$&t_flip"
+    meas tran q_first find v(xcell0.q) at=$probe
+    let first_mv = 1000 * q_first
+    let first_whole = floor(first_mv)
+    let first_rest = first_mv - first_whole
+    set first_whole = "$&first_whole"
+    set first_rest = "$&first_rest"
   else
     set pass = 0
     set hi = "$level"
@@ -136,22 +145,11 @@ while $step <= 8
   set step = "$&next"
 end
 
-* rerun the last passing level twice
-* Q is probed where it crossed mid-supply in the first rerun. A fresh
-* mismatch draw would move that steep edge, so two equal readings show that
-* the sample was kept. The first reading is carried between plots as whole
-* and fractional millivolts to keep its digits.
-alterparam level = $lo
-reset
-tran 100p 52n 0 1n
-meas tran t_flip when v(xcell0.q)=$&supply/2 fall=1
-set probe = "$&t_flip"
-meas tran q_first find v(xcell0.q) at=$probe
-let first_mv = 1000 * q_first
-let first_whole = floor(first_mv)
-let first_rest = first_mv - first_whole
-set first_whole = "$&first_whole"
-set first_rest = "$&first_rest"
+* rerun the last passing level after a reset
+* Q is probed where it crossed mid-supply in that level's bisection step. A
+* fresh mismatch draw would move that steep edge, so an equal reading shows
+* that the sample was kept. The first reading is carried between plots as
+* whole and fractional millivolts to keep its digits.
 alterparam level = $lo
 reset
 tran 100p 52n 0 1n
