@@ -2,6 +2,7 @@
 """Column benches at the crossings of the specification's ranges"""
 
 import csv
+import os
 import subprocess
 import sys
 import tomllib
@@ -51,7 +52,8 @@ def main():
     benches = [bench["name"] for bench in config["bench"]]
 
     # run every bench at its crossings
-    command = ["signoff", "sim", str(CONFIG), *benches, "-j", "3", "--samples", "0", "--out", str(OUT)]
+    jobs = os.environ.get("JOBS", "3")
+    command = ["signoff", "sim", str(CONFIG), *benches, "-j", jobs, "--samples", "0", "--out", str(OUT)]
     print("running " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-3000:], flush=True)
