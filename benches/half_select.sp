@@ -125,6 +125,9 @@ Crwl15 rwl15 0 20f
 * output latch starts at 1, so the read of 0 must move it
 .ic v(xread.x)=0
 
+* Looser current, voltage and charge tolerances halve the run. At ss and ff
+* the flips match the default tolerances and the held differential moves by
+* under 2 mV, while the header return comes up to 0.6 ns later.
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
 
 .control
