@@ -51,9 +51,9 @@ Xcell_a12 wwl12 rwl12 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a13 wwl13 rwl13 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a14 wwl14 rwl14 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a15 wwl15 rwl15 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
-Cwbl_a wbl_a 0 6f
-Cwblb_a wblb_a 0 6f
-Cvddc_a vddc_a 0 6f
+Cwbl_a wbl_a 0 10f
+Cwblb_a wblb_a 0 13f
+Cvddc_a vddc_a 0 14f
 
 * column B, all cells 1
 Xassist_b hdr pdp wa0 wa1 vddc_b vdd 0 rhovell_assist
@@ -74,14 +74,14 @@ Xcell_b12 wwl12 rwl12 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b13 wwl13 rwl13 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b14 wwl14 rwl14 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b15 wwl15 rwl15 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
-Cwbl_b wbl_b 0 6f
-Cwblb_b wblb_b 0 6f
-Cvddc_b vddc_b 0 6f
+Cwbl_b wbl_b 0 10f
+Cwblb_b wblb_b 0 13f
+Cvddc_b vddc_b 0 14f
 
 * the other 14 columns on the shared lines
-* Word lines carry 14 more cells' gates and 8 fF of wire.
+* Word lines carry 14 more cells' gates and 33 fF of wire.
 Cwde wde 0 28f
-Chdr hdr 0 56f
+Chdr hdr 0 68f
 Cpdp pdp 0 37f
 Cle le 0 70f
 Cwwl0 wwl0 0 19f

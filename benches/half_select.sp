@@ -61,53 +61,53 @@ Xcell13 wwl13 rwl13 wbl wblb rbl vddc vdd 0 rhovell_bitcell
 Xcell14 wwl14 rwl14 wbl wblb rbl vddc vdd 0 rhovell_bitcell
 Xcell15 wwl15 rwl15 wbl wblb rbl vddc vdd 0 rhovell_bitcell
 
-* column wire
-Cwbl wbl 0 6f
-Cwblb wblb 0 6f
-Crbl rbl 0 6f
-Cvddc vddc 0 6f
+* column wire of the drawn core
+Cwbl wbl 0 10f
+Cwblb wblb 0 13f
+Crbl rbl 0 13f
+Cvddc vddc 0 14f
 
 * the other 15 columns on the shared lines
-* Word lines carry 15 more cells' gates and 8 fF of wire, read phase and
+* Word lines carry 15 more cells' gates and 33 fF of wire, read phase and
 * precharge 15 more read paths and their wire.
 Cwde wde 0 30f
-Chdr hdr 0 60f
+Chdr hdr 0 71f
 Cpdp pdp 0 40f
 Cle le 0 70f
 Crph rph 0 30f
 Cpre pre_n 0 30f
-Cwwl0 wwl0 0 20f
-Cwwl1 wwl1 0 20f
-Cwwl2 wwl2 0 20f
-Cwwl3 wwl3 0 20f
-Cwwl4 wwl4 0 20f
-Cwwl5 wwl5 0 20f
-Cwwl6 wwl6 0 20f
-Cwwl7 wwl7 0 20f
-Cwwl8 wwl8 0 20f
-Cwwl9 wwl9 0 20f
-Cwwl10 wwl10 0 20f
-Cwwl11 wwl11 0 20f
-Cwwl12 wwl12 0 20f
-Cwwl13 wwl13 0 20f
-Cwwl14 wwl14 0 20f
-Cwwl15 wwl15 0 20f
-Crwl0 rwl0 0 20f
-Crwl1 rwl1 0 20f
-Crwl2 rwl2 0 20f
-Crwl3 rwl3 0 20f
-Crwl4 rwl4 0 20f
-Crwl5 rwl5 0 20f
-Crwl6 rwl6 0 20f
-Crwl7 rwl7 0 20f
-Crwl8 rwl8 0 20f
-Crwl9 rwl9 0 20f
-Crwl10 rwl10 0 20f
-Crwl11 rwl11 0 20f
-Crwl12 rwl12 0 20f
-Crwl13 rwl13 0 20f
-Crwl14 rwl14 0 20f
-Crwl15 rwl15 0 20f
+Cwwl0 wwl0 0 43f
+Cwwl1 wwl1 0 43f
+Cwwl2 wwl2 0 43f
+Cwwl3 wwl3 0 43f
+Cwwl4 wwl4 0 43f
+Cwwl5 wwl5 0 43f
+Cwwl6 wwl6 0 43f
+Cwwl7 wwl7 0 43f
+Cwwl8 wwl8 0 43f
+Cwwl9 wwl9 0 43f
+Cwwl10 wwl10 0 43f
+Cwwl11 wwl11 0 43f
+Cwwl12 wwl12 0 43f
+Cwwl13 wwl13 0 43f
+Cwwl14 wwl14 0 43f
+Cwwl15 wwl15 0 43f
+Crwl0 rwl0 0 36f
+Crwl1 rwl1 0 36f
+Crwl2 rwl2 0 36f
+Crwl3 rwl3 0 36f
+Crwl4 rwl4 0 36f
+Crwl5 rwl5 0 36f
+Crwl6 rwl6 0 36f
+Crwl7 rwl7 0 36f
+Crwl8 rwl8 0 36f
+Crwl9 rwl9 0 36f
+Crwl10 rwl10 0 36f
+Crwl11 rwl11 0 36f
+Crwl12 rwl12 0 36f
+Crwl13 rwl13 0 36f
+Crwl14 rwl14 0 36f
+Crwl15 rwl15 0 36f
 
 * row 0 starts at 0, rows 1 to 15 hold the discharging 1
 * Every write of 0 then pulls WBL low under 15 high storage nodes on a

@@ -52,32 +52,32 @@ Xcell13 wwl13 rwl13 wbl wblb vdd vddc vdd 0 rhovell_bitcell
 Xcell14 wwl14 rwl14 wbl wblb vdd vddc vdd 0 rhovell_bitcell
 Xcell15 wwl15 rwl15 wbl wblb vdd vddc vdd 0 rhovell_bitcell
 
-* column wire
-Cwbl wbl 0 6f
-Cwblb wblb 0 6f
-Cvddc vddc 0 6f
+* column wire of the drawn core
+Cwbl wbl 0 10f
+Cwblb wblb 0 13f
+Cvddc vddc 0 14f
 
 * the other 15 columns on the shared lines
 Cwde wde 0 30f
-Chdr hdr 0 60f
+Chdr hdr 0 71f
 Cpdp pdp 0 40f
 Cle le 0 70f
-Cwwl0 wwl0 0 20f
-Cwwl1 wwl1 0 20f
-Cwwl2 wwl2 0 20f
-Cwwl3 wwl3 0 20f
-Cwwl4 wwl4 0 20f
-Cwwl5 wwl5 0 20f
-Cwwl6 wwl6 0 20f
-Cwwl7 wwl7 0 20f
-Cwwl8 wwl8 0 20f
-Cwwl9 wwl9 0 20f
-Cwwl10 wwl10 0 20f
-Cwwl11 wwl11 0 20f
-Cwwl12 wwl12 0 20f
-Cwwl13 wwl13 0 20f
-Cwwl14 wwl14 0 20f
-Cwwl15 wwl15 0 20f
+Cwwl0 wwl0 0 43f
+Cwwl1 wwl1 0 43f
+Cwwl2 wwl2 0 43f
+Cwwl3 wwl3 0 43f
+Cwwl4 wwl4 0 43f
+Cwwl5 wwl5 0 43f
+Cwwl6 wwl6 0 43f
+Cwwl7 wwl7 0 43f
+Cwwl8 wwl8 0 43f
+Cwwl9 wwl9 0 43f
+Cwwl10 wwl10 0 43f
+Cwwl11 wwl11 0 43f
+Cwwl12 wwl12 0 43f
+Cwwl13 wwl13 0 43f
+Cwwl14 wwl14 0 43f
+Cwwl15 wwl15 0 43f
 
 * every cell starts holding 1, so the write flips row 0
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)={vdd} v(xcell1.qb)=0
