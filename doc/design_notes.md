@@ -22,22 +22,67 @@ loop, with a wide pMOS on the timer input to raise its trip), the legs and the
 timer copy use W/L = 0.15/0.60 um to lengthen the pulse against the loop, and
 the PDP load dropped to about 40 fF.
 
-## Droop at code 3 still above the band at ss, -40 C
+## Droop at code 3 outside the band
 
-After that fix, code 3 droops VDDC by 25 % (tt, 1.2 V), 23 % (ff, 1.32 V,
-125 C), 33 % (fs, 0.75 V, 125 C) and 30 % (sf, 0.75 V, -40 C), inside the
-24 to 36 % band of the plan, but by 44.5 % at ss, 0.75 V, -40 C. Code 1 gives
-7.5 % at tt and 14.5 % at ss.
+The droop bench (benches/droop.sp, one write on two columns, one holding all
+0 and one all 1) measures VDD minus VDDC at the end of the write window. At
+code 3 it gives 20.9 % (sf, 125 C, 1.32 V, all 1) to 39.7 % (fs, -40 C,
+0.75 V, all 0) over every corner and -40, 27 and 125 C at both supply ends,
+against the plan's 24 to 36 % (`signoff sim signoff/rhovell.toml droop`, 30
+runs, schematic). The low side misses at 10 of the 30 points, mostly at
+1.32 V, and the high side at fs, -40 C, 0.75 V. The all-1 column droops
+about 8 % less than the all-0 one, because the read pull-down's gate adds to
+the cells' charge on Q.
 
-Cause: at ss, -40 C and 0.75 V the threshold is about 0.55 V, so the timer
-node must fall to about 0.05 V before the NAND2 turns PDP off. The timer's
-charge is then nearly its whole C_t times VDD, where at tt it stops near a
-quarter of VDD.
+The 44.5 % that an earlier one-column run gave at ss, -40 C, 0.75 V was not
+reproduced. The droop bench gives 36.0 % (all 0) and 33.4 % (all 1) there,
+in line with the 34.3 % of the first sign-off run's half_select waveforms.
+A PDP load of 80 fF in place of 37 fF (38.0 %), typical capacitors and
+resistors (36.7 %), a write-driver source between -0.3 and 0.16 V (35.9 to
+36.1 %) and the minimum of VDDC in place of its value at the window's end
+(0.5 points deeper) were each tried there, and none comes near 44.5 %. The
+deck of that run was never kept, so its cause is unknown.
 
-Status: open. The model selects the code per corner, so a larger step at ss
-means a lower code there. The band is to be shown by the model bench's droop
-figures (pending). A detector that trips at a fixed share of VDD near
-threshold needs a reference, which this first cut does not have.
+Cause: the droop timer ends the pulse when its node TN trips the NAND2 that
+makes PDP. That trip moves with the p/n skew, the supply and the
+temperature. TN reaches about 0.05 VDD before PDP falls at fs, -40 C,
+0.75 V, where the copy leg is already in its linear region and the pulse
+stretches, and only 0.375 VDD at sf, 125 C, 1.32 V.
+
+Attempts, each a code-3 run of the droop bench on copies of the run folders:
+
+1. The NAND2's pMOS on TN cut to 0.30 um: the loop tail returned, 54.8 % at
+   fs, -40 C.
+2. The same pMOS at 0.15 um: 56.2 %.
+3. A pseudo-nMOS detector on TN (a weak pMOS gated by the assist start and a
+   1.2 um nMOS on TN) into a NOR2 that makes PDP. The supply and temperature
+   trends went, but the process spread stayed (15.6 to 27.3 %). At ss,
+   -40 C, 0.75 V TN stopped 0.30 V above the TDONE inverter's trip, so the
+   word line never rose.
+4. The same with TDONE taken from the detector: no hang, 15.6 to 28.2 %.
+5. Attempt 4 with a pMOS from VDD to TN gated by TDONE (0.15/2.0 and
+   0.15/1.0 um): about 17 % more droop everywhere (18.3 to 33.2 %), with the
+   same spread.
+
+Status: open, with the band's rows droop_code3_low and droop_code3_high on
+the pending list. The band allows a ratio of 1.5 between the deepest and the
+shallowest droop, and every detector that trips on a device threshold gave
+about 1.8. A detector whose trip does not follow the threshold, for example
+a comparator against a fraction of VDD set by a capacitor ratio, is an
+architecture change and needs its own review. The circuit keeps the NAND2
+detector. The misses are on the safe side for the binding rows: the
+shallowest droops are at 1.32 V, where the write margin is widest, and the
+deepest at fs, -40 C, where the hold margin is widest.
+
+## Write window at 0.70 V, ss, -40 C
+
+half_select prints the slack from the headers' return to CLK fall. At 0.75 V
+the worst is 10.05 ns (ss, -40 C, schematic with the extracted core's wire
+loads). At 0.70 V it is 3.1 ns at ss, -40 C, because the headers return
+21.9 ns after CLK rise there, 1.47 times the 0.75 V figure where the review
+had expected 1.14 to 1.25. The 0.70 V row is a stretch row, so this is
+recorded and not mended: the window's long-L delay stages slow down faster
+than the clock period allows near threshold.
 
 ## Input latch output fall near its limit
 
@@ -78,3 +123,35 @@ itself works at sf, 0.75 V: the sparse-solver run gave 0 bit errors and a
 operating point, which may leave some of them near their metastable point,
 and setting their states with .ic is the next thing to try. The bench keeps
 KLU, and array_0v75 and read_access are pending on the sf run.
+
+## Layout rule faults in the first drawn core
+
+The first drawn core failed these rules of the kit's deck, and each was
+mended in layout/core.py:
+
+- NBL.a: an ntap1 with l = 0.3 um gives an nBuLay only 0.78 um tall. The
+  taps are now 1 um wide and 0.55 um long.
+- NBL.b: the column foot's n-well is over 3 um tall, so the deck derives its
+  own nBuLay 0.16 um from the tap's. The foot's edge now sits where the two
+  overlap and merge.
+- Act.d and pSD.k: the substrate tap was below the minimum areas. It is now
+  0.42 x 0.48 um.
+- pSD.j: pSD must stay 0.3 um from every nMOS gate. That moved the
+  substrate tap into the gap between PG1 and the next cell, and the foot's
+  leg row lower.
+- pSD.b: mirrored rows left the pull-ups' pSD 0.25 um apart. One pSD box now
+  spans the shared rail.
+- M1.b, Gat.b and M1.d: notches in metal and poly at the joints, and a small
+  Metal1 area on the read stack's middle contact, were filled or widened.
+
+## Word lines heavier than estimated
+
+The drawn core has 32.6 to 33.3 fF of wire on each WWL and 26.4 to 27.1 fF on
+each RWL (`signoff extract signoff/rhovell_core.toml rhovell_core`), against
+the 8 fF of the schematic estimate. About half of a WWL's figure is coupling
+to the RWL of the same row, whose Metal2 line runs 0.26 um away. The column
+lines came out near the estimate (WBL 9.5 fF, WBLB up to 12.5 fF, RBL up to
+13.3 fF, VDDC 13.7 fF beside its MIM). The column benches now carry these
+loads. With them the write margin at ss, -40 C, 0.75 V, code 3 moved from
+163.5 to 155.3 mV and the write window slack there from 10.07 to 10.05 ns
+(`signoff sim signoff/rhovell.toml wm` and `half_select`, no mismatch).
