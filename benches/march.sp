@@ -2,6 +2,7 @@ Rhovell March C- self-test on the macro
 
 .include ../cells/rhovell_core.spice
 .include ../cells/rhovell_macro.spice
+.include march_state.inc
 
 .param t_stop=8300n
 

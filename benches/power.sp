@@ -52,7 +52,7 @@ Xbwa0 wa0 wa0_in vbench 0 sg13g2_buf_2
 Xbwa1 wa1 wa1_in vbench 0 sg13g2_buf_2
 
 * macro
-Xmacro clk cen wen a0 a1 a2 a3
+Xdut clk cen wen a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + wa0 wa1
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -92,77 +92,11 @@ Cq14 q14 0 10f
 Xload15 q_load15 q15 vbench 0 sg13g2_inv_1
 Cq15 q15 0 10f
 
-* every cell starts at 0 and every output latch low
-* Row 0 then flips to 1 on the write. The latch states are set because an
-* operating point can leave a latch balanced, drawing crowbar current.
-.ic v(xmacro.xcore.xb0_0.q)=0 v(xmacro.xcore.xb0_0.qb)={vdd} v(xmacro.xcore.xb0_1.q)=0 v(xmacro.xcore.xb0_1.qb)={vdd} v(xmacro.xcore.xb0_2.q)=0 v(xmacro.xcore.xb0_2.qb)={vdd} v(xmacro.xcore.xb0_3.q)=0 v(xmacro.xcore.xb0_3.qb)={vdd}
-.ic v(xmacro.xcore.xb0_4.q)=0 v(xmacro.xcore.xb0_4.qb)={vdd} v(xmacro.xcore.xb0_5.q)=0 v(xmacro.xcore.xb0_5.qb)={vdd} v(xmacro.xcore.xb0_6.q)=0 v(xmacro.xcore.xb0_6.qb)={vdd} v(xmacro.xcore.xb0_7.q)=0 v(xmacro.xcore.xb0_7.qb)={vdd}
-.ic v(xmacro.xcore.xb0_8.q)=0 v(xmacro.xcore.xb0_8.qb)={vdd} v(xmacro.xcore.xb0_9.q)=0 v(xmacro.xcore.xb0_9.qb)={vdd} v(xmacro.xcore.xb0_10.q)=0 v(xmacro.xcore.xb0_10.qb)={vdd} v(xmacro.xcore.xb0_11.q)=0 v(xmacro.xcore.xb0_11.qb)={vdd}
-.ic v(xmacro.xcore.xb0_12.q)=0 v(xmacro.xcore.xb0_12.qb)={vdd} v(xmacro.xcore.xb0_13.q)=0 v(xmacro.xcore.xb0_13.qb)={vdd} v(xmacro.xcore.xb0_14.q)=0 v(xmacro.xcore.xb0_14.qb)={vdd} v(xmacro.xcore.xb0_15.q)=0 v(xmacro.xcore.xb0_15.qb)={vdd}
-.ic v(xmacro.xcore.xb1_0.q)=0 v(xmacro.xcore.xb1_0.qb)={vdd} v(xmacro.xcore.xb1_1.q)=0 v(xmacro.xcore.xb1_1.qb)={vdd} v(xmacro.xcore.xb1_2.q)=0 v(xmacro.xcore.xb1_2.qb)={vdd} v(xmacro.xcore.xb1_3.q)=0 v(xmacro.xcore.xb1_3.qb)={vdd}
-.ic v(xmacro.xcore.xb1_4.q)=0 v(xmacro.xcore.xb1_4.qb)={vdd} v(xmacro.xcore.xb1_5.q)=0 v(xmacro.xcore.xb1_5.qb)={vdd} v(xmacro.xcore.xb1_6.q)=0 v(xmacro.xcore.xb1_6.qb)={vdd} v(xmacro.xcore.xb1_7.q)=0 v(xmacro.xcore.xb1_7.qb)={vdd}
-.ic v(xmacro.xcore.xb1_8.q)=0 v(xmacro.xcore.xb1_8.qb)={vdd} v(xmacro.xcore.xb1_9.q)=0 v(xmacro.xcore.xb1_9.qb)={vdd} v(xmacro.xcore.xb1_10.q)=0 v(xmacro.xcore.xb1_10.qb)={vdd} v(xmacro.xcore.xb1_11.q)=0 v(xmacro.xcore.xb1_11.qb)={vdd}
-.ic v(xmacro.xcore.xb1_12.q)=0 v(xmacro.xcore.xb1_12.qb)={vdd} v(xmacro.xcore.xb1_13.q)=0 v(xmacro.xcore.xb1_13.qb)={vdd} v(xmacro.xcore.xb1_14.q)=0 v(xmacro.xcore.xb1_14.qb)={vdd} v(xmacro.xcore.xb1_15.q)=0 v(xmacro.xcore.xb1_15.qb)={vdd}
-.ic v(xmacro.xcore.xb2_0.q)=0 v(xmacro.xcore.xb2_0.qb)={vdd} v(xmacro.xcore.xb2_1.q)=0 v(xmacro.xcore.xb2_1.qb)={vdd} v(xmacro.xcore.xb2_2.q)=0 v(xmacro.xcore.xb2_2.qb)={vdd} v(xmacro.xcore.xb2_3.q)=0 v(xmacro.xcore.xb2_3.qb)={vdd}
-.ic v(xmacro.xcore.xb2_4.q)=0 v(xmacro.xcore.xb2_4.qb)={vdd} v(xmacro.xcore.xb2_5.q)=0 v(xmacro.xcore.xb2_5.qb)={vdd} v(xmacro.xcore.xb2_6.q)=0 v(xmacro.xcore.xb2_6.qb)={vdd} v(xmacro.xcore.xb2_7.q)=0 v(xmacro.xcore.xb2_7.qb)={vdd}
-.ic v(xmacro.xcore.xb2_8.q)=0 v(xmacro.xcore.xb2_8.qb)={vdd} v(xmacro.xcore.xb2_9.q)=0 v(xmacro.xcore.xb2_9.qb)={vdd} v(xmacro.xcore.xb2_10.q)=0 v(xmacro.xcore.xb2_10.qb)={vdd} v(xmacro.xcore.xb2_11.q)=0 v(xmacro.xcore.xb2_11.qb)={vdd}
-.ic v(xmacro.xcore.xb2_12.q)=0 v(xmacro.xcore.xb2_12.qb)={vdd} v(xmacro.xcore.xb2_13.q)=0 v(xmacro.xcore.xb2_13.qb)={vdd} v(xmacro.xcore.xb2_14.q)=0 v(xmacro.xcore.xb2_14.qb)={vdd} v(xmacro.xcore.xb2_15.q)=0 v(xmacro.xcore.xb2_15.qb)={vdd}
-.ic v(xmacro.xcore.xb3_0.q)=0 v(xmacro.xcore.xb3_0.qb)={vdd} v(xmacro.xcore.xb3_1.q)=0 v(xmacro.xcore.xb3_1.qb)={vdd} v(xmacro.xcore.xb3_2.q)=0 v(xmacro.xcore.xb3_2.qb)={vdd} v(xmacro.xcore.xb3_3.q)=0 v(xmacro.xcore.xb3_3.qb)={vdd}
-.ic v(xmacro.xcore.xb3_4.q)=0 v(xmacro.xcore.xb3_4.qb)={vdd} v(xmacro.xcore.xb3_5.q)=0 v(xmacro.xcore.xb3_5.qb)={vdd} v(xmacro.xcore.xb3_6.q)=0 v(xmacro.xcore.xb3_6.qb)={vdd} v(xmacro.xcore.xb3_7.q)=0 v(xmacro.xcore.xb3_7.qb)={vdd}
-.ic v(xmacro.xcore.xb3_8.q)=0 v(xmacro.xcore.xb3_8.qb)={vdd} v(xmacro.xcore.xb3_9.q)=0 v(xmacro.xcore.xb3_9.qb)={vdd} v(xmacro.xcore.xb3_10.q)=0 v(xmacro.xcore.xb3_10.qb)={vdd} v(xmacro.xcore.xb3_11.q)=0 v(xmacro.xcore.xb3_11.qb)={vdd}
-.ic v(xmacro.xcore.xb3_12.q)=0 v(xmacro.xcore.xb3_12.qb)={vdd} v(xmacro.xcore.xb3_13.q)=0 v(xmacro.xcore.xb3_13.qb)={vdd} v(xmacro.xcore.xb3_14.q)=0 v(xmacro.xcore.xb3_14.qb)={vdd} v(xmacro.xcore.xb3_15.q)=0 v(xmacro.xcore.xb3_15.qb)={vdd}
-.ic v(xmacro.xcore.xb4_0.q)=0 v(xmacro.xcore.xb4_0.qb)={vdd} v(xmacro.xcore.xb4_1.q)=0 v(xmacro.xcore.xb4_1.qb)={vdd} v(xmacro.xcore.xb4_2.q)=0 v(xmacro.xcore.xb4_2.qb)={vdd} v(xmacro.xcore.xb4_3.q)=0 v(xmacro.xcore.xb4_3.qb)={vdd}
-.ic v(xmacro.xcore.xb4_4.q)=0 v(xmacro.xcore.xb4_4.qb)={vdd} v(xmacro.xcore.xb4_5.q)=0 v(xmacro.xcore.xb4_5.qb)={vdd} v(xmacro.xcore.xb4_6.q)=0 v(xmacro.xcore.xb4_6.qb)={vdd} v(xmacro.xcore.xb4_7.q)=0 v(xmacro.xcore.xb4_7.qb)={vdd}
-.ic v(xmacro.xcore.xb4_8.q)=0 v(xmacro.xcore.xb4_8.qb)={vdd} v(xmacro.xcore.xb4_9.q)=0 v(xmacro.xcore.xb4_9.qb)={vdd} v(xmacro.xcore.xb4_10.q)=0 v(xmacro.xcore.xb4_10.qb)={vdd} v(xmacro.xcore.xb4_11.q)=0 v(xmacro.xcore.xb4_11.qb)={vdd}
-.ic v(xmacro.xcore.xb4_12.q)=0 v(xmacro.xcore.xb4_12.qb)={vdd} v(xmacro.xcore.xb4_13.q)=0 v(xmacro.xcore.xb4_13.qb)={vdd} v(xmacro.xcore.xb4_14.q)=0 v(xmacro.xcore.xb4_14.qb)={vdd} v(xmacro.xcore.xb4_15.q)=0 v(xmacro.xcore.xb4_15.qb)={vdd}
-.ic v(xmacro.xcore.xb5_0.q)=0 v(xmacro.xcore.xb5_0.qb)={vdd} v(xmacro.xcore.xb5_1.q)=0 v(xmacro.xcore.xb5_1.qb)={vdd} v(xmacro.xcore.xb5_2.q)=0 v(xmacro.xcore.xb5_2.qb)={vdd} v(xmacro.xcore.xb5_3.q)=0 v(xmacro.xcore.xb5_3.qb)={vdd}
-.ic v(xmacro.xcore.xb5_4.q)=0 v(xmacro.xcore.xb5_4.qb)={vdd} v(xmacro.xcore.xb5_5.q)=0 v(xmacro.xcore.xb5_5.qb)={vdd} v(xmacro.xcore.xb5_6.q)=0 v(xmacro.xcore.xb5_6.qb)={vdd} v(xmacro.xcore.xb5_7.q)=0 v(xmacro.xcore.xb5_7.qb)={vdd}
-.ic v(xmacro.xcore.xb5_8.q)=0 v(xmacro.xcore.xb5_8.qb)={vdd} v(xmacro.xcore.xb5_9.q)=0 v(xmacro.xcore.xb5_9.qb)={vdd} v(xmacro.xcore.xb5_10.q)=0 v(xmacro.xcore.xb5_10.qb)={vdd} v(xmacro.xcore.xb5_11.q)=0 v(xmacro.xcore.xb5_11.qb)={vdd}
-.ic v(xmacro.xcore.xb5_12.q)=0 v(xmacro.xcore.xb5_12.qb)={vdd} v(xmacro.xcore.xb5_13.q)=0 v(xmacro.xcore.xb5_13.qb)={vdd} v(xmacro.xcore.xb5_14.q)=0 v(xmacro.xcore.xb5_14.qb)={vdd} v(xmacro.xcore.xb5_15.q)=0 v(xmacro.xcore.xb5_15.qb)={vdd}
-.ic v(xmacro.xcore.xb6_0.q)=0 v(xmacro.xcore.xb6_0.qb)={vdd} v(xmacro.xcore.xb6_1.q)=0 v(xmacro.xcore.xb6_1.qb)={vdd} v(xmacro.xcore.xb6_2.q)=0 v(xmacro.xcore.xb6_2.qb)={vdd} v(xmacro.xcore.xb6_3.q)=0 v(xmacro.xcore.xb6_3.qb)={vdd}
-.ic v(xmacro.xcore.xb6_4.q)=0 v(xmacro.xcore.xb6_4.qb)={vdd} v(xmacro.xcore.xb6_5.q)=0 v(xmacro.xcore.xb6_5.qb)={vdd} v(xmacro.xcore.xb6_6.q)=0 v(xmacro.xcore.xb6_6.qb)={vdd} v(xmacro.xcore.xb6_7.q)=0 v(xmacro.xcore.xb6_7.qb)={vdd}
-.ic v(xmacro.xcore.xb6_8.q)=0 v(xmacro.xcore.xb6_8.qb)={vdd} v(xmacro.xcore.xb6_9.q)=0 v(xmacro.xcore.xb6_9.qb)={vdd} v(xmacro.xcore.xb6_10.q)=0 v(xmacro.xcore.xb6_10.qb)={vdd} v(xmacro.xcore.xb6_11.q)=0 v(xmacro.xcore.xb6_11.qb)={vdd}
-.ic v(xmacro.xcore.xb6_12.q)=0 v(xmacro.xcore.xb6_12.qb)={vdd} v(xmacro.xcore.xb6_13.q)=0 v(xmacro.xcore.xb6_13.qb)={vdd} v(xmacro.xcore.xb6_14.q)=0 v(xmacro.xcore.xb6_14.qb)={vdd} v(xmacro.xcore.xb6_15.q)=0 v(xmacro.xcore.xb6_15.qb)={vdd}
-.ic v(xmacro.xcore.xb7_0.q)=0 v(xmacro.xcore.xb7_0.qb)={vdd} v(xmacro.xcore.xb7_1.q)=0 v(xmacro.xcore.xb7_1.qb)={vdd} v(xmacro.xcore.xb7_2.q)=0 v(xmacro.xcore.xb7_2.qb)={vdd} v(xmacro.xcore.xb7_3.q)=0 v(xmacro.xcore.xb7_3.qb)={vdd}
-.ic v(xmacro.xcore.xb7_4.q)=0 v(xmacro.xcore.xb7_4.qb)={vdd} v(xmacro.xcore.xb7_5.q)=0 v(xmacro.xcore.xb7_5.qb)={vdd} v(xmacro.xcore.xb7_6.q)=0 v(xmacro.xcore.xb7_6.qb)={vdd} v(xmacro.xcore.xb7_7.q)=0 v(xmacro.xcore.xb7_7.qb)={vdd}
-.ic v(xmacro.xcore.xb7_8.q)=0 v(xmacro.xcore.xb7_8.qb)={vdd} v(xmacro.xcore.xb7_9.q)=0 v(xmacro.xcore.xb7_9.qb)={vdd} v(xmacro.xcore.xb7_10.q)=0 v(xmacro.xcore.xb7_10.qb)={vdd} v(xmacro.xcore.xb7_11.q)=0 v(xmacro.xcore.xb7_11.qb)={vdd}
-.ic v(xmacro.xcore.xb7_12.q)=0 v(xmacro.xcore.xb7_12.qb)={vdd} v(xmacro.xcore.xb7_13.q)=0 v(xmacro.xcore.xb7_13.qb)={vdd} v(xmacro.xcore.xb7_14.q)=0 v(xmacro.xcore.xb7_14.qb)={vdd} v(xmacro.xcore.xb7_15.q)=0 v(xmacro.xcore.xb7_15.qb)={vdd}
-.ic v(xmacro.xcore.xb8_0.q)=0 v(xmacro.xcore.xb8_0.qb)={vdd} v(xmacro.xcore.xb8_1.q)=0 v(xmacro.xcore.xb8_1.qb)={vdd} v(xmacro.xcore.xb8_2.q)=0 v(xmacro.xcore.xb8_2.qb)={vdd} v(xmacro.xcore.xb8_3.q)=0 v(xmacro.xcore.xb8_3.qb)={vdd}
-.ic v(xmacro.xcore.xb8_4.q)=0 v(xmacro.xcore.xb8_4.qb)={vdd} v(xmacro.xcore.xb8_5.q)=0 v(xmacro.xcore.xb8_5.qb)={vdd} v(xmacro.xcore.xb8_6.q)=0 v(xmacro.xcore.xb8_6.qb)={vdd} v(xmacro.xcore.xb8_7.q)=0 v(xmacro.xcore.xb8_7.qb)={vdd}
-.ic v(xmacro.xcore.xb8_8.q)=0 v(xmacro.xcore.xb8_8.qb)={vdd} v(xmacro.xcore.xb8_9.q)=0 v(xmacro.xcore.xb8_9.qb)={vdd} v(xmacro.xcore.xb8_10.q)=0 v(xmacro.xcore.xb8_10.qb)={vdd} v(xmacro.xcore.xb8_11.q)=0 v(xmacro.xcore.xb8_11.qb)={vdd}
-.ic v(xmacro.xcore.xb8_12.q)=0 v(xmacro.xcore.xb8_12.qb)={vdd} v(xmacro.xcore.xb8_13.q)=0 v(xmacro.xcore.xb8_13.qb)={vdd} v(xmacro.xcore.xb8_14.q)=0 v(xmacro.xcore.xb8_14.qb)={vdd} v(xmacro.xcore.xb8_15.q)=0 v(xmacro.xcore.xb8_15.qb)={vdd}
-.ic v(xmacro.xcore.xb9_0.q)=0 v(xmacro.xcore.xb9_0.qb)={vdd} v(xmacro.xcore.xb9_1.q)=0 v(xmacro.xcore.xb9_1.qb)={vdd} v(xmacro.xcore.xb9_2.q)=0 v(xmacro.xcore.xb9_2.qb)={vdd} v(xmacro.xcore.xb9_3.q)=0 v(xmacro.xcore.xb9_3.qb)={vdd}
-.ic v(xmacro.xcore.xb9_4.q)=0 v(xmacro.xcore.xb9_4.qb)={vdd} v(xmacro.xcore.xb9_5.q)=0 v(xmacro.xcore.xb9_5.qb)={vdd} v(xmacro.xcore.xb9_6.q)=0 v(xmacro.xcore.xb9_6.qb)={vdd} v(xmacro.xcore.xb9_7.q)=0 v(xmacro.xcore.xb9_7.qb)={vdd}
-.ic v(xmacro.xcore.xb9_8.q)=0 v(xmacro.xcore.xb9_8.qb)={vdd} v(xmacro.xcore.xb9_9.q)=0 v(xmacro.xcore.xb9_9.qb)={vdd} v(xmacro.xcore.xb9_10.q)=0 v(xmacro.xcore.xb9_10.qb)={vdd} v(xmacro.xcore.xb9_11.q)=0 v(xmacro.xcore.xb9_11.qb)={vdd}
-.ic v(xmacro.xcore.xb9_12.q)=0 v(xmacro.xcore.xb9_12.qb)={vdd} v(xmacro.xcore.xb9_13.q)=0 v(xmacro.xcore.xb9_13.qb)={vdd} v(xmacro.xcore.xb9_14.q)=0 v(xmacro.xcore.xb9_14.qb)={vdd} v(xmacro.xcore.xb9_15.q)=0 v(xmacro.xcore.xb9_15.qb)={vdd}
-.ic v(xmacro.xcore.xb10_0.q)=0 v(xmacro.xcore.xb10_0.qb)={vdd} v(xmacro.xcore.xb10_1.q)=0 v(xmacro.xcore.xb10_1.qb)={vdd} v(xmacro.xcore.xb10_2.q)=0 v(xmacro.xcore.xb10_2.qb)={vdd} v(xmacro.xcore.xb10_3.q)=0 v(xmacro.xcore.xb10_3.qb)={vdd}
-.ic v(xmacro.xcore.xb10_4.q)=0 v(xmacro.xcore.xb10_4.qb)={vdd} v(xmacro.xcore.xb10_5.q)=0 v(xmacro.xcore.xb10_5.qb)={vdd} v(xmacro.xcore.xb10_6.q)=0 v(xmacro.xcore.xb10_6.qb)={vdd} v(xmacro.xcore.xb10_7.q)=0 v(xmacro.xcore.xb10_7.qb)={vdd}
-.ic v(xmacro.xcore.xb10_8.q)=0 v(xmacro.xcore.xb10_8.qb)={vdd} v(xmacro.xcore.xb10_9.q)=0 v(xmacro.xcore.xb10_9.qb)={vdd} v(xmacro.xcore.xb10_10.q)=0 v(xmacro.xcore.xb10_10.qb)={vdd} v(xmacro.xcore.xb10_11.q)=0 v(xmacro.xcore.xb10_11.qb)={vdd}
-.ic v(xmacro.xcore.xb10_12.q)=0 v(xmacro.xcore.xb10_12.qb)={vdd} v(xmacro.xcore.xb10_13.q)=0 v(xmacro.xcore.xb10_13.qb)={vdd} v(xmacro.xcore.xb10_14.q)=0 v(xmacro.xcore.xb10_14.qb)={vdd} v(xmacro.xcore.xb10_15.q)=0 v(xmacro.xcore.xb10_15.qb)={vdd}
-.ic v(xmacro.xcore.xb11_0.q)=0 v(xmacro.xcore.xb11_0.qb)={vdd} v(xmacro.xcore.xb11_1.q)=0 v(xmacro.xcore.xb11_1.qb)={vdd} v(xmacro.xcore.xb11_2.q)=0 v(xmacro.xcore.xb11_2.qb)={vdd} v(xmacro.xcore.xb11_3.q)=0 v(xmacro.xcore.xb11_3.qb)={vdd}
-.ic v(xmacro.xcore.xb11_4.q)=0 v(xmacro.xcore.xb11_4.qb)={vdd} v(xmacro.xcore.xb11_5.q)=0 v(xmacro.xcore.xb11_5.qb)={vdd} v(xmacro.xcore.xb11_6.q)=0 v(xmacro.xcore.xb11_6.qb)={vdd} v(xmacro.xcore.xb11_7.q)=0 v(xmacro.xcore.xb11_7.qb)={vdd}
-.ic v(xmacro.xcore.xb11_8.q)=0 v(xmacro.xcore.xb11_8.qb)={vdd} v(xmacro.xcore.xb11_9.q)=0 v(xmacro.xcore.xb11_9.qb)={vdd} v(xmacro.xcore.xb11_10.q)=0 v(xmacro.xcore.xb11_10.qb)={vdd} v(xmacro.xcore.xb11_11.q)=0 v(xmacro.xcore.xb11_11.qb)={vdd}
-.ic v(xmacro.xcore.xb11_12.q)=0 v(xmacro.xcore.xb11_12.qb)={vdd} v(xmacro.xcore.xb11_13.q)=0 v(xmacro.xcore.xb11_13.qb)={vdd} v(xmacro.xcore.xb11_14.q)=0 v(xmacro.xcore.xb11_14.qb)={vdd} v(xmacro.xcore.xb11_15.q)=0 v(xmacro.xcore.xb11_15.qb)={vdd}
-.ic v(xmacro.xcore.xb12_0.q)=0 v(xmacro.xcore.xb12_0.qb)={vdd} v(xmacro.xcore.xb12_1.q)=0 v(xmacro.xcore.xb12_1.qb)={vdd} v(xmacro.xcore.xb12_2.q)=0 v(xmacro.xcore.xb12_2.qb)={vdd} v(xmacro.xcore.xb12_3.q)=0 v(xmacro.xcore.xb12_3.qb)={vdd}
-.ic v(xmacro.xcore.xb12_4.q)=0 v(xmacro.xcore.xb12_4.qb)={vdd} v(xmacro.xcore.xb12_5.q)=0 v(xmacro.xcore.xb12_5.qb)={vdd} v(xmacro.xcore.xb12_6.q)=0 v(xmacro.xcore.xb12_6.qb)={vdd} v(xmacro.xcore.xb12_7.q)=0 v(xmacro.xcore.xb12_7.qb)={vdd}
-.ic v(xmacro.xcore.xb12_8.q)=0 v(xmacro.xcore.xb12_8.qb)={vdd} v(xmacro.xcore.xb12_9.q)=0 v(xmacro.xcore.xb12_9.qb)={vdd} v(xmacro.xcore.xb12_10.q)=0 v(xmacro.xcore.xb12_10.qb)={vdd} v(xmacro.xcore.xb12_11.q)=0 v(xmacro.xcore.xb12_11.qb)={vdd}
-.ic v(xmacro.xcore.xb12_12.q)=0 v(xmacro.xcore.xb12_12.qb)={vdd} v(xmacro.xcore.xb12_13.q)=0 v(xmacro.xcore.xb12_13.qb)={vdd} v(xmacro.xcore.xb12_14.q)=0 v(xmacro.xcore.xb12_14.qb)={vdd} v(xmacro.xcore.xb12_15.q)=0 v(xmacro.xcore.xb12_15.qb)={vdd}
-.ic v(xmacro.xcore.xb13_0.q)=0 v(xmacro.xcore.xb13_0.qb)={vdd} v(xmacro.xcore.xb13_1.q)=0 v(xmacro.xcore.xb13_1.qb)={vdd} v(xmacro.xcore.xb13_2.q)=0 v(xmacro.xcore.xb13_2.qb)={vdd} v(xmacro.xcore.xb13_3.q)=0 v(xmacro.xcore.xb13_3.qb)={vdd}
-.ic v(xmacro.xcore.xb13_4.q)=0 v(xmacro.xcore.xb13_4.qb)={vdd} v(xmacro.xcore.xb13_5.q)=0 v(xmacro.xcore.xb13_5.qb)={vdd} v(xmacro.xcore.xb13_6.q)=0 v(xmacro.xcore.xb13_6.qb)={vdd} v(xmacro.xcore.xb13_7.q)=0 v(xmacro.xcore.xb13_7.qb)={vdd}
-.ic v(xmacro.xcore.xb13_8.q)=0 v(xmacro.xcore.xb13_8.qb)={vdd} v(xmacro.xcore.xb13_9.q)=0 v(xmacro.xcore.xb13_9.qb)={vdd} v(xmacro.xcore.xb13_10.q)=0 v(xmacro.xcore.xb13_10.qb)={vdd} v(xmacro.xcore.xb13_11.q)=0 v(xmacro.xcore.xb13_11.qb)={vdd}
-.ic v(xmacro.xcore.xb13_12.q)=0 v(xmacro.xcore.xb13_12.qb)={vdd} v(xmacro.xcore.xb13_13.q)=0 v(xmacro.xcore.xb13_13.qb)={vdd} v(xmacro.xcore.xb13_14.q)=0 v(xmacro.xcore.xb13_14.qb)={vdd} v(xmacro.xcore.xb13_15.q)=0 v(xmacro.xcore.xb13_15.qb)={vdd}
-.ic v(xmacro.xcore.xb14_0.q)=0 v(xmacro.xcore.xb14_0.qb)={vdd} v(xmacro.xcore.xb14_1.q)=0 v(xmacro.xcore.xb14_1.qb)={vdd} v(xmacro.xcore.xb14_2.q)=0 v(xmacro.xcore.xb14_2.qb)={vdd} v(xmacro.xcore.xb14_3.q)=0 v(xmacro.xcore.xb14_3.qb)={vdd}
-.ic v(xmacro.xcore.xb14_4.q)=0 v(xmacro.xcore.xb14_4.qb)={vdd} v(xmacro.xcore.xb14_5.q)=0 v(xmacro.xcore.xb14_5.qb)={vdd} v(xmacro.xcore.xb14_6.q)=0 v(xmacro.xcore.xb14_6.qb)={vdd} v(xmacro.xcore.xb14_7.q)=0 v(xmacro.xcore.xb14_7.qb)={vdd}
-.ic v(xmacro.xcore.xb14_8.q)=0 v(xmacro.xcore.xb14_8.qb)={vdd} v(xmacro.xcore.xb14_9.q)=0 v(xmacro.xcore.xb14_9.qb)={vdd} v(xmacro.xcore.xb14_10.q)=0 v(xmacro.xcore.xb14_10.qb)={vdd} v(xmacro.xcore.xb14_11.q)=0 v(xmacro.xcore.xb14_11.qb)={vdd}
-.ic v(xmacro.xcore.xb14_12.q)=0 v(xmacro.xcore.xb14_12.qb)={vdd} v(xmacro.xcore.xb14_13.q)=0 v(xmacro.xcore.xb14_13.qb)={vdd} v(xmacro.xcore.xb14_14.q)=0 v(xmacro.xcore.xb14_14.qb)={vdd} v(xmacro.xcore.xb14_15.q)=0 v(xmacro.xcore.xb14_15.qb)={vdd}
-.ic v(xmacro.xcore.xb15_0.q)=0 v(xmacro.xcore.xb15_0.qb)={vdd} v(xmacro.xcore.xb15_1.q)=0 v(xmacro.xcore.xb15_1.qb)={vdd} v(xmacro.xcore.xb15_2.q)=0 v(xmacro.xcore.xb15_2.qb)={vdd} v(xmacro.xcore.xb15_3.q)=0 v(xmacro.xcore.xb15_3.qb)={vdd}
-.ic v(xmacro.xcore.xb15_4.q)=0 v(xmacro.xcore.xb15_4.qb)={vdd} v(xmacro.xcore.xb15_5.q)=0 v(xmacro.xcore.xb15_5.qb)={vdd} v(xmacro.xcore.xb15_6.q)=0 v(xmacro.xcore.xb15_6.qb)={vdd} v(xmacro.xcore.xb15_7.q)=0 v(xmacro.xcore.xb15_7.qb)={vdd}
-.ic v(xmacro.xcore.xb15_8.q)=0 v(xmacro.xcore.xb15_8.qb)={vdd} v(xmacro.xcore.xb15_9.q)=0 v(xmacro.xcore.xb15_9.qb)={vdd} v(xmacro.xcore.xb15_10.q)=0 v(xmacro.xcore.xb15_10.qb)={vdd} v(xmacro.xcore.xb15_11.q)=0 v(xmacro.xcore.xb15_11.qb)={vdd}
-.ic v(xmacro.xcore.xb15_12.q)=0 v(xmacro.xcore.xb15_12.qb)={vdd} v(xmacro.xcore.xb15_13.q)=0 v(xmacro.xcore.xb15_13.qb)={vdd} v(xmacro.xcore.xb15_14.q)=0 v(xmacro.xcore.xb15_14.qb)={vdd} v(xmacro.xcore.xb15_15.q)=0 v(xmacro.xcore.xb15_15.qb)={vdd}
-.ic v(xmacro.xr0.x)={vdd} v(xmacro.xr1.x)={vdd} v(xmacro.xr2.x)={vdd} v(xmacro.xr3.x)={vdd}
-.ic v(xmacro.xr4.x)={vdd} v(xmacro.xr5.x)={vdd} v(xmacro.xr6.x)={vdd} v(xmacro.xr7.x)={vdd}
-.ic v(xmacro.xr8.x)={vdd} v(xmacro.xr9.x)={vdd} v(xmacro.xr10.x)={vdd} v(xmacro.xr11.x)={vdd}
-.ic v(xmacro.xr12.x)={vdd} v(xmacro.xr13.x)={vdd} v(xmacro.xr14.x)={vdd} v(xmacro.xr15.x)={vdd}
+* initial state
+* Every cell starts at 0 and row 0 flips to 1 on the write. The latch states
+* are set because an operating point can leave a latch balanced, drawing
+* crowbar current.
+.include power_state.inc
 
 .include ../cells/rhovell_macro.spice
 .include ../cells/rhovell_core.spice

@@ -89,6 +89,7 @@ Cl15 q15 0 10f
 * buffer at sf, 0.75 V, -40 C, and the sparse solver on CLK at tt, 0.75 V.
 * KLU passes every other corner and is the faster, so it is kept.
 .option method=gear reltol=1e-3 klu
+.option acct
 .csparam code_used={code}
 .csparam code_source={code_from_model}
 .csparam stop={t_stop}
