@@ -23,7 +23,7 @@ cosim:
 
 # the main job: checkerboard at typical
 demo: check-generated
-	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --at vdd=1.2 --samples 0
+	$(PYTHON) scripts/demo.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
