@@ -85,11 +85,12 @@ Cl14 q14 0 10f
 Cl15 q15 0 10f
 
 * solver
-* Both solvers stop with 'timestep too small' at one corner: KLU in the clock
-* buffer at sf, 0.75 V, -40 C, and the sparse solver on CLK at tt, 0.75 V.
-* KLU passes every other corner and is the faster, so it is kept.
+* Every cell and latch starts from .ic (see the stimulus), so that no
+* operating point leaves one near its metastable point. Looser charge
+* tolerances and the trapezoidal method saved a fifth to two fifths of the
+* iterations, but both stopped with 'timestep too small' in a bench buffer at
+* ss, 0.75 V, so the default tolerances are kept.
 .option method=gear reltol=1e-3 klu
-.option acct
 .csparam code_used={code}
 .csparam code_source={code_from_model}
 .csparam stop={t_stop}
