@@ -2,9 +2,13 @@ Rhovell March C- self-test on the macro
 
 .include ../cells/rhovell_core.spice
 .include ../cells/rhovell_macro.spice
-.include march_state.inc
 
 .param t_stop=8300n
+
+* initial state
+* Every cell starts at 1, so that the first w0 flips it, and every latch
+* starts at the parked pins.
+.include march_state.inc
 
 * supplies
 * The input buffers sit on their own rail, so VDD carries the macro alone.

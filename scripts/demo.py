@@ -14,7 +14,7 @@ CORNER = "tt"
 VDD = 1.2
 COMMAND = ["signoff", "sim", "signoff/rhovell.toml", "trimmed_array", "--corner", CORNER,
            "--at", f"vdd={VDD}", "--samples", "0", "-j", "1", "--out", str(OUT.relative_to(ROOT))]
-EXPECTED_MINUTES = 6
+EXPECTED_MINUTES = 17
 PROGRESS_SECONDS = 30
 MAX_ACCESS_NS = 20.0
 FIGURES = ("bit_errors", "t_access_ns", "code")
@@ -88,7 +88,8 @@ def run():
                 break
             except subprocess.TimeoutExpired:
                 minutes = (time.monotonic() - start) / 60
-                print(f"  simulating: {minutes:.1f} of about {EXPECTED_MINUTES} minutes", flush=True)
+                print(f"  simulating: {minutes:.1f} minutes so far, about {EXPECTED_MINUTES} in all",
+                      flush=True)
     minutes = (time.monotonic() - start) / 60
     print(f"signoff sim ended after {minutes:.1f} minutes (exit {process.returncode}); "
           f"its output is in build/demo.log")
