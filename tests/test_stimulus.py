@@ -16,6 +16,10 @@ spec.loader.exec_module(gen_stimulus)
 IC = re.compile(r"v\(([^)]+)\)=(\{vdd\}|0)")
 
 
+def cell(row, column, side):
+    return gen_stimulus.CELL_NODE.format(macro=gen_stimulus.MACRO, row=row, column=column, side=side)
+
+
 def ic_values(text):
     """Node to logic level for every .ic entry of a generated file."""
     values = {}
@@ -47,19 +51,20 @@ def test_checkerboard_starts_inverted():
     for row, word in first_writes.items():
         for column in range(pattern.BITS):
             bit = (word >> column) & 1
-            assert values[f"xdut.xcore.xb{row}_{column}.q"] == 1 - bit
-            assert values[f"xdut.xcore.xb{row}_{column}.qb"] == bit
-    assert values["xdut.xcore.xb0_0.q"] == 0 and values["xdut.xcore.xb0_1.q"] == 1
+            assert values[cell(row, column, "q")] == 1 - bit
+            assert values[cell(row, column, "qb")] == bit
+    assert values[cell(0, 0, "q")] == 0 and values[cell(0, 1, "q")] == 1
 
 
 def test_latches_follow_the_pins_at_time_zero():
     print("checking the input latches against the pins at time zero")
     power = ic_values(gen_stimulus.render_power())
     assert power["xdut.xlwen.x"] == 0 and power["xdut.xld5.x"] == 0 and power["xdut.xla2.x"] == 1
-    assert all(value == 0 for node, value in power.items() if node.endswith(".q"))
+    cells = [cell(row, column, "q") for row in range(pattern.WORDS) for column in range(pattern.BITS)]
+    assert all(power[node] == 0 for node in cells)
     march = ic_values(gen_stimulus.render_march())
     assert march["xdut.xlwen.x"] == 1 and march["xdut.xld5.x"] == 1
-    assert all(value == 1 for node, value in march.items() if node.endswith(".q"))
+    assert all(march[node] == 1 for node in cells)
 
 
 def test_cell_names_come_from_one_template(monkeypatch):
