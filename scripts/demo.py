@@ -4,6 +4,7 @@
 import math
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -78,6 +79,10 @@ def run():
     print(f"back at 20 MHz, on the schematic macro at {CORNER}, {VDD} V, 27 C.")
     print(f"It runs '{' '.join(COMMAND)}'")
     print(f"and takes about {EXPECTED_MINUTES} minutes on one core.", flush=True)
+
+    # Remove the last run first, so that its figures can't stand in for this one's
+    shutil.rmtree(OUT, ignore_errors=True)
+    OUT.parent.mkdir(parents=True, exist_ok=True)
 
     start = time.monotonic()
     with open(ROOT / "build" / "demo.log", "w") as log:
