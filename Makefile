@@ -31,7 +31,7 @@ layout-png: layout
 
 # the main job: checkerboard at typical
 demo: check-generated
-	$(SIGNOFF) sim signoff/rhovell.toml trimmed_array --corner tt --at vdd=1.2 --samples 0
+	$(PYTHON) scripts/demo.py
 
 # column benches at the crossings of the ranges, outside CI
 crossings: check-generated
