@@ -30,7 +30,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # the main job: checkerboard at typical
-demo: check-generated
+demo: check-generated layout
 	$(PYTHON) scripts/demo.py
 
 # column benches at the crossings of the ranges, outside CI

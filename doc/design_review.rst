@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before circuit work, and the faults below were fixed in
-it. A second reading of the plan and the specification added R1 to R4. Each
-row names the bench, row or run that covers the case. A case whose part is not
+it. A second reading of the plan and the specification added R1 to R4, and a
+review of the first landing added R5 to R13. Each row names the bench, row or
+run that covers the case. A case whose part is not
 built yet is on the pending list (signoff/pending) until it is.
 
 .. list-table::
@@ -39,8 +40,8 @@ built yet is on the pending list (signoff/pending) until it is.
        to 45 % (fs, 125 C).
      - The PDP pulse ends when a copy of one unit leg has discharged a MIM
        capacitor, fed by the same PDP net as the legs.
-     - The column droop at five corners is recorded in the design notes. The
-       model bench's droop figures are not built yet (pending).
+     - The droop bench at every corner and temperature at 0.75 V and 1.32 V
+       (rows droop_code3_low and droop_code3_high, pending, see R6).
    * - F4
      - serious
      - Bitlines released before the word line falls pull a just-written cell
@@ -108,6 +109,56 @@ built yet is on the pending list (signoff/pending) until it is.
      - serious
      - Kind models does not judge a layout, so a drawn core with a DRC error
        or an LVS mismatch could still pass every row.
-     - A second configuration of kind analog holds rhovell_core once it is
-       drawn.
-     - Not built yet: the layout (pending).
+     - A second configuration of kind analog, signoff/rhovell_core.toml,
+       holds the drawn rhovell_core with its DRC, LVS and one row on the core
+       alone.
+     - signoff run signoff/rhovell_core.toml (DRC, LVS, core_column_errors
+       and the fault core_header_narrow).
+   * - R5
+     - serious
+     - trimmed_array stopped with 'timestep too small' at sf, 0.75 V (KLU)
+       and at tt, 0.75 V and 0.70 V (sparse solver), because the operating
+       point left cells near their metastable point.
+     - scripts/gen_stimulus.py sets every cell's Q and QB and every latch of
+       the macro benches with .ic, and each run prints a few of those nodes
+       at time zero so the log shows that the values took effect.
+     - Rows array_0v75 and read_access, on the extracted core.
+   * - R6
+     - serious
+     - Code 3 droops VDDC by 25 to 38 % at 0.75 V, outside the 24 to 36 %
+       band, and no mismatch run covers -40 C, where the droop is deepest.
+     - The droop bench prints the droop at each code for both solid column
+       patterns. Project rows droop_code3_low and droop_code3_high hold code
+       3 in the band, and half_select_cold_mismatch runs 32 samples at ss and
+       fs, -40 C. The band is not met (20.9 to 39.7 %) after five recorded
+       detector changes, and both droop rows are pending.
+     - Rows droop_code3_low, droop_code3_high (pending) and
+       half_select_cold_mismatch.
+   * - R7
+     - moderate
+     - Nothing measured the write window's slack to CLK fall at the slowest
+       point.
+     - half_select prints write_window_slack_ns. A project row holds it at
+       least 5 ns at 0.75 V, and a stretch row at 0.70 V.
+     - Rows write_window_slack and write_window_slack_0v70 (stretch, 3.1 ns
+       at ss, -40 C, 0.70 V).
+   * - R8
+     - serious
+     - The whole CI took 377 CPU-minutes, so a 2-core machine would need
+       over 3 hours against its 2-hour limit.
+     - The stopped-clock case is its own bench at nominal, half_select runs
+       three cycles on looser charge and voltage tolerances, and the wm
+       bisection alters its level source in place. The checkerboard's
+       tolerances stay at their defaults, because every looser setting
+       stopped in a bench buffer at ss, 0.75 V. The budget of 200
+       CPU-minutes is not met.
+     - README run-time table, from the last whole CI run.
+   * - R10
+     - moderate
+     - The drawn core must hold the read precharge, but the precharge pMOS sat
+       in rhovell_rdpath, outside the core.
+     - rhovell_precharge is a leaf inside rhovell_core, drawn in the column
+       foot.
+     - LVS of rhovell_core (signoff/rhovell_core.toml), and the layout fault
+       core_header_narrow, which LVS catches.
+

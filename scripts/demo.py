@@ -76,7 +76,7 @@ def bench_output():
 
 def run():
     print("Rhovell demo: the checkerboard and its inverse written into all 16 words and read")
-    print(f"back at 20 MHz, on the schematic macro at {CORNER}, {VDD} V, 27 C.")
+    print(f"back at 20 MHz, on the macro with its drawn core extracted, at {CORNER}, {VDD} V, 27 C.")
     print(f"It runs '{' '.join(COMMAND)}'")
     print(f"and takes about {EXPECTED_MINUTES} minutes on one core.", flush=True)
 

@@ -17,19 +17,19 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
         +-----v-----v---v----v---+          |    +----v--------------+
         | input latches (22)     |          |    | write drivers x16 |--WBL/WBLB--+
         | rhovell_ctrl: phases,  |--WDE-----+--->|                   |            |
-        | write window, droop    |--HDR/PDP----->| column assist x16 |--VDDC------+
-        | timer                  |               +-------------------+            |
-        +---+---------------+----+                                                v
-            | A latched     | WWE, RPH     WWL[15:0]  +------------------------------+
-        +---v-------------+ |  +-------------------->|     bitcell array 16 x 16    |
-        | NAND-NOR rowdec |-+  |   RWL[15:0]          |  8T: 6T write core and a     |
-        | and WL drivers  |----+--------------------->|  two-device read stack       |
-        +-----------------+                          +--------------+---------------+
-                                                                    | RBL[15:0]
-                                  PRE_N, RPH  +---------------------v---------------+
-                                 ------------>| rdpath x16: precharge, half-keeper, |--> Q[15:0]
-                                              | high-trip sense, output latch       |
-                                              +-------------------------------------+
+        | write window, droop    |--HDR/PDP----->+-------------------+            |
+        | timer                  |--PRE_N------------------------------+          |
+        +---+---------------+----+                                     |          |
+            | A latched     | WWE, RPH     +---------------------------v----------v---+
+        +---v-------------+ |              | drawn core: bitcells 16 x 16 (8T), and   |
+        | NAND-NOR rowdec |-+ WWL, RWL --->| a column foot x16 (header, assist legs,  |
+        | and WL drivers  |--------------->| RBL precharge), MIM capacitors on VDDC   |
+        +-----------------+                +----------------------+-------------------+
+                                                                  | RBL[15:0]
+                                      RPH  +----------------------v--------------+
+                                     ----->| rdpath x16: half-keeper, high-trip  |--> Q[15:0]
+                                           | sense, output latch                 |
+                                           +-------------------------------------+
 ```
 
 ## Results
@@ -98,12 +98,31 @@ machines, and `.ci/run` checks for them.
 Two commands set everything up and run it on a fresh machine:
 
 ```
-make demo    # the checkerboard bench at typical, 1.2 V: bit errors, access time, code
-make test    # generated files, Python tests, then signoff run on every configuration
+make demo    # the checkerboard and its inverse at tt, 1.2 V: bit errors, access time, code
+make test    # generated files, Python tests, the drawn core, then signoff run on every configuration
 ```
 
+`make demo` draws the core, says what it runs and how long it takes (about 17
+minutes on one core), and prints its progress every 30 s. It ends with the
+bench's own figures and a verdict, for example:
+
+```
+bit_errors  = 0
+t_access_ns = 0.872
+code        = 3
+PASS: the macro wrote and read every bit, worst access 0.872 ns of 20 ns
+```
+
+It exits 0 only when every bit was read as written and the worst access is
+within 20 ns, 1 when the macro fails, and 2 when the bench gave no readable
+figures. It does not judge the rows that need the model's code, which `signoff`
+judges in `make test`.
+
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` before the
-sign-off runs.
+sign-off runs. Other targets: `make layout` writes build/gds/rhovell_core.gds,
+`make layout-png` the picture in doc/, and `make crossings` runs the column
+benches at the crossings of the specification's ranges and writes
+doc/crossings.md (outside CI, about 10 CPU-minutes).
 
 ## Pins
 
@@ -140,17 +159,48 @@ FAIL and FAIL_ADDR hold the first miss, and DONE rises at the end. Only
 DONE = 1 with FAIL = 0 is a pass. The status clears while TEST is low, so you
 must read it before you release TEST.
 
+## Drawn core
+
+`layout/core.py` draws rhovell_core in KLayout Python from the kit's SG13_dev
+PCells under the ordinary logic rules: the 16 x 16 bitcells, one column foot
+per column (the 2 um header, the unit and double assist legs with their code
+switches, and the RBL precharge), and the 16 VDDC MIM capacitors of 8 x 8 um,
+which sit over the array between Metal5 and TopMetal1. The bitcell is drawn
+once, with its two inverters as mirror images, and rows are mirrored in y to
+share the VDD and VSS rails on Metal1. WWL and RWL run across on Metal2, and
+WBL, WBLB, RBL and VDDC run down on Metal3.
+
+| item | size |
+|---|---|
+| bitcell | 5.40 x 2.60 um |
+| column foot | 5.40 x 6.50 um |
+| core, with its supply stripes | 90.27 x 48.37 um (4,366 um2) |
+
+![The drawn core](doc/rhovell_core_layout.png)
+
+`signoff/rhovell_core.toml` holds the core alone: zero errors in the kit's
+KLayout DRC deck, an LVS match against cells/rhovell_core.spice, a
+capacitance-only extraction, and the row core_column_errors, which writes 1
+and 0 into row 0 of column 0 through the core's ports and reads both back at
+tt, ss and ff. Every macro bench of `signoff/rhovell.toml` (trimmed_array,
+march, power) simulates this extracted core; the column benches (wm,
+half_select, stop_high, droop, hsnm) simulate the schematic cells with the
+extracted core's wire loads. The extraction gives each WWL 33 fF of wire, each
+RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF and each VDDC
+14 fF beside its MIM.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file; rhovell_core, rhovell_macro and rhovell_rowdec are generated by scripts/gen_levels.py |
+| layout/ | the drawn core (core.py, KLayout Python on the kit's PCells) and its picture (plot.py) |
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/, tb/ | the self-test and its testbenches |
 | flow/bist/ | the stock-flow configuration of the self-test |
 | rhovell/ | the Python measurements that the benches use |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the configurations (rhovell.toml for the macro, rhovell_core.toml for the drawn core, crossings/ outside CI), the copy of the locked limits and the pending list |
+| doc/ | design review table, design notes, the crossings record and the layout picture |
 | tests/ | Python tests, and the planted faults under tests/faults |
 
 ## Run time
