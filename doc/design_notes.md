@@ -115,14 +115,38 @@ fault ctrl_timer_keeper_missing removes the keeper again.
 
 ## Checkerboard bench stops in the solver at one corner
 
-The trimmed_array bench stops with 'timestep too small' at sf, 0.75 V, -40 C
-with KLU (in the bench's clock buffer, 1.03 us into the run), and at
-tt, 0.75 V with the sparse solver (on CLK, 12 ns into the run). The macro
-itself works at sf, 0.75 V: the sparse-solver run gave 0 bit errors and a
-5.13 ns access. The cause is not found yet. The cells start from the
-operating point, which may leave some of them near their metastable point,
-and setting their states with .ic is the next thing to try. The bench keeps
-KLU, and array_0v75 and read_access are pending on the sf run.
+The trimmed_array bench stopped with 'timestep too small' at sf, 0.75 V,
+-40 C with KLU (in the bench's clock buffer, 1.03 us into the run), and at
+tt, 0.75 V with the sparse solver (on CLK, 12 ns into the run).
+
+Cause: the cells and latches started from the operating point, which left
+some of them near their metastable point.
+
+Fix: scripts/gen_stimulus.py sets both storage nodes of every cell and the
+X and Y nodes of every input and output latch with .ic, in the state that the
+first cycles expect, and each run prints five of those nodes at time zero.
+With KLU the bench then ran through at sf, 0.75 V (0 bit errors, 5.11 ns),
+tt, 0.75 V (3.81 ns) and tt, 0.70 V (5.17 ns) on the schematic core
+(`signoff sim signoff/rhovell.toml trimmed_array`, no mismatch).
+
+## Macro benches stop in the solver on the extracted core
+
+With the extracted core in place of the schematic, KLU stopped with
+'timestep too small' in trimmed_array at tt, 1.2 V (702 ns, in the bench's
+clock buffer), ss, 0.75 V (413 ns, on D0) and ff, 1.32 V (302 ns, on D2), and
+in march at tt, 1.2 V (1.803 us). With gmin raised to 1e-11 the checkerboard
+went further and stopped at 1.85 us (tt) and 1.96 us (ss), and the march
+stopped at the same 1.803 us. Looser charge tolerances and the trapezoidal
+method had already failed on the schematic core. power ran through on the
+extracted core (1.84 pJ a read, 21.1 nA standby) at its reltol of 1e-4.
+The extracted netlist has no floating node, no zero or negative capacitor and
+no device without junction areas, so the cause is not found.
+
+Status: open. The macro benches simulate the schematic core with the
+extraction's largest wire figure on each of the core's lines (33 fF on WWL,
+27 fF on RWL, 10 fF on WBL, 13 fF on WBLB and RBL), added as capacitors at the
+macro level, and the extracted core is simulated in the core's own
+configuration (core_column_errors at tt, ss and ff).
 
 ## Layout rule faults in the first drawn core
 
@@ -155,3 +179,40 @@ lines came out near the estimate (WBL 9.5 fF, WBLB up to 12.5 fF, RBL up to
 loads. With them the write margin at ss, -40 C, 0.75 V, code 3 moved from
 163.5 to 155.3 mV and the write window slack there from 10.07 to 10.05 ns
 (`signoff sim signoff/rhovell.toml wm` and `half_select`, no mismatch).
+
+## Read energy above 1.8 pJ on the extracted core
+
+The power bench gave 1.84 pJ a read on the extracted core, against 1.62 pJ on
+the schematic with the first estimated wire loads (`signoff sim
+signoff/rhovell.toml power --corner tt`). A copy of that run's deck was run by
+hand in ngspice with each block of rhovell_macro on its own supply source, and
+the read paths split further by device group. The charge of the five reads
+(2.1 to 2.35 us) over five, at tt, 1.2 V, 27 C, reading the all-discharge word
+that the write left in row 0:
+
+| supply branch | pJ a read |
+|---|---|
+| core: RBL precharge, headers, wells | 0.582 |
+| control: clock, latch enable, RPH, PRE_N | 0.390 |
+| read paths: Q drivers | 0.364 |
+| read paths: output latch and RPH inverter | 0.172 |
+| read paths: sense inverter and half-keeper | 0.103 |
+| write drivers | 0.114 |
+| row decoder | 0.079 |
+| input latches | 0.038 |
+| sum | 1.842 |
+
+Cause: the Q drivers draw 22.7 fJ a bit a read, one full charge of Q and its
+load, although the word does not change. The output latch opens at RPH rise
+while SO still shows the precharged RBL, so Q falls to the precharged value
+and rises again once the RBL has discharged. The RBL precharge, the next
+largest share, is the full swing of 16 RBLs of about 20 fF each.
+
+Attempt: the output latches were opened on a delayed read phase that a
+replica of one column's read (a read stack, half-keeper and high-trip sense
+on a replica line somewhat heavier than one RBL) makes in rhovell_ctrl. On the
+extracted core this gave 1.58 pJ a read with no glitch on Q, but the worst
+read access at ss, 0.75 V grew from 8.3 to 15.3 ns, and the change could not
+be run through at every corner before this landing. It is not taken: the
+read_energy row (at most 2 pJ) holds at 1.84 pJ, and the cut waits for a
+replica timing that costs less access time.
