@@ -11,10 +11,10 @@ from rhovell import pattern  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MACRO = "xdut"
 
-# storage nodes of one bitcell in the drawn core, side "q" or "qb"
-# The extraction flattens the core and names each cell's nets after its
-# schematic instance (xb3_5/q becomes xb3_5_q).
-CELL_NODE = "{macro}.xcore.xb{row}_{column}_{side}"
+# storage nodes of one bitcell in the core, side "q" or "qb"
+# The extracted core names them xb{row}_{column}_{side}, flat, should the
+# macro benches take it in place of the schematic.
+CELL_NODE = "{macro}.xcore.xb{row}_{column}.{side}"
 
 # latches of the periphery, outside the core
 INPUT_LATCH_NODE = "{macro}.xl{pin}.{side}"
