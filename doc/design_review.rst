@@ -122,7 +122,9 @@ built yet is on the pending list (signoff/pending) until it is.
      - scripts/gen_stimulus.py sets every cell's Q and QB and every latch of
        the macro benches with .ic, and each run prints a few of those nodes
        at time zero so the log shows that the values took effect.
-     - Rows array_0v75 and read_access, on the extracted core.
+     - Rows array_0v75 and read_access, on the schematic core with the
+       extraction's wire loads (the extracted core stops the solver, see the
+       design notes).
    * - R6
      - serious
      - Code 3 droops VDDC by 25 to 38 % at 0.75 V, outside the 24 to 36 %
@@ -153,6 +155,17 @@ built yet is on the pending list (signoff/pending) until it is.
        stopped in a bench buffer at ss, 0.75 V. The budget of 200
        CPU-minutes is not met.
      - README run-time table, from the last whole CI run.
+   * - R9
+     - moderate
+     - Read energy is 1.62 pJ of 2 pJ on the schematic, and extracted RBL,
+       RWL and strap capacitance can add 10 to 20 %.
+     - The extracted core gave 1.84 pJ. A breakdown by supply branch puts
+       0.58 pJ in the RBL precharge and 0.36 pJ in the Q drivers, which
+       recharge Q in every read because the output latch opens on the
+       precharged sense output. A replica-timed output latch removed that
+       (1.58 pJ) but moved the worst access at ss, 0.75 V from 8.3 to
+       15.3 ns, and is not taken. Open.
+     - read_energy (power bench), and the design notes' breakdown.
    * - R10
      - moderate
      - The drawn core must hold the read precharge, but the precharge pMOS sat

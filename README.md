@@ -182,12 +182,16 @@ WBL, WBLB, RBL and VDDC run down on Metal3.
 KLayout DRC deck, an LVS match against cells/rhovell_core.spice, a
 capacitance-only extraction, and the row core_column_errors, which writes 1
 and 0 into row 0 of column 0 through the core's ports and reads both back at
-tt, ss and ff. Every macro bench of `signoff/rhovell.toml` (trimmed_array,
-march, power) simulates this extracted core; the column benches (wm,
-half_select, stop_high, droop, hsnm) simulate the schematic cells with the
-extracted core's wire loads. The extraction gives each WWL 33 fF of wire, each
-RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF and each VDDC
-14 fF beside its MIM.
+tt, ss and ff, on the extracted netlist. The extraction gives each WWL 33 fF
+of wire, each RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF
+and each VDDC 14 fF beside its MIM.
+
+The benches of `signoff/rhovell.toml` simulate the schematic core with these
+wire loads: the macro benches (trimmed_array, march, power) add them at the
+core's lines, and the column benches (wm, half_select, stop_high, droop) carry
+them as lumped loads. On the extracted core, ngspice stopped with 'timestep
+too small' in trimmed_array and march (see `signoff/pending`), so the
+specification's array rows on the extracted core are still open.
 
 ## Layout of the repository
 
