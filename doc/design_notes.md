@@ -208,11 +208,16 @@ while SO still shows the precharged RBL, so Q falls to the precharged value
 and rises again once the RBL has discharged. The RBL precharge, the next
 largest share, is the full swing of 16 RBLs of about 20 fF each.
 
-Attempt: the output latches were opened on a delayed read phase that a
-replica of one column's read (a read stack, half-keeper and high-trip sense
-on a replica line somewhat heavier than one RBL) makes in rhovell_ctrl. On the
-extracted core this gave 1.58 pJ a read with no glitch on Q, but the worst
-read access at ss, 0.75 V grew from 8.3 to 15.3 ns, and the change could not
-be run through at every corner before this landing. It is not taken: the
-read_energy row (at most 2 pJ) holds at 1.84 pJ, and the cut waits for a
-replica timing that costs less access time.
+Attempt: the output latches were opened on a delayed read phase (RPHD) that a
+replica of one column's read makes in rhovell_ctrl: a replica word-line
+driver loaded like one RWL, the cell's read stack with its RPD gate at VDD
+discharging a 40 fF MIM (about twice one RBL), and copies of the column's
+high-trip sense and half-keeper, with RPHD closing from CK as RPH does. On the
+extracted core it gave 1.60 pJ a read, and Q stayed above 0.999 VDD through
+the repeated reads, where the unchanged design dropped it to -0.014 V. The
+worst read access at ss, 0.75 V became 15.25 ns, against 9.76 ns for the
+unchanged design with the extraction's wire loads, and trimmed_array at ff,
+1.32 V stopped in the solver (the same stop as in the section above), so the
+change could not be shown at every corner. It is not taken: the read_energy
+row (at most 2 pJ) holds, and the cut waits for a replica timing that costs
+less access time and for a solver setting that runs the extracted core.
