@@ -163,8 +163,9 @@ built yet is on the pending list (signoff/pending) until it is.
        0.58 pJ in the RBL precharge and 0.36 pJ in the Q drivers, which
        recharge Q in every read because the output latch opens on the
        precharged sense output. A replica-timed output latch removed that
-       (1.60 pJ) but moved the worst access at ss, 0.75 V from 8.3 to
-       15.3 ns, and is not taken. Open.
+       (1.60 pJ) but gave a worst access of 15.25 ns at ss, 0.75 V
+       against 9.76 ns, and its ff, 1.32 V checkerboard stopped in the
+       solver, so it is not taken. Open.
      - read_energy (power bench), and the design notes' breakdown.
    * - R10
      - moderate
