@@ -136,7 +136,10 @@ With the extracted core in place of the schematic, KLU stopped with
 clock buffer), ss, 0.75 V (413 ns, on D0) and ff, 1.32 V (302 ns, on D2), and
 in march at tt, 1.2 V (1.803 us). With gmin raised to 1e-11 the checkerboard
 went further and stopped at 1.85 us (tt) and 1.96 us (ss), and the march
-stopped at the same 1.803 us. Looser charge tolerances and the trapezoidal
+stopped at the same 1.803 us. The sparse solver stopped at the same 702 ns
+as KLU at tt, 1.2 V. With reltol at 1e-4, as in the power and column benches,
+the checkerboard at tt, 1.2 V ran past that point but had not finished after
+its 30 minutes. Looser charge tolerances and the trapezoidal
 method had already failed on the schematic core. power ran through on the
 extracted core (1.84 pJ a read, 21.1 nA standby) at its reltol of 1e-4.
 The extracted netlist has no floating node, no zero or negative capacitor and
