@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before circuit work, and the faults below were fixed in
 it. A second reading of the plan and the specification added R1 to R4, and a
-review of the first landing added R5 to R13. Each row names the bench, row or
-run that covers the case. A case whose part is not
+review of the first landing added R5 to R13. R11 to R13 concern the model and
+the self-test at low supply, which are not built yet, and join the table with
+them. Each row names the bench, row or run that covers the case. A case whose part is not
 built yet is on the pending list (signoff/pending) until it is.
 
 .. list-table::
@@ -132,8 +133,9 @@ built yet is on the pending list (signoff/pending) until it is.
      - The droop bench prints the droop at each code for both solid column
        patterns. Project rows droop_code3_low and droop_code3_high hold code
        3 in the band, and half_select_cold_mismatch runs 32 samples at ss and
-       fs, -40 C. The band is not met (20.9 to 39.7 %) after five recorded
-       detector changes, and both droop rows are pending.
+       fs, -40 C. The band is not met (19.9 to 37.3 % in the last whole CI
+       run) after five recorded detector changes, and both droop rows are
+       pending.
      - Rows droop_code3_low, droop_code3_high (pending) and
        half_select_cold_mismatch.
    * - R7
@@ -142,7 +144,7 @@ built yet is on the pending list (signoff/pending) until it is.
        point.
      - half_select prints write_window_slack_ns. A project row holds it at
        least 5 ns at 0.75 V, and a stretch row at 0.70 V.
-     - Rows write_window_slack and write_window_slack_0v70 (stretch, 3.1 ns
+     - Rows write_window_slack and write_window_slack_0v70 (stretch, 3.27 ns
        at ss, -40 C, 0.70 V).
    * - R8
      - serious

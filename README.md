@@ -34,49 +34,64 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the first whole `signoff run signoff/rhovell.toml`
-on a clean clone (the CI job), which simulates the schematic of every block
-with the estimated wire loads of `scripts/gen_levels.py`, at assist code 3.
-The march figures come from `signoff sim signoff/rhovell.toml march` at tt,
-because that whole run stopped the march at its former 45-minute limit. The
-specification's array rows ask for the extracted array at the code that the
-model selects; neither the layout nor the model exists yet, so those rows are
-met here on the schematic at code 3 only, and both parts stand in
-`signoff/pending`. Mismatch rows use the fixed seeds of the sign-off command.
+The figures below come from the last whole CI run (`.ci/run` on a clean clone,
+which runs `signoff run` on both configurations) at assist code 3. The benches
+of `signoff/rhovell.toml` simulate the schematic of every block. Its macro
+benches carry the drawn core's extracted wire figures at the core's lines,
+and its column benches the same figures as lumped loads. The extracted core
+itself is simulated only in `signoff/rhovell_core.toml`, because ngspice stops
+on it in the macro benches (see `signoff/pending`). The specification's array
+rows ask for the extracted array at the code that the model selects, so
+those parts stay on the pending list although the rows are met here. Mismatch
+rows use the fixed seeds of the sign-off command.
 
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
-| array_typical | 0 bit errors | 0 | tt, 1.2 V, 27 C | schematic |
-| array_0v75 | 0 bit errors at tt, ss, fs, ff; sf gives no value (ngspice stops, see below) | 0 | all five, 0.75 V | schematic, code 3 |
-| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | schematic, code 3 |
-| read_access | 8.31 ns worst (ss); sf gives no value | at most 20 ns | all five, 0.75 V | schematic |
 | march_done, march_fail | DONE 1 (at 8.23 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | schematic macro, self-test in d_cosim |
-| wm_mean, wm_sigma | 161.3 mV, 13.3 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
-| goal wm_4sigma_mv | 107.9 mV | at least 50 mV | as above | schematic |
+| array_typical | 0 bit errors | 0 | tt, 1.2 V, 27 C | schematic |
+| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | schematic, code 3 |
+| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | schematic, code 3 |
+| read_access | 9.76 ns worst (ss), 2.36 ns best (ff) | at most 20 ns | all five, 0.75 V | schematic |
+| wm_mean, wm_sigma | 153.5 mV, 13.6 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
+| goal wm_4sigma_mv | 99.2 mV | at least 50 mV | as above | schematic |
 | hsnm goals, mean minus 4 sigma | 250.7 mV (ff) to 288.1 mV (ss) | at least 80 mV | all five, 0.75 V, 125 C, 64 samples | schematic, one cell |
-| half_select | 0 flips, smallest held differential 483 mV (fs, -40 C) | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, one column |
+| half_select | 0 flips | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, one column |
 | half_select_mismatch | 0 flips | 0 | fs and ff, 125 C, 32 samples | schematic |
-| read_energy | 1.62 pJ | at most 2 pJ | tt, 1.2 V, 27 C | schematic macro |
-| standby_current | 21.5 nA | at most 200 nA | tt, 1.2 V, 27 C | schematic macro, from a transient |
+| read_energy | 1.85 pJ | at most 2 pJ | tt, 1.2 V, 27 C | schematic macro with extracted wire loads |
+| standby_current | 21.4 nA | at most 200 nA | tt, 1.2 V, 27 C | schematic macro, from a transient |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
 | model_wm_agreement | not measured | at most 25 mV | | the model is not built |
-| array_0v70 (stretch) | 0 bit errors at ss, sf, fs, ff; access 13.5 ns (ss) | 0 | 0.7 V | schematic, code 3 |
+| array_0v70 (stretch) | 0 bit errors | 0 | all five, 0.7 V | schematic, code 3 |
+| code0_fast (stretch) | code 3 | code 0 | ff and fs, 0.75 V | the model is not built |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
 
 | row | figure | limit | why |
 |---|---|---|---|
-| rbl_worst_read | 0 read errors, RBL at 1315 mV | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
+| rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
-| wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
+| wm_repeatable | 7.6e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
 | array_code_from_model | 0 | at least 1 | the array rows must run at the model's code; pending until the model exists |
+| droop_code3_low, droop_code3_high | 19.9 % (sf, 125 C, 1.32 V) to 37.3 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
+| write_window_slack | 10.05 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
+| write_window_slack_0v70 (stretch) | 3.27 ns worst (ss, -40 C) | at least 5 ns | the same at 0.70 V |
+| half_select_cold_mismatch | 0 flips | 0 | 32 samples at ss and fs, -40 C, where the droop is deepest |
+
+`signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run: zero DRC
+errors, an LVS match, and core_column_errors = 0 at tt, ss and ff on the
+extracted core. The planted faults are caught: bist_capture_at_rise
+(bist_bench), ctrl_timer_keeper_missing (stop_high_headers) and
+core_header_narrow (LVS). The column benches were also run once outside CI at
+the crossings of the ranges (`make crossings`, doc/crossings.md), before they took the extracted
+core's wire loads: 34 of 36 figures met, and the two misses are the droop
+band.
 
 The self-test's stock flow counts routing and KLayout DRC markers, but it
 leaves out the kit's chip-level density and coverage rules, which judge a
 filled chip and not a small logic block. `bist_flow` prints their markers as
-`density_markers` (15 on the unfilled block).
+`density_markers`.
 
 A row that is not met, or whose bench or part does not exist yet, is listed in
 `signoff/pending` with its reason, and so is every part of the specification
@@ -209,34 +224,42 @@ specification's array rows on the extracted core are still open.
 
 ## Run time
 
-The figures are from this machine (8 cores), with one thread for each ngspice
-run.
+The figures are from the last whole CI run on this machine (8 cores), with one
+thread for each ngspice run. A run's minutes are its wall time from its run
+folder's files, which is its CPU time on one thread while other runs share the
+machine.
 
-| run | wall time | note |
-|---|---|---|
-| trimmed_array at ff, 1.32 V (`signoff sim ... --corner ff --at vdd=1.32 -j 1`) | 15.5 min | with KLU, while four other runs shared the machine |
-| trimmed_array at sf, 0.75 V, sparse solver | 18.0 min | 0 bit errors, 5.13 ns |
-| march at tt (whole March C-, about 8.3 us) | about 45 min | with `xtrtol = 7`, beside one other run |
-| whole CI (`.ci/run`) | 63 min | the first whole run (spec check 3,585 s, faults 161 s), in which march timed out at its former 45-minute limit; signoff runs 16 trimmed_array runs, 64 wm, 80 half_select and 320 hsnm runs, and the two faults |
+| bench | runs | CPU-minutes in all | each |
+|---|---|---|---|
+| trimmed_array | 16 | 268 | 16.7 |
+| wm | 64 | 59 | 0.92 |
+| march | 1 | 47 | 47 |
+| half_select | 159 | 22 | 0.14 |
+| droop | 30 | 16 | 0.53 |
+| stop_high | 15 | 4 | 0.27 |
+| power | 1 | 3 | 3.4 |
+| hsnm | 320 | 3 | 0.01 |
+| bist_flow, bist_sim | 1 each | 2 | |
+| faults (stop_high at 15 points, bist_sim) | | about 5 | |
+| rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 5 | |
+| whole CI (`.ci/run`) | | 393 (user time) | 56 min wall |
 
-The heavy runs are far over six CPU-minutes. A time point of the macro costs
-about 23 ms of device evaluation for its 3,700 PSP transistors, and a cycle
-needs about 125 time points. These were tried to shorten the runs:
+The whole CI is about twice the budget of 200 CPU-minutes, so a machine with
+2 cores would need over 3 hours against CI's 2-hour limit. The checkerboard
+alone takes 268 of them. These were tried and measured to shorten it:
 
-- A maximum step of 1 ns in place of 20 ps, which leaves the step control to
-  ngspice. It is in the benches.
-- KLU in place of the sparse solver. It cut the column benches' time by half.
-  In trimmed_array it stops with 'timestep too small' in the bench's clock
-  buffer at sf, 0.75 V (and at tt, 0.7 V, a stretch row). The sparse solver
-  runs that corner through (0 bit errors, 5.13 ns, from `signoff sim` at sf,
-  0.75 V) but stops on CLK at tt, 0.75 V. KLU is kept, and array_0v75 and
-  read_access stay pending on the sf run until the bench runs at every corner.
-- The trapezoidal method, which stopped with 'timestep too small' at 0.75 V.
-- trtol = 20 and reltol = 2e-3, which saved 14 % to 26 % of the iterations
-  of a 400 ns window. They were not taken, because they loosen the accuracy
-  of the access time for a small gain.
-- In the march bench, `xtrtol = 7`, because an XSPICE device otherwise sets
-  trtol to 1 for the whole circuit.
+- Looser charge, current and voltage tolerances (abstol = 1e-10,
+  vntol = 1e-5, chgtol = 1e-13), which stopped with 'timestep too small' at
+  ss, 0.75 V and gave 112 bit errors at ff, 1.32 V. chgtol = 3e-14 alone moved
+  the access time at ss by 0.22 ns.
+- The trapezoidal method, which stopped at ss, 0.75 V.
+- A maximum step of 5 ns in place of 1 ns: 40 % fewer time points, but 2 %
+  more Newton iterations, which is where the time goes.
+- The sparse solver in place of KLU: the same iterations, but 1.7 times the
+  run time of a 400 ns window (factoring 18 s in place of 5.8 s).
 
-The checkerboard cannot be shortened: the rows ask for the pattern and its
-inverse in all 16 words, which is 64 accesses at 20 MHz.
+The column benches were cut from 122 to about 100 CPU-minutes with their new
+rows: the stopped-clock case moved to its own bench at nominal, half_select
+runs three cycles on looser charge, current and voltage tolerances (flips
+equal, held differential within 2 mV at ss and ff), and the wm bisection
+changes its level source in place instead of resetting the circuit.

@@ -32,7 +32,10 @@ against the plan's 24 to 36 % (`signoff sim signoff/rhovell.toml droop`, 30
 runs, schematic). The low side misses at 10 of the 30 points, mostly at
 1.32 V, and the high side at fs, -40 C, 0.75 V. The all-1 column droops
 about 8 % less than the all-0 one, because the read pull-down's gate adds to
-the cells' charge on Q.
+the cells' charge on Q. With the extracted core's wire loads on the column
+(14 fF more on VDDC, 11 fF more on HDR), the last whole CI run gave 19.9 %
+(sf, 125 C, 1.32 V) to 37.3 % (fs, -40 C, 0.75 V), with the low side missed
+at 15 of the 30 points.
 
 The 44.5 % that an earlier one-column run gave at ss, -40 C, 0.75 V was not
 reproduced. The droop bench gives 36.0 % (all 0) and 33.4 % (all 1) there,
@@ -78,8 +81,8 @@ deepest at fs, -40 C, where the hold margin is widest.
 
 half_select prints the slack from the headers' return to CLK fall. At 0.75 V
 the worst is 10.05 ns (ss, -40 C, schematic with the extracted core's wire
-loads). At 0.70 V it is 3.1 ns at ss, -40 C, because the headers return
-21.9 ns after CLK rise there, 1.47 times the 0.75 V figure where the review
+loads). At 0.70 V it is 3.27 ns at ss, -40 C (last whole CI run), because
+the headers return about 22 ns after CLK rise there, 1.47 times the 0.75 V figure where the review
 had expected 1.14 to 1.25. The 0.70 V row is a stretch row, so this is
 recorded and not mended: the window's long-L delay stages slow down faster
 than the clock period allows near threshold.
