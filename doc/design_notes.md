@@ -151,7 +151,8 @@ no device without junction areas, so the cause is not found.
 Status: open. The macro benches simulate the schematic core with the
 extraction's largest wire figure on each of the core's lines (33 fF on WWL,
 27 fF on RWL, 10 fF on WBL, 13 fF on WBLB and RBL), added as capacitors at the
-macro level, and the extracted core is simulated in the core's own
+macro level. VDDC lies inside the core, so there it keeps only its MIM and
+the cells, without its 14 fF of wire. The extracted core is simulated in the core's own
 configuration (core_column_errors at tt, ss and ff).
 
 ## Layout rule faults in the first drawn core
