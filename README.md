@@ -123,9 +123,9 @@ bench's own figures and a verdict, for example:
 
 ```
 bit_errors  = 0
-t_access_ns = 0.872
+t_access_ns = 1.026
 code        = 3
-PASS: the macro wrote and read every bit, worst access 0.872 ns of 20 ns
+PASS: the macro wrote and read every bit, worst access 1.026 ns of 20 ns
 ```
 
 It exits 0 only when every bit was read as written and the worst access is
