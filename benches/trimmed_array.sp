@@ -4,7 +4,7 @@ Rhovell checkerboard write and read at 20 MHz
 .include ../cells/rhovell_macro.spice
 .include trimmed_array_stimulus.inc
 
-* fixed code until the model selects one for the corner
+* assist code, which benches/trimmed_array.py sets from the model
 .param code=3
 .param code_from_model=0
 .param code0={code - 2*floor(code/2)}

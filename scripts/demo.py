@@ -61,17 +61,14 @@ def verdict(figures):
 
 
 def bench_output():
-    """What the deck and its post script printed, from the run's own folder."""
+    """What the bench printed, from the run's own folder."""
     folders = sorted(OUT.glob("spec/trimmed_array/*/"))
     if len(folders) != 1:
         raise DemoError(f"expected one trimmed_array run under {OUT}, found {len(folders)}")
-    text = ""
-    for name in ("run.log", "post.log"):
-        path = folders[0] / name
-        if not path.is_file():
-            raise DemoError(f"{path} is missing, so the bench did not finish")
-        text += path.read_text(errors="replace") + "\n"
-    return text
+    path = folders[0] / "command.log"
+    if not path.is_file():
+        raise DemoError(f"{path} is missing, so the bench did not finish")
+    return path.read_text(errors="replace")
 
 
 def run():

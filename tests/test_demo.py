@@ -58,12 +58,12 @@ def test_missing_or_garbled_figures_fail(text):
 
 
 def test_run_folder_is_read_and_a_missing_log_fails(tmp_path, monkeypatch):
-    print("reading the deck's and the post script's logs from a run folder")
+    print("reading the bench's log from a run folder")
     folder = tmp_path / "spec" / "trimmed_array" / "tt_vdd_1.2"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(log("code = 3", "code_from_model = 0"))
+    (folder / "run.log").write_text(log("code = 3", "bit_errors = 0", "t_access_ns = 0.872"))
     monkeypatch.setattr(demo, "OUT", tmp_path)
     with pytest.raises(demo.DemoError):
         demo.bench_output()
-    (folder / "post.log").write_text("bit_errors = 0\nt_access_ns = 0.872\n")
+    (folder / "command.log").write_text(log("code = 3", "bit_errors = 0", "t_access_ns = 0.872"))
     assert demo.parse_figures(demo.bench_output())["t_access_ns"] == pytest.approx(0.872)

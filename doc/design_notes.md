@@ -148,12 +148,19 @@ extracted core (1.84 pJ a read, 21.1 nA standby) at its reltol of 1e-4.
 The extracted netlist has no floating node, no zero or negative capacitor and
 no device without junction areas, so the cause is not found.
 
-Status: open. The macro benches simulate the schematic core with the
-extraction's largest wire figure on each of the core's lines (33 fF on WWL,
-27 fF on RWL, 10 fF on WBL, 13 fF on WBLB and RBL), added as capacitors at the
-macro level. VDDC lies inside the core, so there it keeps only its MIM and
-the cells, without its 14 fF of wire. The extracted core is simulated in the core's own
-configuration (core_column_errors at tt, ss and ff).
+Status: closed. With the extracted core's flat node names in the stimulus
+generator (CELL_NODE = "{macro}.xcore.xb{row}_{column}_{side}"), so that
+every cell's .ic lands on its storage nodes, the checkerboard ran through on
+the extracted core at ff, 1.32 V (0 bit errors, 0.869 ns, 935 s), tt, 1.2 V
+(0 errors, 1.198 ns) and ss, 0.75 V (0 errors, 12.05 ns)
+(`signoff sim signoff/rhovell.toml trimmed_array`, no mismatch). These three
+runs still carried the extraction's wire figures at the core's lines as well,
+so their line loads were counted twice, and power gave 2.25 pJ a read that
+way. Those capacitors are now gone from gen_levels.py, every macro bench
+simulates the extracted core alone, and power then gave 1.84 pJ a read and
+21.1 nA at tt. The earlier stops were not
+seen again. Which change since then removed them (the flat .ic names, the
+layout fixes of that session or the line loads) was not isolated.
 
 ## Layout rule faults in the first drawn core
 
@@ -228,3 +235,12 @@ unchanged design with the extraction's wire loads, and trimmed_array at ff,
 change could not be shown at every corner. It is not taken: the read_energy
 row (at most 2 pJ) holds, and the cut waits for a replica timing that costs
 less access time and for a solver setting that runs the extracted core.
+
+## Larger time steps in the checkerboard
+
+The checkerboard's `tran 1n` sets ngspice's largest step to 1 ns, and a run
+takes about 7,700 time points. On the extracted core at ff, 1.32 V a largest
+step of 10 ns took 7,675 points, 37,699 iterations and 788 s against 935 s,
+a saving of 16 %. A largest step of 5 ns stopped with 'timestep too small'
+on the address buffer's output at 202 ns. A setting that stops at one value
+and runs at a larger one is not safe to take, so the bench keeps its 1 ns.
