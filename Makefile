@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated cosim layout layout-png crossings demo pytest signoff test clean
+.PHONY: all generated check-generated cosim layout layout-png crossings plots demo pytest signoff test clean
 
 all: generated cosim
 
@@ -36,6 +36,14 @@ demo: check-generated layout
 # column benches at the crossings of the ranges, outside CI
 crossings: check-generated
 	$(PYTHON) scripts/crossings.py
+
+# datasheet plots from a whole signoff run, outside CI (needs matplotlib)
+RUN ?= build/signoff/rhovell
+RUN_LABEL ?= Run in $(RUN)
+plots:
+	$(SIGNOFF) sim signoff/rhovell.toml hsnm --corner tt --at vdd=0.75 --at temp=125 --samples 0
+	$(PYTHON) scripts/plots.py --run $(RUN) --label "$(RUN_LABEL)" \
+		--butterfly-label "Run of the hsnm bench at tt, 125 C, 0.75 V, no mismatch"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
