@@ -1,0 +1,409 @@
+Rhovell datasheet
+=================
+
+Rhovell is a 16-word by 16-bit SRAM macro for low-power microcontrollers on
+IHP SG13G2, built from sg13_lv_nmos and sg13_lv_pmos devices alone. Its 8T
+bitcell pairs a 6T write core with a two-transistor read stack on a
+single-ended read bitline, so a read never disturbs the stored value. It is
+specified from 0.75 V to 1.32 V and from -40 C to 125 C at a 20 MHz clock.
+
+Writes at low supply are helped by a column-supply droop. During a write the
+cell supply of every column (VDDC) is cut off from VDD and pulled down by an
+amount that you set with the 2-bit assist code WA. Each die is tested with its
+own March C- self-test, which finds the die's minimum supply at each code, and
+the smallest code that passes with a guard band is programmed (see the Tester
+procedure document).
+
+Sources of the figures
+----------------------
+
+Every figure in this datasheet names the run that produced it and what was
+simulated:
+
+* **CI a44a389**. The whole sign-off run (``signoff run`` of the macro
+  configuration) on commit a44a389. Its rerun on commit f53190b gave the same
+  figures. Every block is simulated as its transistor schematic. The drawn
+  core's extracted wire capacitance is added at the core's lines in the macro
+  benches (checkerboard, power, self-test), and as lumped loads in the column
+  benches (write margin, half-select, droop). No figure here comes from the
+  extracted core itself or from the model yet.
+* **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
+  no mismatch, made by ``make plots``. Schematic bitcell.
+
+Unless a table says otherwise, figures are at assist code 3.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 20 MHz, 50 % duty cycle. Inputs are sampled at its rise.
+   * - CEN
+     - in
+     - 1 for an access in this cycle, 0 for an idle cycle.
+   * - WEN
+     - in
+     - 1 for a write, 0 for a read.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - WA[1:0]
+     - in
+     - Write-assist code, 0 to 3. Keep it static between accesses.
+   * - Q[15:0]
+     - out
+     - Read data.
+   * - VDD, VSS
+     - supply
+     - 0.75 V to 1.32 V.
+   * - TEST
+     - in
+     - High runs the self-test. Low passes CEN, WEN, A and D through.
+   * - RST_N
+     - in
+     - Asynchronous reset of the self-test, active low.
+   * - DONE, FAIL, FAIL_ADDR[3:0]
+     - out
+     - Self-test status. Only DONE = 1 with FAIL = 0 is a pass.
+
+Operation
+---------
+
+One access is made per cycle. The input latches for A, D, CEN and WEN are
+transparent while CLK is low and close at CLK rise. While CLK is low every word
+line is low, the read bitlines are precharged and VDDC is connected to VDD.
+
+**Read** (CEN = 1, WEN = 0). The addressed read word line is raised for the
+high phase of CLK. The output latch is open only during that phase, so Q
+changes in a read cycle and holds through the low phase, through writes and
+through idle cycles. Q is valid from the access time until the next read's CLK
+rise. Shortly after that rise Q can move to the precharged value before the
+new data arrives, so you must capture Q before or at the next CLK rise. The
+self-test captures it at the CLK fall of the read's own cycle.
+
+**Write** (CEN = 1, WEN = 1). The write is self-timed from CLK rise and ends
+before CLK fall. The headers cut VDDC off from VDD, the write drivers set the
+bitlines, and the legs selected by WA pull VDDC down for a pulse that a copy
+of one leg times on a MIM capacitor. The word line then rises and falls, the
+drivers release the bitlines and the headers restore VDDC, in that order. All
+16 bits of the word are written. The cells of the 15 other words sit on the
+drooped columns during the write and must hold.
+
+**Idle** (CEN = 0). No word line rises and VDDC stays at VDD. Q holds.
+
+If the clock stops high after a write, the write has already ended and the
+headers stay on.
+
+Timing
+------
+
+.. list-table:: Timing at 20 MHz (CI a44a389, schematic)
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Parameter
+     - Figure
+     - Condition
+   * - Clock period, high phase
+     - 50 ns, 25 ns
+     - As simulated at every corner.
+   * - Setup of A, D, CEN, WEN to CLK rise
+     - not characterised
+     - The inputs must be stable while the latches close at CLK rise.
+   * - Hold of A, D, CEN, WEN after CLK rise
+     - not characterised
+     -
+   * - Read access, CLK rise to Q
+     - 9.76 ns worst
+     - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
+       the checkerboard. Limit 20 ns.
+   * - Read access at 0.70 V
+     - 16.15 ns worst
+     - ss, -40 C, below the specified range.
+   * - Q hold after the next CLK rise
+     - not characterised
+     - Q can move toward the precharged value early in the next read.
+   * - Write window, CLK rise to VDDC restored
+     - 14.95 ns worst
+     - 0.75 V, ss, -40 C, 10.05 ns before CLK fall. The project requires
+       at least 5 ns before CLK fall.
+   * - Write window at 0.70 V
+     - 21.71 ns worst
+     - ss, -40 C, only 3.27 ns before CLK fall.
+
+Electrical characteristics
+--------------------------
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDD
+     - 0.75 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - CLK frequency
+     -
+     - 20 MHz
+     -
+
+Each corner below is simulated at its own temperature: tt at 27 C, ss and sf at
+-40 C, fs and ff at 125 C. ss uses the kit's worst-case and ff its best-case
+resistor and capacitor models.
+
+Checkerboard and read access
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro writes a checkerboard and its inverse into all 16 words and reads
+them back (64 cycles). Every run below read every bit as written (0 bit
+errors). The figures are the worst read access of the run in ns.
+
+.. list-table:: Read access in ns (CI a44a389, schematic core with extracted wire loads, code 3)
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Temperature
+     - 0.70 V
+     - 0.75 V
+     - 1.2 V
+     - 1.32 V
+   * - tt
+     - 27 C
+     - 5.920
+     - 4.384
+     - 1.026
+     - 0.838
+   * - ss
+     - -40 C
+     - 16.152
+     - 9.757
+     -
+     - 0.968
+   * - sf
+     - -40 C
+     - 9.341
+     - 6.067
+     -
+     - 0.805
+   * - fs
+     - 125 C
+     - 4.259
+     - 3.434
+     -
+     - 0.886
+   * - ff
+     - 125 C
+     - 2.796
+     - 2.358
+     -
+     - 0.736
+
+.. image:: rhovell_access.png
+   :alt: Read access against VDD at each corner
+
+Write and hold margins
+~~~~~~~~~~~~~~~~~~~~~~
+
+The write margin is the highest bitline level at which a cell still writes
+and then holds the new value after VDDC is restored, in one column with the
+real assist, control, word-line driver and write driver. The hold static
+noise margin is the side of the largest square in the smaller lobe of the
+butterfly, at VDDC = VDD.
+
+.. list-table:: Margins (CI a44a389, schematic, 64 fixed-seed mismatch samples each)
+   :header-rows: 1
+   :widths: 30 22 12 12 12 12
+
+   * - Margin
+     - Condition
+     - Mean
+     - Sigma
+     - Mean - 4 sigma
+     - Limit
+   * - Write margin
+     - ss, -40 C, 0.75 V, code 3
+     - 153.5 mV
+     - 13.6 mV
+     - 99.2 mV
+     - 50 mV
+   * - Hold SNM, tt
+     - 125 C, 0.75 V
+     - 294.2 mV
+     - 5.8 mV
+     - 271.1 mV
+     - 80 mV
+   * - Hold SNM, ss
+     - 125 C, 0.75 V
+     - 309.4 mV
+     - 5.3 mV
+     - 288.1 mV
+     - 80 mV
+   * - Hold SNM, sf
+     - 125 C, 0.75 V
+     - 293.9 mV
+     - 6.3 mV
+     - 268.6 mV
+     - 80 mV
+   * - Hold SNM, fs
+     - 125 C, 0.75 V
+     - 279.0 mV
+     - 6.6 mV
+     - 252.5 mV
+     - 80 mV
+   * - Hold SNM, ff
+     - 125 C, 0.75 V
+     - 275.6 mV
+     - 6.2 mV
+     - 250.7 mV
+     - 80 mV
+
+.. image:: rhovell_write_margin.png
+   :alt: Write margin distribution at ss, -40 C, 0.75 V, code 3
+
+.. image:: rhovell_butterfly.png
+   :alt: Hold butterfly curve at tt, 125 C, 0.75 V
+
+The butterfly above is from the hsnm tt run (303 mV, no mismatch).
+
+Half-selected cells
+~~~~~~~~~~~~~~~~~~~
+
+The cells of the 15 unselected words sit on the drooped VDDC during every
+write. In CI a44a389 (schematic column with extracted wire loads, code 3,
+0.75 V) no such cell flipped:
+
+* at all five corners at -40 C, 27 C and 125 C, without mismatch,
+* with 32 fixed-seed mismatch samples at fs and ff, 125 C, and at ss and fs,
+  -40 C, where the droop is deepest,
+* with the clock held high for 10 us after a write, at all five corners and
+  three temperatures (the headers come back on and stay on).
+
+The value that does not discharge the read bitline was read correctly under
+15 discharging neighbours at ff, 1.32 V, 125 C.
+
+Write window slack
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI a44a389, schematic column, code 3)
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - 0.75 V
+     - 0.70 V
+   * - tt
+     - 15.65 (-40 C)
+     - 12.59 (-40 C)
+   * - ss
+     - 10.05 (-40 C)
+     - 3.27 (-40 C)
+   * - sf
+     - 15.10 (-40 C)
+     - 11.74 (-40 C)
+   * - fs
+     - 15.75 (-40 C)
+     - 12.72 (-40 C)
+   * - ff
+     - 18.59 (125 C)
+     - 17.10 (-40 C)
+
+Power
+~~~~~
+
+.. list-table:: Power at tt, 1.2 V, 27 C (CI a44a389, schematic macro with extracted wire loads)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Figure
+     - Limit
+     - Condition
+   * - Energy drawn from VDD per read
+     - 1.85 pJ
+     - 2 pJ
+     - reads of the all-discharge word
+   * - Standby current
+     - 21.4 nA
+     - 200 nA
+     - clock stopped, from a transient
+
+Write assist codes
+------------------
+
+WA selects the pull-down legs on each column's VDDC: a unit leg for WA[0] and
+a double leg for WA[1]. The droop is the fall of VDDC at the end of the write
+window, in % of VDD. It is measured on two columns that hold solid 0 and solid
+1, and the range below covers both columns, all five corners and -40, 27 and
+125 C.
+
+.. list-table:: VDDC droop in % of VDD (CI a44a389, schematic column with extracted wire loads, droop bench)
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Code
+     - 0.75 V
+     - 1.32 V
+   * - 0
+     - -0.8 to -0.4
+     - -0.8 to -0.5
+   * - 1
+     - 7.3 to 12.1
+     - 6.2 to 8.6
+   * - 2
+     - 15.2 to 24.7
+     - 13.1 to 17.9
+   * - 3
+     - 22.9 to 37.3
+     - 19.9 to 27.2
+
+At code 0 VDDC rises slightly above VDD when the header turns off. The droop
+is deepest at fs, -40 C and shallowest at sf, 125 C. At code 3 it is outside
+the design band of 24 % to 36 % at both ends (37.3 % at fs, -40 C, 0.75 V and
+19.9 % at sf, 125 C, 1.32 V). This is an open item of the design.
+
+.. image:: rhovell_droop.png
+   :alt: VDDC during a write at each code, ss, -40 C, 0.75 V
+
+Choosing a code
+~~~~~~~~~~~~~~~
+
+A deeper droop makes writes easier and weakens the hold of the half-selected
+cells, so the code to program is the smallest one that writes reliably. The
+tester finds it for each die (see the Tester procedure document). The model of
+the macro predicts the minimum supply of each code at each corner. Its figures
+will be added here as a shmoo plot once it is part of the sign-off. Every
+figure in this datasheet was taken at code 3, the deepest droop.
+
+Layout
+------
+
+The drawn core holds the 16 x 16 bitcells, one column foot per column (the
+header, the assist legs and the read precharge) and the 16 VDDC MIM
+capacitors, which sit over the array. It measures 90.27 x 48.37 um
+(4,366 um2) with its supply stripes. It has no DRC errors in the kit's KLayout
+deck and matches its schematic in LVS.
+
+.. image:: rhovell_core_layout.png
+   :alt: Drawn core of Rhovell
