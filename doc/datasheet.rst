@@ -86,10 +86,10 @@ line is low, the read bitlines are precharged and VDDC is connected to VDD.
 **Read** (CEN = 1, WEN = 0). The addressed read word line is raised for the
 high phase of CLK. The output latch is open only during that phase, so Q
 changes in a read cycle and holds through the low phase, through writes and
-through idle cycles. Q is valid from the access time until the next read's CLK
-rise. Shortly after that rise Q can move to the precharged value before the
-new data arrives, so you must capture Q before or at the next CLK rise. The
-self-test captures it at the CLK fall of the read's own cycle.
+through idle cycles. Q is valid from the access time until shortly after the
+next read's CLK rise, when it can move to the precharged value before the new
+data arrives. Capture Q before or at the next CLK rise. The self-test captures
+it at the CLK fall of the read's own cycle.
 
 **Write** (CEN = 1, WEN = 1). The write is self-timed from CLK rise and ends
 before CLK fall. The headers cut VDDC off from VDD, the write drivers set the
@@ -131,8 +131,8 @@ Timing
      - 16.15 ns worst
      - ss, -40 C, below the specified range.
    * - Q hold after the next CLK rise
-     - not characterised
-     - Q can move toward the precharged value early in the next read.
+     - 0.36 ns least
+     - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
    * - Write window, CLK rise to VDDC restored
      - 14.95 ns worst
      - 0.75 V, ss, -40 C, 10.05 ns before CLK fall. The project requires
@@ -219,6 +219,52 @@ errors). The figures are the worst read access of the run in ns.
      - 2.358
      -
      - 0.736
+
+Q holds the previous read's data for a short time after the next CLK rise,
+before it moves toward the precharged value. The figures below are the
+earliest crossing of VDD/2 by any Q bit after any CLK rise of the same runs,
+taken from their waveforms by ``make plots``.
+
+.. list-table:: Q hold after the next CLK rise in ns (CI a44a389, schematic core with extracted wire loads, code 3)
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Temperature
+     - 0.70 V
+     - 0.75 V
+     - 1.2 V
+     - 1.32 V
+   * - tt
+     - 27 C
+     - 2.732
+     - 2.051
+     - 0.507
+     - 0.408
+   * - ss
+     - -40 C
+     - 6.768
+     - 4.221
+     -
+     - 0.485
+   * - sf
+     - -40 C
+     - 3.517
+     - 2.442
+     -
+     - 0.390
+   * - fs
+     - 125 C
+     - 2.038
+     - 1.634
+     -
+     - 0.438
+   * - ff
+     - 125 C
+     - 1.315
+     - 1.102
+     -
+     - 0.357
 
 .. image:: rhovell_access.png
    :alt: Read access against VDD at each corner

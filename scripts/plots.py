@@ -7,16 +7,16 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rhovell.measure import read_wrdata  # noqa: E402
+from rhovell.array import supply_level  # noqa: E402
+from rhovell.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
+
+# Plots are drawn outside CI, so matplotlib is loaded only when one is drawn.
+plt = None
 
 CORNERS = ("tt", "ss", "sf", "fs", "ff")
 CORNER_TEMPERATURES = {"tt": 27, "ss": -40, "sf": -40, "fs": 125, "ff": 125}
@@ -38,13 +38,55 @@ def figure_value(path, name):
     if not match:
         raise PlotError(f"{path}: no {name}")
     try:
-        return float(match.group(1))
+        value = float(match.group(1))
     except ValueError:
-        raise PlotError(f"{path}: {name} is {match.group(1)!r}") from None
+        value = float("nan")
+    if not np.isfinite(value):
+        raise PlotError(f"{path}: {name} is {match.group(1)!r}")
+    return value
+
+
+def load_matplotlib():
+    global plt
+    if plt is None:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot
+        plt = matplotlib.pyplot
+
+
+# output hold after the next CLK rise
+
+def q_hold(time, clock, outputs):
+    """Earliest Q crossing of half supply after any CLK rise, before the CLK fall that follows, in s."""
+    if len(outputs) == 0:
+        raise MeasurementError("no outputs")
+    half = supply_level(np.asarray(clock, dtype=float)) / 2
+    rises = crossings(time, clock, half, 1)
+    falls = crossings(time, clock, half, -1)
+    edges = np.sort(np.concatenate([crossings(time, values, half, direction)
+                                    for values in outputs for direction in (1, -1)]))
+
+    earliest = None
+    for rise in rises:
+        after = falls[falls > rise]
+        end = after[0] if after.size else time[-1]
+        moved = edges[(edges > rise) & (edges < end)]
+        if moved.size:
+            delay = moved[0] - rise
+            earliest = delay if earliest is None else min(earliest, delay)
+    if earliest is None:
+        raise MeasurementError("Q never moved after a CLK rise")
+    return earliest
 
 
 def caption(axes, text):
     axes.figure.text(0.01, 0.01, text, fontsize=6.5, color="0.35", ha="left", va="bottom")
+
+
+def new_figure(size=SIZE):
+    load_matplotlib()
+    return plt.subplots(figsize=size)
 
 
 def save(figure, path):
@@ -57,6 +99,8 @@ def save(figure, path):
 # read access against supply
 
 def access_points(spec):
+    """{corner: [(vdd, access in ns, Q hold in ns)]} of every checkerboard run."""
+    names = ["time", "v(clk)"] + [f"v(q{bit})" for bit in range(16)]
     points = {}
     for corner in CORNERS:
         for folder in sorted((spec / "trimmed_array").glob(f"{corner}*")):
@@ -68,7 +112,11 @@ def access_points(spec):
                 if not match:
                     continue
                 vdd = float(match.group(1))
-            points.setdefault(corner, []).append((vdd, figure_value(folder / "post.log", "t_access_ns")))
+            access = figure_value(folder / "post.log", "t_access_ns")
+            waves = read_wrdata(folder / "trimmed_array_waves.txt", names)
+            hold = 1e9 * q_hold(waves["time"], waves["v(clk)"], [waves[name] for name in names[2:]])
+            print(f"plots: {name}: t_access_ns = {access:.3f}, t_q_hold_ns = {hold:.3f}")
+            points.setdefault(corner, []).append((vdd, access, hold))
     if not points:
         raise PlotError(f"{spec}: no trimmed_array runs")
     return {corner: sorted(values) for corner, values in points.items()}
@@ -76,17 +124,19 @@ def access_points(spec):
 
 def plot_access(spec, path, label):
     points = access_points(spec)
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = new_figure()
     for corner, values in points.items():
-        vdd, access = zip(*values)
-        axes.plot(vdd, access, marker="o", markersize=3, label=f"{corner}, {CORNER_TEMPERATURES[corner]} C")
+        vdd, access, hold = zip(*values)
+        line, = axes.plot(vdd, access, marker="o", markersize=3, label=f"{corner}, {CORNER_TEMPERATURES[corner]} C")
+        axes.plot(vdd, hold, marker="x", markersize=3, linestyle=":", color=line.get_color())
     axes.axhline(ACCESS_LIMIT_NS, color="0.4", linestyle="--", linewidth=0.8)
     axes.text(1.3, ACCESS_LIMIT_NS * 1.1, "limit at 0.75 V", fontsize=7, ha="right", color="0.3")
     axes.set_yscale("log")
+    axes.set_ylim(top=3 * ACCESS_LIMIT_NS)
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("CLK rise to Q (ns)")
-    axes.set_title("Read access, worst read of the checkerboard", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.set_title("Read access (solid) and Q hold after the next CLK rise (dotted)", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
     caption(axes, f"{label}. Schematic core with extracted wire loads, code 3.")
     save(figure, path)
@@ -101,7 +151,7 @@ def plot_write_margin(spec, path, label):
     margins = np.array([figure_value(log, "wm_mv") for log in logs])
     mean, sigma = margins.mean(), margins.std(ddof=1)
 
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = new_figure()
     axes.hist(margins, bins=16, color="tab:blue", alpha=0.75)
     for value, style, text in ((mean, "-", "mean"), (mean - 4 * sigma, ":", "mean - 4 sigma"),
                                (WM_LIMIT_MV, "--", "limit")):
@@ -122,7 +172,7 @@ def plot_butterfly(point, path, label):
     qb_to_q = read_wrdata(point / "hsnm_qb_to_q.txt", ["v-sweep", "v(xc.q)"])
     snm = figure_value(point / "post.log", "hsnm_mv") if (point / "post.log").is_file() else None
 
-    figure, axes = plt.subplots(figsize=(3.8, 3.8))
+    figure, axes = new_figure((3.8, 3.8))
     axes.plot(q_to_qb["v-sweep"], q_to_qb["v(xc.qb)"], label="QB against Q")
     axes.plot(qb_to_q["v(xc.q)"], qb_to_q["v-sweep"], label="Q against QB")
     axes.set_aspect("equal")
@@ -139,7 +189,7 @@ def plot_butterfly(point, path, label):
 # column supply droop
 
 def plot_droop(point, path, label):
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = new_figure()
     for code in range(4):
         waves = read_wrdata(point / f"droop_code{code}.txt", ["time", "v(vddc_a)", "v(vddc_b)"])
         time = 1e9 * waves["time"]
@@ -160,7 +210,7 @@ def plot_droop(point, path, label):
 
 def plot_shmoo(shmoo_by_corner, path, label, target=0.75):
     """Model's minimum supply of each code at each corner, from {corner: {code: vmin in V or None}}."""
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = new_figure()
     for corner, shmoo in shmoo_by_corner.items():
         codes = sorted(int(code) for code in shmoo)
         vmin = [shmoo.get(code, shmoo.get(str(code))) for code in codes]
@@ -211,7 +261,7 @@ def main(argv=None):
         print(f"plots: {name}")
         try:
             job()
-        except (PlotError, OSError, ValueError) as error:
+        except (PlotError, MeasurementError, OSError, ValueError) as error:
             print(f"plots: {name} not drawn ({error})")
             missed.append(name)
     if missed:
