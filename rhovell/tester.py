@@ -81,6 +81,8 @@ def integer(text, what, low, high, blank=False):
 
 
 def parse_row(row, where):
+    if None in row:
+        raise ResultsError(f"{where}: more fields than columns")
     missing = [name for name in COLUMNS if row.get(name) is None]
     if missing:
         raise ResultsError(f"{where}: missing {', '.join(missing)}")

@@ -202,6 +202,7 @@ def test_csv_round_trip(tmp_path):
     "1,1.20,abc,0,0",
     "1,1.20,163,0,16",
     "1,1.20,163,0",
+    "1,1.20,163,0,0,7",
     "1,-1.20,163,0,0",
 ])
 def test_garbled_row_fails(tmp_path, row):
