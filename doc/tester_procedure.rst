@@ -117,10 +117,10 @@ guard band. For example, with a shift of 20 mV the guard band is 30 mV, and a
 die with a minimum supply of 0.77 V at code 1 and 0.70 V at code 2 is
 programmed to code 2. A die with no code that meets the rule is rejected.
 
-The guard band must make the test harder than use, never easier. Adding it to
-the measured minimum supply and comparing with 0.75 V is the same rule. A rule
-that compares the minimum supply plus a margin against a floor raised by the
-margin would let a die that fails at 0.75 V pass.
+Note that the guard band lowers the supply at which the die must pass, so the
+test is harder than use. A pass required only at 0.75 V, or at 0.75 V plus a
+margin, would be easier than use at the worst temperature and could program a
+code that fails there at 0.75 V.
 
 Running the procedure
 ---------------------
