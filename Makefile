@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated cosim layout layout-png crossings demo pytest signoff test clean
+.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings demo pytest signoff test clean
 
 all: generated cosim
 
@@ -17,6 +17,7 @@ generated:
 check-generated:
 	$(PYTHON) scripts/gen_levels.py --check
 	$(PYTHON) scripts/gen_stimulus.py --check
+	$(PYTHON) scripts/gen_bist_paths.py --check
 
 # self-test image for the d_cosim bench
 cosim:
@@ -53,3 +54,8 @@ test: check-generated pytest signoff
 
 clean:
 	rm -rf build
+
+# self-test critical paths at low supply, from the routed stock flow
+bist-paths:
+	$(PYTHON) benches/bist_flow.py
+	$(PYTHON) scripts/gen_bist_paths.py --extract
