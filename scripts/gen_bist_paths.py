@@ -467,6 +467,8 @@ def build_deck(record):
     deck.add()
 
     # Build each path
+    first_pin = min((number for number, path in enumerate(paths, start=1)
+                     if path["kind"] == "macro_pin"), default=0)
     for number, path in enumerate(paths, start=1):
         ports = path["ports"]
         allowed = path["allowed_ns"]
@@ -499,6 +501,7 @@ def build_deck(record):
             data_net = deck.chain(f"{prefix}d", path["data"][1:], launch_net, ports)
         else:
             # Read data from the macro's pin, t_access after CLK rise at t_launch
+            deck.add("* Q moves t_access after the bench's CLK rise, both through one buffer.")
             port = path["data"][0]
             new = "{vdd}" if port["edge"] == "rise" else "0"
             old = "0" if port["edge"] == "rise" else "{vdd}"
@@ -526,6 +529,10 @@ def build_deck(record):
             deck.add(f"* {prefix}clock {clock_net}")
         else:
             # The macro's input latch closes at CLK rise
+            if number == first_pin:
+                deck.add("* The latch enable is the bench clock through one buffer. The macro's own")
+                deck.add("* enable follows CLK by a few gates, so this closes the latch early. The")
+                deck.add("* pin keeps the flow's 10 fF of external load as the macro's wire.")
             deck.add(f"V{prefix}le {prefix}le_in 0 "
                      f"{_pwl([(0, '0')] + _edge(capture_time, '0', '{vdd}'))}")
             deck.add(f"X{prefix}leb {prefix}le {prefix}le_in vdd 0 sg13g2_buf_2")
