@@ -23,8 +23,6 @@ STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ACCESS_NS = 16.152
 ACCESS_SOURCE = "trimmed_array at ss, -40 C, 0.70 V (schematic core with extracted wire loads)"
 
-# Macro pins that the self-test drives, and what it holds in its report
-MACRO_PINS = ("CEN", "WEN", "A", "D")
 PERIOD_NS = 50.0
 
 # Paths taken from the routed design, as report_checks arguments
@@ -655,7 +653,7 @@ def _control(lines, paths):
             f"    quit 1",
             f"  end",
             f"  if (step = 0) & (pass{number} = 0)",
-            f"    echo ERROR path {number} fails even 20 ns late",
+            f"    echo ERROR path {number} does not capture even 20 ns late",
             f"    quit 1",
             f"  end",
             f"  if (step = 1) & (pass{number} = 1)",
@@ -704,7 +702,8 @@ def write_deck(check):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Write the low-supply deck of the self-test's critical paths")
     parser.add_argument("--extract", action="store_true",
                         help="time the routed design and rewrite the path list first")
     parser.add_argument("--check", action="store_true",
