@@ -112,7 +112,7 @@ def access_points(spec):
                 if not match:
                     continue
                 vdd = float(match.group(1))
-            access = figure_value(folder / "post.log", "t_access_ns")
+            access = figure_value(folder / "command.log", "t_access_ns")
             waves = read_wrdata(folder / "trimmed_array_waves.txt", names)
             hold = 1e9 * q_hold(waves["time"], waves["v(clk)"], [waves[name] for name in names[2:]])
             print(f"plots: {name}: t_access_ns = {access:.3f}, t_q_hold_ns = {hold:.3f}")
