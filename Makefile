@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated cosim layout layout-png crossings demo pytest signoff test clean
+.PHONY: all generated check-generated cosim layout layout-png crossings demo sigma-fit pytest signoff test clean
 
 all: generated cosim
 
@@ -36,6 +36,10 @@ demo: check-generated layout
 # column benches at the crossings of the ranges, outside CI
 crossings: check-generated
 	$(PYTHON) scripts/crossings.py
+
+# sigma factors of the margin model, from the mismatch benches' sigmas
+sigma-fit:
+	$(PYTHON) scripts/sigma_fit.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

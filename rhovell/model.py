@@ -1,0 +1,812 @@
+"""Rhovell margin model"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from rhovell.measure import MeasurementError, butterfly_snm, crossings, read_wrdata, window_end_droop
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGMA_FIT = Path(__file__).resolve().parent / "sigma_fit.json"
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+CODES = (0, 1, 2, 3)
+BITCELL_DEVICES = ("PU0", "PU1", "PD0", "PD1", "PG0", "PG1", "RPD", "RPG")
+
+# kit mismatch, sigma(VT) = A / sqrt(W L)
+MISMATCH_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+
+# code rule
+WM_FLOOR_MV = 50.0
+SIGMAS = 4.0
+SHMOO_STEP = 0.01
+SHMOO_RANGE = (0.50, 1.00)
+
+# table grids, in V
+GRID_HIGH = 1.0
+DRAIN_LOW, DRAIN_STEP = -0.3, 0.05
+GATE_LOW, GATE_STEP = 0.0, 0.025
+BIAS_LOW, BIAS_STEP, BIAS_COUNT = -0.3, 0.05, 19
+SUPPLY_LOW = 0.3
+
+# RBL wire of the drawn core column, as loaded in the half-select deck
+RBL_WIRE = 13e-15
+
+# The column transient ends after the headers are back on.
+ASSIST_STOP = 20e-9
+
+# Currents are interpolated as asinh(I / 1 pA), which is near logarithmic in
+# subthreshold and near linear around zero, so a 25 mV gate step stays
+# accurate through the exponential part of the curves.
+CURRENT_SCALE = 1e-12
+
+# integration step of the write race
+TIME_STEP = 20e-12
+
+VT_STEP = 0.01
+WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1")
+HOLD_DEVICES = ("PU0", "PD0", "PU1", "PD1")
+
+
+class ModelError(RuntimeError):
+    """A block simulation that failed or gave output the model cannot use."""
+
+
+# netlist
+
+def bitcell_sizes(netlist_text):
+    """W and L in um of every device of rhovell_bitcell, keyed by instance name without X."""
+    match = re.search(r"^\.subckt\s+rhovell_bitcell\b.*?^\.ends", netlist_text, re.S | re.M | re.I)
+    if not match:
+        raise ModelError("no rhovell_bitcell subcircuit in the netlist")
+    sizes = {}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        kind = next((word for word in fields if word.startswith("sg13_lv_")), None)
+        width = re.search(r"\bw=([0-9.eE+-]+)u", line)
+        length = re.search(r"\bl=([0-9.eE+-]+)u", line)
+        if kind is None or not width or not length:
+            raise ModelError(f"bitcell line without kind, w or l: {line!r}")
+        sizes[fields[0][1:].upper()] = {
+            "kind": kind.replace("sg13_lv_", ""),
+            "w": float(width.group(1)),
+            "l": float(length.group(1)),
+        }
+    missing = [name for name in BITCELL_DEVICES if name not in sizes]
+    if missing:
+        raise ModelError(f"bitcell devices missing from the netlist: {missing}")
+    return sizes
+
+
+def sigma_vt(size):
+    """Standard deviation of a device's threshold, in V."""
+    return MISMATCH_MV_UM[size["kind"]] * 1e-3 / math.sqrt(size["w"] * size["l"])
+
+
+# current tables
+
+@dataclass
+class CurrentTable:
+    """Drain current on a regular (bias, gate, drain) grid.
+
+    For the pull-up the bias is its source (VDDC), for the pass gate its
+    source (the bitline level), and the pull-down has a single bias plane.
+    The current is positive in the direction the device pulls its drain:
+    up for the pull-up, down for the nMOS devices.
+    """
+
+    bias: np.ndarray
+    gate: np.ndarray
+    drain: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        self._values = np.arcsinh(self.current / CURRENT_SCALE)
+
+    @staticmethod
+    def _index(axis, value):
+        if axis.size == 1:
+            return np.zeros_like(value, dtype=int), np.zeros_like(value, dtype=float)
+        step = axis[1] - axis[0]
+        position = np.clip((value - axis[0]) / step, 0.0, axis.size - 1 - 1e-9)
+        index = np.floor(position).astype(int)
+        return index, position - index
+
+    def __call__(self, gate, drain, bias=0.0):
+        gate, drain, bias = np.broadcast_arrays(np.asarray(gate, float), np.asarray(drain, float),
+                                                np.asarray(bias, float))
+        ib, fb = self._index(self.bias, bias)
+        ig, fg = self._index(self.gate, gate)
+        idr, fd = self._index(self.drain, drain)
+        nb = 1 if self.bias.size > 1 else 0
+        values = self._values
+        result = np.zeros(gate.shape)
+        for db, wb in ((0, 1 - fb), (nb, fb)):
+            for dg, wg in ((0, 1 - fg), (1, fg)):
+                for dd, wd in ((0, 1 - fd), (1, fd)):
+                    result += wb * wg * wd * values[ib + db, ig + dg, idr + dd]
+        return CURRENT_SCALE * np.sinh(result)
+
+
+@dataclass
+class Corner:
+    """Block simulations of one corner at one temperature."""
+
+    temperature: float
+    pull_up: CurrentTable
+    pull_down: CurrentTable
+    pass_gate: CurrentTable
+    read_drain: np.ndarray
+    read_current: np.ndarray
+    c_q: float
+    c_rbl: float
+    # column transient per code
+    time: dict = field(default_factory=dict)
+    vddc_ones: dict = field(default_factory=dict)
+    wwl: dict = field(default_factory=dict)
+    hdr: dict = field(default_factory=dict)
+    supply_simulated: float = 0.0
+
+
+@dataclass
+class Parameters:
+    """Everything the margins are computed from, at one process corner."""
+
+    corner: str
+    supply: float
+    sizes: dict
+    factors: dict
+    temperatures: dict
+
+
+# device currents with a threshold shift
+
+def pmos_current(table, gate, drain, source, shift=0.0):
+    """Pull-up current from VDDC into the drain; shift raises |VT|."""
+    return table(gate + shift, drain, source)
+
+
+def nmos_current(table, gate, drain, source=0.0, shift=0.0):
+    """nMOS current out of the drain; shift raises VT."""
+    return table(gate - shift, drain, source)
+
+
+# trip point and inverter curves
+
+def inverter_output(corner, vin, vddc, shift_up=0.0, shift_down=0.0, iterations=40):
+    """Output of a cell inverter at input vin, by bisection on I_PU = I_PD."""
+    vin, vddc = np.broadcast_arrays(np.asarray(vin, float), np.asarray(vddc, float))
+    low = np.zeros(vin.shape)
+    high = vddc.copy()
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        excess = (pmos_current(corner.pull_up, vin, middle, vddc, shift_up)
+                  - nmos_current(corner.pull_down, vin, middle, 0.0, shift_down))
+        low = np.where(excess > 0, middle, low)
+        high = np.where(excess > 0, high, middle)
+    return 0.5 * (low + high)
+
+
+def trip_point(corner, vddc, shift_up=0.0, shift_down=0.0, iterations=30):
+    """Input at which the inverter's output equals its input: I_PU(V, V) = I_PD(V, V)."""
+    vddc = np.asarray(vddc, float)
+    low = np.zeros(np.broadcast_shapes(vddc.shape, np.shape(shift_up), np.shape(shift_down)))
+    high = low + vddc
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        excess = (pmos_current(corner.pull_up, middle, middle, vddc, shift_up)
+                  - nmos_current(corner.pull_down, middle, middle, 0.0, shift_down))
+        low = np.where(excess > 0, middle, low)
+        high = np.where(excess > 0, high, middle)
+    return 0.5 * (low + high)
+
+
+# write race
+
+def write_window(time, wwl, supply):
+    """WWL rise and fall through half the supply, the first pulse."""
+    rises = crossings(time, wwl, supply / 2, 1)
+    falls = crossings(time, wwl, supply / 2, -1)
+    if not rises.size:
+        raise MeasurementError("WWL never rises")
+    falls = falls[falls > rises[0]]
+    if not falls.size:
+        raise MeasurementError("WWL never falls after its rise")
+    return float(rises[0]), float(falls[0])
+
+
+def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
+    """Least distance of Q above the trip point over the write window, per level.
+
+    Q starts at VDDC and moves by C_Q dQ/dt = I_PU - I_PG - I_PD, with QB held
+    at 0 by the other side, from the start of WWL's rise to its fall through
+    half the supply. The trip point is that of the QB inverter at VDDC(t). A
+    negative result means the node crossed the trip before WWL fell.
+    levels has shape (cases, n); shifts maps PU0, PD0, PG0, PU1, PD1 to arrays
+    of shape (cases, 1).
+    """
+    levels = np.atleast_2d(np.asarray(levels, float))
+    cases = levels.shape[0]
+    shifts = {name: np.zeros((cases, 1)) for name in WRITE_DEVICES} | (shifts or {})
+    rise, fall = write_window(time, wwl, supply)
+    on = np.flatnonzero(wwl > 0.05 * supply)
+    start = min(float(time[on[0]]), rise)
+
+    # time grid with midpoints
+    steps = max(int(math.ceil((fall - start) / TIME_STEP)), 1)
+    instants = np.linspace(start, fall, 2 * steps + 1)
+    vddc_t = np.interp(instants, time, vddc)
+    wwl_t = np.interp(instants, time, wwl)
+    dt = (fall - start) / steps
+
+    # trip point along the window, per case
+    supplies = np.linspace(vddc_t.min() - 0.005, vddc_t.max() + 0.005, 12)
+    trips = trip_point(corner, supplies[None, :], shifts["PU1"], shifts["PD1"])
+    position = np.interp(vddc_t[2::2], supplies, np.arange(supplies.size))
+    index = np.minimum(np.floor(position).astype(int), supplies.size - 2)
+    fraction = position - index
+    trip_t = trips[:, index] * (1 - fraction) + trips[:, index + 1] * fraction
+
+    def slope(q, at):
+        pull_up = pmos_current(corner.pull_up, 0.0, q, vddc_t[at], shifts["PU0"])
+        pass_gate = nmos_current(corner.pass_gate, wwl_t[at], q, levels, shifts["PG0"])
+        pull_down = nmos_current(corner.pull_down, 0.0, q, 0.0, shifts["PD0"])
+        return (pull_up - pass_gate - pull_down) / corner.c_q
+
+    # midpoint rule
+    q = np.full(levels.shape, vddc_t[0])
+    least = np.full(levels.shape, np.inf)
+    for step in range(steps):
+        half = q + 0.5 * dt * slope(q, 2 * step)
+        q = q + dt * slope(half, 2 * step + 1)
+        least = np.minimum(least, q - trip_t[:, step:step + 1])
+    return least
+
+
+def highest_crossing(levels, least):
+    """Highest level at which least is negative, interpolated to its zero, per row; nan if none."""
+    result = np.full(levels.shape[0], np.nan)
+    for case in range(levels.shape[0]):
+        passing = np.flatnonzero(least[case] < 0)
+        if not passing.size:
+            continue
+        index = passing.max()
+        if index == levels.shape[1] - 1:
+            result[case] = levels[case, index]
+            continue
+        fraction = least[case, index] / (least[case, index] - least[case, index + 1])
+        result[case] = levels[case, index] + fraction * (levels[case, index + 1] - levels[case, index])
+    return result
+
+
+def write_margin(corner, code, supply, shifts=None, cases=1):
+    """Highest bitline level, in V, at which the write still lands, per case.
+
+    The nominal case is bracketed on a 50 mV scan, and every case is then
+    solved on a 2 mV scan around that bracket, because VT shifts move the
+    margin by a few mV only.
+    """
+    scale = supply / corner.supply_simulated
+    time, vddc, wwl = corner.time[code], corner.vddc_ones[code] * scale, corner.wwl[code] * scale
+
+    # bracket of the nominal cell
+    coarse = np.arange(-0.3, supply + 1e-9, 0.05)[None, :]
+    least = write_race(corner, time, vddc, wwl, supply, coarse)
+    nominal = highest_crossing(coarse, least)[0]
+    if math.isnan(nominal):
+        return np.full(cases, -0.3)
+
+    # every case near it
+    fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, 0.002), (cases, 1))
+    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, supply, fine, shifts))
+    if np.any(np.isnan(result)) or np.any(result >= fine[:, -1]):
+        raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
+    return result
+
+
+# hold margin
+
+def hold_snm(corner, vddc, shifts=None):
+    """Seevinck's hold SNM, in V, of the cell at column supply vddc."""
+    shifts = shifts or {}
+    vin = np.linspace(0.0, vddc, 151)
+    q_to_qb = inverter_output(corner, vin, vddc, shifts.get("PU1", 0.0), shifts.get("PD1", 0.0))
+    qb_to_q = inverter_output(corner, vin, vddc, shifts.get("PU0", 0.0), shifts.get("PD0", 0.0))
+    return butterfly_snm(vin, q_to_qb, vin, qb_to_q).worst
+
+
+# read swing
+
+def rbl_swing(corner, supply, duration):
+    """RBL fall after duration, in V, from the read stack's current at full RBL."""
+    current = float(np.interp(supply, corner.read_drain, corner.read_current))
+    return current * duration / corner.c_rbl
+
+
+# sigma from sensitivities
+
+def sensitivity_sigma(margin, sizes, devices):
+    """sqrt(sum((dM/dVT_i sigma_i)^2)) with margin(shifts) -> value, shifts of VT_STEP."""
+    nominal = margin({})
+    total = 0.0
+    for device in devices:
+        derivative = (margin({device: VT_STEP}) - nominal) / VT_STEP
+        total += (derivative * sigma_vt(sizes[device])) ** 2
+    return nominal, math.sqrt(total)
+
+
+def write_statistics(corner, code, supply, sizes):
+    """WM and its raw sigma, in V, from one batch of perturbed races."""
+    cases = 1 + len(WRITE_DEVICES)
+    shifts = {}
+    for index, device in enumerate(WRITE_DEVICES):
+        column = np.zeros((cases, 1))
+        column[index + 1, 0] = VT_STEP
+        shifts[device] = column
+    margins = write_margin(corner, code, supply, shifts, cases)
+    total = sum(((margins[index + 1] - margins[0]) / VT_STEP * sigma_vt(sizes[device])) ** 2
+                for index, device in enumerate(WRITE_DEVICES))
+    return float(margins[0]), math.sqrt(total)
+
+
+def hold_statistics(corner, vddc, sizes):
+    """Hold SNM and its raw sigma, in V."""
+    return sensitivity_sigma(lambda shifts: hold_snm(corner, vddc, shifts), sizes, HOLD_DEVICES)
+
+
+def droop_end(corner, code):
+    """VDDC of the all-1 column at the end of the window, as a fraction of the simulated supply."""
+    return 1 - window_end_droop(corner.time[code], corner.vddc_ones[code], corner.hdr[code],
+                                corner.supply_simulated)
+
+
+# margins and the code rule
+
+def margins(parameters, code, supply, temperature):
+    """(WM mean, WM sigma, hold SNM mean, hold SNM sigma) in mV."""
+    corner = parameters.temperatures[temperature]
+    wm, wm_sigma = write_statistics(corner, code, supply, parameters.sizes)
+    vddc = supply * droop_end(corner, code)
+    snm, snm_sigma = hold_statistics(corner, vddc, parameters.sizes)
+    return (1e3 * wm, 1e3 * wm_sigma * parameters.factors["wm"],
+            1e3 * snm, 1e3 * snm_sigma * parameters.factors["hsnm"])
+
+
+def code_passes(rows):
+    """Whether a code's (WM mean, WM sigma, SNM mean, SNM sigma) rows meet the rule at every temperature."""
+    rows = list(rows)
+    if not rows:
+        raise ModelError("no temperatures to judge a code on")
+    return all(wm - SIGMAS * wm_sigma >= WM_FLOOR_MV and snm - SIGMAS * snm_sigma > 0
+               for wm, wm_sigma, snm, snm_sigma in rows)
+
+
+def smallest_passing(verdicts):
+    """Smallest code whose verdict is true, from a {code: bool} map, or None."""
+    passing = [code for code, verdict in verdicts.items() if verdict]
+    return min(passing) if passing else None
+
+
+def rule_holds(parameters, code, supply):
+    return code_passes(margins(parameters, code, supply, temperature) for temperature in parameters.temperatures)
+
+
+def select_code(parameters, supply=None):
+    """Smallest assist code that meets the rule at the supply, or None."""
+    supply = parameters.supply if supply is None else supply
+    verdicts = {}
+    for code in CODES:
+        verdicts[code] = rule_holds(parameters, code, supply)
+        if verdicts[code]:
+            break
+    return smallest_passing(verdicts)
+
+
+def lowest_supply(holds, low, high, step):
+    """Lowest supply on the step grid from high down at which holds() is true, assuming monotonic; None if high fails."""
+    grid = np.round(np.arange(high, low - step / 2, -step), 6)
+    if not holds(grid[0]):
+        return None
+    good, bad = 0, None
+    lo_index, hi_index = 0, grid.size
+    while hi_index - lo_index > 1:
+        middle = (lo_index + hi_index) // 2
+        if holds(grid[middle]):
+            lo_index = middle
+        else:
+            hi_index = middle
+    return float(grid[lo_index])
+
+
+def shmoo(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
+    """Minimum supply of each code, in V, or None where the code fails at the top."""
+    return {code: lowest_supply(lambda supply, code=code: rule_holds(parameters, code, supply), low, high, step)
+            for code in CODES}
+
+
+# block simulations
+
+def device_line(sizes, name, drain, gate, source, body, instance=None):
+    size = sizes[name]
+    return (f"X{instance or name} {drain} {gate} {source} {body} "
+            f"sg13_lv_{size['kind']} w={size['w']:g}u l={size['l']:g}u ng=1")
+
+
+def temp_tag(temperature):
+    return f"t{int(round(temperature)) + 100}"
+
+
+def bias_points():
+    """Pull-up source and pass-gate source of each bias plane of the tables."""
+    supplies = SUPPLY_LOW + np.arange(BIAS_COUNT) * (GRID_HIGH - SUPPLY_LOW) / (BIAS_COUNT - 1)
+    levels = BIAS_LOW + np.arange(BIAS_COUNT) * BIAS_STEP
+    return supplies, levels
+
+
+def device_deck(header, netlist, sizes, supply, temperatures):
+    """ngspice deck of the pull-up, pull-down and pass-gate DC tables."""
+    lines = [
+        "Rhovell model device tables",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* shared sweeps",
+        "Vd d 0 0",
+        "Vg g 0 0",
+        f"Vs s 0 {supply:g}",
+        "Vl l 0 0",
+        f"Vbody nw 0 {supply:g}",
+        "",
+        "* one device a current probe",
+        "Vpu dpu d 0",
+        device_line(sizes, "PU0", "dpu", "g", "s", "nw"),
+        "Vpd d dpd 0",
+        device_line(sizes, "PD0", "dpd", "g", "0", "0"),
+        "Vpg d dpg 0",
+        device_line(sizes, "PG0", "dpg", "g", "l", "0"),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=8",
+    ]
+    supplies, levels = bias_points()
+    for temperature in temperatures:
+        tag = temp_tag(temperature)
+        lines.append(f"option temp={temperature:g}")
+        for index in range(BIAS_COUNT):
+            lines += [
+                f"alter vs dc = {supplies[index]:.6f}",
+                f"alter vl dc = {levels[index]:.6f}",
+                f"dc vd {DRAIN_LOW} {GRID_HIGH} {DRAIN_STEP} vg {GATE_LOW} {GRID_HIGH} {GATE_STEP}",
+                f"wrdata model_dc_{tag}_{index}.txt i(vpu) i(vpd) i(vpg)",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitance_deck(header, netlist, sizes, supply, temperatures):
+    """ngspice deck of C_Q, C_RBL and the read stack current."""
+    lines = [
+        "Rhovell model capacitances and read current",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"Vhigh high 0 {supply:g}",
+        f"Vcol vc 0 {0.7 * supply:g}",
+        "Vlevel l 0 0.1",
+        "",
+        "* storage node in a write, half way down",
+        f"Vq q 0 dc {supply / 2:g} ac 1",
+        device_line(sizes, "PU0", "q", "0", "vc", "high"),
+        device_line(sizes, "PD0", "q", "0", "0", "0"),
+        device_line(sizes, "PG0", "q", "high", "l", "0"),
+        device_line(sizes, "PU1", "0", "q", "vc", "high"),
+        device_line(sizes, "PD1", "0", "q", "0", "0"),
+        device_line(sizes, "RPD", "0", "q", "0", "0"),
+        "",
+        "* read bitline, 16 read pass gates",
+        f"Vrbl rbl 0 dc {supply:g} ac 1",
+    ]
+    lines += [device_line(sizes, "RPG", "rbl", "0", "0", "0", instance=f"RPG{row}") for row in range(16)]
+    lines += [
+        "",
+        "* read stack with Q and RWL high",
+        "Vrd rd rdd 0",
+        "Vrdsweep rd 0 0",
+        device_line(sizes, "RPG", "rdd", "high", "rs", "0", instance="RPGR"),
+        device_line(sizes, "RPD", "rs", "high", "0", "0", instance="RPDR"),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=8",
+    ]
+    for temperature in temperatures:
+        tag = temp_tag(temperature)
+        lines += [
+            f"option temp={temperature:g}",
+            f"dc vrdsweep 0 {supply:g} 0.005",
+            f"wrdata model_read_{tag}.txt i(vrd)",
+            "ac lin 1 1meg 1meg",
+            "let cq = -imag(i(vq)) / (2 * pi * 1e6)",
+            "let crbl = -imag(i(vrbl)) / (2 * pi * 1e6)",
+            f"echo model_cap {tag} $&cq $&crbl",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Extra loads on the shared lines, per column not simulated, from the
+# column supply droop deck (HDR, PDP, WDE over 14 columns) and the write
+# margin deck's row (43 fF over 15 columns plus wire).
+HDR_PER_COLUMN = 68e-15 / 14
+PDP_PER_COLUMN = 37e-15 / 14
+WDE_PER_COLUMN = 28e-15 / 14
+WWL_PER_COLUMN = 10e-15 / 15
+WWL_WIRE = 33e-15
+
+
+def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model_assist"):
+    """ngspice deck of one write with a column per pattern and code, at every temperature.
+
+    Every column has its own assist, set to its own code, on the shared HDR
+    and PDP, so one transient gives all four codes. The control timer does
+    not depend on the code.
+    """
+    columns = [(pattern, code) for pattern in patterns for code in CODES]
+    others = 16 - len(columns)
+    lines = [
+        "Rhovell model column transient",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* stimulus, one write to row 0",
+        "Vclk clk_in 0 pwl(0 0 2n 0 2.15n {vdd} 27n {vdd} 27.15n 0)",
+        "Vcen cen_in 0 pwl(0 {vdd} 1u {vdd})",
+        "Vwen wen_in 0 pwl(0 {vdd} 1u {vdd})",
+        "Vzero zero_in 0 pwl(0 0 1u 0)",
+        "Vone one_in 0 pwl(0 {vdd} 1u {vdd})",
+        "",
+        "* input buffers",
+        "Xbclk clk clk_in vdd 0 sg13g2_buf_2",
+        "Xbcen cenl cen_in vdd 0 sg13g2_buf_2",
+        "Xbwen wenl wen_in vdd 0 sg13g2_buf_2",
+        "Xbzero dzero zero_in vdd 0 sg13g2_buf_2",
+        "Xbone done one_in vdd 0 sg13g2_buf_2",
+        "Xbaddress al zero_in vdd 0 sg13g2_buf_2",
+        "",
+        "* control and decoder",
+        "Xctrl clk cenl wenl le wde wwe rph pre_n hdr pdp vdd 0 rhovell_ctrl",
+        "Xdec al al al al wwe rph " + " ".join(f"wwl{row}" for row in range(16)) + " "
+        + " ".join(f"rwl{row}" for row in range(16)) + " vdd 0 rhovell_rowdec",
+    ]
+    for pattern, code in columns:
+        name = f"{pattern[0]}{code}"
+        data = "dzero" if pattern == "zeros" else "done"
+        bits = [code % 2, code // 2]
+        lines += [
+            "",
+            f"* column {name}, all cells {'0' if pattern == 'zeros' else '1'}, code {code}",
+            f"Xassist_{name} hdr pdp {'vdd' if bits[0] else '0'} {'vdd' if bits[1] else '0'} "
+            f"vddc_{name} vdd 0 rhovell_assist",
+            f"Xdriver_{name} {data} wde wbl_{name} wblb_{name} 0 vdd 0 rhovell_wdrv",
+        ]
+        for row in range(16):
+            lines.append(f"Xcell_{name}_{row} wwl{row} rwl{row} wbl_{name} wblb_{name} vdd vddc_{name} vdd 0 "
+                         "rhovell_bitcell")
+        lines += [f"Cwbl_{name} wbl_{name} 0 10f", f"Cwblb_{name} wblb_{name} 0 13f",
+                  f"Cvddc_{name} vddc_{name} 0 14f"]
+        for row in range(16):
+            low = pattern == "zeros"
+            lines.append(f".ic v(xcell_{name}_{row}.q)={'0' if low else '{vdd}'} "
+                         f"v(xcell_{name}_{row}.qb)={'{vdd}' if low else '0'}")
+    lines += [
+        "",
+        f"* the other {others} columns on the shared lines",
+        f"Cwde wde 0 {others * WDE_PER_COLUMN * 1e15:.2f}f",
+        f"Chdr hdr 0 {others * HDR_PER_COLUMN * 1e15:.2f}f",
+        f"Cpdp pdp 0 {others * PDP_PER_COLUMN * 1e15:.2f}f",
+        "Cle le 0 70f",
+    ]
+    lines += [f"Cwwl{row} wwl{row} 0 {(others * WWL_PER_COLUMN + WWL_WIRE) * 1e15:.2f}f" for row in range(16)]
+    names = [f"{pattern[0]}{code}" for pattern, code in columns]
+    vectors = "v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names)
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4 klu",
+        "",
+        ".control",
+        f"save {vectors}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=8",
+    ]
+    # A reset restores the header's temperature, so the option follows it.
+    for index, temperature in enumerate(temperatures):
+        if index:
+            lines.append("reset")
+        lines += [f"option temp={temperature:g}",
+                  f"tran 100p {ASSIST_STOP * 1e9:g}n 0 1n",
+                  f"wrdata {prefix}_{temp_tag(temperature)}.txt {vectors}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(deck_text, name, workdir):
+    """Run one deck in workdir; raise ModelError when it fails."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    for line in text.splitlines():
+        if re.match(r"^\s*(Error|ERROR)\b", line) or "timestep too small" in line:
+            raise ModelError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+def axis(low, high, step):
+    return np.round(np.arange(low, high + step / 2, step), 6)
+
+
+def load_tables(workdir, temperature, capacitance_log):
+    """Current tables and capacitances of one temperature."""
+    tag = temp_tag(temperature)
+    drain = axis(DRAIN_LOW, GRID_HIGH, DRAIN_STEP)
+    gate = axis(GATE_LOW, GRID_HIGH, GATE_STEP)
+    shape = (gate.size, drain.size)
+    up, down, gate_pass = [], [], []
+    for index in range(BIAS_COUNT):
+        name = f"model_dc_{tag}_{index}.txt"
+        data = read_wrdata(workdir / name, ["v-sweep", "i(vpu)", "i(vpd)", "i(vpg)"])
+        if data["v-sweep"].size != gate.size * drain.size:
+            raise ModelError(f"{name} has {data['v-sweep'].size} points, expected {gate.size * drain.size}")
+        if not np.allclose(data["v-sweep"][:drain.size], drain, atol=1e-6):
+            raise ModelError(f"{name}: drain sweep does not match the grid")
+
+        # drain inner, gate outer
+        up.append(data["i(vpu)"].reshape(shape))
+        down.append(data["i(vpd)"].reshape(shape))
+        gate_pass.append(data["i(vpg)"].reshape(shape))
+    supplies, levels = bias_points()
+    read = read_wrdata(workdir / f"model_read_{tag}.txt", ["v-sweep", "i(vrd)"])
+
+    match = re.search(rf"^model_cap {tag} (\S+) (\S+)\s*$", capacitance_log, re.M)
+    if not match:
+        raise ModelError(f"no capacitances at {temperature:g} C in the capacitance log")
+    try:
+        c_q, c_rbl = float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise ModelError(f"garbled capacitances: {match.group(0)!r}") from None
+    if not (1e-17 < c_q < 1e-13 and 1e-16 < c_rbl < 1e-12):
+        raise ModelError(f"capacitances out of range: C_Q {c_q:g} F, C_RBL {c_rbl:g} F")
+
+    return Corner(
+        temperature=temperature,
+        pull_up=CurrentTable(supplies, gate, drain, np.array(up)),
+        pull_down=CurrentTable(np.array([0.0]), gate, drain, np.array(down[:1])),
+        pass_gate=CurrentTable(levels, gate, drain, np.array(gate_pass)),
+        read_drain=read["v-sweep"],
+        read_current=read["i(vrd)"],
+        c_q=c_q,
+        c_rbl=c_rbl + RBL_WIRE,
+    )
+
+
+def read_columns(path, pattern):
+    """time, HDR, WWL and {code: VDDC} of one pattern from a column transient."""
+    names = {code: f"v(vddc_{pattern[0]}{code})" for code in CODES}
+    data = read_wrdata(path, ["time", "v(hdr)", "v(wwl0)"] + list(names.values()))
+    keep = np.concatenate(([True], np.diff(data["time"]) > 0))
+    return (data["time"][keep], data["v(hdr)"][keep], data["v(wwl0)"][keep],
+            {code: data[name][keep] for code, name in names.items()})
+
+
+def load_assist(workdir, corner, supply):
+    """Column transients of one temperature, every code."""
+    time, hdr, wwl, vddc = read_columns(workdir / f"model_assist_{temp_tag(corner.temperature)}.txt", "ones")
+    corner.supply_simulated = supply
+    for code in CODES:
+        corner.time[code] = time
+        corner.hdr[code] = hdr
+        corner.wwl[code] = wwl
+        corner.vddc_ones[code] = vddc[code]
+    write_window(time, wwl, supply)
+
+
+def load_factors(path=SIGMA_FIT):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no sigma fit")
+    fit = json.loads(path.read_text())
+    try:
+        factors = {"wm": float(fit["factors"]["wm"]), "hsnm": float(fit["factors"]["hsnm"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{path}: garbled sigma fit ({error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in factors.values()):
+        raise ModelError(f"{path}: sigma factors must be positive: {factors}")
+    return factors
+
+
+def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPERATURES, factors=None,
+                 progress=print, columns=True):
+    """Run the block simulations of a corner and return its Parameters.
+
+    Without columns, only the device tables and capacitances are taken, which
+    is enough for the hold margin.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(netlist).read_text()
+    sizes = bitcell_sizes(netlist_text)
+
+    # device tables and capacitances
+    progress(f"model: device tables at {', '.join(f'{t:g}' for t in temperatures)} C")
+    run_ngspice(device_deck(header, netlist, sizes, supply, temperatures), "model_devices", workdir)
+    text = run_ngspice(capacitance_deck(header, netlist, sizes, supply, temperatures), "model_caps", workdir)
+    corners = {temperature: load_tables(workdir, temperature, text) for temperature in temperatures}
+
+    # column transients
+    if columns:
+        progress("model: column transients, every code")
+        run_ngspice(assist_deck(header, netlist, temperatures), "model_assist", workdir)
+        for temperature in temperatures:
+            load_assist(workdir, corners[temperature], supply)
+
+    return Parameters(corner=corner, supply=supply, sizes=sizes,
+                      factors=factors if factors is not None else load_factors(), temperatures=corners)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Assist code and shmoo of the current corner")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--shmoo", action="store_true", help="also print each code's minimum supply")
+    options = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except (KeyError, ValueError) as error:
+        print(f"model: missing or bad signoff environment ({error})", file=sys.stderr)
+        return 1
+    log = lambda message: print(message, file=sys.stderr, flush=True)  # noqa: E731
+    try:
+        parameters = characterise(header, netlist, supply, Path(options.workdir) / "model", corner, progress=log)
+        code = select_code(parameters)
+        if code is None:
+            log(f"model: no code meets the rule at {supply:g} V")
+            return 1
+        print(f"model_code = {code}")
+        if options.shmoo:
+            for code, vmin in shmoo(parameters).items():
+                if vmin is None:
+                    log(f"model: code {code} fails the rule at {SHMOO_RANGE[1]:g} V")
+                    print(f"vmin_code{code} = nan")
+                else:
+                    print(f"vmin_code{code} = {vmin:.2f}")
+    except (ModelError, MeasurementError) as error:
+        log(f"model: ERROR {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,303 @@
+# Margin model tests
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from rhovell import model  # noqa: E402
+from rhovell.measure import MeasurementError  # noqa: E402
+
+SUPPLY = 0.8
+C_Q = 2e-15
+K = 0.2e-6
+G = 1e-6
+
+
+def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q):
+    """A cell of drain-independent inverters and an ohmic pass gate.
+
+    Pull-up current k_up (VDDC - gate), pull-down k_down gate, pass gate
+    conductance (Q - level) scaled by WWL / VDD.
+    """
+    corner = model.Corner(
+        temperature=27.0,
+        pull_up=lambda gate, drain, source=0.0: k_up * np.maximum(source - gate, 0.0) + 0 * drain,
+        pull_down=lambda gate, drain, source=0.0: k_down * np.maximum(gate, 0.0) + 0 * drain,
+        pass_gate=lambda gate, drain, source=0.0: conductance * (drain - source) * gate / SUPPLY,
+        read_drain=np.array([0.0, SUPPLY]),
+        read_current=np.array([0.0, 20e-6]),
+        c_q=c_q,
+        c_rbl=20e-15,
+        supply_simulated=SUPPLY,
+    )
+    time = np.array([0.0, 2e-9, 2.001e-9, 6e-9, 6.001e-9, 10e-9])
+    wwl = np.array([0.0, 0.0, SUPPLY, SUPPLY, 0.0, 0.0])
+    hdr = np.array([0.0, SUPPLY, SUPPLY, SUPPLY, 0.0, 0.0])
+    for code in model.CODES:
+        corner.time[code] = time
+        corner.wwl[code] = wwl
+        corner.hdr[code] = hdr
+        corner.vddc_ones[code] = np.full(time.size, SUPPLY)
+    return corner
+
+
+def closed_form_margin(window, k_up=K, conductance=G, c_q=C_Q):
+    """Level at which Q, relaxing from VDD towards level + k_up VDD / G, reaches the trip at the window's end.
+
+    The trip of the linear inverters is VDD k_up / (k_up + K).
+    """
+    growth = math.exp(conductance * window / c_q)
+    trip = SUPPLY * k_up / (k_up + K)
+    final = (growth * trip - SUPPLY) / (growth - 1)
+    return final - k_up * SUPPLY / conductance
+
+
+def test_progress():
+    print("model tests: equations, code rule, inputs")
+
+
+# write race
+
+def test_write_margin_matches_the_closed_form():
+    corner = linear_corner()
+    window = 4e-9
+    expected = closed_form_margin(window)
+    found = model.write_margin(corner, 3, SUPPLY)[0]
+    print(f"write margin {found * 1e3:.2f} mV, closed form {expected * 1e3:.2f} mV")
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+def test_write_margin_follows_the_storage_capacitance():
+    # Twice the capacitance halves the node's reach in the window, so the margin drops by 170 mV.
+    single = model.write_margin(linear_corner(), 3, SUPPLY)[0]
+    double = model.write_margin(linear_corner(c_q=2 * C_Q), 3, SUPPLY)[0]
+    assert double == pytest.approx(closed_form_margin(4e-9, c_q=2 * C_Q), abs=2e-3)
+    assert single - double > 0.1
+
+
+def test_stronger_pull_up_moves_the_margin_and_the_trip():
+    strong = model.write_margin(linear_corner(k_up=2 * K), 3, SUPPLY)[0]
+    assert strong == pytest.approx(closed_form_margin(4e-9, k_up=2 * K), abs=2e-3)
+
+
+def test_trip_point_of_linear_inverters():
+    assert model.trip_point(linear_corner(), np.array(SUPPLY)) == pytest.approx(SUPPLY / 2, abs=1e-6)
+    assert model.trip_point(linear_corner(k_up=2 * K), np.array(SUPPLY)) == pytest.approx(2 * SUPPLY / 3, abs=1e-6)
+
+
+def test_write_window_edges():
+    corner = linear_corner()
+    rise, fall = model.write_window(corner.time[0], corner.wwl[0], SUPPLY)
+    assert rise == pytest.approx(2.0005e-9, abs=1e-13)
+    assert fall == pytest.approx(6.0005e-9, abs=1e-13)
+
+
+def test_write_window_without_a_fall_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasurementError):
+        model.write_window(time, np.array([0.0, SUPPLY, SUPPLY]), SUPPLY)
+
+
+# hold margin
+
+def test_hold_snm_of_ideal_symmetric_inverters_is_half_the_supply():
+    assert model.hold_snm(linear_corner(), SUPPLY) == pytest.approx(SUPPLY / 2, abs=0.01)
+
+
+def test_hold_snm_takes_the_smaller_lobe():
+    # Trip at 2/3 of the supply leaves lobes of 2/3 and 1/3.
+    assert model.hold_snm(linear_corner(k_up=2 * K), SUPPLY) == pytest.approx(SUPPLY / 3, abs=0.01)
+
+
+def test_hold_snm_threshold_shift_moves_the_trip():
+    # A 50 mV higher pull-down threshold on one side moves that inverter's trip up by 25 mV.
+    shifted = model.hold_snm(linear_corner(), SUPPLY, {"PD1": 0.05})
+    assert shifted == pytest.approx(SUPPLY / 2 - 0.025, abs=0.01)
+
+
+# read swing and mismatch
+
+def test_rbl_swing():
+    corner = linear_corner()
+    assert model.rbl_swing(corner, SUPPLY, 1e-9) == pytest.approx(20e-6 * 1e-9 / 20e-15)
+
+
+def test_sigma_vt_of_the_pull_down():
+    size = {"kind": "nmos", "w": 0.30, "l": 0.13}
+    assert model.sigma_vt(size) == pytest.approx(3.9e-3 / math.sqrt(0.039))
+    assert model.sigma_vt({"kind": "pmos", "w": 0.15, "l": 0.20}) == pytest.approx(2.2e-3 / math.sqrt(0.03))
+
+
+def test_sensitivity_sigma_sums_in_quadrature():
+    sizes = {"A": {"kind": "nmos", "w": 1.0, "l": 1.0}, "B": {"kind": "pmos", "w": 1.0, "l": 1.0}}
+    slopes = {"A": 2.0, "B": -3.0}
+
+    def margin(shifts):
+        return 0.1 + sum(slopes[name] * value for name, value in shifts.items())
+
+    nominal, sigma = model.sensitivity_sigma(margin, sizes, ("A", "B"))
+    assert nominal == pytest.approx(0.1)
+    assert sigma == pytest.approx(math.hypot(2.0 * 3.9e-3, 3.0 * 2.2e-3))
+
+
+# code rule
+
+GOOD = (120.0, 10.0, 200.0, 8.0)
+LOW_WM = (80.0, 10.0, 200.0, 8.0)
+NO_HOLD = (120.0, 10.0, 30.0, 8.0)
+
+
+@pytest.mark.parametrize("rows", [[GOOD, LOW_WM], [LOW_WM, GOOD], [GOOD, NO_HOLD], [NO_HOLD, GOOD]])
+def test_code_fails_on_any_temperature_in_either_order(rows):
+    assert not model.code_passes(rows)
+
+
+def test_code_passes_at_exactly_the_floor():
+    assert model.code_passes([(90.0, 10.0, 40.0, 9.0)])
+    assert not model.code_passes([(89.9, 10.0, 40.0, 9.0)])
+    assert not model.code_passes([(90.0, 10.0, 36.0, 9.0)])
+
+
+def test_code_rule_without_temperatures_fails():
+    with pytest.raises(model.ModelError):
+        model.code_passes([])
+
+
+@pytest.mark.parametrize("verdicts", [
+    {0: False, 1: False, 2: True, 3: True},
+    {3: True, 2: True, 1: False, 0: False},
+])
+def test_smallest_passing_code_in_either_order(verdicts):
+    assert model.smallest_passing(verdicts) == 2
+
+
+def test_no_passing_code_is_none():
+    assert model.smallest_passing({0: False, 1: False, 2: False, 3: False}) is None
+
+
+def test_lowest_supply_on_the_step_grid():
+    assert model.lowest_supply(lambda supply: supply >= 0.63 - 1e-9, 0.5, 1.0, 0.01) == pytest.approx(0.63)
+    assert model.lowest_supply(lambda supply: supply >= 0.5, 0.5, 1.0, 0.01) == pytest.approx(0.5)
+    assert model.lowest_supply(lambda supply: False, 0.5, 1.0, 0.01) is None
+
+
+# inputs
+
+BITCELL = (ROOT / "cells" / "rhovell_bitcell.spice").read_text()
+
+
+def test_bitcell_sizes_from_the_cell():
+    sizes = model.bitcell_sizes(BITCELL)
+    assert sizes["PD0"] == {"kind": "nmos", "w": 0.30, "l": 0.13}
+    assert sizes["PU1"] == {"kind": "pmos", "w": 0.15, "l": 0.20}
+
+
+def test_bitcell_without_a_device_fails():
+    broken = "\n".join(line for line in BITCELL.splitlines() if not line.startswith("XPG1"))
+    with pytest.raises(model.ModelError):
+        model.bitcell_sizes(broken)
+
+
+def test_netlist_without_the_bitcell_fails():
+    with pytest.raises(model.ModelError):
+        model.bitcell_sizes(".subckt other a b\n.ends\n")
+
+
+def test_sigma_fit_matches_the_bitcell():
+    fit = json.loads(model.SIGMA_FIT.read_text())
+    sizes = model.bitcell_sizes(BITCELL)
+    recorded = {name: {"kind": size["kind"], "w": size["w_um"], "l": size["l_um"]}
+                for name, size in fit["cell_sizes"].items()}
+    assert recorded == sizes, "the cell was resized: run make sigma-fit"
+
+
+def test_sigma_fit_garbled_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text('{"factors": {"wm": "x"}}')
+    with pytest.raises(model.ModelError):
+        model.load_factors(path)
+    path.write_text('{"factors": {"wm": 1.0, "hsnm": -1.0}}')
+    with pytest.raises(model.ModelError):
+        model.load_factors(path)
+    with pytest.raises(model.ModelError):
+        model.load_factors(tmp_path / "missing.json")
+
+
+def write_tables(folder, tag, points=None, drop=None):
+    drain = model.axis(model.DRAIN_LOW, model.GRID_HIGH, model.DRAIN_STEP)
+    gate = model.axis(model.GATE_LOW, model.GRID_HIGH, model.GATE_STEP)
+    sweep = np.tile(drain, gate.size)
+    count = sweep.size if points is None else points
+    for index in range(model.BIAS_COUNT):
+        if index == drop:
+            continue
+        rows = ["v-sweep i(vpu) i(vpd) i(vpg)"]
+        rows += [f"{value:.6f} 1e-6 2e-6 3e-6" for value in sweep[:count]]
+        (folder / f"model_dc_{tag}_{index}.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"model_read_{tag}.txt").write_text("v-sweep i(vrd)\n0 0\n0.75 2e-5\n")
+
+
+def test_tables_load(tmp_path):
+    write_tables(tmp_path, "t127")
+    corner = model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
+    assert corner.c_q == pytest.approx(1.8e-15)
+    assert corner.c_rbl == pytest.approx(6e-15 + model.RBL_WIRE)
+    assert corner.pull_down(0.3, 0.4) == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("log", ["", "model_cap t127 nan-ish 6e-15\n", "model_cap t127 -1.8e-15 6e-15\n"])
+def test_missing_or_garbled_capacitance_fails(tmp_path, log):
+    write_tables(tmp_path, "t127")
+    with pytest.raises(model.ModelError):
+        model.load_tables(tmp_path, 27.0, log)
+
+
+def test_short_table_fails(tmp_path):
+    write_tables(tmp_path, "t127", points=100)
+    with pytest.raises(model.ModelError):
+        model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
+
+
+def test_missing_table_fails(tmp_path):
+    write_tables(tmp_path, "t127", drop=3)
+    with pytest.raises(FileNotFoundError):
+        model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
+
+
+def test_failing_deck_raises(tmp_path):
+    deck = "broken deck\nV1 a 0 1\nXU a b missing_subcircuit\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(model.ModelError):
+        model.run_ngspice(deck, "broken", tmp_path)
+
+
+# model bench
+
+def test_bench_sets_the_code_of_the_write_margin_deck():
+    import model as bench
+    deck = bench.wm_deck("h.spice", "n.spice", 2)
+    assert ".param code=2\n" in deck and ".param code=3\n" not in deck
+    assert deck.splitlines()[1] == ".include h.spice"
+
+
+def test_bench_rejects_a_short_bisection(tmp_path, monkeypatch):
+    import model as bench
+    log = "\n".join(f"wm_step {step} level 0.1 pass 1 q 0.01 qb 0.74" for step in range(1, 5))
+    monkeypatch.setattr(bench.model, "run_ngspice", lambda *arguments: log)
+    with pytest.raises(MeasurementError):
+        bench.spice_write_margin("h", "n", 0.75, 3, tmp_path)
+
+
+def test_bench_rejects_a_garbled_step(tmp_path, monkeypatch):
+    import model as bench
+    log = "wm_step 1 level 0.1 pass 1 q x qb 0.74\n"
+    monkeypatch.setattr(bench.model, "run_ngspice", lambda *arguments: log)
+    with pytest.raises(MeasurementError):
+        bench.spice_write_margin("h", "n", 0.75, 3, tmp_path)
