@@ -86,7 +86,7 @@ def main():
         # characterise the corner
         start_wall, start_cpu = time.monotonic(), cpu_seconds()
         parameters = model.characterise(header, netlist, supply, workdir, corner, temperatures,
-                                        progress=progress)
+                                        progress=lambda message: print(message, file=sys.stderr, flush=True))
         corner_data = parameters.temperatures[temperature]
         predicted = {code: float(model.write_margin(corner_data, code, supply)[0]) for code in model.CODES}
         progress(f"model part took {time.monotonic() - start_wall:.1f} s")

@@ -20,6 +20,8 @@ SIGMA_FIT = Path(__file__).resolve().parent / "sigma_fit.json"
 TEMPERATURES = (-40.0, 27.0, 125.0)
 CODES = (0, 1, 2, 3)
 BITCELL_DEVICES = ("PU0", "PU1", "PD0", "PD1", "PG0", "PG1", "RPD", "RPG")
+DRIVER_DEVICES = ("NBL", "PBL")
+ROWS = 16
 
 # kit mismatch, sigma(VT) = A / sqrt(W L)
 MISMATCH_MV_UM = {"nmos": 3.9, "pmos": 2.2}
@@ -37,22 +39,25 @@ GATE_LOW, GATE_STEP = 0.0, 0.025
 BIAS_LOW, BIAS_STEP, BIAS_COUNT = -0.3, 0.05, 19
 SUPPLY_LOW = 0.3
 
-# RBL wire of the drawn core column, as loaded in the half-select deck
+# column wires of the drawn core, as loaded in the write margin and half-select decks
+WBL_WIRE = 10e-15
 RBL_WIRE = 13e-15
 
 # The column transient ends after the headers are back on.
 ASSIST_STOP = 20e-9
 
-# Currents are interpolated as asinh(I / 1 pA), which is near logarithmic in
-# subthreshold and near linear around zero, so a 25 mV gate step stays
-# accurate through the exponential part of the curves.
+# Currents are interpolated along the gate as asinh(I / 1 pA), which is near
+# logarithmic in subthreshold, so a 25 mV gate step stays accurate through the
+# exponential part of the curves. Along drain and bias they are interpolated
+# as they are, which keeps the linear region right where the current changes sign.
 CURRENT_SCALE = 1e-12
 
-# integration step of the write race
-TIME_STEP = 20e-12
+# integration step of the write race, and its run past the transient
+TIME_STEP = 25e-12
+SETTLE = 5e-9
 
 VT_STEP = 0.01
-WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1")
+WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1", "PG1")
 HOLD_DEVICES = ("PU0", "PD0", "PU1", "PD1")
 
 
@@ -62,11 +67,11 @@ class ModelError(RuntimeError):
 
 # netlist
 
-def bitcell_sizes(netlist_text):
-    """W and L in um of every device of rhovell_bitcell, keyed by instance name without X."""
-    match = re.search(r"^\.subckt\s+rhovell_bitcell\b.*?^\.ends", netlist_text, re.S | re.M | re.I)
+def subcircuit_sizes(netlist_text, name, devices):
+    """W and L in um of the named devices of a subcircuit, keyed by instance name without X."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", netlist_text, re.S | re.M | re.I)
     if not match:
-        raise ModelError("no rhovell_bitcell subcircuit in the netlist")
+        raise ModelError(f"no {name} subcircuit in the netlist")
     sizes = {}
     for line in match.group(0).splitlines():
         fields = line.split()
@@ -76,16 +81,26 @@ def bitcell_sizes(netlist_text):
         width = re.search(r"\bw=([0-9.eE+-]+)u", line)
         length = re.search(r"\bl=([0-9.eE+-]+)u", line)
         if kind is None or not width or not length:
-            raise ModelError(f"bitcell line without kind, w or l: {line!r}")
+            raise ModelError(f"{name} line without kind, w or l: {line!r}")
         sizes[fields[0][1:].upper()] = {
             "kind": kind.replace("sg13_lv_", ""),
             "w": float(width.group(1)),
             "l": float(length.group(1)),
         }
-    missing = [name for name in BITCELL_DEVICES if name not in sizes]
+    missing = [device for device in devices if device not in sizes]
     if missing:
-        raise ModelError(f"bitcell devices missing from the netlist: {missing}")
-    return sizes
+        raise ModelError(f"{name} devices missing from the netlist: {missing}")
+    return {device: sizes[device] for device in devices}
+
+
+def bitcell_sizes(netlist_text):
+    """W and L in um of every bitcell device."""
+    return subcircuit_sizes(netlist_text, "rhovell_bitcell", BITCELL_DEVICES)
+
+
+def driver_sizes(netlist_text):
+    """W and L in um of the write driver's WBL devices."""
+    return subcircuit_sizes(netlist_text, "rhovell_wdrv", DRIVER_DEVICES)
 
 
 def sigma_vt(size):
@@ -110,9 +125,6 @@ class CurrentTable:
     drain: np.ndarray
     current: np.ndarray
 
-    def __post_init__(self):
-        self._values = np.arcsinh(self.current / CURRENT_SCALE)
-
     @staticmethod
     def _index(axis, value):
         if axis.size == 1:
@@ -129,13 +141,18 @@ class CurrentTable:
         ig, fg = self._index(self.gate, gate)
         idr, fd = self._index(self.drain, drain)
         nb = 1 if self.bias.size > 1 else 0
-        values = self._values
-        result = np.zeros(gate.shape)
-        for db, wb in ((0, 1 - fb), (nb, fb)):
-            for dg, wg in ((0, 1 - fg), (1, fg)):
+
+        # bilinear in bias and drain on both gate neighbours
+        planes = []
+        for dg in (0, 1):
+            plane = np.zeros(gate.shape)
+            for db, wb in ((0, 1 - fb), (nb, fb)):
                 for dd, wd in ((0, 1 - fd), (1, fd)):
-                    result += wb * wg * wd * values[ib + db, ig + dg, idr + dd]
-        return CURRENT_SCALE * np.sinh(result)
+                    plane += wb * wd * self.current[ib + db, ig + dg, idr + dd]
+            planes.append(np.arcsinh(plane / CURRENT_SCALE))
+
+        # near-logarithmic along the gate
+        return CURRENT_SCALE * np.sinh((1 - fg) * planes[0] + fg * planes[1])
 
 
 @dataclass
@@ -146,9 +163,13 @@ class Corner:
     pull_up: CurrentTable
     pull_down: CurrentTable
     pass_gate: CurrentTable
+    driver: CurrentTable
     read_drain: np.ndarray
     read_current: np.ndarray
     c_q: float
+    c_qb: float
+    c_m: float
+    c_wbl: float
     c_rbl: float
     # column transient per code
     time: dict = field(default_factory=dict)
@@ -181,7 +202,7 @@ def nmos_current(table, gate, drain, source=0.0, shift=0.0):
     return table(gate - shift, drain, source)
 
 
-# trip point and inverter curves
+# inverter curve
 
 def inverter_output(corner, vin, vddc, shift_up=0.0, shift_down=0.0, iterations=40):
     """Output of a cell inverter at input vin, by bisection on I_PU = I_PD."""
@@ -192,20 +213,6 @@ def inverter_output(corner, vin, vddc, shift_up=0.0, shift_down=0.0, iterations=
         middle = 0.5 * (low + high)
         excess = (pmos_current(corner.pull_up, vin, middle, vddc, shift_up)
                   - nmos_current(corner.pull_down, vin, middle, 0.0, shift_down))
-        low = np.where(excess > 0, middle, low)
-        high = np.where(excess > 0, high, middle)
-    return 0.5 * (low + high)
-
-
-def trip_point(corner, vddc, shift_up=0.0, shift_down=0.0, iterations=30):
-    """Input at which the inverter's output equals its input: I_PU(V, V) = I_PD(V, V)."""
-    vddc = np.asarray(vddc, float)
-    low = np.zeros(np.broadcast_shapes(vddc.shape, np.shape(shift_up), np.shape(shift_down)))
-    high = low + vddc
-    for _ in range(iterations):
-        middle = 0.5 * (low + high)
-        excess = (pmos_current(corner.pull_up, middle, middle, vddc, shift_up)
-                  - nmos_current(corner.pull_down, middle, middle, 0.0, shift_down))
         low = np.where(excess > 0, middle, low)
         high = np.where(excess > 0, high, middle)
     return 0.5 * (low + high)
@@ -226,51 +233,57 @@ def write_window(time, wwl, supply):
 
 
 def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
-    """Least distance of Q above the trip point over the write window, per level.
+    """Q minus QB at the end of the run, per level; negative where the write landed.
 
-    Q starts at VDDC and moves by C_Q dQ/dt = I_PU - I_PG - I_PD, with QB held
-    at 0 by the other side, from the start of WWL's rise to its fall through
-    half the supply. The trip point is that of the QB inverter at VDDC(t). A
-    negative result means the node crossed the trip before WWL fell.
-    levels has shape (cases, n); shifts maps PU0, PD0, PG0, PU1, PD1 to arrays
-    of shape (cases, 1).
+    The storage nodes and WBL follow the devices' own currents with VDDC(t)
+    and WWL(t) from the column transient:
+    C_Q dQ/dt - C_M dQB/dt = I_PU0(QB) - I_PG0(Q to WBL) - I_PD0(QB),
+    C_QB dQB/dt - C_M dQ/dt = I_PU1(Q) + I_PG1(WBLB at VDD) - I_PD1(Q),
+    C_WBL dWBL/dt = I_PG0 + 15 I_PG(off, from a stored 1) - I_NBL(WBL to the level),
+    from the start of WWL's rise until SETTLE after the transient ends, with
+    its last values held, so a write left near the metastable point has
+    resolved. levels has shape (cases, n); shifts maps each device of
+    WRITE_DEVICES to an array of shape (cases, 1).
     """
     levels = np.atleast_2d(np.asarray(levels, float))
     cases = levels.shape[0]
     shifts = {name: np.zeros((cases, 1)) for name in WRITE_DEVICES} | (shifts or {})
-    rise, fall = write_window(time, wwl, supply)
-    on = np.flatnonzero(wwl > 0.05 * supply)
-    start = min(float(time[on[0]]), rise)
+    write_window(time, wwl, supply)
+    start = float(time[np.flatnonzero(wwl > 0.05 * supply)[0]])
+    stop = float(time[-1]) + SETTLE
 
     # time grid with midpoints
-    steps = max(int(math.ceil((fall - start) / TIME_STEP)), 1)
-    instants = np.linspace(start, fall, 2 * steps + 1)
+    steps = max(int(math.ceil((stop - start) / TIME_STEP)), 1)
+    instants = np.linspace(start, stop, 2 * steps + 1)
     vddc_t = np.interp(instants, time, vddc)
     wwl_t = np.interp(instants, time, wwl)
-    dt = (fall - start) / steps
+    dt = (stop - start) / steps
 
-    # trip point along the window, per case
-    supplies = np.linspace(vddc_t.min() - 0.005, vddc_t.max() + 0.005, 12)
-    trips = trip_point(corner, supplies[None, :], shifts["PU1"], shifts["PD1"])
-    position = np.interp(vddc_t[2::2], supplies, np.arange(supplies.size))
-    index = np.minimum(np.floor(position).astype(int), supplies.size - 2)
-    fraction = position - index
-    trip_t = trips[:, index] * (1 - fraction) + trips[:, index + 1] * fraction
+    determinant = corner.c_q * corner.c_qb - corner.c_m ** 2
 
-    def slope(q, at):
-        pull_up = pmos_current(corner.pull_up, 0.0, q, vddc_t[at], shifts["PU0"])
-        pass_gate = nmos_current(corner.pass_gate, wwl_t[at], q, levels, shifts["PG0"])
-        pull_down = nmos_current(corner.pull_down, 0.0, q, 0.0, shifts["PD0"])
-        return (pull_up - pass_gate - pull_down) / corner.c_q
+    def slopes(q, qb, wbl, at):
+        written = nmos_current(corner.pass_gate, wwl_t[at], q, wbl, shifts["PG0"])
+        q_in = (pmos_current(corner.pull_up, qb, q, vddc_t[at], shifts["PU0"]) - written
+                - nmos_current(corner.pull_down, qb, q, 0.0, shifts["PD0"]))
+        qb_in = (pmos_current(corner.pull_up, q, qb, vddc_t[at], shifts["PU1"])
+                 + nmos_current(corner.pass_gate, wwl_t[at], supply, qb, shifts["PG1"])
+                 - nmos_current(corner.pull_down, q, qb, 0.0, shifts["PD1"]))
+        wbl_in = (written + (ROWS - 1) * nmos_current(corner.pass_gate, 0.0, supply, wbl)
+                  - nmos_current(corner.driver, supply, wbl, levels))
+        return ((corner.c_qb * q_in + corner.c_m * qb_in) / determinant,
+                (corner.c_q * qb_in + corner.c_m * q_in) / determinant,
+                wbl_in / corner.c_wbl)
 
-    # midpoint rule
+    # midpoint rule from the held state, Q high and WBL at the level
     q = np.full(levels.shape, vddc_t[0])
-    least = np.full(levels.shape, np.inf)
+    qb = np.zeros(levels.shape)
+    wbl = levels.copy()
     for step in range(steps):
-        half = q + 0.5 * dt * slope(q, 2 * step)
-        q = q + dt * slope(half, 2 * step + 1)
-        least = np.minimum(least, q - trip_t[:, step:step + 1])
-    return least
+        dq, dqb, dwbl = slopes(q, qb, wbl, 2 * step)
+        half = (q + 0.5 * dt * dq, qb + 0.5 * dt * dqb, wbl + 0.5 * dt * dwbl)
+        dq, dqb, dwbl = slopes(*half, 2 * step + 1)
+        q, qb, wbl = q + dt * dq, qb + dt * dqb, wbl + dt * dwbl
+    return q - qb
 
 
 def highest_crossing(levels, least):
@@ -322,6 +335,11 @@ def hold_snm(corner, vddc, shifts=None):
     vin = np.linspace(0.0, vddc, 151)
     q_to_qb = inverter_output(corner, vin, vddc, shifts.get("PU1", 0.0), shifts.get("PD1", 0.0))
     qb_to_q = inverter_output(corner, vin, vddc, shifts.get("PU0", 0.0), shifts.get("PD0", 0.0))
+
+    # Drop the few mV of ripple that interpolating between VDDC planes leaves
+    # near the top rail. It would otherwise be refused as a rising output.
+    q_to_qb = np.minimum.accumulate(q_to_qb)
+    qb_to_q = np.minimum.accumulate(qb_to_q)
     return butterfly_snm(vin, q_to_qb, vin, qb_to_q).worst
 
 
@@ -384,11 +402,14 @@ def margins(parameters, code, supply, temperature):
 
 def code_passes(rows):
     """Whether a code's (WM mean, WM sigma, SNM mean, SNM sigma) rows meet the rule at every temperature."""
-    rows = list(rows)
-    if not rows:
+    judged = 0
+    for wm, wm_sigma, snm, snm_sigma in rows:
+        judged += 1
+        if not (wm - SIGMAS * wm_sigma >= WM_FLOOR_MV and snm - SIGMAS * snm_sigma > 0):
+            return False
+    if not judged:
         raise ModelError("no temperatures to judge a code on")
-    return all(wm - SIGMAS * wm_sigma >= WM_FLOOR_MV and snm - SIGMAS * snm_sigma > 0
-               for wm, wm_sigma, snm, snm_sigma in rows)
+    return True
 
 
 def smallest_passing(verdicts):
@@ -454,7 +475,7 @@ def bias_points():
 
 
 def device_deck(header, netlist, sizes, supply, temperatures):
-    """ngspice deck of the pull-up, pull-down and pass-gate DC tables."""
+    """ngspice deck of the pull-up, pull-down, pass-gate and WBL driver DC tables."""
     lines = [
         "Rhovell model device tables",
         f".include {header}",
@@ -474,6 +495,8 @@ def device_deck(header, netlist, sizes, supply, temperatures):
         device_line(sizes, "PD0", "dpd", "g", "0", "0"),
         "Vpg d dpg 0",
         device_line(sizes, "PG0", "dpg", "g", "l", "0"),
+        "Vnbl d dnbl 0",
+        device_line(sizes, "NBL", "dnbl", "g", "l", "0"),
         "",
         ".control",
         "set wr_singlescale",
@@ -489,7 +512,7 @@ def device_deck(header, netlist, sizes, supply, temperatures):
                 f"alter vs dc = {supplies[index]:.6f}",
                 f"alter vl dc = {levels[index]:.6f}",
                 f"dc vd {DRAIN_LOW} {GRID_HIGH} {DRAIN_STEP} vg {GATE_LOW} {GRID_HIGH} {GATE_STEP}",
-                f"wrdata model_dc_{tag}_{index}.txt i(vpu) i(vpd) i(vpg)",
+                f"wrdata model_dc_{tag}_{index}.txt i(vpu) i(vpd) i(vpg) i(vnbl)",
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -506,14 +529,33 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
         f"Vcol vc 0 {0.7 * supply:g}",
         "Vlevel l 0 0.1",
         "",
-        "* storage node in a write, half way down",
-        f"Vq q 0 dc {supply / 2:g} ac 1",
-        device_line(sizes, "PU0", "q", "0", "vc", "high"),
-        device_line(sizes, "PD0", "q", "0", "0", "0"),
-        device_line(sizes, "PG0", "q", "high", "l", "0"),
-        device_line(sizes, "PU1", "0", "q", "vc", "high"),
-        device_line(sizes, "PD1", "0", "q", "0", "0"),
-        device_line(sizes, "RPD", "0", "q", "0", "0"),
+        "* two cells in a write near the metastable point, one driven on Q, one on QB",
+    ]
+    for cell, driven in (("a", "q"), ("b", "qb")):
+        q, qb = f"q{cell}", f"qb{cell}"
+        lines += [
+            f"Vq{cell} {q} 0 dc {supply / 2:g}" + (" ac 1" if driven == "q" else ""),
+            f"Vqb{cell} {qb} 0 dc {supply / 2:g}" + (" ac 1" if driven == "qb" else ""),
+            device_line(sizes, "PU0", q, qb, "vc", "high", instance=f"PU0{cell}"),
+            device_line(sizes, "PD0", q, qb, "0", "0", instance=f"PD0{cell}"),
+            device_line(sizes, "PG0", q, "high", "l", "0", instance=f"PG0{cell}"),
+            device_line(sizes, "PU1", qb, q, "vc", "high", instance=f"PU1{cell}"),
+            device_line(sizes, "PD1", qb, q, "0", "0", instance=f"PD1{cell}"),
+            device_line(sizes, "PG1", "high", "high", qb, "0", instance=f"PG1{cell}"),
+            device_line(sizes, "RPD", f"rs{cell}", q, "0", "0", instance=f"RPD{cell}"),
+            f"Vrs{cell} rs{cell} 0 0",
+        ]
+    lines += [
+        "",
+        "* write bitline near VSS: 16 pass gates, the driver and the column wire",
+        "Vwbl wbl 0 dc 0.1 ac 1",
+        device_line(sizes, "NBL", "wbl", "high", "0", "0"),
+        device_line(sizes, "PBL", "wbl", "high", "high", "high"),
+        f"Cwire wbl 0 {WBL_WIRE * 1e15:g}f",
+    ]
+    lines += [device_line(sizes, "PG0", f"wq{row}", "0", "wbl", "0", instance=f"PGW{row}") for row in range(16)]
+    lines += [f"Vwq{row} wq{row} 0 {supply:g}" for row in range(16)]
+    lines += [
         "",
         "* read bitline, 16 read pass gates",
         f"Vrbl rbl 0 dc {supply:g} ac 1",
@@ -539,9 +581,12 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
             f"dc vrdsweep 0 {supply:g} 0.005",
             f"wrdata model_read_{tag}.txt i(vrd)",
             "ac lin 1 1meg 1meg",
-            "let cq = -imag(i(vq)) / (2 * pi * 1e6)",
+            "let cq = -imag(i(vqa)) / (2 * pi * 1e6)",
+            "let cqb = -imag(i(vqbb)) / (2 * pi * 1e6)",
+            "let cm = imag(i(vqba)) / (2 * pi * 1e6)",
+            "let cwbl = -imag(i(vwbl)) / (2 * pi * 1e6)",
             "let crbl = -imag(i(vrbl)) / (2 * pi * 1e6)",
-            f"echo model_cap {tag} $&cq $&crbl",
+            f"echo model_cap {tag} $&cq $&cqb $&cm $&cwbl $&crbl",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -672,10 +717,10 @@ def load_tables(workdir, temperature, capacitance_log):
     drain = axis(DRAIN_LOW, GRID_HIGH, DRAIN_STEP)
     gate = axis(GATE_LOW, GRID_HIGH, GATE_STEP)
     shape = (gate.size, drain.size)
-    up, down, gate_pass = [], [], []
+    up, down, gate_pass, driver = [], [], [], []
     for index in range(BIAS_COUNT):
         name = f"model_dc_{tag}_{index}.txt"
-        data = read_wrdata(workdir / name, ["v-sweep", "i(vpu)", "i(vpd)", "i(vpg)"])
+        data = read_wrdata(workdir / name, ["v-sweep", "i(vpu)", "i(vpd)", "i(vpg)", "i(vnbl)"])
         if data["v-sweep"].size != gate.size * drain.size:
             raise ModelError(f"{name} has {data['v-sweep'].size} points, expected {gate.size * drain.size}")
         if not np.allclose(data["v-sweep"][:drain.size], drain, atol=1e-6):
@@ -685,27 +730,34 @@ def load_tables(workdir, temperature, capacitance_log):
         up.append(data["i(vpu)"].reshape(shape))
         down.append(data["i(vpd)"].reshape(shape))
         gate_pass.append(data["i(vpg)"].reshape(shape))
+        driver.append(data["i(vnbl)"].reshape(shape))
     supplies, levels = bias_points()
     read = read_wrdata(workdir / f"model_read_{tag}.txt", ["v-sweep", "i(vrd)"])
 
-    match = re.search(rf"^model_cap {tag} (\S+) (\S+)\s*$", capacitance_log, re.M)
+    match = re.search(rf"^model_cap {tag} (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", capacitance_log, re.M)
     if not match:
         raise ModelError(f"no capacitances at {temperature:g} C in the capacitance log")
     try:
-        c_q, c_rbl = float(match.group(1)), float(match.group(2))
+        c_q, c_qb, c_m, c_wbl, c_rbl = (float(match.group(index)) for index in (1, 2, 3, 4, 5))
     except ValueError:
         raise ModelError(f"garbled capacitances: {match.group(0)!r}") from None
-    if not (1e-17 < c_q < 1e-13 and 1e-16 < c_rbl < 1e-12):
-        raise ModelError(f"capacitances out of range: C_Q {c_q:g} F, C_RBL {c_rbl:g} F")
+    if not (1e-17 < c_q < 1e-13 and 1e-17 < c_qb < 1e-13 and 0 <= c_m < min(c_q, c_qb)
+            and 1e-15 < c_wbl < 1e-12 and 1e-16 < c_rbl < 1e-12):
+        raise ModelError(f"capacitances out of range: C_Q {c_q:g} F, C_QB {c_qb:g} F, "
+                         f"C_M {c_m:g} F, C_WBL {c_wbl:g} F, C_RBL {c_rbl:g} F")
 
     return Corner(
         temperature=temperature,
         pull_up=CurrentTable(supplies, gate, drain, np.array(up)),
         pull_down=CurrentTable(np.array([0.0]), gate, drain, np.array(down[:1])),
         pass_gate=CurrentTable(levels, gate, drain, np.array(gate_pass)),
+        driver=CurrentTable(levels, gate, drain, np.array(driver)),
         read_drain=read["v-sweep"],
         read_current=read["i(vrd)"],
         c_q=c_q,
+        c_qb=c_qb,
+        c_m=c_m,
+        c_wbl=c_wbl,
         c_rbl=c_rbl + RBL_WIRE,
     )
 
@@ -756,11 +808,12 @@ def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPE
     workdir.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
     sizes = bitcell_sizes(netlist_text)
+    devices = sizes | driver_sizes(netlist_text)
 
     # device tables and capacitances
     progress(f"model: device tables at {', '.join(f'{t:g}' for t in temperatures)} C")
-    run_ngspice(device_deck(header, netlist, sizes, supply, temperatures), "model_devices", workdir)
-    text = run_ngspice(capacitance_deck(header, netlist, sizes, supply, temperatures), "model_caps", workdir)
+    run_ngspice(device_deck(header, netlist, devices, supply, temperatures), "model_devices", workdir)
+    text = run_ngspice(capacitance_deck(header, netlist, devices, supply, temperatures), "model_caps", workdir)
     corners = {temperature: load_tables(workdir, temperature, text) for temperature in temperatures}
 
     # column transients

@@ -19,26 +19,39 @@ SUPPLY = 0.8
 C_Q = 2e-15
 K = 0.2e-6
 G = 1e-6
+DRIVER = 100 * G
+WINDOW = 4e-9
 
 
-def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q):
-    """A cell of drain-independent inverters and an ohmic pass gate.
+def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None):
+    """A cell of drain-independent inverters and ohmic pass gates and driver.
 
-    Pull-up current k_up (VDDC - gate), pull-down k_down gate, pass gate
-    conductance (Q - level) scaled by WWL / VDD.
+    Pull-up current k_up (VDDC - gate), or a constant pull_up; pull-down
+    k_down gate; pass gates conductance times the voltage across them, scaled
+    by WWL / VDD; the driver 100 times that conductance, always on.
     """
+    if pull_up is None:
+        def up(gate, drain, source=0.0):
+            return k_up * np.maximum(source - gate, 0.0) + 0 * drain
+    else:
+        def up(gate, drain, source=0.0):
+            return pull_up + 0 * (gate + drain + source)
     corner = model.Corner(
         temperature=27.0,
-        pull_up=lambda gate, drain, source=0.0: k_up * np.maximum(source - gate, 0.0) + 0 * drain,
+        pull_up=up,
         pull_down=lambda gate, drain, source=0.0: k_down * np.maximum(gate, 0.0) + 0 * drain,
         pass_gate=lambda gate, drain, source=0.0: conductance * (drain - source) * gate / SUPPLY,
+        driver=lambda gate, drain, source=0.0: DRIVER * (drain - source) + 0 * gate,
         read_drain=np.array([0.0, SUPPLY]),
         read_current=np.array([0.0, 20e-6]),
         c_q=c_q,
+        c_qb=c_q,
+        c_m=0.0,
+        c_wbl=10 * C_Q,
         c_rbl=20e-15,
         supply_simulated=SUPPLY,
     )
-    time = np.array([0.0, 2e-9, 2.001e-9, 6e-9, 6.001e-9, 10e-9])
+    time = np.array([0.0, 2e-9, 2.001e-9, 2e-9 + WINDOW, 2.001e-9 + WINDOW, 10e-9])
     wwl = np.array([0.0, 0.0, SUPPLY, SUPPLY, 0.0, 0.0])
     hdr = np.array([0.0, SUPPLY, SUPPLY, SUPPLY, 0.0, 0.0])
     for code in model.CODES:
@@ -49,15 +62,19 @@ def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q):
     return corner
 
 
-def closed_form_margin(window, k_up=K, conductance=G, c_q=C_Q):
-    """Level at which Q, relaxing from VDD towards level + k_up VDD / G, reaches the trip at the window's end.
+def closed_form_margin(current, c_q=C_Q):
+    """Highest level at which Q ends the window below QB, for pull-ups of constant current.
 
-    The trip of the linear inverters is VDD k_up / (k_up + K).
+    In the window Q relaxes from VDD towards level + current / G_series with
+    G_series the pass gate and driver in series, and QB from 0 towards
+    VDD + current / G. Afterwards both rise alike, so the order at WWL's fall
+    decides.
     """
-    growth = math.exp(conductance * window / c_q)
-    trip = SUPPLY * k_up / (k_up + K)
-    final = (growth * trip - SUPPLY) / (growth - 1)
-    return final - k_up * SUPPLY / conductance
+    series = G * DRIVER / (G + DRIVER)
+    decay_q = math.exp(-series * WINDOW / c_q)
+    decay_qb = math.exp(-G * WINDOW / c_q)
+    qb_end = (SUPPLY + current / G) * (1 - decay_qb)
+    return (qb_end - SUPPLY * decay_q) / (1 - decay_q) - current / series
 
 
 def test_progress():
@@ -66,38 +83,27 @@ def test_progress():
 
 # write race
 
-def test_write_margin_matches_the_closed_form():
-    corner = linear_corner()
-    window = 4e-9
-    expected = closed_form_margin(window)
-    found = model.write_margin(corner, 3, SUPPLY)[0]
+@pytest.mark.parametrize("current", [0.0, 0.1e-6, 0.2e-6])
+def test_write_margin_matches_the_closed_form(current):
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=current), 3, SUPPLY)[0]
+    expected = closed_form_margin(current)
     print(f"write margin {found * 1e3:.2f} mV, closed form {expected * 1e3:.2f} mV")
-    assert found == pytest.approx(expected, abs=2e-3)
+    assert found == pytest.approx(expected, abs=3e-3)
 
 
 def test_write_margin_follows_the_storage_capacitance():
-    # Twice the capacitance halves the node's reach in the window, so the margin drops by 170 mV.
-    single = model.write_margin(linear_corner(), 3, SUPPLY)[0]
-    double = model.write_margin(linear_corner(c_q=2 * C_Q), 3, SUPPLY)[0]
-    assert double == pytest.approx(closed_form_margin(4e-9, c_q=2 * C_Q), abs=2e-3)
+    # Twice the capacitance halves the nodes' reach in the window, so the margin drops by over 100 mV.
+    single = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY)[0]
+    double = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6, c_q=2 * C_Q), 3, SUPPLY)[0]
+    assert double == pytest.approx(closed_form_margin(0.1e-6, c_q=2 * C_Q), abs=3e-3)
     assert single - double > 0.1
-
-
-def test_stronger_pull_up_moves_the_margin_and_the_trip():
-    strong = model.write_margin(linear_corner(k_up=2 * K), 3, SUPPLY)[0]
-    assert strong == pytest.approx(closed_form_margin(4e-9, k_up=2 * K), abs=2e-3)
-
-
-def test_trip_point_of_linear_inverters():
-    assert model.trip_point(linear_corner(), np.array(SUPPLY)) == pytest.approx(SUPPLY / 2, abs=1e-6)
-    assert model.trip_point(linear_corner(k_up=2 * K), np.array(SUPPLY)) == pytest.approx(2 * SUPPLY / 3, abs=1e-6)
 
 
 def test_write_window_edges():
     corner = linear_corner()
     rise, fall = model.write_window(corner.time[0], corner.wwl[0], SUPPLY)
     assert rise == pytest.approx(2.0005e-9, abs=1e-13)
-    assert fall == pytest.approx(6.0005e-9, abs=1e-13)
+    assert fall == pytest.approx(2.0005e-9 + WINDOW, abs=1e-13)
 
 
 def test_write_window_without_a_fall_fails():
@@ -239,21 +245,29 @@ def write_tables(folder, tag, points=None, drop=None):
     for index in range(model.BIAS_COUNT):
         if index == drop:
             continue
-        rows = ["v-sweep i(vpu) i(vpd) i(vpg)"]
-        rows += [f"{value:.6f} 1e-6 2e-6 3e-6" for value in sweep[:count]]
+        rows = ["v-sweep i(vpu) i(vpd) i(vpg) i(vnbl)"]
+        rows += [f"{value:.6f} 1e-6 2e-6 3e-6 4e-6" for value in sweep[:count]]
         (folder / f"model_dc_{tag}_{index}.txt").write_text("\n".join(rows) + "\n")
     (folder / f"model_read_{tag}.txt").write_text("v-sweep i(vrd)\n0 0\n0.75 2e-5\n")
 
 
+CAPACITANCES = "model_cap t127 1.8e-15 1.3e-15 0.5e-15 15e-15 6e-15\n"
+
+
 def test_tables_load(tmp_path):
     write_tables(tmp_path, "t127")
-    corner = model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
-    assert corner.c_q == pytest.approx(1.8e-15)
+    corner = model.load_tables(tmp_path, 27.0, CAPACITANCES)
+    assert (corner.c_q, corner.c_qb, corner.c_m, corner.c_wbl) == pytest.approx((1.8e-15, 1.3e-15, 0.5e-15, 15e-15))
     assert corner.c_rbl == pytest.approx(6e-15 + model.RBL_WIRE)
     assert corner.pull_down(0.3, 0.4) == pytest.approx(2e-6)
 
 
-@pytest.mark.parametrize("log", ["", "model_cap t127 nan-ish 6e-15\n", "model_cap t127 -1.8e-15 6e-15\n"])
+@pytest.mark.parametrize("log", [
+    "",
+    "model_cap t127 1.8e-15 1.3e-15 0.5e-15 15e-15\n",
+    "model_cap t127 1.8e-15 x 0.5e-15 15e-15 6e-15\n",
+    "model_cap t127 -1.8e-15 1.3e-15 0.5e-15 15e-15 6e-15\n",
+])
 def test_missing_or_garbled_capacitance_fails(tmp_path, log):
     write_tables(tmp_path, "t127")
     with pytest.raises(model.ModelError):
@@ -263,13 +277,13 @@ def test_missing_or_garbled_capacitance_fails(tmp_path, log):
 def test_short_table_fails(tmp_path):
     write_tables(tmp_path, "t127", points=100)
     with pytest.raises(model.ModelError):
-        model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
+        model.load_tables(tmp_path, 27.0, CAPACITANCES)
 
 
 def test_missing_table_fails(tmp_path):
     write_tables(tmp_path, "t127", drop=3)
     with pytest.raises(FileNotFoundError):
-        model.load_tables(tmp_path, 27.0, "model_cap t127 1.8e-15 6e-15\n")
+        model.load_tables(tmp_path, 27.0, CAPACITANCES)
 
 
 def test_failing_deck_raises(tmp_path):
