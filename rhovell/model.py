@@ -14,7 +14,6 @@ import numpy as np
 
 from rhovell.measure import MeasurementError, butterfly_snm, crossings, read_wrdata, window_end_droop
 
-ROOT = Path(__file__).resolve().parent.parent
 SIGMA_FIT = Path(__file__).resolve().parent / "sigma_fit.json"
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -434,19 +433,21 @@ def select_code(parameters, supply=None):
 
 
 def lowest_supply(holds, low, high, step):
-    """Lowest supply on the step grid from high down at which holds() is true, assuming monotonic; None if high fails."""
+    """Lowest supply of the step grid from high down at which holds() is true, or None if high fails.
+
+    The rule is taken as monotonic in the supply, so the grid is bisected.
+    """
     grid = np.round(np.arange(high, low - step / 2, -step), 6)
     if not holds(grid[0]):
         return None
-    good, bad = 0, None
-    lo_index, hi_index = 0, grid.size
-    while hi_index - lo_index > 1:
-        middle = (lo_index + hi_index) // 2
+    passing, failing = 0, grid.size
+    while failing - passing > 1:
+        middle = (passing + failing) // 2
         if holds(grid[middle]):
-            lo_index = middle
+            passing = middle
         else:
-            hi_index = middle
-    return float(grid[lo_index])
+            failing = middle
+    return float(grid[passing])
 
 
 def shmoo(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):

@@ -315,3 +315,9 @@ def test_bench_rejects_a_garbled_step(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.model, "run_ngspice", lambda *arguments: log)
     with pytest.raises(MeasurementError):
         bench.spice_write_margin("h", "n", 0.75, 3, tmp_path)
+
+
+def test_cli_without_the_signoff_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
