@@ -54,6 +54,7 @@ CURRENT_SCALE = 1e-12
 # integration step of the write race, and its run past the transient
 TIME_STEP = 25e-12
 SETTLE = 5e-9
+RESOLVED = 0.8
 
 VT_STEP = 0.01
 WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1", "PG1")
@@ -168,6 +169,8 @@ class Corner:
     c_q: float
     c_qb: float
     c_m: float
+    c_wq: float
+    c_wqb: float
     c_wbl: float
     c_rbl: float
     # column transient per code
@@ -231,13 +234,32 @@ def write_window(time, wwl, supply):
     return float(rises[0]), float(falls[0])
 
 
+def stable_step(corner, supply):
+    """Largest step of the midpoint rule that still damps the fastest node.
+
+    The rule is stable below two time constants of a node, taken here from
+    the fully-on conductances on Q and on WBL. It keeps 10 % in hand.
+    """
+    probe = 0.01
+
+    def conductance(table):
+        return float(table(supply, probe, 0.0) - table(supply, 0.0, 0.0)) / probe
+
+    pass_gate, pull_down, driver = (conductance(corner.pass_gate), conductance(corner.pull_down),
+                                    conductance(corner.driver))
+    if not (pass_gate > 0 and driver > 0 and pull_down >= 0):
+        raise ModelError("device tables give no on-conductance")
+    shortest = min(min(corner.c_q, corner.c_qb) / (pass_gate + pull_down), corner.c_wbl / (driver + pass_gate))
+    return 1.8 * shortest
+
+
 def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
     """Q minus QB at the end of the run, per level; negative where the write landed.
 
     The storage nodes and WBL follow the devices' own currents with VDDC(t)
     and WWL(t) from the column transient:
-    C_Q dQ/dt - C_M dQB/dt = I_PU0(QB) - I_PG0(Q to WBL) - I_PD0(QB),
-    C_QB dQB/dt - C_M dQ/dt = I_PU1(Q) + I_PG1(WBLB at VDD) - I_PD1(Q),
+    C_Q dQ/dt - C_M dQB/dt - C_WQ dWWL/dt = I_PU0(QB) - I_PG0(Q to WBL) - I_PD0(QB),
+    C_QB dQB/dt - C_M dQ/dt - C_WQB dWWL/dt = I_PU1(Q) + I_PG1(WBLB at VDD) - I_PD1(Q),
     C_WBL dWBL/dt = I_PG0 + 15 I_PG(off, from a stored 1) - I_NBL(WBL to the level),
     from the start of WWL's rise until SETTLE after the transient ends, with
     its last values held, so a write left near the metastable point has
@@ -247,17 +269,18 @@ def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
     levels = np.atleast_2d(np.asarray(levels, float))
     cases = levels.shape[0]
     shifts = {name: np.zeros((cases, 1)) for name in WRITE_DEVICES} | (shifts or {})
-    write_window(time, wwl, supply)
+    _, fall = write_window(time, wwl, supply)
     start = float(time[np.flatnonzero(wwl > 0.05 * supply)[0]])
     stop = float(time[-1]) + SETTLE
 
-    # time grid with midpoints
-    steps = max(int(math.ceil((stop - start) / TIME_STEP)), 1)
+    # time grid with midpoints, the step within the fastest node's time constant
+    steps = max(int(math.ceil((stop - start) / min(TIME_STEP, stable_step(corner, supply)))), 1)
     instants = np.linspace(start, stop, 2 * steps + 1)
     vddc_t = np.interp(instants, time, vddc)
     wwl_t = np.interp(instants, time, wwl)
     dt = (stop - start) / steps
 
+    wwl_slope = np.gradient(wwl_t, instants)
     determinant = corner.c_q * corner.c_qb - corner.c_m ** 2
 
     def slopes(q, qb, wbl, at):
@@ -269,6 +292,8 @@ def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
                  - nmos_current(corner.pull_down, q, qb, 0.0, shifts["PD1"]))
         wbl_in = (written + (ROWS - 1) * nmos_current(corner.pass_gate, 0.0, supply, wbl)
                   - nmos_current(corner.driver, supply, wbl, levels))
+        q_in = q_in + corner.c_wq * wwl_slope[at]
+        qb_in = qb_in + corner.c_wqb * wwl_slope[at]
         return ((corner.c_qb * q_in + corner.c_m * qb_in) / determinant,
                 (corner.c_q * qb_in + corner.c_m * q_in) / determinant,
                 wbl_in / corner.c_wbl)
@@ -282,6 +307,10 @@ def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
         half = (q + 0.5 * dt * dq, qb + 0.5 * dt * dqb, wbl + 0.5 * dt * dwbl)
         dq, dqb, dwbl = slopes(*half, 2 * step + 1)
         q, qb, wbl = q + dt * dq, qb + dt * dqb, wbl + dt * dwbl
+
+        # stop once WWL is down and every cell has settled on a side
+        if instants[2 * step + 2] > fall and step % 20 == 0 and np.all(np.abs(q - qb) > RESOLVED * supply):
+            break
     return q - qb
 
 
@@ -530,19 +559,20 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
         f"Vcol vc 0 {0.7 * supply:g}",
         "Vlevel l 0 0.1",
         "",
-        "* two cells in a write near the metastable point, one driven on Q, one on QB",
+        "* three cells in a write near the metastable point, driven on Q, QB and WWL",
     ]
-    for cell, driven in (("a", "q"), ("b", "qb")):
-        q, qb = f"q{cell}", f"qb{cell}"
+    for cell, driven in (("a", "q"), ("b", "qb"), ("c", "wwl")):
+        q, qb, word = f"q{cell}", f"qb{cell}", f"w{cell}"
         lines += [
             f"Vq{cell} {q} 0 dc {supply / 2:g}" + (" ac 1" if driven == "q" else ""),
             f"Vqb{cell} {qb} 0 dc {supply / 2:g}" + (" ac 1" if driven == "qb" else ""),
+            f"Vw{cell} {word} 0 dc {supply:g}" + (" ac 1" if driven == "wwl" else ""),
             device_line(sizes, "PU0", q, qb, "vc", "high", instance=f"PU0{cell}"),
             device_line(sizes, "PD0", q, qb, "0", "0", instance=f"PD0{cell}"),
-            device_line(sizes, "PG0", q, "high", "l", "0", instance=f"PG0{cell}"),
+            device_line(sizes, "PG0", q, word, "l", "0", instance=f"PG0{cell}"),
             device_line(sizes, "PU1", qb, q, "vc", "high", instance=f"PU1{cell}"),
             device_line(sizes, "PD1", qb, q, "0", "0", instance=f"PD1{cell}"),
-            device_line(sizes, "PG1", "high", "high", qb, "0", instance=f"PG1{cell}"),
+            device_line(sizes, "PG1", "high", word, qb, "0", instance=f"PG1{cell}"),
             device_line(sizes, "RPD", f"rs{cell}", q, "0", "0", instance=f"RPD{cell}"),
             f"Vrs{cell} rs{cell} 0 0",
         ]
@@ -585,9 +615,11 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
             "let cq = -imag(i(vqa)) / (2 * pi * 1e6)",
             "let cqb = -imag(i(vqbb)) / (2 * pi * 1e6)",
             "let cm = imag(i(vqba)) / (2 * pi * 1e6)",
+            "let cwq = imag(i(vqc)) / (2 * pi * 1e6)",
+            "let cwqb = imag(i(vqbc)) / (2 * pi * 1e6)",
             "let cwbl = -imag(i(vwbl)) / (2 * pi * 1e6)",
             "let crbl = -imag(i(vrbl)) / (2 * pi * 1e6)",
-            f"echo model_cap {tag} $&cq $&cqb $&cm $&cwbl $&crbl",
+            f"echo model_cap {tag} $&cq $&cqb $&cm $&cwq $&cwqb $&cwbl $&crbl",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -735,17 +767,16 @@ def load_tables(workdir, temperature, capacitance_log):
     supplies, levels = bias_points()
     read = read_wrdata(workdir / f"model_read_{tag}.txt", ["v-sweep", "i(vrd)"])
 
-    match = re.search(rf"^model_cap {tag} (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", capacitance_log, re.M)
+    match = re.search(rf"^model_cap {tag}" + 7 * r" (\S+)" + r"\s*$", capacitance_log, re.M)
     if not match:
         raise ModelError(f"no capacitances at {temperature:g} C in the capacitance log")
     try:
-        c_q, c_qb, c_m, c_wbl, c_rbl = (float(match.group(index)) for index in (1, 2, 3, 4, 5))
+        c_q, c_qb, c_m, c_wq, c_wqb, c_wbl, c_rbl = (float(value) for value in match.groups())
     except ValueError:
         raise ModelError(f"garbled capacitances: {match.group(0)!r}") from None
     if not (1e-17 < c_q < 1e-13 and 1e-17 < c_qb < 1e-13 and 0 <= c_m < min(c_q, c_qb)
-            and 1e-15 < c_wbl < 1e-12 and 1e-16 < c_rbl < 1e-12):
-        raise ModelError(f"capacitances out of range: C_Q {c_q:g} F, C_QB {c_qb:g} F, "
-                         f"C_M {c_m:g} F, C_WBL {c_wbl:g} F, C_RBL {c_rbl:g} F")
+            and 0 <= c_wq < c_q and 0 <= c_wqb < c_qb and 1e-15 < c_wbl < 1e-12 and 1e-16 < c_rbl < 1e-12):
+        raise ModelError(f"capacitances out of range: {match.group(0)!r}")
 
     return Corner(
         temperature=temperature,
@@ -758,6 +789,8 @@ def load_tables(workdir, temperature, capacitance_log):
         c_q=c_q,
         c_qb=c_qb,
         c_m=c_m,
+        c_wq=c_wq,
+        c_wqb=c_wqb,
         c_wbl=c_wbl,
         c_rbl=c_rbl + RBL_WIRE,
     )

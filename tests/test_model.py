@@ -47,6 +47,8 @@ def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None):
         c_q=c_q,
         c_qb=c_q,
         c_m=0.0,
+        c_wq=0.0,
+        c_wqb=0.0,
         c_wbl=10 * C_Q,
         c_rbl=20e-15,
         supply_simulated=SUPPLY,
@@ -88,6 +90,19 @@ def test_write_margin_matches_the_closed_form(current):
     found = model.write_margin(linear_corner(k_down=0.0, pull_up=current), 3, SUPPLY)[0]
     expected = closed_form_margin(current)
     print(f"write margin {found * 1e3:.2f} mV, closed form {expected * 1e3:.2f} mV")
+    assert found == pytest.approx(expected, abs=3e-3)
+
+
+def test_word_line_coupling_lowers_the_margin():
+    # WWL's fall pulls QB down more than Q when QB couples more, which works against the write.
+    plain = linear_corner(k_down=0.0, pull_up=0.1e-6)
+    coupled = linear_corner(k_down=0.0, pull_up=0.1e-6)
+    coupled.c_wqb = 0.2 * C_Q
+    kick = 0.2 * SUPPLY
+    found = model.write_margin(coupled, 3, SUPPLY)[0]
+    # The kick moves QB's end by 0.2 VDD, so the level must fall by that over 1 - exp(-G_series T / C).
+    series = G * DRIVER / (G + DRIVER)
+    expected = model.write_margin(plain, 3, SUPPLY)[0] - kick / (1 - math.exp(-series * WINDOW / C_Q))
     assert found == pytest.approx(expected, abs=3e-3)
 
 
@@ -251,22 +266,23 @@ def write_tables(folder, tag, points=None, drop=None):
     (folder / f"model_read_{tag}.txt").write_text("v-sweep i(vrd)\n0 0\n0.75 2e-5\n")
 
 
-CAPACITANCES = "model_cap t127 1.8e-15 1.3e-15 0.5e-15 15e-15 6e-15\n"
+CAPACITANCES = "model_cap t127 1.8e-15 1.3e-15 0.5e-15 0.2e-15 0.1e-15 15e-15 6e-15\n"
 
 
 def test_tables_load(tmp_path):
     write_tables(tmp_path, "t127")
     corner = model.load_tables(tmp_path, 27.0, CAPACITANCES)
-    assert (corner.c_q, corner.c_qb, corner.c_m, corner.c_wbl) == pytest.approx((1.8e-15, 1.3e-15, 0.5e-15, 15e-15))
+    assert (corner.c_q, corner.c_qb, corner.c_m, corner.c_wq, corner.c_wqb, corner.c_wbl) == pytest.approx(
+        (1.8e-15, 1.3e-15, 0.5e-15, 0.2e-15, 0.1e-15, 15e-15))
     assert corner.c_rbl == pytest.approx(6e-15 + model.RBL_WIRE)
     assert corner.pull_down(0.3, 0.4) == pytest.approx(2e-6)
 
 
 @pytest.mark.parametrize("log", [
     "",
-    "model_cap t127 1.8e-15 1.3e-15 0.5e-15 15e-15\n",
-    "model_cap t127 1.8e-15 x 0.5e-15 15e-15 6e-15\n",
-    "model_cap t127 -1.8e-15 1.3e-15 0.5e-15 15e-15 6e-15\n",
+    "model_cap t127 1.8e-15 1.3e-15 0.5e-15 0.2e-15 0.1e-15 15e-15\n",
+    "model_cap t127 1.8e-15 x 0.5e-15 0.2e-15 0.1e-15 15e-15 6e-15\n",
+    "model_cap t127 -1.8e-15 1.3e-15 0.5e-15 0.2e-15 0.1e-15 15e-15 6e-15\n",
 ])
 def test_missing_or_garbled_capacitance_fails(tmp_path, log):
     write_tables(tmp_path, "t127")
