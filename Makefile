@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean
+.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit
 
 all: generated cosim
 
@@ -45,6 +45,10 @@ plots:
 	$(SIGNOFF) sim signoff/rhovell.toml hsnm --corner tt --at vdd=0.75 --at temp=125 --samples 0
 	$(PYTHON) scripts/plots.py --run $(RUN) --label "$(RUN_LABEL)" \
 		--butterfly-label "Run of the hsnm bench at tt, 125 C, 0.75 V, no mismatch"
+
+# sigma factors of the margin model, from the mismatch benches' sigmas
+sigma-fit:
+	$(PYTHON) scripts/sigma_fit.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
