@@ -861,6 +861,12 @@ def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPE
                       factors=factors if factors is not None else load_factors(), temperatures=corners)
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished simulations."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Assist code and shmoo of the current corner")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -878,6 +884,7 @@ def main(argv=None):
     try:
         parameters = characterise(header, netlist, supply, Path(options.workdir) / "model", corner, progress=log)
         code = select_code(parameters)
+        log(f"model: code chosen after {cpu_seconds():.1f} s of CPU")
         if code is None:
             log(f"model: no code meets the rule at {supply:g} V")
             return 1
