@@ -5,7 +5,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +16,6 @@ from rhovell.measure import MeasurementError, highest_pass, window_end_droop  # 
 from wm_post import parse_steps  # noqa: E402
 
 WM_DECK = ROOT / "benches" / "model_wm.sp"
-PARALLEL_RUNS = 2
 
 
 def progress(message):
@@ -76,25 +74,21 @@ def main():
     temperatures = tuple(sorted(set(model.TEMPERATURES) | {temperature}))
 
     try:
-        # start the transistors' write margins
-        progress(f"write margin decks at codes 0 to 3, {PARALLEL_RUNS} at a time")
-        pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS - 1)
-        spice_runs = {code: pool.submit(spice_write_margin, header, netlist, supply, code, workdir)
-                      for code in model.CODES}
-
         # characterise the corner
-        start_wall, start_cpu = time.monotonic(), cpu_seconds()
+        start_wall = time.monotonic()
         parameters = model.characterise(header, netlist, supply, workdir, corner, temperatures,
                                         progress=lambda message: print(message, file=sys.stderr, flush=True))
         corner_data = parameters.temperatures[temperature]
         predicted = {code: float(model.write_margin(corner_data, code, supply)[0]) for code in model.CODES}
+        verdicts = {code: model.rule_holds(parameters, code, supply) for code in model.CODES}
         progress(f"model part took {time.monotonic() - start_wall:.1f} s")
 
         # droop of both patterns
         droops = column_droops(header, netlist, supply, temperature, workdir)
 
-        measured = {code: run.result() for code, run in spice_runs.items()}
-        pool.shutdown()
+        # transistors' write margins, one deck at a time
+        progress("write margin decks at codes 0 to 3")
+        measured = {code: spice_write_margin(header, netlist, supply, code, workdir) for code in model.CODES}
     except (model.ModelError, MeasurementError, FileNotFoundError) as error:
         progress(f"ERROR {error}")
         return 1
@@ -109,6 +103,10 @@ def main():
         print(f"wm_spice_code{code} = {1e3 * measured[code]:.2f}")
     gaps = [abs(predicted[code] - measured[code]) for code in model.CODES]
     print(f"wm_error_mv = {1e3 * max(gaps):.2f}")
+    print(f"codes_meeting_rule = {sum(verdicts.values())}")
+    selected = model.smallest_passing(verdicts)
+    if selected is not None:
+        print(f"model_code = {selected}")
     progress(f"bench CPU {cpu_seconds():.1f} s")
     return 0
 
