@@ -485,6 +485,18 @@ def shmoo(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
             for code in CODES}
 
 
+def shmoo_by_temperature(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
+    """Minimum supply of each code at each temperature alone, {temperature: {code: V or None}}.
+
+    The tester's guard band is the worst rise of these from the test temperature.
+    """
+    return {temperature: {code: lowest_supply(
+                lambda supply, code=code, temperature=temperature:
+                    code_passes([margins(parameters, code, supply, temperature)]), low, high, step)
+            for code in CODES}
+            for temperature in parameters.temperatures}
+
+
 # block simulations
 
 def device_line(sizes, name, drain, gate, source, body, instance=None):

@@ -210,6 +210,21 @@ def test_lowest_supply_on_the_step_grid():
     assert model.lowest_supply(lambda supply: False, 0.5, 1.0, 0.01) is None
 
 
+def test_shmoo_by_temperature_keeps_each_temperature_apart(monkeypatch):
+    print("shmoo with a margin that needs 10 mV more supply per degree above 0 C")
+    parameters = model.Parameters.__new__(model.Parameters)
+    object.__setattr__(parameters, "temperatures", {-40.0: None, 125.0: None})
+
+    def margins(parameters, code, supply, temperature):
+        need = 0.60 + 0.001 * max(temperature, 0.0) - 0.02 * code
+        return (200.0 if supply >= need - 1e-9 else 0.0, 10.0, 100.0, 5.0)
+
+    monkeypatch.setattr(model, "margins", margins)
+    table = model.shmoo_by_temperature(parameters)
+    assert table[-40.0][0] == pytest.approx(0.60) and table[125.0][0] == pytest.approx(0.73)
+    assert table[125.0][3] == pytest.approx(0.67) and table[-40.0][3] == pytest.approx(0.54)
+
+
 # inputs
 
 BITCELL = (ROOT / "cells" / "rhovell_bitcell.spice").read_text()
