@@ -3,10 +3,9 @@ Design review
 
 The plan was reviewed before circuit work, and the faults below were fixed in
 it. A second reading of the plan and the specification added R1 to R4, and a
-review of the first landing added R5 to R13. R11 to R13 concern the model and
-the self-test at low supply, which are not built yet, and join the table with
-them. Each row names the bench, row or run that covers the case. A case whose part is not
-built yet is on the pending list (signoff/pending) until it is.
+review of the first landing added R5 to R13. Each row names the bench, row or
+run that covers the case. A case that is not closed is on the pending list
+(signoff/pending) with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +94,8 @@ built yet is on the pending list (signoff/pending) until it is.
        raises FAIL.
      - rhovell_bist captures raw Q at the read's CLK fall and compares it one
        cycle later. Only DONE = 1 with FAIL = 0 counts as a pass.
-     - bist_sim (a late Q still passes). A transistor-level run of the
-       controller's critical paths at ss, -40 C and the sweep's lowest supply
-       is not built yet (pending).
+     - bist_sim (a late Q still passes), and the project row
+       bist_low_supply_slack (see R13).
    * - R3
      - serious
      - A guard band added to the minimum supply makes the trim test easier
@@ -105,7 +103,8 @@ built yet is on the pending list (signoff/pending) until it is.
      - The tester procedure requires a pass at 0.75 V minus the guard band,
        which comes from the model's worst minimum-supply shift over
        temperature plus the 10 mV step.
-     - Not built yet: the tester procedure and the model (pending).
+     - tests/test_tester.py (a die with 0.77 V at code 1 and 0.70 V at
+       code 2 is programmed with code 2), and the tester procedure.
    * - R4
      - serious
      - Kind models does not judge a layout, so a drawn core with a DRC error
@@ -177,4 +176,48 @@ built yet is on the pending list (signoff/pending) until it is.
        foot.
      - LVS of rhovell_core (signoff/rhovell_core.toml), and the layout fault
        core_header_narrow, which LVS catches.
+   * - R11
+     - serious
+     - A static trip (I_PG = I_PU) ignores the write window's time limit and
+       reads 15 to 30 mV above the wm bench at ss, -40 C, code 3.
+     - rhovell/model.py integrates the race over the window with VDDC(t) from
+       the assist transient. A one-node race still read 58.4 mV high at ss,
+       so Q, QB and WBL are integrated together with the Miller and word-line
+       coupling (design notes).
+     - model_wm_agreement: met at ss (10.4 mV), sf (11.6 mV) and tt
+       (22.5 mV) in the model bench runs of this change, missed at fs
+       (41.9 mV) and ff (36.0 mV), pending.
+   * - R12
+     - moderate
+     - A sigma factor fitted once goes stale when a cell is resized.
+     - Each margin's sigma comes from the model's VT sensitivities at the
+       corner, times a factor per margin from `make sigma-fit`. The fit file
+       records the bitcell sizes that it was fitted on.
+     - tests/test_model.py fails when rhovell/sigma_fit.json no longer
+       matches cells/rhovell_bitcell.spice.
+   * - R13
+     - moderate
+     - The self-test runs near 0.70 V on the macro's VDD but was only timed
+       at the kit's 1.08 V Liberty corner.
+     - The routed controller's critical paths (register to register, Q
+       capture, pins to the macro) are simulated as chains of kit cells with
+       their routed loads at ss, -40 C, 0.70 V. The worst slack is 5.64 ns,
+       and the self-test's own minimum supply there is 0.66 V.
+     - Project row bist_low_supply_slack (benches/bist_low_supply.sp).
 
+Planted circuit fault of the model
+----------------------------------
+
+The planted fault assist_legs_long draws the three assist leg devices at
+L = 1.20 um instead of the 0.60 um of their copy in the droop timer. In the
+model bench at ss, -40 C, 0.75 V (`signoff sim signoff/rhovell.toml model
+--corner ss` on a patched copy, no mismatch) the model's droop at code 3 moved
+from 31.79 % to 22.14 % of VDD (all-1 column), its code 1 droop from 10.21 %
+to 7.01 %, and its write margin at code 1 from 149.9 mV to 144.9 mV. The
+project row model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Three
+other slips were tried first and were not caught by any row of the model
+bench: both pull-ups at 0.30 um (the model's margin at code 0 fell from 116.0
+to 92.1 mV, and every code still met the rule), both pass gates at
+0.15/0.20 um (the margin rose), and the WBL driver's pull-down at 0.15 um
+(the model's margin at code 0 fell to 92.0 mV while the transistors' fell to
+85.6 mV and at code 3 to 106.1 mV, so only the pending agreement row moved).

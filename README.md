@@ -35,15 +35,12 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 ## Results
 
 The figures below come from the last whole CI run (`.ci/run` on a clean clone,
-which runs `signoff run` on both configurations) at assist code 3. The benches
-of `signoff/rhovell.toml` simulate the schematic of every block. Its macro
-benches carry the drawn core's extracted wire figures at the core's lines,
-and its column benches the same figures as lumped loads. The extracted core
-itself is simulated only in `signoff/rhovell_core.toml`, because ngspice stops
-on it in the macro benches (see `signoff/pending`). The specification's array
-rows ask for the extracted array at the code that the model selects, so
-those parts stay on the pending list although the rows are met here. Mismatch
-rows use the fixed seeds of the sign-off command.
+which runs `signoff run` on both configurations). The macro benches
+(trimmed_array, march and power) simulate the extracted core with the
+schematic periphery. The array rows run at the assist code that the model
+selects for each corner and supply. The column benches simulate the schematic
+bitcells with the extraction's wire loads. Mismatch rows use the fixed seeds of
+the sign-off command.
 
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
@@ -73,7 +70,9 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
 | wm_repeatable | 7.6e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
-| array_code_from_model | 0 | at least 1 | the array rows must run at the model's code; pending until the model exists |
+| array_code_from_model | 1 (code 0 at ff, 1.32 V) | at least 1 | the array rows run at the code that the model selects for the corner |
+| model_droop_code3 | 31.79 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
+| bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
 | droop_code3_low, droop_code3_high | 19.9 % (sf, 125 C, 1.32 V) to 37.3 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
 | write_window_slack | 10.05 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
 | write_window_slack_0v70 (stretch) | 3.27 ns worst (ss, -40 C) | at least 5 ns | the same at 0.70 V |
@@ -130,14 +129,23 @@ PASS: the macro wrote and read every bit, worst access 1.026 ns of 20 ns
 
 It exits 0 only when every bit was read as written and the worst access is
 within 20 ns, 1 when the macro fails, and 2 when the bench gave no readable
-figures. It does not judge the rows that need the model's code, which `signoff`
-judges in `make test`.
+figures. The bench first runs the model's block simulations at the corner and
+takes the assist code that the model selects, so the code it prints is the
+model's.
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` before the
-sign-off runs. Other targets: `make layout` writes build/gds/rhovell_core.gds,
-`make layout-png` the picture in doc/, and `make crossings` runs the column
-benches at the crossings of the specification's ranges and writes
-doc/crossings.md (outside CI, about 10 CPU-minutes).
+sign-off runs. These targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make layout`, `make layout-png` | writes build/gds/rhovell_core.gds, and the picture in doc/ |
+| `make crossings` | runs the column benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 CPU-minutes) |
+| `make sigma-fit` | fits the model's sigma factors to the mismatch benches and writes rhovell/sigma_fit.json |
+| `make bist-paths` | runs the self-test's stock flow, takes its critical paths into flow/bist/paths.json and writes benches/bist_low_supply.sp |
+| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install) |
+
+The datasheet is doc/datasheet.rst, and the tester procedure, with its code
+rule in rhovell/tester.py, is doc/tester_procedure.rst.
 
 ## Pins
 
@@ -201,12 +209,28 @@ tt, ss and ff, on the extracted netlist. The extraction gives each WWL 33 fF
 of wire, each RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF
 and each VDDC 14 fF beside its MIM.
 
-The benches of `signoff/rhovell.toml` simulate the schematic core with these
-wire loads: the macro benches (trimmed_array, march, power) add them at the
-core's lines, and the column benches (wm, half_select, stop_high, droop) carry
-them as lumped loads. On the extracted core, ngspice stopped with 'timestep
-too small' in trimmed_array and march (see `signoff/pending`), so the
-specification's array rows on the extracted core are still open.
+The macro benches of `signoff/rhovell.toml` (trimmed_array, march and power)
+simulate this extracted core, which signoff extracts in each run. The column
+benches (wm, half_select, stop_high, droop) and the model bench simulate the
+schematic bitcells and carry these wire figures as lumped loads.
+
+## Model and trim
+
+rhovell/model.py predicts the write margin, the hold margin and the RBL swing
+of the corner from block simulations that it runs at that corner: device
+tables of the bitcell and the driver at -40, 27 and 125 C, an AC run for the
+node capacitances, and one column's assist transient at each code. The write
+is a race of Q, QB and the bitline over the real word-line window, with VDDC(t)
+from the transient. Each margin's sigma comes from the model's own threshold
+sensitivities and the kit's sigma(VT), times a factor per margin that
+`make sigma-fit` fits to the mismatch benches. The code rule is the smallest
+code whose write margin at mean minus 4 sigma is at least 50 mV from -40 to
+125 C, with the hold margin at VDDC(code) still positive at mean minus 4 sigma.
+
+The trimmed_array bench runs that model at its corner and supply, takes the
+code, and then runs the checkerboard at that code on the extracted core. The
+model bench prints the droop at each code, the predicted and the transistors'
+write margin at codes 0 to 3, and their largest gap.
 
 ## Layout of the repository
 
@@ -217,9 +241,9 @@ specification's array rows on the extracted core are still open.
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/, tb/ | the self-test and its testbenches |
 | flow/bist/ | the stock-flow configuration of the self-test |
-| rhovell/ | the Python measurements that the benches use |
+| rhovell/ | the Python measurements that the benches use, the model (model.py), the trim's code choice (trim.py) and the tester's code rule (tester.py) |
 | signoff/ | the configurations (rhovell.toml for the macro, rhovell_core.toml for the drawn core, crossings/ outside CI), the copy of the locked limits and the pending list |
-| doc/ | design review table, design notes, the crossings record and the layout picture |
+| doc/ | datasheet, tester procedure, design review table, design notes, the crossings record and the plots |
 | tests/ | Python tests, and the planted faults under tests/faults |
 
 ## Run time

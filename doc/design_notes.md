@@ -244,3 +244,41 @@ step of 10 ns took 7,675 points, 37,699 iterations and 788 s against 935 s,
 a saving of 16 %. A largest step of 5 ns stopped with 'timestep too small'
 on the address buffer's output at 202 ns. A setting that stops at one value
 and runs at a larger one is not safe to take, so the bench keeps its 1 ns.
+
+## Write margin model read high with one storage node
+
+The first model integrated the write race on the storage node alone
+(C_Q dV/dt = I_PU - I_PG, trip at the static inverter threshold). At ss,
+-40 C, 0.75 V it gave 52, 101, 149 and 170 mV at codes 0 to 3 against the
+wm deck's 110, 147, 155 and 155 mV, a gap of 58.4 mV (`signoff sim
+signoff/rhovell.toml model --corner ss`, no mismatch).
+
+Cause: QB rises while Q falls, the bitline sits on the driver's 1 um
+pull-down, and the word line couples onto both nodes. A single node with a
+fixed trip misses all three.
+
+Fix: the model integrates Q, QB and WBL together with the Q-QB Miller
+capacitance and the word-line coupling, each taken from the kit's DC tables
+or an AC run on the netlist's devices. The write passes when Q is below QB
+once the cell has settled. The gap became 10.4 mV at ss and 22.5 mV at tt.
+The form was changed after the ss and tt comparisons had been seen, although
+no parameter was fitted to them.
+
+Status: open at the hot corners. At 125 C the model reads 381.7 mV at code 3
+against 339.8 mV at fs (41.9 mV) and 388.1 against 352.2 mV at ff (36.0 mV),
+while sf gave 11.6 mV. The gap grows with the droop, and the transistors' margin
+flattens between codes 2 and 3 at ss (a cell left near its metastable point
+at the failing level), which the settled-state criterion does not follow.
+
+## Self-test at the tester's lowest supply
+
+The self-test's critical paths from the routed stock flow were simulated as
+chains of the kit's cells with the routed net loads at ss, -40 C
+(`signoff sim signoff/rhovell.toml bist_low_supply --corner ss --at vdd=0.7
+--at temp=-40`). The worst slack is 5.64 ns at 0.70 V, on the capture of Q
+into the self-test's register at CLK fall. Q's arrival is the checkerboard's
+access time at ss, -40 C, 0.70 V from the whole CI run on a44a389 (16.15 ns,
+schematic core with extracted wire loads), which the deck names. At 0.66 V
+the worst slack is 3.85 ns. At 0.65 V the capturing flop (sg13g2_dfrbpq_1)
+no longer takes a 0 even 20 ns late, so the self-test's own minimum supply
+at ss, -40 C is 0.66 V, below the tester's 0.70 V.
