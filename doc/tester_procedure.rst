@@ -161,3 +161,10 @@ temperature_shift takes the model's minimum supply of each code in V at each
 temperature, as ``{temperature: {code: vmin}}``, with -40 C, 125 C and the
 test temperature among them. It returns the worst shift of each code.
 program_code accepts that map or one shift for every code.
+
+The map comes from the model. rhovell.model.characterise runs the model's
+block simulations at one corner (from the netlists and corner header that
+signoff gives a command bench), and rhovell.model.shmoo_by_temperature then
+gives each code's minimum supply at -40, 27 and 125 C alone, in 10 mV steps.
+The corner of a die is not known at test, so take each code's worst shift over
+the five corners.
