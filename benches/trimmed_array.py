@@ -37,7 +37,8 @@ def environment():
 def render_deck(template, header, netlist, code):
     """The checkerboard deck with signoff's models and cells and the chosen code."""
     replacements = {
-        ".include ../cells/rhovell_core.spice": f".include {header}\n.include {netlist}",
+        ".include ../cells/rhovell_core.spice":
+            f".include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'rhovell_core.spice'}",
         ".include ../cells/rhovell_macro.spice": f".include {ROOT / 'cells' / 'rhovell_macro.spice'}",
         ".include trimmed_array_stimulus.inc":
             f".include {ROOT / 'benches' / 'trimmed_array_stimulus.inc'}",
