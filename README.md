@@ -34,12 +34,12 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the last whole CI run (`.ci/run` on a clean clone,
-which runs `signoff run` on both configurations). The macro benches
-(trimmed_array, march and power) simulate the extracted core with the
-schematic periphery. The array rows run at the assist code that the model
-selects for each corner and supply. The column benches simulate the schematic
-bitcells with the extraction's wire loads. Mismatch rows use the fixed seeds of
+The figures below come from the whole CI run on f53190b (`.ci/run` on a clean
+clone) unless a row names another run. That run simulated the schematic core
+with the extraction's line loads at code 3. The array rows now run at the
+assist code that the model selects, and the last whole CI run (on fbe3f2f,
+with the extracted core in the macro benches) did not end green, as the
+pending list and the design notes say. Mismatch rows use the fixed seeds of
 the sign-off command.
 
 | row | figure | limit | corners | source |
@@ -209,10 +209,13 @@ tt, ss and ff, on the extracted netlist. The extraction gives each WWL 33 fF
 of wire, each RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF
 and each VDDC 14 fF beside its MIM.
 
-The macro benches of `signoff/rhovell.toml` (trimmed_array, march and power)
-simulate this extracted core, which signoff extracts in each run. The column
-benches (wm, half_select, stop_high, droop) and the model bench simulate the
-schematic bitcells and carry these wire figures as lumped loads.
+The benches of `signoff/rhovell.toml` simulate the schematic core with these
+wire figures. The macro benches (trimmed_array, march, power) add them at the
+core's lines, and the column benches and the model bench carry them as lumped
+loads. With the extracted core alone, ngspice stopped with 'timestep too
+small' in 5 of the 16 checkerboard runs and in the march (see
+`signoff/pending` and the design notes), so the specification's array rows on
+the extracted core are still open.
 
 ## Model and trim
 

@@ -148,7 +148,7 @@ extracted core (1.84 pJ a read, 21.1 nA standby) at its reltol of 1e-4.
 The extracted netlist has no floating node, no zero or negative capacitor and
 no device without junction areas, so the cause is not found.
 
-Status: closed. With the extracted core's flat node names in the stimulus
+With the extracted core's flat node names in the stimulus
 generator (CELL_NODE = "{macro}.xcore.xb{row}_{column}_{side}"), so that
 every cell's .ic lands on its storage nodes, the checkerboard ran through on
 the extracted core at ff, 1.32 V (0 bit errors, 0.869 ns, 935 s), tt, 1.2 V
@@ -158,9 +158,19 @@ runs still carried the extraction's wire figures at the core's lines as well,
 so their line loads were counted twice, and power gave 2.25 pJ a read that
 way. Those capacitors are now gone from gen_levels.py, every macro bench
 simulates the extracted core alone, and power then gave 1.84 pJ a read and
-21.1 nA at tt. The earlier stops were not
-seen again. Which change since then removed them (the flat .ic names, the
-layout fixes of that session or the line loads) was not isolated.
+21.1 nA at tt.
+
+The whole CI run on fbe3f2f, with the extracted core alone, stopped again:
+'timestep too small' in 5 of the 16 checkerboard runs (fs 0.75 V at 507 ns,
+ff 0.75 V at 905 ns, ff 0.70 V at 806 ns, tt 1.32 V at 302 ns and fs 1.32 V
+at 2.00 us) and in the march at 1.803 us, the same point as before. The
+other 11 checkerboard runs gave 0 bit errors (ss, 0.75 V: 9.64 ns at the
+model's code 0). Every run that had the line figures counted twice went
+through, so the stops follow the small capacitance to ground of the
+extracted core's lines (much of their wire is coupling to the next line).
+
+Status: open. The macro benches simulate the schematic core with the
+extraction's line figures again.
 
 ## Layout rule faults in the first drawn core
 
