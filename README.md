@@ -59,9 +59,9 @@ the sign-off command.
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
-| model_wm_agreement | not measured | at most 25 mV | | the model is not built |
+| model_wm_agreement | 10.4 (ss), 11.6 (sf), 22.5 (tt) mV met; 36.0 (ff) and 41.9 (fs) mV missed | at most 25 mV | all five, 0.75 V | model against the schematic column, CI fbe3f2f; pending |
 | array_0v70 (stretch) | 0 bit errors | 0 | all five, 0.7 V | schematic, code 3 |
-| code0_fast (stretch) | code 3 | code 0 | ff and fs, 0.75 V | the model is not built |
+| code0_fast (stretch) | the model selected code 0 at every corner at 0.75 V | code 0 | ff and fs, 0.75 V | model, CI fbe3f2f (the ff and fs checkerboards stopped in the solver on the extracted core) |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
 
@@ -270,6 +270,12 @@ machine.
 | faults (stop_high at 15 points, bist_sim) | | about 5 | |
 | rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 5 | |
 | whole CI (`.ci/run`) | | 393 (user time) | 56 min wall |
+
+The whole CI run on fbe3f2f added the model bench (5 runs, 20.4 CPU-minutes,
+4.1 each), bist_low_supply (1 run, 4.8) and the model part of each
+checkerboard run (about 1.3 minutes of its 15 to 17). Its checkerboard and
+march runs stopped early on the extracted core, so its totals are not
+comparable with the table.
 
 The whole CI is about twice the budget of 200 CPU-minutes, so a machine with
 2 cores would need over 3 hours against CI's 2-hour limit. The checkerboard
