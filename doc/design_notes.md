@@ -292,3 +292,16 @@ schematic core with extracted wire loads), which the deck names. At 0.66 V
 the worst slack is 3.85 ns. At 0.65 V the capturing flop (sg13g2_dfrbpq_1)
 no longer takes a 0 even 20 ns late, so the self-test's own minimum supply
 at ss, -40 C is 0.66 V, below the tester's 0.70 V.
+
+## Checkerboard stops at the model's code 0
+
+In the whole CI run on fbe3f2f the model selected code 0 almost everywhere,
+and 5 of the 16 checkerboard runs stopped with 'timestep too small'. A rerun
+on the schematic core at fs, 0.75 V stopped the same way at 857 ns, with a
+singular matrix at the code switch of leg 0 and trouble on WA0, so the stops
+belong to code 0 and not to the extracted core. With WA low, the node between
+a leg's switch and its leg device floats, and PDP pulls it down once a write.
+
+Status: open. The checkerboard runs at code 3 (the run prints code_from_model
+= 0) until the leg is mended, for example with the switch on the VSS side of
+the leg device or a keeper on the middle node.
