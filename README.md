@@ -36,8 +36,8 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 The figures below come from the whole CI run on f53190b (`.ci/run` on a clean
 clone) unless a row names another run. That run simulated the schematic core
-with the extraction's line loads at code 3. The array rows now run at the
-assist code that the model selects, and the last whole CI run (on fbe3f2f,
+with the extraction's line loads at code 3. The checkerboard runs the model
+and then code 3 (see the pending list), and the last whole CI run (on fbe3f2f,
 with the extracted core in the macro benches) did not end green, as the
 pending list and the design notes say. Mismatch rows use the fixed seeds of
 the sign-off command.
@@ -70,7 +70,7 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
 | wm_repeatable | 7.6e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
-| array_code_from_model | 1 (code 0 at ff, 1.32 V) | at least 1 | the array rows run at the code that the model selects for the corner |
+| array_code_from_model | 0 | at least 1 | the model selects code 0, but the checkerboard runs at code 3 while a floating leg node stops ngspice at lower codes (pending) |
 | model_droop_code3 | 31.79 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
 | bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
 | droop_code3_low, droop_code3_high | 19.9 % (sf, 125 C, 1.32 V) to 37.3 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
