@@ -34,7 +34,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def render_deck(template, header, netlist, code):
+def render_deck(template, header, netlist, code, from_model):
     """The checkerboard deck with signoff's models and cells and the chosen code."""
     replacements = {
         ".include ../cells/rhovell_core.spice":
@@ -43,7 +43,7 @@ def render_deck(template, header, netlist, code):
         ".include trimmed_array_stimulus.inc":
             f".include {ROOT / 'benches' / 'trimmed_array_stimulus.inc'}",
         ".param code=3": f".param code={code}",
-        ".param code_from_model=0": ".param code_from_model=1",
+        ".param code_from_model=0": f".param code_from_model={1 if from_model else 0}",
     }
     text = template
     for old, new in replacements.items():
@@ -112,7 +112,7 @@ def main():
     # run the checkerboard at that code
     progress("checkerboard, 64 cycles")
     deck = render_deck(DECK.read_text(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                       choice.code)
+                       choice.code, choice.from_model)
     log = simulate(folder, deck)
     initial = initial_values(log, supply)
     errors, access_ns = checkerboard(folder)

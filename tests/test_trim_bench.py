@@ -19,17 +19,19 @@ spec.loader.exec_module(bench)
 
 def test_deck_takes_signoff_netlists_and_the_code():
     print("rendering the checkerboard deck at code 1")
-    text = bench.render_deck(bench.DECK.read_text(), "/run/header.spice", "/run/cells.spice", 1)
+    text = bench.render_deck(bench.DECK.read_text(), "/run/header.spice", "/run/cells.spice", 1, True)
     assert ".include /run/header.spice\n.include /run/cells.spice" in text
     assert ".param code=1\n" in text and ".param code_from_model=1\n" in text
     assert "../cells/" not in text and ".param code=3" not in text
+    fallback = bench.render_deck(bench.DECK.read_text(), "h", "n", 3, False)
+    assert ".param code_from_model=0\n" in fallback
 
 
 def test_deck_without_its_include_fails():
     print("rendering a deck that lost its core include")
     template = bench.DECK.read_text().replace(".include ../cells/rhovell_core.spice\n", "")
     with pytest.raises(MeasurementError):
-        bench.render_deck(template, "h", "n", 0)
+        bench.render_deck(template, "h", "n", 0, True)
 
 
 def initial_log(*values):
