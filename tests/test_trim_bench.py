@@ -73,7 +73,7 @@ def test_missing_signoff_environment_fails(monkeypatch):
         bench.environment()
 
 
-@pytest.mark.parametrize("answer, code, from_model", [(0, 3, False), (2, 3, False), (3, 3, True), (None, 3, False)])
+@pytest.mark.parametrize("answer, code, from_model", [(0, 0, True), (2, 2, True), (3, 3, True), (None, 3, False)])
 def test_code_choice(answer, code, from_model):
     print(f"taking the model's answer {answer}")
     choice = trim.decide(answer)
