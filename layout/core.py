@@ -34,6 +34,7 @@ TOP_VIA = 0.42               # TV1.a
 TOP_VIA_ENCLOSURE = 0.42     # TV1.d
 TOP_METAL_WIDTH = 1.64       # TM1.a
 NWELL_ENCLOSURE = 0.31       # NW.c
+METAL1_SPACE = 0.18          # M1.b
 PSD_ENCLOSURE = 0.18         # as the pMOS PCell draws it, so the rows' pSD merge (pSD.b)
 PSD_ENCLOSURE_Y = 0.225
 TAP_LENGTH = 0.55            # ntap1 nBuLay at least 1 um both ways, NBL.a
@@ -71,13 +72,16 @@ FOOT_SWITCH_Y = -2.25        # bottom of the code switch row
 FOOT_WA0_Y = -2.57
 FOOT_WA1_Y = -3.03
 FOOT_NWELL_TOP = -3.20
-FOOT_PMOS_TOP = -3.55
-FOOT_HDR_Y = -4.90
-FOOT_PRE_Y = -5.36
-FOOT_VDD_Y = -5.90
-FOOT_BOTTOM = -6.50
+FOOT_KEEPER_Y = -3.81        # bottom of the keeper row, NW.c inside the well
+FOOT_KEEPER_PDP_Y = -4.11    # second PDP line, under the keeper gates
+FOOT_PMOS_TOP = -4.65
+FOOT_HDR_Y = -6.00
+FOOT_PRE_Y = -6.46
+FOOT_VDD_Y = -7.00
+FOOT_BOTTOM = -7.60
 FOOT_LEG_X = (0.15, 1.80, 3.45)
 FOOT_TAP_X = 1.25
+FOOT_PDP_LINK_X = 5.15       # join of the two PDP lines, right of the last stack
 
 # column tracks on Metal3, x within a column
 RBL_X = 0.15
@@ -290,6 +294,7 @@ def draw_foot():
     cell = layout.create_cell("rhovell_foot")
     switch_cell = device("nmos", w="0.6u", l="0.13u", ng=1)
     leg_cell = device("nmos", w="0.15u", l="0.6u", ng=1)
+    keeper_cell = device("pmos", w="0.15u", l="0.13u", ng=1)
     header_cell = device("pmos", w="2u", l="0.13u", ng=2)
     precharge_cell = device("pmos", w="0.8u", l="0.13u", ng=1)
 
@@ -301,29 +306,50 @@ def draw_foot():
     cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(FOOT_TAP_X, FOOT_VDD_Y - TAP_LENGTH / 2)))
 
     # run the control lines
-    for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_HDR_Y, FOOT_PRE_Y):
+    for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_KEEPER_PDP_Y, FOOT_HDR_Y, FOOT_PRE_Y):
         wire(cell, "Metal2", 0, y, CELL_WIDTH, y, M2_LINE)
 
-    # draw the legs and their code switches, one stack each
-    # Each switch's drain sits under its leg's drain.
+    # draw the legs, their code switches and keepers, one stack each
+    # Each switch's and keeper's drain sits under its leg's drain.
     switch_drain = max(contact_columns(switch_cell))
+    keeper_drain = max(contact_columns(keeper_cell))
     switch_inputs = (FOOT_WA0_Y, FOOT_WA1_Y, FOOT_WA1_Y)
     sources = []
     for index, leg_x in enumerate(FOOT_LEG_X):
         leg = Placed(cell, leg_cell, leg_x, FOOT_LEG_Y)
         switch = Placed(cell, switch_cell, leg.columns[1] - switch_drain, FOOT_SWITCH_Y)
+        keeper = Placed(cell, keeper_cell, leg.columns[1] - keeper_drain, FOOT_KEEPER_Y)
         leg_y = (leg.bottom + leg.top) / 2
         switch_y = (switch.bottom + switch.top) / 2
+        keeper_y = (keeper.bottom + keeper.top) / 2
         wire(cell, "Metal1", leg.columns[0], leg_y, leg.columns[0], 0, CONT)
         wire(cell, "GatPoly", leg.gates[0], leg.poly_bottom + OVERLAP, leg.gates[0], FOOT_PDP_Y, GATE)
         poly_contact(cell, leg.gates[0], FOOT_PDP_Y, via=True)
-        wire(cell, "Metal1", leg.columns[1], leg_y, switch.columns[1], switch_y, CONT)
+        wire(cell, "Metal1", leg.columns[1], leg_y, keeper.columns[1], keeper_y, CONT)
+
+        # contact the switch gate left of its source, clear of the lines to the keeper
         gate_y = switch_inputs[index]
+        pad_x = switch.columns[0] - CONT / 2 - METAL1_SPACE - M1_CONT_PAD[0] / 2
         wire(cell, "GatPoly", switch.gates[0], switch.poly_bottom + OVERLAP, switch.gates[0], gate_y, GATE)
-        poly_contact(cell, switch.gates[0], gate_y, via=True)
+        wire(cell, "GatPoly", pad_x, gate_y, switch.gates[0] + GATE / 2, gate_y, POLY_PAD)
+        poly_contact(cell, pad_x, gate_y, via=True)
         centred(cell, "Metal1", switch.columns[0], switch_y, *M1_VIA_PAD)
         centred(cell, "Via1", switch.columns[0], switch_y, VIA)
         sources.append((switch.columns[0], switch_y))
+
+        # tie the keeper's source to the switch's, its gate to the lower PDP line
+        # The keeper's source column lies 0.06 um left of the switch's, so the
+        # line from the switch lands on its edge.
+        wire(cell, "Metal1", switch.columns[0], keeper_y, switch.columns[0], switch_y, CONT)
+        x = keeper.gates[0]
+        wire(cell, "GatPoly", x, FOOT_KEEPER_PDP_Y, x, keeper.poly_bottom + OVERLAP, GATE)
+        poly_contact(cell, x, FOOT_KEEPER_PDP_Y, via=True)
+
+    # join the two PDP lines right of the last stack
+    for y in (FOOT_PDP_Y, FOOT_KEEPER_PDP_Y):
+        centred(cell, "Metal1", FOOT_PDP_LINK_X, y, *M1_VIA_PAD)
+        centred(cell, "Via1", FOOT_PDP_LINK_X, y, VIA)
+    wire(cell, "Metal1", FOOT_PDP_LINK_X, FOOT_KEEPER_PDP_Y, FOOT_PDP_LINK_X, FOOT_PDP_Y, CONT)
 
     # join the switch sources to VDDC through a Metal2 strap
     left, right = sources[0][0], sources[-1][0]
