@@ -8,8 +8,11 @@ XP1 CKB CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XN2 CK CKB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XP2 CK CKB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 * 22 latch enables and about 60 um of wire on LE
-XN3 LEB CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP3 LEB CKB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+* LE follows CLK, so the input latches are transparent while CLK is low and
+* hold through the high phase, and the decode never starts a phase on the
+* previous cycle's CEN, WEN or address.
+XN3 LEB CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XP3 LEB CK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XN4 LE LEB VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 XP4 LE LEB VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2
 
