@@ -14,7 +14,7 @@ MACRO = "xdut"
 # storage nodes of one bitcell in the core, side "q" or "qb"
 # The extracted core names them xb{row}_{column}_{side}, flat, should the
 # macro benches take it in place of the schematic.
-CELL_NODE = "{macro}.xcore.xb{row}_{column}.{side}"
+CELL_NODE = "{macro}.xcore.xb{row}_{column}_{side}"
 
 # latches of the periphery, outside the core
 INPUT_LATCH_NODE = "{macro}.xl{pin}.{side}"
