@@ -178,6 +178,7 @@ class Corner:
     vddc_ones: dict = field(default_factory=dict)
     wwl: dict = field(default_factory=dict)
     hdr: dict = field(default_factory=dict)
+    drive: dict = field(default_factory=dict)
     supply_simulated: float = 0.0
 
 
@@ -234,6 +235,17 @@ def write_window(time, wwl, supply):
     return float(rises[0]), float(falls[0])
 
 
+def race_start(time, wwl, drive, supply):
+    """First instant at which either WWL or the WBL pull-down's gate has left ground."""
+    starts = []
+    for wave in (wwl, drive):
+        risen = np.flatnonzero(np.asarray(wave) > 0.05 * supply)
+        if not risen.size:
+            raise MeasurementError("WWL or the write driver's gate never rises")
+        starts.append(float(time[risen[0]]))
+    return min(starts)
+
+
 def stable_step(corner, supply):
     """Largest step of the midpoint rule that still damps the fastest node.
 
@@ -253,24 +265,29 @@ def stable_step(corner, supply):
     return 1.8 * shortest
 
 
-def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
+def write_race(corner, time, vddc, wwl, drive, supply, levels, shifts=None):
     """Q minus QB at the end of the run, per level; negative where the write landed.
 
-    The storage nodes and WBL follow the devices' own currents with VDDC(t)
-    and WWL(t) from the column transient:
+    The storage nodes and WBL follow the devices' own currents with VDDC(t),
+    WWL(t) and the WBL pull-down's gate GL(t) from the column transient:
     C_Q dQ/dt - C_M dQB/dt - C_WQ dWWL/dt = I_PU0(QB) - I_PG0(Q to WBL) - I_PD0(QB),
     C_QB dQB/dt - C_M dQ/dt - C_WQB dWWL/dt = I_PU1(Q) + I_PG1(WBLB at VDD) - I_PD1(Q),
-    C_WBL dWBL/dt = I_PG0 + 15 I_PG(off, from a stored 1) - I_NBL(WBL to the level),
-    from the start of WWL's rise until SETTLE after the transient ends, with
-    its last values held, so a write left near the metastable point has
+    C_WBL dWBL/dt = I_PG0 + 15 I_PG(off, from a stored 1) - I_NBL(GL, WBL to the level),
+    from the first rise of GL or WWL until SETTLE after the transient ends,
+    with its last values held, so a write left near the metastable point has
     resolved. levels has shape (cases, n); shifts maps each device of
     WRITE_DEVICES to an array of shape (cases, 1).
+
+    WBL starts at VDD, where the driver's pull-up has held it. With its
+    source at a level of a few hundred mV, NBL is left with little overdrive
+    and a raised threshold, so WBL is still well above the level when WWL
+    rises, most of all at the high levels of a deep droop.
     """
     levels = np.atleast_2d(np.asarray(levels, float))
     cases = levels.shape[0]
     shifts = {name: np.zeros((cases, 1)) for name in WRITE_DEVICES} | (shifts or {})
     _, fall = write_window(time, wwl, supply)
-    start = float(time[np.flatnonzero(wwl > 0.05 * supply)[0]])
+    start = race_start(time, wwl, drive, supply)
     stop = float(time[-1]) + SETTLE
 
     # time grid with midpoints, the step within the fastest node's time constant
@@ -278,6 +295,7 @@ def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
     instants = np.linspace(start, stop, 2 * steps + 1)
     vddc_t = np.interp(instants, time, vddc)
     wwl_t = np.interp(instants, time, wwl)
+    drive_t = np.interp(instants, time, drive)
     dt = (stop - start) / steps
 
     wwl_slope = np.gradient(wwl_t, instants)
@@ -291,17 +309,17 @@ def write_race(corner, time, vddc, wwl, supply, levels, shifts=None):
                  + nmos_current(corner.pass_gate, wwl_t[at], supply, qb, shifts["PG1"])
                  - nmos_current(corner.pull_down, q, qb, 0.0, shifts["PD1"]))
         wbl_in = (written + (ROWS - 1) * nmos_current(corner.pass_gate, 0.0, supply, wbl)
-                  - nmos_current(corner.driver, supply, wbl, levels))
+                  - nmos_current(corner.driver, drive_t[at], wbl, levels))
         q_in = q_in + corner.c_wq * wwl_slope[at]
         qb_in = qb_in + corner.c_wqb * wwl_slope[at]
         return ((corner.c_qb * q_in + corner.c_m * qb_in) / determinant,
                 (corner.c_q * qb_in + corner.c_m * q_in) / determinant,
                 wbl_in / corner.c_wbl)
 
-    # midpoint rule from the held state, Q high and WBL at the level
+    # midpoint rule from the held state, Q and WBL high
     q = np.full(levels.shape, vddc_t[0])
     qb = np.zeros(levels.shape)
-    wbl = levels.copy()
+    wbl = np.full(levels.shape, supply)
     for step in range(steps):
         dq, dqb, dwbl = slopes(q, qb, wbl, 2 * step)
         half = (q + 0.5 * dt * dq, qb + 0.5 * dt * dqb, wbl + 0.5 * dt * dwbl)
@@ -339,17 +357,18 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     """
     scale = supply / corner.supply_simulated
     time, vddc, wwl = corner.time[code], corner.vddc_ones[code] * scale, corner.wwl[code] * scale
+    drive = corner.drive[code] * scale
 
     # bracket of the nominal cell
     coarse = np.arange(-0.3, supply + 1e-9, 0.05)[None, :]
-    least = write_race(corner, time, vddc, wwl, supply, coarse)
+    least = write_race(corner, time, vddc, wwl, drive, supply, coarse)
     nominal = highest_crossing(coarse, least)[0]
     if math.isnan(nominal):
         return np.full(cases, -0.3)
 
     # every case near it
     fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, 0.002), (cases, 1))
-    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, supply, fine, shifts))
+    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
     if np.any(np.isnan(result)) or np.any(result >= fine[:, -1]):
         raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
     return result
@@ -713,7 +732,8 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
     ]
     lines += [f"Cwwl{row} wwl{row} 0 {(others * WWL_PER_COLUMN + WWL_WIRE) * 1e15:.2f}f" for row in range(16)]
     names = [f"{pattern[0]}{code}" for pattern, code in columns]
-    vectors = "v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names)
+    vectors = ("v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names) + " "
+               + " ".join(drive_vector(pattern) for pattern in patterns))
     lines += [
         "",
         ".option method=gear reltol=1e-4 klu",
@@ -808,6 +828,12 @@ def load_tables(workdir, temperature, capacitance_log):
     )
 
 
+def drive_vector(pattern):
+    """Gate of the bitline pull-down that the code 0 column of a pattern drives low."""
+    # A column of 1s has WBLB driven low, so its NOR output GR plays GL's part.
+    return f"v(xdriver_{pattern[0]}0.{'gl' if pattern == 'zeros' else 'gr'})"
+
+
 def read_columns(path, pattern):
     """time, HDR, WWL and {code: VDDC} of one pattern from a column transient."""
     names = {code: f"v(vddc_{pattern[0]}{code})" for code in CODES}
@@ -819,14 +845,19 @@ def read_columns(path, pattern):
 
 def load_assist(workdir, corner, supply):
     """Column transients of one temperature, every code."""
-    time, hdr, wwl, vddc = read_columns(workdir / f"model_assist_{temp_tag(corner.temperature)}.txt", "ones")
+    path = workdir / f"model_assist_{temp_tag(corner.temperature)}.txt"
+    time, hdr, wwl, vddc = read_columns(path, "ones")
+    data = read_wrdata(path, ["time", drive_vector("ones")])
+    drive = data[drive_vector("ones")][np.concatenate(([True], np.diff(data["time"]) > 0))]
     corner.supply_simulated = supply
     for code in CODES:
         corner.time[code] = time
         corner.hdr[code] = hdr
         corner.wwl[code] = wwl
         corner.vddc_ones[code] = vddc[code]
+        corner.drive[code] = drive
     write_window(time, wwl, supply)
+    race_start(time, wwl, drive, supply)
 
 
 def load_factors(path=SIGMA_FIT):

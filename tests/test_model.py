@@ -23,12 +23,13 @@ DRIVER = 100 * G
 WINDOW = 4e-9
 
 
-def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None):
+def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None, driver=DRIVER, drive_rise=0.5e-9):
     """A cell of drain-independent inverters and ohmic pass gates and driver.
 
     Pull-up current k_up (VDDC - gate), or a constant pull_up; pull-down
     k_down gate; pass gates conductance times the voltage across them, scaled
-    by WWL / VDD; the driver 100 times that conductance, always on.
+    by WWL / VDD; the driver of conductance driver, scaled by its gate / VDD,
+    which rises at drive_rise and stays high.
     """
     if pull_up is None:
         def up(gate, drain, source=0.0):
@@ -41,7 +42,7 @@ def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None):
         pull_up=up,
         pull_down=lambda gate, drain, source=0.0: k_down * np.maximum(gate, 0.0) + 0 * drain,
         pass_gate=lambda gate, drain, source=0.0: conductance * (drain - source) * gate / SUPPLY,
-        driver=lambda gate, drain, source=0.0: DRIVER * (drain - source) + 0 * gate,
+        driver=lambda gate, drain, source=0.0: driver * (drain - source) * gate / SUPPLY,
         read_drain=np.array([0.0, SUPPLY]),
         read_current=np.array([0.0, 20e-6]),
         c_q=c_q,
@@ -53,14 +54,17 @@ def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None):
         c_rbl=20e-15,
         supply_simulated=SUPPLY,
     )
-    time = np.array([0.0, 2e-9, 2.001e-9, 2e-9 + WINDOW, 2.001e-9 + WINDOW, 10e-9])
-    wwl = np.array([0.0, 0.0, SUPPLY, SUPPLY, 0.0, 0.0])
-    hdr = np.array([0.0, SUPPLY, SUPPLY, SUPPLY, 0.0, 0.0])
+    time = np.unique([0.0, drive_rise, drive_rise + 1e-12, 2e-9, 2.001e-9, 2e-9 + WINDOW, 2.001e-9 + WINDOW, 10e-9])
+    wwl = np.interp(time, [0.0, 2e-9, 2.001e-9, 2e-9 + WINDOW, 2.001e-9 + WINDOW, 10e-9],
+                    [0.0, 0.0, SUPPLY, SUPPLY, 0.0, 0.0])
+    hdr = np.where((time >= 2e-9) & (time <= 2e-9 + WINDOW), SUPPLY, 0.0)
+    drive = np.where(time > drive_rise, SUPPLY, 0.0)
     for code in model.CODES:
         corner.time[code] = time
         corner.wwl[code] = wwl
         corner.hdr[code] = hdr
         corner.vddc_ones[code] = np.full(time.size, SUPPLY)
+        corner.drive[code] = drive
     return corner
 
 
@@ -100,9 +104,12 @@ def test_word_line_coupling_lowers_the_margin():
     coupled.c_wqb = 0.2 * C_Q
     kick = 0.2 * SUPPLY
     found = model.write_margin(coupled, 3, SUPPLY)[0]
-    # The kick moves QB's end by 0.2 VDD, so the level must fall by that over 1 - exp(-G_series T / C).
+    # The rise lifts QB by the kick, which PG1 relaxes by exp(-G T / C) before the fall takes the
+    # whole kick back, so QB ends kick (1 - exp(-G T / C)) lower. The level must fall by that over
+    # 1 - exp(-G_series T / C).
     series = G * DRIVER / (G + DRIVER)
-    expected = model.write_margin(plain, 3, SUPPLY)[0] - kick / (1 - math.exp(-series * WINDOW / C_Q))
+    lost = kick * (1 - math.exp(-G * WINDOW / C_Q))
+    expected = model.write_margin(plain, 3, SUPPLY)[0] - lost / (1 - math.exp(-series * WINDOW / C_Q))
     assert found == pytest.approx(expected, abs=3e-3)
 
 
@@ -112,6 +119,68 @@ def test_write_margin_follows_the_storage_capacitance():
     double = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6, c_q=2 * C_Q), 3, SUPPLY)[0]
     assert double == pytest.approx(closed_form_margin(0.1e-6, c_q=2 * C_Q), abs=3e-3)
     assert single - double > 0.1
+
+
+def closed_form_descent(current, driver, c_wbl=10 * C_Q):
+    """Highest level at which Q ends below QB, with WBL falling from VDD as WWL rises.
+
+    Q and WBL form a linear pair, C_Q dQ/dt = I - G (Q - WBL) and
+    C_WBL dWBL/dt = G (Q - WBL) - G_driver (WBL - level), both from VDD.
+    Q's end is affine in the level, and QB relaxes as in the closed form above.
+    """
+    matrix = np.array([[-G / C_Q, G / C_Q], [G / c_wbl, -(G + driver) / c_wbl]])
+    values, vectors = np.linalg.eig(matrix)
+    propagator = (vectors @ np.diag(np.exp(values * WINDOW)) @ np.linalg.inv(vectors)).real
+
+    def q_end(level):
+        rest = -np.linalg.solve(matrix, [current / C_Q, driver * level / c_wbl])
+        return (rest + propagator @ (np.array([SUPPLY, SUPPLY]) - rest))[0]
+
+    qb_end = (SUPPLY + current / G) * (1 - math.exp(-G * WINDOW / C_Q))
+    low, high = q_end(0.0), q_end(1.0)
+    return (qb_end - low) / (high - low)
+
+
+@pytest.mark.parametrize("current, driver, c_wbl, gate_share", [
+    (0.0, 5 * G, 10 * C_Q, 1.0),
+    (0.1e-6, 5 * G, 10 * C_Q, 1.0),
+    (0.1e-6, 10 * G, 10 * C_Q, 1.0),
+    (0.1e-6, 5 * G, 20 * C_Q, 1.0),
+    (0.1e-6, 10 * G, 10 * C_Q, 0.5),
+])
+def test_bitline_descent_matches_the_closed_form(current, driver, c_wbl, gate_share):
+    # The fixture's driver conducts in proportion to its gate, so a gate at half the supply halves it.
+    corner = linear_corner(k_down=0.0, pull_up=current, driver=driver, drive_rise=2e-9)
+    corner.c_wbl = c_wbl
+    for code in model.CODES:
+        corner.drive[code] = gate_share * corner.drive[code]
+    found = model.write_margin(corner, 3, SUPPLY)[0]
+    expected = closed_form_descent(current, gate_share * driver, c_wbl)
+    print(f"write margin {found * 1e3:.2f} mV, closed form {expected * 1e3:.2f} mV")
+    assert found == pytest.approx(expected, abs=3e-3)
+
+
+def test_bitline_still_high_at_the_word_line_costs_margin():
+    # A driver gate that rises 1.5 ns ahead of WWL leaves WBL nearer its level than one that rises with it.
+    early = model.write_margin(linear_corner(k_down=0.0, pull_up=0.0, driver=5 * G), 3, SUPPLY)[0]
+    late = model.write_margin(linear_corner(k_down=0.0, pull_up=0.0, driver=5 * G, drive_rise=2e-9), 3, SUPPLY)[0]
+    assert late == pytest.approx(closed_form_descent(0.0, 5 * G), abs=3e-3)
+    assert early - late > 0.05
+
+
+@pytest.mark.parametrize("first, second", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_race_starts_at_the_earlier_rise_in_either_order(first, second):
+    time = np.linspace(0.0, 4e-9, 401)
+    word = np.where(time >= first, SUPPLY, 0.0)
+    gate = np.where(time >= second, SUPPLY, 0.0)
+    assert model.race_start(time, word, gate, SUPPLY) == pytest.approx(1e-9)
+    assert model.race_start(time, gate, word, SUPPLY) == pytest.approx(1e-9)
+
+
+def test_race_without_a_driver_gate_rise_fails():
+    time = np.linspace(0.0, 4e-9, 401)
+    with pytest.raises(MeasurementError):
+        model.race_start(time, np.where(time >= 1e-9, SUPPLY, 0.0), np.zeros(time.size), SUPPLY)
 
 
 def test_write_window_edges():
@@ -315,6 +384,49 @@ def test_missing_table_fails(tmp_path):
     write_tables(tmp_path, "t127", drop=3)
     with pytest.raises(FileNotFoundError):
         model.load_tables(tmp_path, 27.0, CAPACITANCES)
+
+
+def write_assist(folder, tag, columns=None, gate_text=None):
+    names = ["time", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES]
+    names += [model.drive_vector("ones")]
+    names = names if columns is None else columns
+    rows = [" ".join(names)]
+    for step in range(40):
+        instant = step * 0.5e-9
+        word = 0.75 if 6e-9 <= instant <= 10e-9 else 0.0
+        gate = 0.75 if instant >= 4e-9 else 0.0
+        fields = {"time": f"{instant:g}", "v(hdr)": "0.75", "v(wwl0)": f"{word:g}",
+                  model.drive_vector("ones"): gate_text or f"{gate:g}"}
+        rows.append(" ".join(fields.get(name, "0.7") for name in names))
+    (folder / f"model_assist_{tag}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_assist_deck_saves_each_patterns_driver_gate():
+    deck = model.assist_deck("h.spice", "n.spice", [27.0], patterns=("zeros", "ones"))
+    saved = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert "v(xdriver_z0.gl)" in saved.split() and "v(xdriver_o0.gr)" in saved.split()
+
+
+def test_column_transient_loads_the_driver_gate(tmp_path):
+    write_assist(tmp_path, "t127")
+    corner = model.Corner.__new__(model.Corner)
+    corner.temperature, corner.time, corner.hdr, corner.wwl, corner.vddc_ones, corner.drive = 27.0, {}, {}, {}, {}, {}
+    model.load_assist(tmp_path, corner, 0.75)
+    assert corner.drive[3][7] == 0.0 and corner.drive[3][8] == 0.75
+    assert model.race_start(corner.time[3], corner.wwl[3], corner.drive[3], 0.75) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("columns, gate_text", [
+    (["time", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES], None),
+    (None, "x"),
+    (None, "0"),
+])
+def test_column_transient_without_a_good_driver_gate_fails(tmp_path, columns, gate_text):
+    write_assist(tmp_path, "t127", columns, gate_text)
+    corner = model.Corner.__new__(model.Corner)
+    corner.temperature, corner.time, corner.hdr, corner.wwl, corner.vddc_ones, corner.drive = 27.0, {}, {}, {}, {}, {}
+    with pytest.raises(MeasurementError):
+        model.load_assist(tmp_path, corner, 0.75)
 
 
 def test_failing_deck_raises(tmp_path):
