@@ -274,11 +274,31 @@ once the cell has settled. The gap became 10.4 mV at ss and 22.5 mV at tt.
 The form was changed after the ss and tt comparisons had been seen, although
 no parameter was fitted to them.
 
-Status: open at the hot corners. At 125 C the model reads 381.7 mV at code 3
+The hot corners still read high: at 125 C the model gave 381.7 mV at code 3
 against 339.8 mV at fs (41.9 mV) and 388.1 against 352.2 mV at ff (36.0 mV),
-while sf gave 11.6 mV. The gap grows with the droop, and the transistors' margin
-flattens between codes 2 and 3 at ss (a cell left near its metastable point
-at the failing level), which the settled-state criterion does not follow.
+while sf gave 11.6 mV.
+
+Cause: the model started the write bitline at the trial level, but in the
+wm deck WBL starts at VDD on the driver's pull-up and falls only when the
+pull-down's gate rises, about 3.5 ns into the window. The pull-down's source
+sits at the trial level, so at levels of 0.3 V and more it has little gate
+drive and a higher threshold, and WBL comes down slowly. At fs, 125 C,
+code 3 and a failing level of 0.36 V the deck's WBL was still 0.57 V when
+WWL rose at 6.2 ns, while the model held it at 0.36 V. The higher the margin,
+the weaker the pull-down, which is why the transistors' margin flattens at
+deep droop.
+
+Fix: the model's own column transient also saves the pull-down's gate, and
+the race starts at the earlier of that gate's rise and WWL's rise, with WBL
+at VDD and the pull-down following its gate through the driver's current
+table. No constant was added or fitted. The comparisons seen before the
+change were the five corners above and the fs and ff runs with the leg
+keepers; ss, sf and tt with the keepers were first seen after it. With the
+leg keepers and this model the largest gaps at 0.75 V are 9.7 (ss), 8.5
+(tt), 10.2 (sf), 10.4 (fs) and 10.0 mV (ff) (`signoff sim
+signoff/rhovell.toml model --corner C --at vdd=0.75`, no mismatch). The
+coupling kick of about 40 mV on WBL as the pull-down's gate rises is left
+out, and moved the fs code-3 margin by about 2 mV when tried.
 
 ## Self-test at the tester's lowest supply
 
@@ -300,8 +320,50 @@ and 5 of the 16 checkerboard runs stopped with 'timestep too small'. A rerun
 on the schematic core at fs, 0.75 V stopped the same way at 857 ns, with a
 singular matrix at the code switch of leg 0 and trouble on WA0, so the stops
 belong to code 0 and not to the extracted core. With WA low, the node between
-a leg's switch and its leg device floats, and PDP pulls it down once a write.
+a leg's switch and its leg device floated between two off devices.
 
-Status: open. The checkerboard runs at code 3 (the run prints code_from_model
-= 0) until the leg is mended, for example with the switch on the VSS side of
-the leg device or a keeper on the middle node.
+Two fixes were tried on the schematic core at fs, 0.75 V, code 0 (`signoff
+sim signoff/rhovell.toml trimmed_array --corner fs --at vdd=0.75`):
+
+1. The switch moved to the VSS side of the leg device, with a minimum pMOS
+   from the middle node to VDDC gated by WA, so that the switch and the pMOS
+   drive the node as an inverter of WA. The checkerboard ran through (0 bit
+   errors, 3.434 ns), but the droop bench at code 3 gave 40.5 % at fs, -40 C,
+   0.75 V, against 37.3 % before, because the leg device no longer has the
+   switch as a cascode above it.
+2. The switch kept on VDDC, with a minimum pMOS keeper from the middle node to
+   VDDC gated by PDP. The node sits at VDDC while PDP is low and is pulled low
+   by the leg while PDP is high. The checkerboard ran through (0 bit errors,
+   3.434 ns), and the droop bench at code 3 gave 36.9 % (fs, -40 C, 0.75 V)
+   and 19.7 % (sf, 125 C, 1.32 V), close to the 37.3 and 19.9 % before. An
+   unused leg now takes about 1 fF of charge from VDDC at each write, when
+   its keeper recharges the node after PDP falls, so codes 0 to 2 droop 1.3
+   to 1.9 % of VDD more than before.
+
+Fix: the second, drawn in the column foot with the keepers' gates on a
+second PDP line (the foot grew from 6.50 to 7.60 um; DRC, LVS, core_column
+and the layout fault pass in `signoff run signoff/rhovell_core.toml`). The
+checkerboard runs at the model's code again.
+
+## Input latches open in the high phase
+
+A march run on the extracted core still stopped at 1.803 us after the leg
+fix. The waveforms of a copy of its deck that saved the control's nodes
+showed the cause of a wider fault: the latch enable LE was the inverse of
+CLK, so the input latches were transparent while CLK was high and held
+while it was low, the opposite of the timing plan. At each CLK rise the
+decode started the high phase on the previous cycle's CEN, WEN and address,
+and switched to the new ones about 0.5 ns later, when the latches had
+passed them. A write after a read raised the old row's RWL for about 0.5 ns
+and discharged the RBLs (RBL5 fell to 0.88 V at tt, 1.2 V), and a read after
+a write started the write phase, the headers and the droop pulse for as
+long. The schematic core showed the same glitch at the same point.
+
+Fix: the latch-enable buffer takes CK in place of CKB, so LE follows CLK and
+the latches are transparent while CLK is low and hold from CLK rise, as the
+datasheet says. The inputs settle through the low phase, and the decode sees
+the new cycle's values at CLK rise. On the extracted core the power bench
+then gave 1.55 pJ a read (1.84 pJ before) and 21.3 nA standby at tt, 1.2 V,
+and the checkerboard gave 0 bit errors at ss, 0.75 V (9.69 ns) and tt,
+1.2 V (0.98 ns) at the model's code 0 (`signoff sim signoff/rhovell.toml
+power --corner tt` and `trimmed_array`, no mismatch).
