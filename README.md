@@ -187,7 +187,7 @@ must read it before you release TEST.
 `layout/core.py` draws rhovell_core in KLayout Python from the kit's SG13_dev
 PCells under the ordinary logic rules: the 16 x 16 bitcells, one column foot
 per column (the 2 um header, the unit and double assist legs with their code
-switches, and the RBL precharge), and the 16 VDDC MIM capacitors of 8 x 8 um,
+switches and keepers, and the RBL precharge), and the 16 VDDC MIM capacitors of 8 x 8 um,
 which sit over the array between Metal5 and TopMetal1. The bitcell is drawn
 once, with its two inverters as mirror images, and rows are mirrored in y to
 share the VDD and VSS rails on Metal1. WWL and RWL run across on Metal2, and
@@ -196,8 +196,8 @@ WBL, WBLB, RBL and VDDC run down on Metal3.
 | item | size |
 |---|---|
 | bitcell | 5.40 x 2.60 um |
-| column foot | 5.40 x 6.50 um |
-| core, with its supply stripes | 90.27 x 48.37 um (4,366 um2) |
+| column foot | 5.40 x 7.60 um |
+| core, with its supply stripes | 90.27 x 49.47 um (4,466 um2) |
 
 ![The drawn core](doc/rhovell_core_layout.png)
 
