@@ -360,11 +360,16 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     drive = corner.drive[code] * scale
 
     # bracket of the nominal cell
-    coarse = np.arange(-0.3, supply + 1e-9, 0.05)[None, :]
+    coarse = np.append(np.arange(-0.3, supply - 1e-9, 0.05), supply)[None, :]
     least = write_race(corner, time, vddc, wwl, drive, supply, coarse)
     nominal = highest_crossing(coarse, least)[0]
     if math.isnan(nominal):
         return np.full(cases, -0.3)
+
+    # A cell that writes with its bitline still at VDD, from the high side
+    # alone at deep droop, has no margin to find below the supply.
+    if nominal >= supply:
+        return np.full(cases, supply)
 
     # every case near it
     fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, 0.002), (cases, 1))

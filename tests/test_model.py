@@ -113,6 +113,14 @@ def test_word_line_coupling_lowers_the_margin():
     assert found == pytest.approx(expected, abs=3e-3)
 
 
+def test_write_margin_stops_at_the_supply(monkeypatch):
+    print("a race that writes at every level, the bitline at VDD too")
+    monkeypatch.setattr(model, "write_race",
+                        lambda corner, time, vddc, wwl, drive, supply, levels, shifts=None: -np.ones(levels.shape))
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, cases=3)
+    assert np.array_equal(found, np.full(3, SUPPLY))
+
+
 def test_write_margin_follows_the_storage_capacitance():
     # Twice the capacitance halves the nodes' reach in the window, so the margin drops by over 100 mV.
     single = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY)[0]

@@ -367,3 +367,16 @@ then gave 1.55 pJ a read (1.84 pJ before) and 21.3 nA standby at tt, 1.2 V,
 and the checkerboard gave 0 bit errors at ss, 0.75 V (9.69 ns) and tt,
 1.2 V (0.98 ns) at the model's code 0 (`signoff sim signoff/rhovell.toml
 power --corner tt` and `trimmed_array`, no mismatch).
+
+## Model shmoo stopped at fs, 1.0 V
+
+The model's shmoo at fs (`python3 -m rhovell.model --shmoo` in a copy of
+the model bench at 0.75 V) stopped with 'write margin outside its bracket
+around 1.000 V at code 3'. At that supply and droop the model's cell
+writes even with its low-going bitline at VDD, because the other pass gate
+lifts QB above the trip of the drooped inverter. The nominal crossing sat
+on the top of the scan, and the fine scan above it found no failing level.
+
+Fix: the scan ends exactly at the supply, and a cell that writes there
+gets a margin equal to the supply. The shmoo then gave 0.57, 0.56, 0.56
+and 0.56 V for codes 0 to 3 at fs.
