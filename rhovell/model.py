@@ -42,8 +42,8 @@ SUPPLY_LOW = 0.3
 WBL_WIRE = 10e-15
 RBL_WIRE = 13e-15
 
-# The column transient ends after the headers are back on.
-ASSIST_STOP = 20e-9
+# The column transient runs to CLK fall, before which the write window must end.
+ASSIST_STOP = 27e-9
 
 # Currents are interpolated along the gate as asinh(I / 1 pA), which is near
 # logarithmic in subthreshold, so a 25 mV gate step stays accurate through the

@@ -380,3 +380,30 @@ on the top of the scan, and the fine scan above it found no failing level.
 Fix: the scan ends exactly at the supply, and a cell that writes there
 gets a margin equal to the supply. The shmoo then gave 0.57, 0.56, 0.56
 and 0.56 V for codes 0 to 3 at fs.
+
+## Solver stops at single points on the extracted core
+
+The whole CI run on a25f169 (extracted core, latch-enable fix, model's
+codes) gave 0 bit errors in 12 of the 16 checkerboard runs, but ngspice
+stopped with 'timestep too small' at tt, 1.32 V (652 ns, on the bench's
+clock buffer), tt, 0.70 V (828 ns) and ff, 0.70 V (456 ns), and the model
+part at ss, 0.70 V gave 'WWL never falls after its rise'. The march ran
+through on the extracted core (DONE at 8.225 us, FAIL 0).
+
+A copy of the tt, 1.32 V deck run to 0.9 us stopped at the same 652.294 ns
+with ITL4 raised to 100 and with Gear order 2, so the step is not limited by
+the Newton loop or the integration order. Its log holds a singular-matrix
+warning at the noise node of a header's PSP103 instance, a node whose only
+conductance is the model's own. With a 1 Tohm shunt on every node
+(`rshunt=1e12`, 1.3 pA at 1.32 V) the copy ran through. The bench then gave
+0 bit errors at tt, 1.32 V, and the same figures as the CI run at ss,
+0.75 V (9.691 ns) and ff, 1.32 V (0.706 ns), so the shunt is taken in the
+checkerboard deck. tt, 0.70 V ran through too (5.992 ns), but ff, 0.70 V
+still stops at 456 ns, now on the buffer of WA0, so the stretch row
+array_0v70 is not measured there.
+
+The model's column transient ended at 20 ns, 2 ns before the headers came
+back on at ss, -40 C, 0.70 V. It now runs to CLK fall (27 ns in its deck),
+and the checkerboard at ss, 0.70 V then ran at the model's code 0 with
+0 bit errors and 15.95 ns (`signoff sim signoff/rhovell.toml trimmed_array`,
+no mismatch, for every figure of this section).
