@@ -396,7 +396,7 @@ the Newton loop or the integration order. Its log holds a singular-matrix
 warning at the noise node of a header's PSP103 instance, a node whose only
 conductance is the model's own. With a 1 Tohm shunt on every node
 (`rshunt=1e12`, 1.3 pA at 1.32 V) the copy ran through. The bench then gave
-0 bit errors at tt, 1.32 V, and the same figures as the CI run at ss,
+0 bit errors at tt, 1.32 V (0.818 ns), and the same figures as the CI run at ss,
 0.75 V (9.691 ns) and ff, 1.32 V (0.706 ns), so the shunt is taken in the
 checkerboard deck. tt, 0.70 V ran through too (5.992 ns), but ff, 0.70 V
 still stops at 456 ns, now on the buffer of WA0, so the stretch row
