@@ -20,17 +20,18 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI a44a389**. The whole sign-off run (``signoff run`` of the macro
-  configuration) on commit a44a389. Its rerun on commit f53190b gave the same
-  figures. Every block is simulated as its transistor schematic. The drawn
-  core's extracted wire capacitance is added at the core's lines in the macro
-  benches (checkerboard, power, self-test), and as lumped loads in the column
-  benches (write margin, half-select, droop). No figure here comes from the
-  extracted core itself or from the model yet.
+* **CI 6be2924**. The whole sign-off run (``signoff run`` of the macro
+  configuration) on commit 6be2924. The macro benches (checkerboard, self-test,
+  power) simulate the extracted drawn core with the periphery as transistor
+  schematics, and each checkerboard run takes the assist code that the model
+  selects at its corner and supply. The column benches (write margin,
+  half-select, droop) simulate one schematic column with the extracted line
+  loads, at code 3. The model bench compares the model with that column.
+* **Model shmoo**. The model alone (``python3 -m rhovell.model --shmoo``),
+  run once at 0.75 V at each corner on commit 3311dd4. It characterises the
+  corner from its own block simulations of the schematic column.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
-
-Unless a table says otherwise, figures are at assist code 3.
 
 Pins
 ----
@@ -104,10 +105,18 @@ drooped columns during the write and must hold.
 If the clock stops high after a write, the write has already ended and the
 headers stay on.
 
+**Self-test**. TEST high runs March C- (160 operations) on the macro's own
+VDD. Its registers run on CLK fall, so the macro's inputs are stable around
+CLK rise. In CI 6be2924 it completed with no fail on the extracted core at
+tt, 1.2 V (DONE at 8.225 us). Its critical paths, simulated with the kit's
+cells and their routed loads, keep 5.64 ns of slack at ss, -40 C, 0.70 V,
+the tester's lowest supply, and its own minimum supply there is 0.66 V
+(design notes).
+
 Timing
 ------
 
-.. list-table:: Timing at 20 MHz (CI a44a389, schematic)
+.. list-table:: Timing at 20 MHz (CI 6be2924, extracted core for access and Q hold, schematic column for the write window)
    :header-rows: 1
    :widths: 34 22 44
 
@@ -124,7 +133,7 @@ Timing
      - not characterised
      -
    * - Read access, CLK rise to Q
-     - 9.76 ns worst
+     - 9.69 ns worst
      - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
        the checkerboard. Limit 20 ns.
    * - Read access at 0.70 V
@@ -134,12 +143,12 @@ Timing
      - 0.36 ns least
      - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
    * - Write window, CLK rise to VDDC restored
-     - 14.95 ns worst
-     - 0.75 V, ss, -40 C, 10.05 ns before CLK fall. The project requires
+     - 14.94 ns worst
+     - 0.75 V, ss, -40 C, 10.06 ns before CLK fall. The project requires
        at least 5 ns before CLK fall.
    * - Write window at 0.70 V
-     - 21.71 ns worst
-     - ss, -40 C, only 3.27 ns before CLK fall.
+     - 21.61 ns worst
+     - ss, -40 C, only 3.39 ns before CLK fall.
 
 Electrical characteristics
 --------------------------
@@ -278,7 +287,7 @@ real assist, control, word-line driver and write driver. The hold static
 noise margin is the side of the largest square in the smaller lobe of the
 butterfly, at VDDC = VDD.
 
-.. list-table:: Margins (CI a44a389, schematic, 64 fixed-seed mismatch samples each)
+.. list-table:: Margins (CI 6be2924, schematic, 64 fixed-seed mismatch samples each)
    :header-rows: 1
    :widths: 30 22 12 12 12 12
 
@@ -290,9 +299,9 @@ butterfly, at VDDC = VDD.
      - Limit
    * - Write margin
      - ss, -40 C, 0.75 V, code 3
-     - 153.5 mV
-     - 13.6 mV
-     - 99.2 mV
+     - 156.9 mV
+     - 13.0 mV
+     - 105.0 mV
      - 50 mV
    * - Hold SNM, tt
      - 125 C, 0.75 V
@@ -337,7 +346,7 @@ Half-selected cells
 ~~~~~~~~~~~~~~~~~~~
 
 The cells of the 15 unselected words sit on the drooped VDDC during every
-write. In CI a44a389 (schematic column with extracted wire loads, code 3,
+write. In CI 6be2924 (schematic column with extracted wire loads, code 3,
 0.75 V) no such cell flipped:
 
 * at all five corners at -40 C, 27 C and 125 C, without mismatch,
@@ -352,7 +361,7 @@ The value that does not discharge the read bitline was read correctly under
 Write window slack
 ~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI a44a389, schematic column, code 3)
+.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI 6be2924, schematic column, code 3)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -360,25 +369,25 @@ Write window slack
      - 0.75 V
      - 0.70 V
    * - tt
-     - 15.65 (-40 C)
+     - 15.60 (-40 C)
      - 12.59 (-40 C)
    * - ss
-     - 10.05 (-40 C)
-     - 3.27 (-40 C)
+     - 10.06 (-40 C)
+     - 3.39 (-40 C)
    * - sf
-     - 15.10 (-40 C)
+     - 15.15 (-40 C)
      - 11.74 (-40 C)
    * - fs
-     - 15.75 (-40 C)
-     - 12.72 (-40 C)
+     - 15.72 (-40 C)
+     - 12.79 (-40 C)
    * - ff
      - 18.59 (125 C)
-     - 17.10 (-40 C)
+     - 17.13 (-40 C)
 
 Power
 ~~~~~
 
-.. list-table:: Power at tt, 1.2 V, 27 C (CI a44a389, schematic macro with extracted wire loads)
+.. list-table:: Power at tt, 1.2 V, 27 C (CI 6be2924, extracted core, code 0)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -387,11 +396,11 @@ Power
      - Limit
      - Condition
    * - Energy drawn from VDD per read
-     - 1.85 pJ
+     - 1.55 pJ
      - 2 pJ
      - reads of the all-discharge word
    * - Standby current
-     - 21.4 nA
+     - 21.3 nA
      - 200 nA
      - clock stopped, from a transient
 
@@ -404,7 +413,7 @@ window, in % of VDD. It is measured on two columns that hold solid 0 and solid
 1, and the range below covers both columns, all five corners and -40, 27 and
 125 C.
 
-.. list-table:: VDDC droop in % of VDD (CI a44a389, schematic column with extracted wire loads, droop bench)
+.. list-table:: VDDC droop in % of VDD (CI 6be2924, schematic column with extracted wire loads, droop bench)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -412,22 +421,23 @@ window, in % of VDD. It is measured on two columns that hold solid 0 and solid
      - 0.75 V
      - 1.32 V
    * - 0
-     - -0.8 to -0.4
-     - -0.8 to -0.5
+     - 1.2 to 2.6
+     - 1.2 to 2.5
    * - 1
-     - 7.3 to 12.1
-     - 6.2 to 8.6
+     - 8.7 to 13.4
+     - 7.7 to 10.0
    * - 2
-     - 15.2 to 24.7
-     - 13.1 to 17.9
+     - 15.7 to 25.2
+     - 13.7 to 18.5
    * - 3
-     - 22.9 to 37.3
-     - 19.9 to 27.2
+     - 22.8 to 36.9
+     - 19.7 to 27.0
 
-At code 0 VDDC rises slightly above VDD when the header turns off. The droop
-is deepest at fs, -40 C and shallowest at sf, 125 C. At code 3 it is outside
-the design band of 24 % to 36 % at both ends (37.3 % at fs, -40 C, 0.75 V and
-19.9 % at sf, 125 C, 1.32 V). This is an open item of the design.
+At code 0 VDDC still falls by 1 to 3 %, because each unused leg's keeper
+recharges its small middle node from VDDC after the pulse. The droop is
+deepest at fs, -40 C and shallowest at sf, 125 C. At code 3 it is outside
+the design band of 24 % to 36 % at both ends (36.9 % at fs, -40 C, 0.75 V and
+19.7 % at sf, 125 C, 1.32 V). This is an open item of the design.
 
 .. image:: rhovell_droop.png
    :alt: VDDC during a write at each code, ss, -40 C, 0.75 V
@@ -437,10 +447,53 @@ Choosing a code
 
 A deeper droop makes writes easier and weakens the hold of the half-selected
 cells, so the code to program is the smallest one that writes reliably. The
-tester finds it for each die (see the Tester procedure document). The model of
-the macro predicts the minimum supply of each code at each corner. Its figures
-will be added here as a shmoo plot once it is part of the sign-off. Every
-figure in this datasheet was taken at code 3, the deepest droop.
+tester finds it for each die (see the Tester procedure document). The model
+predicts it: the smallest code whose write margin at mean minus 4 sigma is at
+least 50 mV from -40 C to 125 C, with the hold margin at the drooped VDDC
+still positive at mean minus 4 sigma. At 0.75 V it selects code 0 at every
+corner, and the checkerboard runs of CI 6be2924 ran at that code.
+
+.. list-table:: Minimum supply in V for each code, -40 C to 125 C (Model shmoo, 10 mV steps)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - tt
+     - 0.62
+     - 0.60
+     - 0.59
+     - 0.59
+   * - ss
+     - 0.69
+     - 0.67
+     - 0.67
+     - 0.67
+   * - sf
+     - 0.70
+     - 0.65
+     - 0.63
+     - 0.63
+   * - fs
+     - 0.57
+     - 0.56
+     - 0.56
+     - 0.56
+   * - ff
+     - 0.55
+     - 0.54
+     - 0.54
+     - 0.54
+
+.. image:: rhovell_shmoo.png
+   :alt: Minimum supply per assist code at each corner, from the model
+
+The model's write margin agrees with the transistors' within 8.6 mV (tt) to
+10.4 mV (fs) at 0.75 V over codes 0 to 3 (CI 6be2924, model bench against the
+schematic column, limit 25 mV).
 
 Layout
 ------

@@ -122,9 +122,10 @@ run that covers the case. A case that is not closed is on the pending list
      - scripts/gen_stimulus.py sets every cell's Q and QB and every latch of
        the macro benches with .ic, and each run prints a few of those nodes
        at time zero so the log shows that the values took effect.
-     - Rows array_0v75 and read_access, on the schematic core with the
-       extraction's wire loads (the extracted core stops the solver, see the
-       design notes).
+     - Rows array_0v75 and read_access on the extracted core, whole CI run on
+       6be2924. The checkerboard deck also shunts every node with 1 Tohm,
+       because single points stopped the solver at a PSP103 noise node
+       (design notes).
    * - R6
      - serious
      - Code 3 droops VDDC by 25 to 38 % at 0.75 V, outside the 24 to 36 %
@@ -132,9 +133,9 @@ run that covers the case. A case that is not closed is on the pending list
      - The droop bench prints the droop at each code for both solid column
        patterns. Project rows droop_code3_low and droop_code3_high hold code
        3 in the band, and half_select_cold_mismatch runs 32 samples at ss and
-       fs, -40 C. The band is not met (19.9 to 37.3 % in the last whole CI
-       run) after five recorded detector changes, and both droop rows are
-       pending.
+       fs, -40 C. The band is not met (19.71 to 36.9 % in the whole CI run
+       on 6be2924) after five recorded detector changes, and both droop rows
+       are pending.
      - Rows droop_code3_low, droop_code3_high (pending) and
        half_select_cold_mismatch.
    * - R7
@@ -160,13 +161,11 @@ run that covers the case. A case that is not closed is on the pending list
      - moderate
      - Read energy is 1.62 pJ of 2 pJ on the schematic, and extracted RBL,
        RWL and strap capacitance can add 10 to 20 %.
-     - The extracted core gave 1.84 pJ. A breakdown by supply branch puts
-       0.58 pJ in the RBL precharge and 0.36 pJ in the Q drivers, which
-       recharge Q in every read because the output latch opens on the
-       precharged sense output. A replica-timed output latch removed that
-       (1.60 pJ) but gave a worst access of 15.25 ns at ss, 0.75 V
-       against 9.76 ns, and its ff, 1.32 V checkerboard stopped in the
-       solver, so it is not taken. Open.
+     - The extracted core first gave 1.84 pJ. Part of it was a glitch at
+       every CLK rise: the input latches were transparent in the high phase,
+       so the decode began each phase on the previous cycle's inputs. With
+       the latches transparent while CLK is low, as planned, the extracted
+       core gives 1.546 pJ (design notes).
      - read_energy (power bench), and the design notes' breakdown.
    * - R10
      - moderate
@@ -184,9 +183,9 @@ run that covers the case. A case that is not closed is on the pending list
        the assist transient. A one-node race still read 58.4 mV high at ss,
        so Q, QB and WBL are integrated together with the Miller and word-line
        coupling (design notes).
-     - model_wm_agreement: met at ss (10.4 mV), sf (11.6 mV) and tt
-       (22.5 mV) in the model bench runs of this change, missed at fs
-       (41.9 mV) and ff (36.0 mV), pending.
+     - model_wm_agreement: 8.6 (tt) to 10.4 mV (fs) at all five corners in
+       the whole CI run on 6be2924, once the race starts the bitline at VDD
+       as the driver does (design notes).
    * - R12
      - moderate
      - A sigma factor fitted once goes stale when a cell is resized.
@@ -210,11 +209,11 @@ Planted circuit fault of the model
 
 The planted fault assist_legs_long draws the three assist leg devices at
 L = 1.20 um instead of the 0.60 um of their copy in the droop timer. In the
-model bench at ss, -40 C, 0.75 V (`signoff sim signoff/rhovell.toml model
---corner ss` on a patched copy, no mismatch) the model's droop at code 3 moved
-from 31.79 % to 22.14 % of VDD (all-1 column), its code 1 droop from 10.21 %
-to 7.01 %, and its write margin at code 1 from 149.9 mV to 144.9 mV. The
-project row model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Three
+faults check of the whole CI run on a25f169 (the model bench at ss, 0.75 V on
+a patched copy, no mismatch) the model's droop at code 3 moved from 31.46 %
+to 22.45 % of VDD (all-1 column), its code 1 droop from 11.44 % to 8.40 %,
+and its write margin at code 1 from 152.2 mV to 148.1 mV. The project row
+model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Three
 other slips were tried first and were not caught by any row of the model
 bench: both pull-ups at 0.30 um (the model's margin at code 0 fell from 116.0
 to 92.1 mV, and every code still met the rule), both pass gates at

@@ -46,6 +46,14 @@ def figure_value(path, name):
     return value
 
 
+def bench_stop(path):
+    """The error line of a checkerboard run that stopped, or None if it ran."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no such log")
+    match = re.search(r"^trimmed_array: ERROR (.+)$", path.read_text(), re.MULTILINE)
+    return match.group(1).strip() if match else None
+
+
 def load_matplotlib():
     global plt
     if plt is None:
@@ -112,6 +120,10 @@ def access_points(spec):
                 if not match:
                     continue
                 vdd = float(match.group(1))
+            stop = bench_stop(folder / "command.log")
+            if stop:
+                print(f"plots: {name}: not plotted, the bench stopped ({stop})")
+                continue
             access = figure_value(folder / "command.log", "t_access_ns")
             waves = read_wrdata(folder / "trimmed_array_waves.txt", names)
             hold = 1e9 * q_hold(waves["time"], waves["v(clk)"], [waves[name] for name in names[2:]])
@@ -138,7 +150,7 @@ def plot_access(spec, path, label):
     axes.set_title("Read access (solid) and Q hold after the next CLK rise (dotted)", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
-    caption(axes, f"{label}. Schematic core with extracted wire loads, code 3.")
+    caption(axes, f"{label}. Extracted core, the model's code.")
     save(figure, path)
 
 

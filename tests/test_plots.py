@@ -84,3 +84,13 @@ def test_missing_log_figure_fails(tmp_path):
         log.write_text(f"wm_mv = {garbled}\n")
         with pytest.raises(plots.PlotError):
             plots.figure_value(log, "wm_mv")
+
+
+def test_stopped_run_is_named(tmp_path):
+    log = tmp_path / "command.log"
+    with pytest.raises(plots.PlotError):
+        plots.bench_stop(log)
+    log.write_text("trimmed_array: checkerboard, 64 cycles\ntrimmed_array: ERROR ngspice failed (exit 0)\n")
+    assert plots.bench_stop(log) == "ngspice failed (exit 0)"
+    log.write_text("code = 0\nbit_errors = 0\nt_access_ns = 0.982\n")
+    assert plots.bench_stop(log) is None

@@ -34,34 +34,36 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on f53190b (`.ci/run` on a clean
-clone) unless a row names another run. That run simulated the schematic core
-with the extraction's line loads at code 3. The checkerboard runs the model
-and then code 3 (see the pending list), and the last whole CI run (on fbe3f2f,
-with the extracted core in the macro benches) did not end green, as the
-pending list and the design notes say. Mismatch rows use the fixed seeds of
-the sign-off command.
+The figures below come from the whole CI run on 6be2924 (`.ci/run` on a clean
+clone) unless a row names another run. The macro benches (trimmed_array,
+march, power) simulate the extracted core, as each run's cells file says
+("rhovell_core, extracted by Magic"), with the periphery as transistor
+schematics. The column benches (wm, half_select, droop, stop_high) and the
+model bench simulate one schematic column with the extraction's line loads.
+Each checkerboard run takes the assist code that the model selects at its
+corner and supply, and the model selected code 0 at every point. Mismatch
+rows use the fixed seeds of the sign-off command.
 
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
-| march_done, march_fail | DONE 1 (at 8.23 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | schematic macro, self-test in d_cosim |
-| array_typical | 0 bit errors | 0 | tt, 1.2 V, 27 C | schematic |
-| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | schematic, code 3 |
-| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | schematic, code 3 |
-| read_access | 9.76 ns worst (ss), 2.36 ns best (ff) | at most 20 ns | all five, 0.75 V | schematic |
-| wm_mean, wm_sigma | 153.5 mV, 13.6 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
-| goal wm_4sigma_mv | 99.2 mV | at least 50 mV | as above | schematic |
+| march_done, march_fail | DONE 1 (at 8.225 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | extracted core, self-test in d_cosim |
+| array_typical | 0 bit errors (0.982 ns) | 0 | tt, 1.2 V, 27 C | extracted core, model's code 0 |
+| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code 0 |
+| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | extracted core, model's code 0 |
+| read_access | 9.691 ns worst (ss), 2.291 ns best (ff) | at most 20 ns | all five, 0.75 V | extracted core |
+| wm_mean, wm_sigma | 156.9 mV, 13.0 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
+| goal wm_4sigma_mv | 105.0 mV | at least 50 mV | as above | schematic |
 | hsnm goals, mean minus 4 sigma | 250.7 mV (ff) to 288.1 mV (ss) | at least 80 mV | all five, 0.75 V, 125 C, 64 samples | schematic, one cell |
 | half_select | 0 flips | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, one column |
 | half_select_mismatch | 0 flips | 0 | fs and ff, 125 C, 32 samples | schematic |
-| read_energy | 1.85 pJ | at most 2 pJ | tt, 1.2 V, 27 C | schematic macro with extracted wire loads |
-| standby_current | 21.4 nA | at most 200 nA | tt, 1.2 V, 27 C | schematic macro, from a transient |
+| read_energy | 1.546 pJ | at most 2 pJ | tt, 1.2 V, 27 C | extracted core |
+| standby_current | 21.26 nA | at most 200 nA | tt, 1.2 V, 27 C | extracted core, from a transient |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
-| model_wm_agreement | 10.4 (ss), 11.6 (sf), 22.5 (tt) mV met; 36.0 (ff) and 41.9 (fs) mV missed | at most 25 mV | all five, 0.75 V | model against the schematic column, CI fbe3f2f; pending |
-| array_0v70 (stretch) | 0 bit errors | 0 | all five, 0.7 V | schematic, code 3 |
-| code0_fast (stretch) | the model selected code 0 at every corner at 0.75 V | code 0 | ff and fs, 0.75 V | model, CI fbe3f2f (the ff and fs checkerboards stopped in the solver on the extracted core) |
+| model_wm_agreement | 8.6 (tt) to 10.4 mV (fs) | at most 25 mV | all five, 0.75 V | model against the schematic column |
+| array_0v70 (stretch) | 0 bit errors at ss (15.95 ns), sf, fs and tt; ff stops in the solver at 456 ns | 0 | all five, 0.7 V | extracted core, model's code 0 |
+| code0_fast (stretch) | the model selected code 0 | code 0 | ff and fs, 0.75 V | model |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
 
@@ -69,23 +71,23 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 |---|---|---|---|
 | rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
-| wm_repeatable | 7.6e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
-| array_code_from_model | 0 | at least 1 | the model selects code 0, but the checkerboard runs at code 3 while a floating leg node stops ngspice at lower codes (pending) |
-| model_droop_code3 | 31.79 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
+| wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
+| array_code_from_model | 1 | at least 1 | the checkerboard runs at the code that the model selects (code 0 at every corner) |
+| model_droop_code3 | 31.46 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
 | bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
-| droop_code3_low, droop_code3_high | 19.9 % (sf, 125 C, 1.32 V) to 37.3 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
-| write_window_slack | 10.05 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
-| write_window_slack_0v70 (stretch) | 3.27 ns worst (ss, -40 C) | at least 5 ns | the same at 0.70 V |
+| droop_code3_low, droop_code3_high | 19.71 % (sf, 125 C, 1.32 V) to 36.9 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
+| write_window_slack | 10.06 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
+| write_window_slack_0v70 (stretch) | 3.39 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
 | half_select_cold_mismatch | 0 flips | 0 | 32 samples at ss and fs, -40 C, where the droop is deepest |
 
 `signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run: zero DRC
 errors, an LVS match, and core_column_errors = 0 at tt, ss and ff on the
 extracted core. The planted faults are caught: bist_capture_at_rise
-(bist_bench), ctrl_timer_keeper_missing (stop_high_headers) and
-core_header_narrow (LVS). The column benches were also run once outside CI at
+(bist_bench), ctrl_timer_keeper_missing (stop_high_headers),
+assist_legs_long (model_droop_code3) and core_header_narrow (LVS). The column benches were also run once outside CI at
 the crossings of the ranges (`make crossings`, doc/crossings.md), before they took the extracted
-core's wire loads: 34 of 36 figures met, and the two misses are the droop
-band.
+core's wire loads and before the assist legs gained their keepers: 34 of 36
+figures met, and the two misses are the droop band.
 
 The self-test's stock flow counts routing and KLayout DRC markers, but it
 leaves out the kit's chip-level density and coverage rules, which judge a
@@ -122,9 +124,9 @@ bench's own figures and a verdict, for example:
 
 ```
 bit_errors  = 0
-t_access_ns = 1.026
-code        = 3
-PASS: the macro wrote and read every bit, worst access 1.026 ns of 20 ns
+t_access_ns = 0.982
+code        = 0
+PASS: the macro wrote and read every bit, worst access 0.982 ns of 20 ns
 ```
 
 It exits 0 only when every bit was read as written and the worst access is
@@ -209,13 +211,10 @@ tt, ss and ff, on the extracted netlist. The extraction gives each WWL 33 fF
 of wire, each RWL 27 fF, each WBL and WBLB 9 to 13 fF, each RBL 10 to 13 fF
 and each VDDC 14 fF beside its MIM.
 
-The benches of `signoff/rhovell.toml` simulate the schematic core with these
-wire figures. The macro benches (trimmed_array, march, power) add them at the
-core's lines, and the column benches and the model bench carry them as lumped
-loads. With the extracted core alone, ngspice stopped with 'timestep too
-small' in 5 of the 16 checkerboard runs and in the march (see
-`signoff/pending` and the design notes), so the specification's array rows on
-the extracted core are still open.
+The macro benches of `signoff/rhovell.toml` (trimmed_array, march, power)
+simulate this extracted netlist in place of the schematic core, and the
+column benches and the model bench carry the same wire figures as lumped
+loads on their one column.
 
 ## Model and trim
 
@@ -251,48 +250,41 @@ write margin at codes 0 to 3, and their largest gap.
 
 ## Run time
 
-The figures are from the last whole CI run on this machine (8 cores), with one
-thread for each ngspice run. A run's minutes are its wall time from its run
-folder's files, which is its CPU time on one thread while other runs share the
-machine.
+The figures are from the whole CI run on a25f169 on this machine (8 cores),
+with one thread for each ngspice run. A run's minutes are its wall time from
+its run folder's files, which is its CPU time on one thread while other runs
+share the machine. The run on 6be2924 differs from it only in the
+checkerboard deck's node shunt and the model's longer column transient.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|
-| trimmed_array | 16 | 268 | 16.7 |
-| wm | 64 | 59 | 0.92 |
-| march | 1 | 47 | 47 |
-| half_select | 159 | 22 | 0.14 |
-| droop | 30 | 16 | 0.53 |
-| stop_high | 15 | 4 | 0.27 |
-| power | 1 | 3 | 3.4 |
+| trimmed_array (model part included) | 16 | 255 | 15.9 |
+| wm | 64 | 62 | 0.97 |
+| march (extracted core) | 1 | 45 | 45 |
+| half_select | 159 | 25 | 0.16 |
+| model | 5 | 21 | 4.3 |
+| droop | 30 | 19 | 0.62 |
+| bist_low_supply | 1 | 5 | 4.9 |
+| stop_high | 15 | 5 | 0.30 |
+| power (extracted core) | 1 | 3 | 3.4 |
 | hsnm | 320 | 3 | 0.01 |
-| bist_flow, bist_sim | 1 each | 2 | |
-| faults (stop_high at 15 points, bist_sim) | | about 5 | |
-| rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 5 | |
-| whole CI (`.ci/run`) | | 393 (user time) | 56 min wall |
+| bist_flow, bist_sim | 1 each | 1 | |
+| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | 5 | |
+| rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 3 | |
+| whole CI (`.ci/run`) | | about 450 | 64 min wall for the macro configuration |
 
-The whole CI run on fbe3f2f added the model bench (5 runs, 20.4 CPU-minutes,
-4.1 each), bist_low_supply (1 run, 4.8) and the model part of each
-checkerboard run (about 1.3 minutes of its 15 to 17). Its checkerboard and
-march runs stopped early on the extracted core, so its totals are not
-comparable with the table.
-
-The whole CI is about twice the budget of 200 CPU-minutes, so a machine with
-2 cores would need over 3 hours against CI's 2-hour limit. The checkerboard
-alone takes 268 of them. These were tried and measured to shorten it:
+The whole CI is over twice the budget of 200 CPU-minutes, so a machine with
+2 cores would need nearly 4 hours against CI's 2-hour limit, and the item
+stays on the pending list. The checkerboard alone takes 255 of them. These
+were tried and measured to shorten it:
 
 - Looser charge, current and voltage tolerances (abstol = 1e-10,
-  vntol = 1e-5, chgtol = 1e-13), which stopped with 'timestep too small' at
-  ss, 0.75 V and gave 112 bit errors at ff, 1.32 V. chgtol = 3e-14 alone moved
-  the access time at ss by 0.22 ns.
+  vntol = 1e-5, chgtol = 1e-13), three times: they stopped with 'timestep
+  too small' at ss, 0.75 V, and gave 112 and later 8 bit errors at ff,
+  1.32 V. chgtol = 3e-14 alone moved the access time at ss by 0.22 ns.
 - The trapezoidal method, which stopped at ss, 0.75 V.
 - A maximum step of 5 ns in place of 1 ns: 40 % fewer time points, but 2 %
-  more Newton iterations, which is where the time goes.
+  more Newton iterations, which is where the time goes. 10 ns saved 16 % at
+  ff, 1.32 V, and 5 ns stopped in the solver.
 - The sparse solver in place of KLU: the same iterations, but 1.7 times the
   run time of a 400 ns window (factoring 18 s in place of 5.8 s).
-
-The column benches were cut from 122 to about 100 CPU-minutes with their new
-rows: the stopped-clock case moved to its own bench at nominal, half_select
-runs three cycles on looser charge, current and voltage tolerances (flips
-equal, held differential within 2 mV at ss and ff), and the wm bisection
-changes its level source in place instead of resetting the circuit.
