@@ -169,8 +169,10 @@ model's code 0). Every run that had the line figures counted twice went
 through, so the stops follow the small capacitance to ground of the
 extracted core's lines (much of their wire is coupling to the next line).
 
-Status: open. The macro benches simulate the schematic core with the
-extraction's line figures again.
+Status: closed. The checkerboard stops at code 0 came from the floating leg
+node, and the march stop at 1.803 us fell on the glitch of a write after a
+read that the input latches made (both in the sections below). With both
+mended, every macro bench simulates the extracted core alone.
 
 ## Layout rule faults in the first drawn core
 
