@@ -170,9 +170,10 @@ through, so the stops follow the small capacitance to ground of the
 extracted core's lines (much of their wire is coupling to the next line).
 
 Status: closed. The checkerboard stops at code 0 came from the floating leg
-node, and the march stop at 1.803 us fell on the glitch of a write after a
-read that the input latches made (both in the sections below). With both
-mended, every macro bench simulates the extracted core alone.
+node, and the march stop at 1.803 us came 2.8 ns after CLK rise in a write
+that followed a read, 2 ns after the glitch that the input latches made
+there (both in the sections below). With both mended the march ran through,
+and every macro bench simulates the extracted core alone.
 
 ## Layout rule faults in the first drawn core
 
