@@ -89,11 +89,8 @@ Cl15 q15 0 10f
 * operating point leaves one near its metastable point. Looser charge
 * tolerances and the trapezoidal method saved a fifth to two fifths of the
 * iterations, but both stopped with 'timestep too small' in a bench buffer at
-* ss, 0.75 V, so the default tolerances are kept. On the extracted core the
-* solver stopped at single points where a PSP103 noise node lost its only
-* conductance, and a 1 Tohm shunt on every node (1.3 pA at 1.32 V) keeps the
-* matrix regular there.
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* ss, 0.75 V, so the default tolerances are kept.
+.option method=gear reltol=1e-3 klu
 .csparam code_used={code}
 .csparam code_source={code_from_model}
 .csparam stop={t_stop}

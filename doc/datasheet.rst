@@ -20,8 +20,8 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI 6be2924**. The whole sign-off run (``signoff run`` of the macro
-  configuration) on commit 6be2924. The macro benches (checkerboard, self-test,
+* **CI a25f169**. The whole sign-off run (``signoff run`` of the macro
+  configuration) on commit a25f169. The macro benches (checkerboard, self-test,
   power) simulate the extracted drawn core with the periphery as transistor
   schematics, and each checkerboard run takes the assist code that the model
   selects at its corner and supply. The column benches (write margin,
@@ -107,7 +107,7 @@ headers stay on.
 
 **Self-test**. TEST high runs March C- (160 operations) on the macro's own
 VDD. Its registers run on CLK fall, so the macro's inputs are stable around
-CLK rise. In CI 6be2924 it completed with no fail on the extracted core at
+CLK rise. In CI a25f169 it completed with no fail on the extracted core at
 tt, 1.2 V (DONE at 8.225 us). Its critical paths, simulated with the kit's
 cells and their routed loads, keep 5.64 ns of slack at ss, -40 C, 0.70 V,
 the tester's lowest supply, and its own minimum supply there is 0.66 V
@@ -116,7 +116,7 @@ the tester's lowest supply, and its own minimum supply there is 0.66 V
 Timing
 ------
 
-.. list-table:: Timing at 20 MHz (CI 6be2924, extracted core for access and Q hold, schematic column for the write window)
+.. list-table:: Timing at 20 MHz (CI a25f169, extracted core for access and Q hold, schematic column for the write window)
    :header-rows: 1
    :widths: 34 22 44
 
@@ -287,7 +287,7 @@ real assist, control, word-line driver and write driver. The hold static
 noise margin is the side of the largest square in the smaller lobe of the
 butterfly, at VDDC = VDD.
 
-.. list-table:: Margins (CI 6be2924, schematic, 64 fixed-seed mismatch samples each)
+.. list-table:: Margins (CI a25f169, schematic, 64 fixed-seed mismatch samples each)
    :header-rows: 1
    :widths: 30 22 12 12 12 12
 
@@ -346,7 +346,7 @@ Half-selected cells
 ~~~~~~~~~~~~~~~~~~~
 
 The cells of the 15 unselected words sit on the drooped VDDC during every
-write. In CI 6be2924 (schematic column with extracted wire loads, code 3,
+write. In CI a25f169 (schematic column with extracted wire loads, code 3,
 0.75 V) no such cell flipped:
 
 * at all five corners at -40 C, 27 C and 125 C, without mismatch,
@@ -361,7 +361,7 @@ The value that does not discharge the read bitline was read correctly under
 Write window slack
 ~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI 6be2924, schematic column, code 3)
+.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI a25f169, schematic column, code 3)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -387,7 +387,7 @@ Write window slack
 Power
 ~~~~~
 
-.. list-table:: Power at tt, 1.2 V, 27 C (CI 6be2924, extracted core, code 0)
+.. list-table:: Power at tt, 1.2 V, 27 C (CI a25f169, extracted core, code 0)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -413,7 +413,7 @@ window, in % of VDD. It is measured on two columns that hold solid 0 and solid
 1, and the range below covers both columns, all five corners and -40, 27 and
 125 C.
 
-.. list-table:: VDDC droop in % of VDD (CI 6be2924, schematic column with extracted wire loads, droop bench)
+.. list-table:: VDDC droop in % of VDD (CI a25f169, schematic column with extracted wire loads, droop bench)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -451,7 +451,7 @@ tester finds it for each die (see the Tester procedure document). The model
 predicts it: the smallest code whose write margin at mean minus 4 sigma is at
 least 50 mV from -40 C to 125 C, with the hold margin at the drooped VDDC
 still positive at mean minus 4 sigma. At 0.75 V it selects code 0 at every
-corner, and the checkerboard runs of CI 6be2924 ran at that code.
+corner, and the checkerboard runs of CI a25f169 ran at that code.
 
 .. list-table:: Minimum supply in V for each code, -40 C to 125 C (Model shmoo, 10 mV steps)
    :header-rows: 1
@@ -492,7 +492,7 @@ corner, and the checkerboard runs of CI 6be2924 ran at that code.
    :alt: Minimum supply per assist code at each corner, from the model
 
 The model's write margin agrees with the transistors' within 8.6 mV (tt) to
-10.4 mV (fs) at 0.75 V over codes 0 to 3 (CI 6be2924, model bench against the
+10.4 mV (fs) at 0.75 V over codes 0 to 3 (CI a25f169, model bench against the
 schematic column, limit 25 mV).
 
 Layout

@@ -123,9 +123,8 @@ run that covers the case. A case that is not closed is on the pending list
        the macro benches with .ic, and each run prints a few of those nodes
        at time zero so the log shows that the values took effect.
      - Rows array_0v75 and read_access on the extracted core, whole CI run on
-       6be2924. The checkerboard deck also shunts every node with 1 Tohm,
-       because single points stopped the solver at a PSP103 noise node
-       (design notes).
+       a25f169. The tt, 1.32 V point of array_1v32 stopped in the solver there
+       and is pending (design notes).
    * - R6
      - serious
      - Code 3 droops VDDC by 25 to 38 % at 0.75 V, outside the 24 to 36 %
@@ -134,7 +133,7 @@ run that covers the case. A case that is not closed is on the pending list
        patterns. Project rows droop_code3_low and droop_code3_high hold code
        3 in the band, and half_select_cold_mismatch runs 32 samples at ss and
        fs, -40 C. The band is not met (19.71 to 36.9 % in the whole CI run
-       on 6be2924) after five recorded detector changes, and both droop rows
+       on a25f169) after five recorded detector changes, and both droop rows
        are pending.
      - Rows droop_code3_low, droop_code3_high (pending) and
        half_select_cold_mismatch.
@@ -184,7 +183,7 @@ run that covers the case. A case that is not closed is on the pending list
        so Q, QB and WBL are integrated together with the Miller and word-line
        coupling (design notes).
      - model_wm_agreement: 8.6 (tt) to 10.4 mV (fs) at all five corners in
-       the whole CI run on 6be2924, once the race starts the bitline at VDD
+       the whole CI run on a25f169, once the race starts the bitline at VDD
        as the driver does (design notes).
    * - R12
      - moderate

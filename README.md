@@ -34,7 +34,7 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on 6be2924 (`.ci/run` on a clean
+The figures below come from the whole CI run on a25f169 (`.ci/run` on a clean
 clone) unless a row names another run. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
@@ -49,7 +49,7 @@ rows use the fixed seeds of the sign-off command.
 | march_done, march_fail | DONE 1 (at 8.225 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | extracted core, self-test in d_cosim |
 | array_typical | 0 bit errors (0.982 ns) | 0 | tt, 1.2 V, 27 C | extracted core, model's code 0 |
 | array_0v75 | 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code 0 |
-| array_1v32 | 0 bit errors | 0 | all five, 1.32 V | extracted core, model's code 0 |
+| array_1v32 | 0 bit errors at ss, sf, fs and ff; tt stopped in the solver at 652 ns (pending) | 0 | all five, 1.32 V | extracted core, model's code 0 |
 | read_access | 9.691 ns worst (ss), 2.291 ns best (ff) | at most 20 ns | all five, 0.75 V | extracted core |
 | wm_mean, wm_sigma | 156.9 mV, 13.0 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
 | goal wm_4sigma_mv | 105.0 mV | at least 50 mV | as above | schematic |
@@ -62,7 +62,7 @@ rows use the fixed seeds of the sign-off command.
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
 | model_wm_agreement | 8.6 (tt) to 10.4 mV (fs) | at most 25 mV | all five, 0.75 V | model against the schematic column |
-| array_0v70 (stretch) | 0 bit errors at ss (15.95 ns), sf, fs and tt; ff stops in the solver at 456 ns | 0 | all five, 0.7 V | extracted core, model's code 0 |
+| array_0v70 (stretch) | 0 bit errors at sf and fs; ff and tt stopped in the solver, and the model stopped at ss (its transient ended before the window did, since mended) | 0 | all five, 0.7 V | extracted core, model's code 0 |
 | code0_fast (stretch) | the model selected code 0 | code 0 | ff and fs, 0.75 V | model |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
@@ -253,8 +253,8 @@ write margin at codes 0 to 3, and their largest gap.
 The figures are from the whole CI run on a25f169 on this machine (8 cores),
 with one thread for each ngspice run. A run's minutes are its wall time from
 its run folder's files, which is its CPU time on one thread while other runs
-share the machine. The run on 6be2924 differs from it only in the
-checkerboard deck's node shunt and the model's longer column transient.
+share the machine. Four checkerboard runs stopped early in that run (see the
+results above), so the checkerboard's total is a little short of a full one.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|

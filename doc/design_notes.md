@@ -398,12 +398,14 @@ with ITL4 raised to 100 and with Gear order 2, so the step is not limited by
 the Newton loop or the integration order. Its log holds a singular-matrix
 warning at the noise node of a header's PSP103 instance, a node whose only
 conductance is the model's own. With a 1 Tohm shunt on every node
-(`rshunt=1e12`, 1.3 pA at 1.32 V) the copy ran through. The bench then gave
-0 bit errors at tt, 1.32 V (0.818 ns), and the same figures as the CI run at ss,
-0.75 V (9.691 ns) and ff, 1.32 V (0.706 ns), so the shunt is taken in the
-checkerboard deck. tt, 0.70 V ran through too (5.992 ns), but ff, 0.70 V
-still stops at 456 ns, now on the buffer of WA0, so the stretch row
-array_0v70 is not measured there.
+(`rshunt=1e12`, 1.3 pA at 1.32 V) the copy ran through, and the bench gave
+0 bit errors at tt, 1.32 V (0.818 ns) and tt, 0.70 V (5.992 ns), and the
+same figures as the CI run at ss, 0.75 V (9.691 ns) and ff, 1.32 V
+(0.706 ns). ff, 0.70 V still stopped at 456 ns, on the buffer of WA0. In the
+whole CI run on 6be2924, which took the shunt, fs, 0.75 V then stopped at
+707 ns on the clock buffer, a point that had run through without it. The
+shunt moves the stops and does not remove them, so it is not taken, and the
+tt, 1.32 V point of array_1v32 stays on the pending list.
 
 The model's column transient ended at 20 ns, 2 ns before the headers came
 back on at ss, -40 C, 0.70 V. It now runs to CLK fall (27 ns in its deck),
