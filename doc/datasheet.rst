@@ -137,10 +137,10 @@ Timing
      - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
        the checkerboard. Limit 20 ns.
    * - Read access at 0.70 V
-     - 16.15 ns worst
-     - ss, -40 C, below the specified range.
+     - 9.25 ns worst of the runs that ended
+     - sf, -40 C, below the specified range. The ss run did not end.
    * - Q hold after the next CLK rise
-     - 0.36 ns least
+     - 0.35 ns least
      - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
    * - Write window, CLK rise to VDDC restored
      - 14.94 ns worst
@@ -185,10 +185,14 @@ Checkerboard and read access
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The macro writes a checkerboard and its inverse into all 16 words and reads
-them back (64 cycles). Every run below read every bit as written (0 bit
-errors). The figures are the worst read access of the run in ns.
+them back (64 cycles). Every run that ended read every bit as written (0 bit
+errors). The figures are the worst read access of the run in ns. Where a
+run is marked stopped, ngspice stopped with 'timestep too small' on the
+extracted core (tt at 0.70 V and 1.32 V, ff at 0.70 V), or the model's
+column transient ended before the write window at ss, 0.70 V, which has
+since been mended. The design notes give each case.
 
-.. list-table:: Read access in ns (CI a44a389, schematic core with extracted wire loads, code 3)
+.. list-table:: Read access in ns (CI a25f169, extracted core, the model's code 0)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -200,41 +204,41 @@ errors). The figures are the worst read access of the run in ns.
      - 1.32 V
    * - tt
      - 27 C
-     - 5.920
-     - 4.384
-     - 1.026
-     - 0.838
+     - stopped
+     - 4.382
+     - 0.982
+     - stopped
    * - ss
      - -40 C
-     - 16.152
-     - 9.757
+     - stopped
+     - 9.691
      -
-     - 0.968
+     - 0.949
    * - sf
      - -40 C
-     - 9.341
-     - 6.067
+     - 9.248
+     - 5.858
      -
-     - 0.805
+     - 0.777
    * - fs
      - 125 C
-     - 4.259
-     - 3.434
+     - 4.139
+     - 3.326
      -
-     - 0.886
+     - 0.872
    * - ff
      - 125 C
-     - 2.796
-     - 2.358
+     - stopped
+     - 2.291
      -
-     - 0.736
+     - 0.706
 
 Q holds the previous read's data for a short time after the next CLK rise,
 before it moves toward the precharged value. The figures below are the
 earliest crossing of VDD/2 by any Q bit after any CLK rise of the same runs,
 taken from their waveforms by ``make plots``.
 
-.. list-table:: Q hold after the next CLK rise in ns (CI a44a389, schematic core with extracted wire loads, code 3)
+.. list-table:: Q hold after the next CLK rise in ns (CI a25f169, extracted core, the model's code 0)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -246,34 +250,34 @@ taken from their waveforms by ``make plots``.
      - 1.32 V
    * - tt
      - 27 C
-     - 2.732
-     - 2.051
-     - 0.507
-     - 0.408
+     -
+     - 2.074
+     - 0.497
+     -
    * - ss
      - -40 C
-     - 6.768
-     - 4.221
      -
-     - 0.485
+     - 4.214
+     -
+     - 0.471
    * - sf
      - -40 C
-     - 3.517
-     - 2.442
+     - 3.561
+     - 2.430
      -
-     - 0.390
+     - 0.379
    * - fs
      - 125 C
-     - 2.038
-     - 1.634
+     - 2.088
+     - 1.674
      -
-     - 0.438
+     - 0.435
    * - ff
      - 125 C
-     - 1.315
-     - 1.102
      -
-     - 0.357
+     - 1.099
+     -
+     - 0.354
 
 .. image:: rhovell_access.png
    :alt: Read access against VDD at each corner

@@ -144,7 +144,7 @@ sign-off runs. These targets run outside CI:
 | `make crossings` | runs the column benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 CPU-minutes) |
 | `make sigma-fit` | fits the model's sigma factors to the mismatch benches and writes rhovell/sigma_fit.json |
 | `make bist-paths` | runs the self-test's stock flow, takes its critical paths into flow/bist/paths.json and writes benches/bist_low_supply.sp |
-| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install) |
+| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install); `SHMOO=file.json` adds the shmoo plot from the model's `vmin_code*` figures, as {corner: {code: V}} |
 
 The datasheet is doc/datasheet.rst, and the tester procedure, with its code
 rule in rhovell/tester.py, is doc/tester_procedure.rst.
