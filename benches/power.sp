@@ -1,6 +1,9 @@
 Rhovell read energy and standby current
 
-.param code=3
+* assist code
+* Code 0 is the one that the model selects at tt, 1.2 V; the rows at code 3
+* set it with their own parameter.
+.param code=0
 
 * supplies
 * The bench's buffers and output loads have their own supply, so Vdd

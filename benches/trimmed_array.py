@@ -36,9 +36,10 @@ def environment():
 
 def render_deck(template, header, netlist, code, from_model):
     """The checkerboard deck with signoff's models and cells and the chosen code."""
+    # The netlist from signoff already holds rhovell_core, extracted where the
+    # core has a layout, so the schematic core's line gives way to it.
     replacements = {
-        ".include ../cells/rhovell_core.spice":
-            f".include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'rhovell_core.spice'}",
+        ".include ../cells/rhovell_core.spice": f".include {header}\n.include {netlist}",
         ".include ../cells/rhovell_macro.spice": f".include {ROOT / 'cells' / 'rhovell_macro.spice'}",
         ".include trimmed_array_stimulus.inc":
             f".include {ROOT / 'benches' / 'trimmed_array_stimulus.inc'}",

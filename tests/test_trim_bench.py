@@ -23,6 +23,7 @@ def test_deck_takes_signoff_netlists_and_the_code():
     assert ".include /run/header.spice\n.include /run/cells.spice" in text
     assert ".param code=1\n" in text and ".param code_from_model=1\n" in text
     assert "../cells/" not in text and ".param code=3" not in text
+    assert "rhovell_core.spice" not in text
     fallback = bench.render_deck(bench.DECK.read_text(), "h", "n", 3, False)
     assert ".param code_from_model=0\n" in fallback
 
