@@ -30,6 +30,8 @@ simulated:
 * **Model shmoo**. The model alone (``python3 -m rhovell.model --shmoo``),
   run once at 0.75 V at each corner on commit 3311dd4. It characterises the
   corner from its own block simulations of the schematic column.
+* **power bench on c3c7c3d**. ``signoff sim signoff/rhovell.toml power``
+  at tt, 1.2 V, 27 C, at code 0 and code 3, on the extracted core.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -391,22 +393,30 @@ Write window slack
 Power
 ~~~~~
 
-.. list-table:: Power at tt, 1.2 V, 27 C (CI a25f169, extracted core, code 0)
+.. list-table:: Power at tt, 1.2 V, 27 C (power bench on c3c7c3d, extracted core)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 16 16 14 20
 
    * - Parameter
-     - Figure
+     - Code 0
+     - Code 3
      - Limit
      - Condition
    * - Energy drawn from VDD per read
-     - 1.55 pJ
+     - 1.546 pJ
+     - 1.546 pJ
      - 2 pJ
      - reads of the all-discharge word
    * - Standby current
-     - 21.3 nA
+     - 21.30 nA
+     - 21.26 nA
      - 200 nA
      - clock stopped, from a transient
+
+Code 0 is the code that the model selects at tt, 1.2 V, and code 3 is the
+deepest assist. A read uses no assist, so the read energy does not depend on
+the code. With WA high each leg stack has one off device instead of two, which
+changes the standby current by well under 1 %.
 
 Write assist codes
 ------------------
