@@ -1,4 +1,4 @@
-Rhovell half-selected cells on a drooped column
+Rhovell half-selected cells on drooped columns
 
 .param code=3
 
@@ -28,128 +28,172 @@ Xbaddress al a_in vdd 0 sg13g2_buf_2
 Xbwa0 wa0 wa0_in vdd 0 sg13g2_buf_2
 Xbwa1 wa1 wa1_in vdd 0 sg13g2_buf_2
 
-* control, decoder, assist, write driver and read path of one column
+* control and decoder
 Xctrl clk cenl wenl le wde wwe rph pre_n hdr pdp vdd 0 rhovell_ctrl
 Xdec al al al al wwe rph
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 rhovell_rowdec
-Xassist hdr pdp wa0 wa1 vddc vdd 0 rhovell_assist
-Xdriver dl wde wbl wblb 0 vdd 0 rhovell_wdrv
-Xprecharge rbl pre_n vdd rhovell_precharge
-Xread rbl rph q_out vdd 0 rhovell_rdpath
 
-* output load
-Xload q_load q_out vdd 0 sg13g2_inv_1
-Cq q_out 0 10f
+* column of ones
+* Rows 1 to 15 hold the discharging 1. A write of 0 pulls WBL low under 15
+* high Q nodes, and the read of row 0 sees 15 leaking read stacks.
+Xassist_one hdr pdp wa0 wa1 vddc_one vdd 0 rhovell_assist
+Xdriver_one dl wde wbl_one wblb_one 0 vdd 0 rhovell_wdrv
+Xprecharge_one rbl_one pre_n vdd rhovell_precharge
+Xread_one rbl_one rph q_one vdd 0 rhovell_rdpath
+Xone0 wwl0 rwl0 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone1 wwl1 rwl1 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone2 wwl2 rwl2 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone3 wwl3 rwl3 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone4 wwl4 rwl4 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone5 wwl5 rwl5 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone6 wwl6 rwl6 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone7 wwl7 rwl7 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone8 wwl8 rwl8 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone9 wwl9 rwl9 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone10 wwl10 rwl10 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone11 wwl11 rwl11 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone12 wwl12 rwl12 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone13 wwl13 rwl13 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone14 wwl14 rwl14 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
+Xone15 wwl15 rwl15 wbl_one wblb_one rbl_one vddc_one vdd 0 rhovell_bitcell
 
-* column of 16 cells
-Xcell0 wwl0 rwl0 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell1 wwl1 rwl1 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell2 wwl2 rwl2 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell3 wwl3 rwl3 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell4 wwl4 rwl4 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell5 wwl5 rwl5 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell6 wwl6 rwl6 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell7 wwl7 rwl7 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell8 wwl8 rwl8 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell9 wwl9 rwl9 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell10 wwl10 rwl10 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell11 wwl11 rwl11 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell12 wwl12 rwl12 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell13 wwl13 rwl13 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell14 wwl14 rwl14 wbl wblb rbl vddc vdd 0 rhovell_bitcell
-Xcell15 wwl15 rwl15 wbl wblb rbl vddc vdd 0 rhovell_bitcell
+* column of zeros
+* Rows 1 to 15 hold 0, the deeper-drooping pattern. A write of 1 pulls WBLB
+* low under 15 high QB nodes.
+Xassist_zero hdr pdp wa0 wa1 vddc_zero vdd 0 rhovell_assist
+Xdriver_zero dl wde wbl_zero wblb_zero 0 vdd 0 rhovell_wdrv
+Xprecharge_zero rbl_zero pre_n vdd rhovell_precharge
+Xread_zero rbl_zero rph q_zero vdd 0 rhovell_rdpath
+Xzero0 wwl0 rwl0 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero1 wwl1 rwl1 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero2 wwl2 rwl2 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero3 wwl3 rwl3 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero4 wwl4 rwl4 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero5 wwl5 rwl5 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero6 wwl6 rwl6 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero7 wwl7 rwl7 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero8 wwl8 rwl8 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero9 wwl9 rwl9 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero10 wwl10 rwl10 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero11 wwl11 rwl11 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero12 wwl12 rwl12 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero13 wwl13 rwl13 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero14 wwl14 rwl14 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+Xzero15 wwl15 rwl15 wbl_zero wblb_zero rbl_zero vddc_zero vdd 0 rhovell_bitcell
+
+* output loads
+Xload_one qload_one q_one vdd 0 sg13g2_inv_1
+Cq_one q_one 0 10f
+Xload_zero qload_zero q_zero vdd 0 sg13g2_inv_1
+Cq_zero q_zero 0 10f
 
 * column wire of the drawn core
-Cwbl wbl 0 10f
-Cwblb wblb 0 13f
-Crbl rbl 0 13f
-Cvddc vddc 0 14f
+Cwbl_one wbl_one 0 10f
+Cwblb_one wblb_one 0 13f
+Crbl_one rbl_one 0 13f
+Cvddc_one vddc_one 0 14f
+Cwbl_zero wbl_zero 0 10f
+Cwblb_zero wblb_zero 0 13f
+Crbl_zero rbl_zero 0 13f
+Cvddc_zero vddc_zero 0 14f
 
-* the other 15 columns on the shared lines
-* Word lines carry 15 more cells' gates and 33 fF of wire, read phase and
-* precharge 15 more read paths and their wire.
-Cwde wde 0 30f
-Chdr hdr 0 71f
-Cpdp pdp 0 40f
+* the other 14 columns on the shared lines
+* Word lines carry 14 more cells' gates and the whole row's wire (33 fF on
+* WWL, 27 fF on RWL). Read phase and precharge carry 14 more read paths.
+Cwde wde 0 28f
+Chdr hdr 0 67f
+Cpdp pdp 0 37f
 Cle le 0 70f
-Crph rph 0 30f
-Cpre pre_n 0 30f
-Cwwl0 wwl0 0 43f
-Cwwl1 wwl1 0 43f
-Cwwl2 wwl2 0 43f
-Cwwl3 wwl3 0 43f
-Cwwl4 wwl4 0 43f
-Cwwl5 wwl5 0 43f
-Cwwl6 wwl6 0 43f
-Cwwl7 wwl7 0 43f
-Cwwl8 wwl8 0 43f
-Cwwl9 wwl9 0 43f
-Cwwl10 wwl10 0 43f
-Cwwl11 wwl11 0 43f
-Cwwl12 wwl12 0 43f
-Cwwl13 wwl13 0 43f
-Cwwl14 wwl14 0 43f
-Cwwl15 wwl15 0 43f
-Crwl0 rwl0 0 36f
-Crwl1 rwl1 0 36f
-Crwl2 rwl2 0 36f
-Crwl3 rwl3 0 36f
-Crwl4 rwl4 0 36f
-Crwl5 rwl5 0 36f
-Crwl6 rwl6 0 36f
-Crwl7 rwl7 0 36f
-Crwl8 rwl8 0 36f
-Crwl9 rwl9 0 36f
-Crwl10 rwl10 0 36f
-Crwl11 rwl11 0 36f
-Crwl12 rwl12 0 36f
-Crwl13 rwl13 0 36f
-Crwl14 rwl14 0 36f
-Crwl15 rwl15 0 36f
+Crph rph 0 28f
+Cpre pre_n 0 28f
+Cwwl0 wwl0 0 42f
+Cwwl1 wwl1 0 42f
+Cwwl2 wwl2 0 42f
+Cwwl3 wwl3 0 42f
+Cwwl4 wwl4 0 42f
+Cwwl5 wwl5 0 42f
+Cwwl6 wwl6 0 42f
+Cwwl7 wwl7 0 42f
+Cwwl8 wwl8 0 42f
+Cwwl9 wwl9 0 42f
+Cwwl10 wwl10 0 42f
+Cwwl11 wwl11 0 42f
+Cwwl12 wwl12 0 42f
+Cwwl13 wwl13 0 42f
+Cwwl14 wwl14 0 42f
+Cwwl15 wwl15 0 42f
+Crwl0 rwl0 0 35f
+Crwl1 rwl1 0 35f
+Crwl2 rwl2 0 35f
+Crwl3 rwl3 0 35f
+Crwl4 rwl4 0 35f
+Crwl5 rwl5 0 35f
+Crwl6 rwl6 0 35f
+Crwl7 rwl7 0 35f
+Crwl8 rwl8 0 35f
+Crwl9 rwl9 0 35f
+Crwl10 rwl10 0 35f
+Crwl11 rwl11 0 35f
+Crwl12 rwl12 0 35f
+Crwl13 rwl13 0 35f
+Crwl14 rwl14 0 35f
+Crwl15 rwl15 0 35f
 
-* row 0 starts at 0, rows 1 to 15 hold the discharging 1
-* Every write of 0 then pulls WBL low under 15 high storage nodes on a
-* drooped column, and the read of row 0 sees 15 leaking read stacks.
-.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
-.ic v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)={vdd} v(xcell2.qb)=0
-.ic v(xcell3.q)={vdd} v(xcell3.qb)=0 v(xcell4.q)={vdd} v(xcell4.qb)=0
-.ic v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)={vdd} v(xcell6.qb)=0
-.ic v(xcell7.q)={vdd} v(xcell7.qb)=0 v(xcell8.q)={vdd} v(xcell8.qb)=0
-.ic v(xcell9.q)={vdd} v(xcell9.qb)=0 v(xcell10.q)={vdd} v(xcell10.qb)=0
-.ic v(xcell11.q)={vdd} v(xcell11.qb)=0 v(xcell12.q)={vdd} v(xcell12.qb)=0
-.ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
-.ic v(xcell15.q)={vdd} v(xcell15.qb)=0 v(rbl)={vdd}
+* row 0 starts at 0 in both columns
+.ic v(xone0.q)=0 v(xone0.qb)={vdd} v(xzero0.q)=0 v(xzero0.qb)={vdd}
+.ic v(xone1.q)={vdd} v(xone1.qb)=0 v(xone2.q)={vdd} v(xone2.qb)=0
+.ic v(xone3.q)={vdd} v(xone3.qb)=0 v(xone4.q)={vdd} v(xone4.qb)=0
+.ic v(xone5.q)={vdd} v(xone5.qb)=0 v(xone6.q)={vdd} v(xone6.qb)=0
+.ic v(xone7.q)={vdd} v(xone7.qb)=0 v(xone8.q)={vdd} v(xone8.qb)=0
+.ic v(xone9.q)={vdd} v(xone9.qb)=0 v(xone10.q)={vdd} v(xone10.qb)=0
+.ic v(xone11.q)={vdd} v(xone11.qb)=0 v(xone12.q)={vdd} v(xone12.qb)=0
+.ic v(xone13.q)={vdd} v(xone13.qb)=0 v(xone14.q)={vdd} v(xone14.qb)=0
+.ic v(xone15.q)={vdd} v(xone15.qb)=0
+.ic v(xzero1.q)=0 v(xzero1.qb)={vdd} v(xzero2.q)=0 v(xzero2.qb)={vdd}
+.ic v(xzero3.q)=0 v(xzero3.qb)={vdd} v(xzero4.q)=0 v(xzero4.qb)={vdd}
+.ic v(xzero5.q)=0 v(xzero5.qb)={vdd} v(xzero6.q)=0 v(xzero6.qb)={vdd}
+.ic v(xzero7.q)=0 v(xzero7.qb)={vdd} v(xzero8.q)=0 v(xzero8.qb)={vdd}
+.ic v(xzero9.q)=0 v(xzero9.qb)={vdd} v(xzero10.q)=0 v(xzero10.qb)={vdd}
+.ic v(xzero11.q)=0 v(xzero11.qb)={vdd} v(xzero12.q)=0 v(xzero12.qb)={vdd}
+.ic v(xzero13.q)=0 v(xzero13.qb)={vdd} v(xzero14.q)=0 v(xzero14.qb)={vdd}
+.ic v(xzero15.q)=0 v(xzero15.qb)={vdd}
+.ic v(rbl_one)={vdd} v(rbl_zero)={vdd}
 
-* output latch starts at 1, so the read of 0 must move it
-.ic v(xread.x)=0
+* output latches start at 1, so the read of 0 must move them
+.ic v(xread_one.x)=0 v(xread_zero.x)=0
 
-* Looser current, voltage and charge tolerances halve the run. At ss and ff
-* the flips match the default tolerances and the held differential moves by
-* under 2 mV, while the header return comes up to 0.6 ns later.
+* Looser current, voltage and charge tolerances cut the run by over a third.
+* At ss and ff, -40, 27 and 125 C, the flips match the default tolerances and
+* the held differential of either column moves by under 1.5 mV, while the
+* header return comes up to 0.61 ns later, which only lowers the slack.
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
 
 .control
-save v(clk) v(hdr) v(vddc) v(rbl) v(q_out)
-+ v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
-+ v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb)
-+ v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb)
-+ v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb)
-+ v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb)
-+ v(xcell15.q) v(xcell15.qb)
+save v(clk) v(hdr) v(vddc_one) v(vddc_zero) v(rbl_one) v(rbl_zero) v(q_one) v(q_zero)
++ v(xone0.q) v(xone0.qb) v(xone1.q) v(xone1.qb) v(xone2.q) v(xone2.qb) v(xone3.q) v(xone3.qb)
++ v(xone4.q) v(xone4.qb) v(xone5.q) v(xone5.qb) v(xone6.q) v(xone6.qb) v(xone7.q) v(xone7.qb)
++ v(xone8.q) v(xone8.qb) v(xone9.q) v(xone9.qb) v(xone10.q) v(xone10.qb) v(xone11.q) v(xone11.qb)
++ v(xone12.q) v(xone12.qb) v(xone13.q) v(xone13.qb) v(xone14.q) v(xone14.qb) v(xone15.q) v(xone15.qb)
++ v(xzero0.q) v(xzero0.qb) v(xzero1.q) v(xzero1.qb) v(xzero2.q) v(xzero2.qb) v(xzero3.q) v(xzero3.qb)
++ v(xzero4.q) v(xzero4.qb) v(xzero5.q) v(xzero5.qb) v(xzero6.q) v(xzero6.qb) v(xzero7.q) v(xzero7.qb)
++ v(xzero8.q) v(xzero8.qb) v(xzero9.q) v(xzero9.qb) v(xzero10.q) v(xzero10.qb) v(xzero11.q) v(xzero11.qb)
++ v(xzero12.q) v(xzero12.qb) v(xzero13.q) v(xzero13.qb) v(xzero14.q) v(xzero14.qb) v(xzero15.q) v(xzero15.qb)
 set wr_singlescale
 set wr_vecnames
 
 * three cycles
 tran 100p 156n 0 1n
-wrdata half_select.txt v(clk) v(hdr) v(vddc) v(rbl) v(q_out)
-+ v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb)
-+ v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb)
-+ v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q) v(xcell8.qb)
-+ v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb)
-+ v(xcell12.q) v(xcell12.qb) v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb)
-+ v(xcell15.q) v(xcell15.qb)
+wrdata half_select.txt v(clk) v(hdr) v(vddc_one) v(vddc_zero) v(rbl_one) v(rbl_zero) v(q_one) v(q_zero)
++ v(xone0.q) v(xone0.qb) v(xone1.q) v(xone1.qb) v(xone2.q) v(xone2.qb) v(xone3.q) v(xone3.qb)
++ v(xone4.q) v(xone4.qb) v(xone5.q) v(xone5.qb) v(xone6.q) v(xone6.qb) v(xone7.q) v(xone7.qb)
++ v(xone8.q) v(xone8.qb) v(xone9.q) v(xone9.qb) v(xone10.q) v(xone10.qb) v(xone11.q) v(xone11.qb)
++ v(xone12.q) v(xone12.qb) v(xone13.q) v(xone13.qb) v(xone14.q) v(xone14.qb) v(xone15.q) v(xone15.qb)
++ v(xzero0.q) v(xzero0.qb) v(xzero1.q) v(xzero1.qb) v(xzero2.q) v(xzero2.qb) v(xzero3.q) v(xzero3.qb)
++ v(xzero4.q) v(xzero4.qb) v(xzero5.q) v(xzero5.qb) v(xzero6.q) v(xzero6.qb) v(xzero7.q) v(xzero7.qb)
++ v(xzero8.q) v(xzero8.qb) v(xzero9.q) v(xzero9.qb) v(xzero10.q) v(xzero10.qb) v(xzero11.q) v(xzero11.qb)
++ v(xzero12.q) v(xzero12.qb) v(xzero13.q) v(xzero13.qb) v(xzero14.q) v(xzero14.qb) v(xzero15.q) v(xzero15.qb)
 .endc
 
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Half-select flips, held differential, write window and read of the non-discharging value"""
+"""Half-select flips, held differential, write window and read of row 0 on both column patterns"""
 
 import os
 import sys
@@ -14,7 +14,11 @@ from rhovell.measure import MeasurementError, crossings, read_wrdata, write_wind
 
 ROWS = 16
 
-# Operations on row 0, one a clock cycle, as the deck drives them.
+# Each simulated column and the value that its rows 1 to 15 hold.
+BACKGROUNDS = {"one": 1, "zero": 0}
+
+# Operations on row 0, one a clock cycle, as the deck drives them. Both
+# columns get the same data.
 SEQUENCE = (("write", 1), ("write", 0), ("read", 0))
 
 # A checkpoint sits this long before the next clock rise, in the low phase.
@@ -23,16 +27,50 @@ SETTLE = 1e-9
 # Headers take a few ns to restore VDDC, so a write window runs on past HDR's fall.
 RESTORE = 5e-9
 
+# VDDC counts as restored within this fraction of the supply.
+RESTORED = 0.05
+
 
 @dataclass(frozen=True)
-class HalfSelect:
+class Column:
     flips: int
     min_held: float
     read_errors: int
     write_errors: int
     rbl_low: float
+    vddc_low: float
+    restore: float
+
+
+@dataclass(frozen=True)
+class HalfSelect:
+    columns: dict
     window_slack: float
     header_return: float
+
+    @property
+    def flips(self):
+        return sum(column.flips for column in self.columns.values())
+
+    @property
+    def min_held(self):
+        return min(column.min_held for column in self.columns.values())
+
+    @property
+    def read_errors(self):
+        return sum(column.read_errors for column in self.columns.values())
+
+    @property
+    def write_errors(self):
+        return sum(column.write_errors for column in self.columns.values())
+
+    @property
+    def rbl_low(self):
+        return min(column.rbl_low for column in self.columns.values())
+
+    @property
+    def restore(self):
+        return max(column.restore for column in self.columns.values())
 
 
 def rising_edges(time, signal, threshold):
@@ -60,19 +98,102 @@ def sample(time, signal, at):
     return float(np.interp(at, time, signal))
 
 
-def held_differentials(data, supply):
-    """Q - QB of every row, oriented so that its start state is positive."""
-    differential = np.array([data[f"v(xcell{row}.q)"] - data[f"v(xcell{row}.qb)"] for row in range(ROWS)])
+def columns():
+    names = ["time", "v(clk)", "v(hdr)"]
+    for column in BACKGROUNDS:
+        names += [f"v(vddc_{column})", f"v(rbl_{column})", f"v(q_{column})"]
+    for column in BACKGROUNDS:
+        for row in range(ROWS):
+            names += [f"v(x{column}{row}.q)", f"v(x{column}{row}.qb)"]
+    return names
+
+
+def check_waveforms(data):
+    """Every column the post needs, finite and as long as time."""
+    time = data.get("time")
+    if time is None:
+        raise MeasurementError("no time column")
+    for name in columns():
+        if name not in data:
+            raise MeasurementError(f"no column {name!r}")
+        values = np.asarray(data[name], dtype=float)
+        if values.shape != np.shape(time):
+            raise MeasurementError(f"column {name!r} has {values.size} points, time has {np.size(time)}")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"nan or inf in column {name!r}")
+
+
+def held_differentials(data, column, supply):
+    """Q - QB of every row of a column, oriented so that its start state is positive."""
+    differential = np.array([data[f"v(x{column}{row}.q)"] - data[f"v(x{column}{row}.qb)"] for row in range(ROWS)])
     start = differential[:, 0]
     if np.any(np.abs(start) < 0.8 * supply):
-        raise MeasurementError("a cell starts without a full differential, check the .ic lines")
+        raise MeasurementError(f"a cell of column {column} starts without a full differential, check the .ic lines")
+    background = 1 if BACKGROUNDS[column] else -1
+    if np.any(np.sign(start[1:]) != background):
+        raise MeasurementError(f"rows 1 to 15 of column {column} do not start at {BACKGROUNDS[column]}")
     return differential * np.sign(start)[:, None]
+
+
+def restore_time(time, vddc, hdr, supply):
+    """Longest time from HDR's fall to VDDC back within RESTORED of the supply, over every write."""
+    header_ons = crossings(time, hdr, supply / 2, -1)
+    if not header_ons.size:
+        raise MeasurementError("the headers never came back on")
+    restored = vddc >= (1 - RESTORED) * supply
+    longest = 0.0
+    for back in header_ons:
+        after = np.flatnonzero((time >= back) & restored)
+        if not after.size:
+            raise MeasurementError(f"VDDC never came back within {RESTORED:.0%} of VDD after {back:g} s")
+        longest = max(longest, float(time[after[0]] - back))
+    return longest
+
+
+def measure_column(data, column, supply, rises, checkpoints, windows):
+    """Figures of one column: its 15 unselected rows, row 0 and its read path."""
+    time = data["time"]
+    half = supply / 2
+
+    # unselected rows at every checkpoint
+    held = held_differentials(data, column, supply)
+    flipped = np.zeros(ROWS - 1, dtype=bool)
+    for check in checkpoints:
+        flipped |= np.array([np.interp(check, time, held[row]) < half for row in range(1, ROWS)])
+
+    # row 0 after each operation
+    write_errors = 0
+    read_errors = 0
+    rbl_low = None
+    for (operation, value), rise, check in zip(SEQUENCE, rises, checkpoints):
+        q = sample(time, data[f"v(x{column}0.q)"], check)
+        qb = sample(time, data[f"v(x{column}0.qb)"], check)
+        stored = int(q > qb) if abs(q - qb) >= half else None
+        if operation == "write":
+            write_errors += int(stored != value)
+            continue
+        output = sample(time, data[f"v(q_{column})"], check)
+        if output < 0.2 * supply:
+            read = 0
+        elif output > 0.8 * supply:
+            read = 1
+        else:
+            read = None
+        read_errors += int(read != value)
+        phase = (time >= rise) & (time <= rise + 25e-9)
+        rbl_low = float(data[f"v(rbl_{column})"][phase].min())
+
+    return Column(flips=int(np.count_nonzero(flipped)), min_held=float(held[1:, windows].min()),
+                  read_errors=read_errors, write_errors=write_errors, rbl_low=rbl_low,
+                  vddc_low=float(data[f"v(vddc_{column})"][windows].min()),
+                  restore=restore_time(time, data[f"v(vddc_{column})"], data["v(hdr)"], supply))
 
 
 def measure(data, supply):
     """All figures of the run from the wrdata columns (keys as the deck saves them)."""
-    if supply <= 0:
+    if not supply > 0:
         raise MeasurementError(f"supply {supply} is not positive")
+    check_waveforms(data)
     time = data["time"]
     half = supply / 2
 
@@ -84,52 +205,37 @@ def measure(data, supply):
     if checkpoints[-1] < rises[-1] + 40e-9:
         raise MeasurementError("the run ends too soon after the last clock rise")
 
-    # unselected rows at every checkpoint
-    held = held_differentials(data, supply)
-    flipped = np.zeros(ROWS - 1, dtype=bool)
-    for check in checkpoints:
-        flipped |= np.array([np.interp(check, time, held[row]) < half for row in range(1, ROWS)])
-    flips = int(np.count_nonzero(flipped))
-
-    # smallest held differential in the write windows
+    # write windows and the headers' return, shared by both columns
     windows = window_mask(time, data["v(hdr)"], half, RESTORE)
-    min_held = float(held[1:, windows].min())
-
-    # headers back on before the clock falls
     window_slack, header_return = write_window_slack(time, data["v(clk)"], data["v(hdr)"], supply)
 
-    # row 0 after each operation
-    write_errors = 0
-    read_errors = 0
-    rbl_low = None
-    for (operation, value), rise, check in zip(SEQUENCE, rises, checkpoints):
-        q = sample(time, data["v(xcell0.q)"], check)
-        qb = sample(time, data["v(xcell0.qb)"], check)
-        stored = int(q > qb) if abs(q - qb) >= half else None
-        if operation == "write":
-            write_errors += int(stored != value)
-            continue
-        output = sample(time, data["v(q_out)"], check)
-        if output < 0.2 * supply:
-            read = 0
-        elif output > 0.8 * supply:
-            read = 1
-        else:
-            read = None
-        read_errors += int(read != value)
-        fall = rise + 25e-9
-        phase = (time >= rise) & (time <= fall)
-        rbl_low = float(data["v(rbl)"][phase].min())
-
-    return HalfSelect(flips=flips, min_held=min_held, read_errors=read_errors, write_errors=write_errors,
-                      rbl_low=rbl_low, window_slack=window_slack, header_return=header_return)
+    results = {column: measure_column(data, column, supply, rises, checkpoints, windows)
+               for column in BACKGROUNDS}
+    return HalfSelect(columns=results, window_slack=window_slack, header_return=header_return)
 
 
-def columns():
-    names = ["time", "v(clk)", "v(hdr)", "v(vddc)", "v(rbl)", "v(q_out)"]
-    for row in range(ROWS):
-        names += [f"v(xcell{row}.q)", f"v(xcell{row}.qb)"]
-    return names
+def report(result):
+    """Figure lines for the sign-off log, worst of both columns first, then each column."""
+    lines = [
+        f"flips = {result.flips}",
+        f"min_held_mv = {1e3 * result.min_held:.2f}",
+        f"read_errors = {result.read_errors}",
+        f"write_errors = {result.write_errors}",
+        f"rbl_low_mv = {1e3 * result.rbl_low:.2f}",
+        f"write_window_slack_ns = {1e9 * result.window_slack:.3f}",
+        f"header_return_ns = {1e9 * result.header_return:.3f}",
+        f"vddc_restore_ns = {1e9 * result.restore:.3f}",
+    ]
+    for name, column in result.columns.items():
+        lines += [
+            f"flips_{name} = {column.flips}",
+            f"min_held_{name}_mv = {1e3 * column.min_held:.2f}",
+            f"read_errors_{name} = {column.read_errors}",
+            f"write_errors_{name} = {column.write_errors}",
+            f"rbl_low_{name}_mv = {1e3 * column.rbl_low:.2f}",
+            f"vddc_low_{name}_mv = {1e3 * column.vddc_low:.2f}",
+        ]
+    return lines
 
 
 def main():
@@ -141,14 +247,8 @@ def main():
     print(f"read {data['time'].size} samples", file=sys.stderr)
 
     # judge the run
-    result = measure(data, supply)
-    print(f"flips = {result.flips}")
-    print(f"min_held_mv = {1e3 * result.min_held:.2f}")
-    print(f"read_errors = {result.read_errors}")
-    print(f"write_errors = {result.write_errors}")
-    print(f"rbl_low_mv = {1e3 * result.rbl_low:.2f}")
-    print(f"write_window_slack_ns = {1e9 * result.window_slack:.3f}")
-    print(f"header_return_ns = {1e9 * result.header_return:.3f}")
+    for line in report(measure(data, supply)):
+        print(line)
 
 
 if __name__ == "__main__":
