@@ -412,3 +412,94 @@ back on at ss, -40 C, 0.70 V. It now runs to CLK fall (27 ns in its deck),
 and the checkerboard at ss, 0.70 V then ran at the model's code 0 with
 0 bit errors and 15.95 ns (`signoff sim signoff/rhovell.toml trimmed_array`,
 no mismatch, for every figure of this section).
+
+## Half-select bench held one column pattern
+
+The half_select bench simulated one column with rows 1 to 15 holding 1. A
+write of 0 pulls WBL low under their high Q nodes, but no cell ever saw a
+write of 1 pull WBLB low under a high QB, which is the stress on the all-0
+column. That column droops deeper (36.9 % at fs, -40 C, 0.75 V in the droop
+bench), so the worst half-selected cell was never simulated.
+
+Fix: the bench now has two columns on one control and decoder, one holding 1
+and one holding 0 in rows 1 to 15, each with its own assist, write driver,
+precharge, read path and 16 cells. Both take the same D, as a solid word
+would, so each column gets one write that pulls a bitline low under its 15
+high nodes and one that does not, and the all-1 column still reads the
+non-discharging 0 under 15 discharging neighbours. The lumped loads on WDE,
+HDR, PDP, RPH, PRE_N and the word lines now stand for 14 columns, and the
+word lines keep the whole row's wire. Every figure of the post is the worst
+of the two columns (flips and errors add), and each column's own figures are
+printed beside it. A run takes about 14 s of CPU against 10 s before.
+
+At code 3 and 0.75 V, on the schematic (`signoff sim signoff/rhovell.toml
+half_select`), no cell flipped at any of the five corners at -40, 27 and
+125 C. The smallest held differential is always on the all-0 column:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| ss | 500.2 mV | 509.3 mV | 536.8 mV |
+| tt | 496.6 mV | 513.7 mV | 542.0 mV |
+| sf | 517.5 mV | 534.6 mV | 558.4 mV |
+| fs | 476.5 mV | 490.7 mV | 521.3 mV |
+| ff | 496.9 mV | 515.6 mV | 542.5 mV |
+
+With 32 fixed-seed mismatch samples no cell flipped at ss, -40 C (smallest
+466.1 mV), fs, -40 C (447.0 mV, in the sample where VDDC of the all-0 column
+fell to 424 mV), fs, 125 C (502.6 mV) or ff, 125 C (530.2 mV). Row 0 was
+written and read correctly in every run, and at ff, 1.32 V, 125 C the all-1
+column's RBL stayed above 1316.6 mV while it read 0. The write window slack
+is 10.07 ns at ss, -40 C, 0.75 V and 3.38 ns at 0.70 V, where the stretch
+row still misses.
+
+The deck's loose current, voltage and charge tolerances were checked again
+on the two columns at ss and ff at -40, 27 and 125 C against the default
+ones (abstol, vntol and chgtol at their defaults, reltol 1e-4 in both). The
+flips agree, the held differential of either column moves by at most
+1.48 mV (ss, 125 C), and the headers come back up to 0.61 ns later (ss,
+-40 C), which only lowers the slack. A run takes 11.8 to 12.4 s of ngspice
+CPU against 18.5 to 21.0 s at the default tolerances.
+
+## Solver stop at the end of the write window
+
+A one-column copy of the old bench with rows 1 to 15 holding 0 stopped with
+'timestep too small' at fs, -40 C, 0.75 V, code 3 and mismatch seed 11, at
+13.574 ns (step 1.25e-21 s, trouble with node clk). The same deck, rerun by
+hand with the same seed and every node saved, stops at the same point.
+
+What the nodes do there: the accepted steps had grown to 0.25 to 0.45 ns,
+and the last one (13.127 to 13.574 ns) took the end of the word-line window
+in one step. In it WWE fell from 0.33 to 0.04 V, the word-line driver's
+input rose from -0.06 to 0.43 V, WDEI fell from 0.67 to 0.13 V and TD3 rose
+from 0.02 to 0.52 V. CLK sat at 0.75 V. The stopped run lagged the accurate
+waveform at that instant (WWL0 0.755 V against 0.46 V with default
+tolerances, HDRI 0.65 V against 0.10 V). The same copy at default tolerances
+runs through, with steps of 50 to 100 ps at the window's end, and shows no
+node beyond a rail by more than these coupling kicks:
+
+- CLK, -143 mV at each rise and +123 mV at the fall, because the kit buffer's
+  output stage drives only the control's first inverter and its gate-drain
+  charge moves the light net.
+- TD1 between -108 and +84 mV beyond the rails, at the long-L delay stages.
+- WDEI +71 mV as TD2 turns off its series pMOS.
+- QB of the written cell -69 mV as WWL0 falls.
+
+No node floated or was fought, and the write ends in order: WWL0 falls
+through half VDD at 13.60 ns, WDE at 13.76 ns and HDR at 14.13 ns, and WBLB
+rises through 50 mV only at 14.70 ns, with WWL0 at 0.2 mV.
+
+Cause: at reltol 1e-4 the deck's chgtol of 1e-13 C is larger than the
+charge of any control-chain node, so the truncation-error check hardly limits
+the step near the chain's edges, and a step that spans four edges lands on a
+point from which no smaller step converges. Each setting was tried alone on
+the stopped copy. The default chgtol (1e-14) ran through with 822 time
+points and 16.8 s. vntol 1e-6 also ran through, but with 438 points, about
+as many as the stopped run, so its steps stay as long and it only moves the
+stop. abstol 1e-12 stopped at the same point.
+
+Status: open. The two-column bench keeps the deck's tolerances, since its
+figures agree with the default ones. Its steps also reach 0.49 to 0.51 ns
+just before the first window's end at fs, -40 C (nominal and the sample
+with the lowest held differential), so the exposure is still there, although
+none of the 167 runs above stopped. Default tolerances would cost about
+60 % more CPU a run.
