@@ -32,6 +32,10 @@ simulated:
   corner from its own block simulations of the schematic column.
 * **power bench on c3c7c3d**. ``signoff sim signoff/rhovell.toml power``
   at tt, 1.2 V, 27 C, at code 0 and code 3, on the extracted core.
+* **half-select runs of 2f9c7cf**. ``signoff sim signoff/rhovell.toml
+  half_select`` at every corner and temperature at 0.75 V without mismatch,
+  and with 32 samples at fs and ff, 125 C and at ss and fs, -40 C, on the
+  two-column bench (schematic columns with the extracted line loads).
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -352,17 +356,23 @@ Half-selected cells
 ~~~~~~~~~~~~~~~~~~~
 
 The cells of the 15 unselected words sit on the drooped VDDC during every
-write. In CI a25f169 (schematic column with extracted wire loads, code 3,
-0.75 V) no such cell flipped:
+write. The half-select bench simulates two schematic columns on one control
+and decoder, with the extracted wire loads: one holds 1 and the other holds 0
+in rows 1 to 15, and row 0 of both is written with 1, then 0, and read. Each
+write therefore pulls a bitline low under 15 high storage nodes in one of the
+two columns, and the all-0 column droops deeper. In the half-select runs on
+the two-column bench (half-select runs of 2f9c7cf, code 3, 0.75 V) no such cell
+flipped:
 
-* at all five corners at -40 C, 27 C and 125 C, without mismatch,
-* with 32 fixed-seed mismatch samples at fs and ff, 125 C, and at ss and fs,
-  -40 C, where the droop is deepest,
-* with the clock held high for 10 us after a write, at all five corners and
-  three temperatures (the headers come back on and stay on).
+* at all five corners at -40 C, 27 C and 125 C, without mismatch (smallest
+  held differential 476.5 mV, fs, -40 C, all-0 column),
+* with 32 fixed-seed mismatch samples at fs and ff, 125 C (502.6 mV least),
+  and at ss and fs, -40 C, where the droop is deepest (447.0 mV least, fs).
 
-The value that does not discharge the read bitline was read correctly under
-15 discharging neighbours at ff, 1.32 V, 125 C.
+With the clock held high for 10 us after a write, at all five corners and
+three temperatures, the headers come back on and stay on (CI a25f169, one
+schematic column). The value that does not discharge the read bitline was
+read correctly under 15 discharging neighbours at ff, 1.32 V, 125 C.
 
 Write window slack
 ~~~~~~~~~~~~~~~~~~
