@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before circuit work, and the faults below were fixed in
 it. A second reading of the plan and the specification added R1 to R4, and a
-review of the first landing added R5 to R13. Each row names the bench, row or
-run that covers the case. A case that is not closed is on the pending list
+review of the first landing added R5 to R13, and a review of the drawn core
+and the model added R14 to R20. Each row names the bench, row or run that
+covers the case. A case that is not closed is on the pending list
 (signoff/pending) with its reason.
 
 .. list-table::
@@ -202,6 +203,45 @@ run that covers the case. A case that is not closed is on the pending list
        their routed loads at ss, -40 C, 0.70 V. The worst slack is 5.64 ns,
        and the self-test's own minimum supply there is 0.66 V.
      - Project row bist_low_supply_slack (benches/bist_low_supply.sp).
+   * - R16
+     - moderate
+     - Every half-select run held the all-1 background in rows 1 to 15, so
+       cells that hold 0 on the deeper-drooping all-0 column never saw a
+       write of 1 pull WBLB low against their high QB. The model's hold
+       check read the all-1 column's VDDC.
+     - half_select simulates an all-1 and an all-0 column on the shared
+       control and decoder, and its figures are the worse of the two. The
+       model takes the hold margin at the lower VDDC of the two patterns.
+     - half_select (0 flips at every corner and temperature, 476.5 mV least
+       held differential at fs, -40 C, all-0 column),
+       half_select_cold_mismatch (0 flips in 64 samples, 447.0 mV) and
+       half_select_mismatch (0 flips in 64 samples), in the half-select runs
+       of 2f9c7cf.
+   * - R17
+     - moderate
+     - The power bench ran at code 3 while the datasheet labelled its figures
+       code 0.
+     - power.sp runs at code 0, the model's code at tt, 1.2 V, and the
+       project rows read_energy_code3 and standby_current_code3 run it at
+       code 3.
+     - read_energy and standby_current (1.546 pJ, 21.30 nA) and their code 3
+       rows (1.546 pJ, 21.26 nA), power bench on c3c7c3d, extracted core.
+   * - R18
+     - serious
+     - The checkerboard stops in ngspice at tt, 1.32 V (652 ns) and at tt and
+       ff, 0.70 V, each about 2 to 7 ns after a clock edge. A one-column
+       half-select copy stopped the same way at the end of the write window.
+     - Open. In the half-select bench the stop follows chgtol = 1e-13, which
+       lets one step cross four edges of the control chain; with the default
+       chgtol it runs through (design notes). The checkerboard's stops are not
+       yet explained.
+     - array_1v32 and array_0v70 (pending).
+   * - R19
+     - moderate
+     - CI takes about 450 CPU-minutes and over an hour on 8 cores, and the
+       march is one 45-minute run.
+     - Open.
+     - ci_cpu_budget (pending), README run-time table.
 
 Planted circuit fault of the model
 ----------------------------------
