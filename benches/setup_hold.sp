@@ -151,7 +151,11 @@ Crwl15 rwl15 0 36f
 .ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xread.x)={vdd*(1-q_start)} v(rbl)={vdd}
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
+* Default current, voltage and charge tolerances. With the looser ones of
+* the column benches the latches resolved differently at ss, 0.75 V, -40 C
+* within one bisection step of the boundary, and the hold came out a step
+* late.
+.option method=gear reltol=1e-4 klu
 .csparam supply={vdd}
 
 .control

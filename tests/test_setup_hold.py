@@ -145,9 +145,10 @@ def test_case_log_from_the_slow_corner():
     assert best.offset == pytest.approx(0.5e-9)
     assert gap == pytest.approx(0.0625e-9)
     result = post.figures(searches)
-    assert result["setup"] == pytest.approx(-0.49696e-9, abs=1e-14)
-    assert result["hold"] == pytest.approx(1.24773e-9, abs=1e-14)
-    assert result["hold_wen"] == pytest.approx(1.12277e-9, abs=1e-14)
+    assert result["setup"] == pytest.approx(-0.503693e-9, abs=1e-14)
+    assert result["setup_d"] == pytest.approx(-0.567411e-9, abs=1e-14)
+    assert result["hold"] == pytest.approx(1.19554e-9, abs=1e-14)
+    assert result["hold_wen"] == pytest.approx(1.13606e-9, abs=1e-14)
 
 
 # levels against the flag

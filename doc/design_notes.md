@@ -412,3 +412,18 @@ back on at ss, -40 C, 0.70 V. It now runs to CLK fall (27 ns in its deck),
 and the checkerboard at ss, 0.70 V then ran at the model's code 0 with
 0 bit errors and 15.95 ns (`signoff sim signoff/rhovell.toml trimmed_array`,
 no mismatch, for every figure of this section).
+
+## Latch-enable load in the column benches
+
+The column benches (wm, droop, half_select, stop_high and the model's copy)
+load LE with 70 fF for the 22 input latches and their wire. The enable gate
+of one input latch takes 1.6 fF at ss, 0.75 V and 1.8 fF at ff, 1.32 V
+(charge into EN over a full swing, one latch alone), so the macro's LE
+carries 35 to 40 fF of gates and its estimated 12 fF of wire, about 50 fF.
+
+Cause: the 70 fF estimate predates the current latch sizes.
+
+Fix: benches/setup_hold.sp, where LE sets the capture point, holds seven
+latches as transistors and 40 fF for the other 15 and the wire. The other
+benches leave the latches out and hold every input static through CLK
+rise, so LE drives nothing that they measure, and their 70 fF stays.
