@@ -427,3 +427,21 @@ Fix: benches/setup_hold.sp, where LE sets the capture point, holds seven
 latches as transistors and 40 fF for the other 15 and the wire. The other
 benches leave the latches out and hold every input static through CLK
 rise, so LE drives nothing that they measure, and their 70 fF stays.
+
+## Setup and hold moved with the solver tolerances
+
+The first setup_hold runs used the column benches' looser tolerances
+(abstol 1e-10, vntol 1e-5, chgtol 1e-13). Each search's last passing and
+first failing step, rerun at the default tolerances, agreed at all 16
+points at ff, 1.32 V, 125 C but at only 12 of 16 at ss, 0.75 V, -40 C: the
+setup of D passed at 0.5625 ns and the holds of A, D and CEN at 1.1875 ns,
+where the looser runs had failed, so those runs gave a hold of 1.248 ns.
+
+Cause: near its capture point the input latch is only partly closed, and
+the short glitch that it passes on to the decoder or the control decides
+the access. Such an outcome turns on tens of ps and follows the error
+control.
+
+Fix: the bench runs at the default tolerances (Gear, reltol 1e-4, KLU) and
+gives a hold of 1.196 ns there. A step takes about 14 s of CPU in place of
+9 s, about 10 CPU-minutes a corner.
