@@ -16,8 +16,8 @@ Vdd vdd 0 {vdd}
 
 * stimulus, two accesses at the CLK rises at 5 and 55 ns
 * Each input has an edge at its offset after each CLK rise. The input under
-* test gets the trial offset, and every other input moves at 37.5 ns, mid
-* low phase, or not at all.
+* test gets the trial offset, and every other input moves 37.5 ns after the
+* first rise, mid low phase, or not at all.
 Vclk clk_in 0 pwl(0 0 4.925n 0 5.075n {vdd} 29.925n {vdd} 30.075n 0
 + 54.925n 0 55.075n {vdd} 79.925n {vdd} 80.075n 0)
 Vaddress a_in 0 pwl(0 {vdd*a_0} {4.925n+a_edge} {vdd*a_0} {5.075n+a_edge} {vdd*a_1}
@@ -173,7 +173,8 @@ save v(clk) v(a0) v(d0) v(cen) v(wen) v(q) v(xcell0.q) v(xcell15.q)
 * lost or a spurious one lands, and WEN when a read and a write are swapped.
 * The address is judged on reads, because RWL rises with the read phase at
 * CLK rise while WWL rises only after the write drivers have set the
-* bitlines.
+* bitlines. A copy that wrote instead, at ss, 0.75 V, -40 C, picked the
+* expected row at the read's last passing setup and hold steps.
 set searches = ( setup_a hold_a setup_d hold_d setup_cen hold_cen setup_wen hold_wen )
 set firsts = ( a_0 a_0 d_0 d_0 cen_0 cen_0 wen_0 wen_0 )
 set middles = ( a_1 a_1 d_1 d_1 cen_1 cen_1 wen_1 wen_1 )
