@@ -36,6 +36,9 @@ simulated:
   half_select`` at every corner and temperature at 0.75 V without mismatch,
   and with 32 samples at fs and ff, 125 C and at ss and fs, -40 C, on the
   two-column bench (schematic columns with the extracted line loads).
+* **setup_hold runs of bf5c08e**. ``signoff sim signoff/rhovell.toml
+  setup_hold`` at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C, on input latches,
+  control, decoder and one schematic column, pins driven by kit buffers.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -122,7 +125,7 @@ the tester's lowest supply, and its own minimum supply there is 0.66 V
 Timing
 ------
 
-.. list-table:: Timing at 20 MHz (CI a25f169, extracted core for access and Q hold, schematic column for the write window)
+.. list-table:: Timing at 20 MHz (CI a25f169, extracted core for access and Q hold, schematic column for the write window; setup_hold runs of bf5c08e, schematic column, for setup and hold)
    :header-rows: 1
    :widths: 34 22 44
 
@@ -133,11 +136,13 @@ Timing
      - 50 ns, 25 ns
      - As simulated at every corner.
    * - Setup of A, D, CEN, WEN to CLK rise
-     - not characterised
-     - The inputs must be stable while the latches close at CLK rise.
+     - -0.50 ns (ss), -0.06 ns (ff)
+     - ss at 0.75 V, -40 C and ff at 1.32 V, 125 C, worst input and
+       direction. A negative setup means that the input may still change
+       after CLK rise. The project requires at most 12.5 ns.
    * - Hold of A, D, CEN, WEN after CLK rise
-     - not characterised
-     -
+     - 1.20 ns (ss), 0.13 ns (ff)
+     - As above. The project requires at most 25 ns.
    * - Read access, CLK rise to Q
      - 9.69 ns worst
      - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
@@ -155,6 +160,17 @@ Timing
    * - Write window at 0.70 V
      - 21.61 ns worst
      - ss, -40 C, only 3.39 ns before CLK fall.
+
+The input latches close shortly after CLK rise, because their enable follows
+CLK through four inverters. An input may therefore change up to 0.06 ns after
+CLK rise at ff and 0.50 ns at ss, but it must then stay stable for 1.20 ns at
+ss (0.13 ns at ff). Launch the inputs on CLK fall, as the self-test does,
+which leaves about 25 ns on each side. A driver that launches on CLK rise
+needs a clock-to-output delay above 1.2 ns at ss, 0.75 V, -40 C. Each input's
+edge was bisected against CLK rise in 62.5 ps steps, so each figure lies at
+most 62.5 ps on the safe side of the failing point. The figures come from a
+schematic column with seven input latches, nominal devices and code 3. tt,
+sf and fs were not run.
 
 Electrical characteristics
 --------------------------

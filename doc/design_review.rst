@@ -242,6 +242,16 @@ covers the case. A case that is not closed is on the pending list
        march is one 45-minute run.
      - Open.
      - ci_cpu_budget (pending), README run-time table.
+   * - R20
+     - moderate
+     - The datasheet gave no setup or hold time for A, D, CEN and WEN.
+     - benches/setup_hold.sp bisects each input's edge against CLK rise on
+       seven input latches, the control, the decoder and one column. The
+       project rows input_setup (at most 12.5 ns, the lead of an input that
+       moves mid low phase) and input_hold (at most 25 ns, the lag of an
+       input launched at CLK fall) hold them at ss and ff.
+     - setup_hold runs of bf5c08e: setup -0.504 ns and hold 1.196 ns at ss,
+       0.75 V, -40 C; setup -0.063 ns and hold 0.126 ns at ff, 1.32 V, 125 C.
 
 Planted circuit fault of the model
 ----------------------------------
