@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit
+.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit shmoo
 
 all: generated cosim
 
@@ -50,6 +50,11 @@ plots:
 # sigma factors of the margin model, from the mismatch benches' sigmas
 sigma-fit:
 	$(PYTHON) scripts/sigma_fit.py
+
+# model shmoo of every corner, characterised at each supply, outside CI
+SHMOO_JOBS ?= 4
+shmoo:
+	$(PYTHON) scripts/shmoo.py --jobs $(SHMOO_JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -47,16 +47,12 @@ def spice_write_margin(header, netlist, supply, code, workdir):
     return highest_pass(steps)
 
 
-def column_droops(header, netlist, supply, temperature, workdir):
-    """Droop in % of the supply at every code, keyed by (code, pattern)."""
-    deck = model.assist_deck(header, netlist, [temperature], patterns=("zeros", "ones"), prefix="model_droop")
-    model.run_ngspice(deck, "model_droop", workdir)
+def column_droops(corner, supply):
+    """Droop in % of the supply at every code, keyed by (code, pattern), from the model's own transient."""
     result = {}
-    for pattern in ("zeros", "ones"):
-        time_axis, hdr, _, vddc = model.read_columns(
-            workdir / f"model_droop_{model.temp_tag(temperature)}.txt", pattern)
+    for pattern, vddc in (("zeros", corner.vddc_zeros), ("ones", corner.vddc_ones)):
         for code in model.CODES:
-            result[code, pattern] = 100 * window_end_droop(time_axis, vddc[code], hdr, supply)
+            result[code, pattern] = 100 * window_end_droop(corner.time[code], vddc[code], corner.hdr[code], supply)
     return result
 
 
@@ -80,11 +76,11 @@ def main():
                                         progress=lambda message: print(message, file=sys.stderr, flush=True))
         corner_data = parameters.temperatures[temperature]
         predicted = {code: float(model.write_margin(corner_data, code, supply)[0]) for code in model.CODES}
-        verdicts = {code: model.rule_holds(parameters, code, supply) for code in model.CODES}
+        verdicts = {code: model.rule_holds(parameters, code) for code in model.CODES}
         progress(f"model part took {time.monotonic() - start_wall:.1f} s")
 
         # droop of both patterns
-        droops = column_droops(header, netlist, supply, temperature, workdir)
+        droops = column_droops(corner_data, supply)
 
         # transistors' write margins, one deck at a time
         progress("write margin decks at codes 0 to 3")

@@ -28,8 +28,16 @@ MISMATCH_MV_UM = {"nmos": 3.9, "pmos": 2.2}
 # code rule
 WM_FLOOR_MV = 50.0
 SIGMAS = 4.0
+WINDOW_SLACK_MIN = 5e-9
 SHMOO_STEP = 0.01
 SHMOO_RANGE = (0.50, 1.00)
+MECHANISMS = ("write", "hold", "window", "read", "self-test")
+
+# The self-test's own minimum supply. The bist_low_supply bench (the
+# self-test's critical paths in transistors, ss, -40 C, the slowest logic
+# corner) keeps 3.85 ns of slack at 0.66 V, and at 0.65 V its capturing flop
+# no longer takes a 0. It is applied at every corner and temperature.
+SELF_TEST_SUPPLY = 0.66
 
 # table grids, in V
 GRID_HIGH = 1.0
@@ -42,8 +50,9 @@ SUPPLY_LOW = 0.3
 WBL_WIRE = 10e-15
 RBL_WIRE = 13e-15
 
-# The column transient runs to CLK fall, before which the write window must end.
-ASSIST_STOP = 27e-9
+# The column transient runs 2 ns past CLK fall (27 ns at the input), so the
+# window's slack to the buffered fall is measured at the lowest supplies too.
+ASSIST_STOP = 29e-9
 
 # Currents are interpolated along the gate as asinh(I / 1 pA), which is near
 # logarithmic in subthreshold, so a 25 mV gate step stays accurate through the
@@ -63,6 +72,10 @@ HOLD_DEVICES = ("PU0", "PD0", "PU1", "PD1")
 
 class ModelError(RuntimeError):
     """A block simulation that failed or gave output the model cannot use."""
+
+
+class WindowOpen(MeasurementError):
+    """The write is still open at the end of the column transient."""
 
 
 # netlist
@@ -176,10 +189,17 @@ class Corner:
     # column transient per code
     time: dict = field(default_factory=dict)
     vddc_ones: dict = field(default_factory=dict)
+    vddc_zeros: dict = field(default_factory=dict)
     wwl: dict = field(default_factory=dict)
     hdr: dict = field(default_factory=dict)
     drive: dict = field(default_factory=dict)
+    clock: np.ndarray = None
     supply_simulated: float = 0.0
+    # read path, RBL swept from 0 to the supply
+    sense_rbl: np.ndarray = None
+    sense_out: np.ndarray = None
+    keeper_current: np.ndarray = None
+    c_sense: float = 0.0
 
 
 @dataclass
@@ -191,6 +211,15 @@ class Parameters:
     sizes: dict
     factors: dict
     temperatures: dict
+    # runs the all-0 column of a code that the first transient left out
+    zeros_loader: object = None
+
+    def load_zeros(self, code):
+        if all(code in corner.vddc_zeros for corner in self.temperatures.values()):
+            return
+        if self.zeros_loader is None:
+            raise ModelError(f"no all-0 column transient at code {code}")
+        self.zeros_loader(code)
 
 
 # device currents with a threshold shift
@@ -231,8 +260,33 @@ def write_window(time, wwl, supply):
         raise MeasurementError("WWL never rises")
     falls = falls[falls > rises[0]]
     if not falls.size:
-        raise MeasurementError("WWL never falls after its rise")
+        raise WindowOpen("WWL never falls after its rise")
     return float(rises[0]), float(falls[0])
+
+
+def window_slack(time, clock, hdr, wwl, supply):
+    """First CLK fall after the write minus the headers' return, in s.
+
+    A write still open at the end of the transient (WWL or HDR still high)
+    gives minus infinity: a failing window at that supply, not an error.
+    """
+    half = supply / 2
+    header_offs = crossings(time, hdr, half, 1)
+    if not header_offs.size:
+        raise MeasurementError("HDR never rises: no write window")
+    falls = crossings(time, clock, half, -1)
+    falls = falls[falls > header_offs[0]]
+    if not falls.size:
+        raise MeasurementError("the column transient ends before CLK falls")
+    try:
+        write_window(time, wwl, supply)
+    except WindowOpen:
+        return -math.inf
+    returns = crossings(time, hdr, half, -1)
+    returns = returns[returns > header_offs[0]]
+    if not returns.size:
+        return -math.inf
+    return float(falls[0] - returns[0])
 
 
 def race_start(time, wwl, drive, supply):
@@ -348,6 +402,12 @@ def highest_crossing(levels, least):
     return result
 
 
+def check_supply(corner, supply):
+    """Refuse a supply that the corner's block simulations were not run at."""
+    if not math.isclose(supply, corner.supply_simulated, rel_tol=0.0, abs_tol=1e-9):
+        raise ModelError(f"characterised at {corner.supply_simulated:g} V, not at {supply:g} V")
+
+
 def write_margin(corner, code, supply, shifts=None, cases=1):
     """Highest bitline level, in V, at which the write still lands, per case.
 
@@ -355,9 +415,8 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     solved on a 2 mV scan around that bracket, because VT shifts move the
     margin by a few mV only.
     """
-    scale = supply / corner.supply_simulated
-    time, vddc, wwl = corner.time[code], corner.vddc_ones[code] * scale, corner.wwl[code] * scale
-    drive = corner.drive[code] * scale
+    check_supply(corner, supply)
+    time, vddc, wwl, drive = corner.time[code], corner.vddc_ones[code], corner.wwl[code], corner.drive[code]
 
     # bracket of the nominal cell
     coarse = np.append(np.arange(-0.3, supply - 1e-9, 0.05), supply)[None, :]
@@ -403,6 +462,48 @@ def rbl_swing(corner, supply, duration):
     return current * duration / corner.c_rbl
 
 
+def sense_trip(corner, supply):
+    """RBL level at which the sense output crosses half the supply, in V."""
+    trips = crossings(corner.sense_rbl, corner.sense_out, supply / 2, -1)
+    if trips.size != 1:
+        raise ModelError(f"the sense output crosses half the supply {trips.size} times over the RBL sweep")
+    return float(trips[0])
+
+
+def read_time(corner, supply, points=400):
+    """Time for one read stack to pull RBL from the supply to the sense trip, in s.
+
+    C_RBL dV/dt = -(I_read(V) - I_keeper(V)), with C_RBL the bitline's and the
+    read path's input. Infinite where the half-keeper holds RBL above the trip.
+    """
+    trip = sense_trip(corner, supply)
+    level = np.linspace(trip, supply, points)
+    net = (np.interp(level, corner.read_drain, corner.read_current)
+           - np.interp(level, corner.sense_rbl, corner.keeper_current))
+    if np.any(net <= 0):
+        return math.inf
+    integrand = (corner.c_rbl + corner.c_sense) / net
+    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(level)))
+
+
+def read_slack(corner, supply):
+    """CLK fall minus the sense trip of a discharging read, in s.
+
+    The read starts at the write's WWL rise. A read's RWL rises earlier,
+    because it skips the bitline setup that the write waits for.
+    """
+    check_supply(corner, supply)
+    time = corner.time[0]
+    rise = crossings(time, corner.wwl[0], supply / 2, 1)
+    falls = crossings(time, corner.clock, supply / 2, -1)
+    if not rise.size:
+        raise MeasurementError("WWL never rises")
+    falls = falls[falls > rise[0]]
+    if not falls.size:
+        raise MeasurementError("the column transient ends before CLK falls")
+    return float(falls[0] - rise[0] - read_time(corner, supply))
+
+
 # sigma from sensitivities
 
 def sensitivity_sigma(margin, sizes, devices):
@@ -435,29 +536,99 @@ def hold_statistics(corner, vddc, sizes):
 
 
 def droop_end(corner, code):
-    """VDDC of the all-1 column at the end of the window, as a fraction of the simulated supply."""
-    return 1 - window_end_droop(corner.time[code], corner.vddc_ones[code], corner.hdr[code],
-                                corner.supply_simulated)
+    """VDDC at the end of the window, as a fraction of the simulated supply, the deeper of both patterns."""
+    return min(1 - window_end_droop(corner.time[code], vddc[code], corner.hdr[code], corner.supply_simulated)
+               for vddc in (corner.vddc_zeros, corner.vddc_ones))
 
 
 # margins and the code rule
 
-def margins(parameters, code, supply, temperature):
-    """(WM mean, WM sigma, hold SNM mean, hold SNM sigma) in mV."""
+def wm_sigma_factor(factors, code):
+    """Sigma factor of a code's write margin, raised by the standard error of the sigma it was fitted to.
+
+    A sigma measured on n samples is uncertain by about 1 / sqrt(2 (n - 1))
+    of itself (13 % at 32 samples), so the rule takes the fitted factor that
+    much higher. A factor given without a sample count is taken as it is.
+    """
+    try:
+        factor = float(factors["wm"][code])
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"no write-margin sigma factor for code {code}") from None
+    samples = (factors.get("wm_samples") or {}).get(code)
+    if samples is None:
+        return factor
+    return factor * (1 + 1 / math.sqrt(2 * (samples - 1)))
+
+
+@dataclass(frozen=True)
+class Judgement:
+    """Figures of one code at one supply and temperature: margins in mV, slacks in ns."""
+
+    supply: float
+    window_slack: float
+    read_slack: float
+    wm: float = math.nan
+    wm_sigma: float = math.nan
+    snm: float = math.nan
+    snm_sigma: float = math.nan
+
+    def failing(self):
+        """Mechanisms that fail, in the order of MECHANISMS.
+
+        Write and hold are not judged while the write is still open at the
+        end of the transient, because neither has a window end to read.
+        """
+        failed = set()
+        if math.isfinite(self.window_slack):
+            if not self.wm - SIGMAS * self.wm_sigma >= WM_FLOOR_MV:
+                failed.add("write")
+            if not self.snm - SIGMAS * self.snm_sigma > 0:
+                failed.add("hold")
+        if not self.window_slack >= 1e9 * WINDOW_SLACK_MIN:
+            failed.add("window")
+        if not self.read_slack >= 0:
+            failed.add("read")
+        if not self.supply >= SELF_TEST_SUPPLY - 1e-9:
+            failed.add("self-test")
+        return tuple(mechanism for mechanism in MECHANISMS if mechanism in failed)
+
+
+TIMING = ("window", "read", "self-test")
+
+
+def timing_judgement(parameters, code, temperature):
+    """The window, read and self-test figures alone, which take no write race."""
     corner = parameters.temperatures[temperature]
+    supply = parameters.supply
+    window = window_slack(corner.time[code], corner.clock, corner.hdr[code], corner.wwl[code], supply)
+    read = read_slack(corner, supply)
+    if math.isnan(window) or math.isnan(read):
+        raise ModelError(f"window or read slack is not a number at {supply:g} V, {temperature:g} C")
+    return Judgement(supply, 1e9 * window, 1e9 * read)
+
+
+def judge(parameters, code, temperature):
+    """Every mechanism's figures for one code at the parameters' supply and one temperature."""
+    timing = timing_judgement(parameters, code, temperature)
+    corner = parameters.temperatures[temperature]
+    supply = parameters.supply
+    if not math.isfinite(timing.window_slack):
+        return timing
+    parameters.load_zeros(code)
     wm, wm_sigma = write_statistics(corner, code, supply, parameters.sizes)
     vddc = supply * droop_end(corner, code)
     snm, snm_sigma = hold_statistics(corner, vddc, parameters.sizes)
-    return (1e3 * wm, 1e3 * wm_sigma * parameters.factors["wm"],
-            1e3 * snm, 1e3 * snm_sigma * parameters.factors["hsnm"])
+    return Judgement(supply, timing.window_slack, timing.read_slack, 1e3 * wm,
+                     1e3 * wm_sigma * wm_sigma_factor(parameters.factors, code),
+                     1e3 * snm, 1e3 * snm_sigma * parameters.factors["hsnm"])
 
 
-def code_passes(rows):
-    """Whether a code's (WM mean, WM sigma, SNM mean, SNM sigma) rows meet the rule at every temperature."""
+def code_passes(judgements):
+    """Whether a code meets the rule in every one of its judgements (one a temperature)."""
     judged = 0
-    for wm, wm_sigma, snm, snm_sigma in rows:
+    for judgement in judgements:
         judged += 1
-        if not (wm - SIGMAS * wm_sigma >= WM_FLOOR_MV and snm - SIGMAS * snm_sigma > 0):
+        if judgement.failing():
             return False
     if not judged:
         raise ModelError("no temperatures to judge a code on")
@@ -470,19 +641,64 @@ def smallest_passing(verdicts):
     return min(passing) if passing else None
 
 
-def rule_holds(parameters, code, supply):
-    return code_passes(margins(parameters, code, supply, temperature) for temperature in parameters.temperatures)
+def rule_holds(parameters, code):
+    return code_passes(judge(parameters, code, temperature) for temperature in parameters.temperatures)
 
 
 def select_code(parameters, supply=None):
-    """Smallest assist code that meets the rule at the supply, or None."""
-    supply = parameters.supply if supply is None else supply
+    """Smallest assist code that meets the rule at the parameters' supply, or None."""
+    if supply is not None and not math.isclose(supply, parameters.supply, rel_tol=0.0, abs_tol=1e-9):
+        raise ModelError(f"characterised at {parameters.supply:g} V, not at {supply:g} V")
     verdicts = {}
     for code in CODES:
-        verdicts[code] = rule_holds(parameters, code, supply)
+        verdicts[code] = rule_holds(parameters, code)
         if verdicts[code]:
             break
     return smallest_passing(verdicts)
+
+
+class Supplies:
+    """One corner characterised at each supply that is judged, each supply once."""
+
+    def __init__(self, characterise_at, temperatures=TEMPERATURES):
+        self.characterise_at = characterise_at
+        self.temperatures = tuple(temperatures)
+        self.parameters = {}
+        self.judgements = {}
+
+    def at(self, supply):
+        key = round(float(supply), 6)
+        if key not in self.parameters:
+            parameters = self.characterise_at(key)
+            if not math.isclose(parameters.supply, key, rel_tol=0.0, abs_tol=1e-9):
+                raise ModelError(f"asked for {key:g} V, characterised at {parameters.supply:g} V")
+            self.parameters[key] = parameters
+        return self.parameters[key]
+
+    def judge(self, code, supply, temperature):
+        key = (round(float(supply), 6), code, float(temperature))
+        if key not in self.judgements:
+            self.judgements[key] = judge(self.at(supply), code, temperature)
+        return self.judgements[key]
+
+    def failing(self, code, supply, temperatures=None):
+        """Mechanisms that fail at the supply at any of the temperatures."""
+        failed = set()
+        for temperature in temperatures or self.temperatures:
+            failed.update(self.judge(code, supply, temperature).failing())
+        return tuple(mechanism for mechanism in MECHANISMS if mechanism in failed)
+
+    def holds(self, code, supply, temperatures=None):
+        # No code passes below the self-test's own minimum, so the corner is not characterised there.
+        if supply < SELF_TEST_SUPPLY - 1e-9:
+            return False
+
+        # A failing window or read fails the code before any write race is run.
+        for temperature in temperatures or self.temperatures:
+            timing = timing_judgement(self.at(supply), code, temperature)
+            if any(mechanism in TIMING for mechanism in timing.failing()):
+                return False
+        return not self.failing(code, supply, temperatures)
 
 
 def lowest_supply(holds, low, high, step):
@@ -503,22 +719,39 @@ def lowest_supply(holds, low, high, step):
     return float(grid[passing])
 
 
-def shmoo(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
-    """Minimum supply of each code, in V, or None where the code fails at the top."""
-    return {code: lowest_supply(lambda supply, code=code: rule_holds(parameters, code, supply), low, high, step)
+def shmoo(supplies, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP, temperatures=None):
+    """Minimum supply of each code over the temperatures, in V, or None where the code fails at the top."""
+    return {code: lowest_supply(lambda supply, code=code: supplies.holds(code, supply, temperatures),
+                                low, high, step)
             for code in CODES}
 
 
-def shmoo_by_temperature(parameters, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
+def shmoo_by_temperature(supplies, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
     """Minimum supply of each code at each temperature alone, {temperature: {code: V or None}}.
 
     The tester's guard band is the worst rise of these from the test temperature.
     """
-    return {temperature: {code: lowest_supply(
-                lambda supply, code=code, temperature=temperature:
-                    code_passes([margins(parameters, code, supply, temperature)]), low, high, step)
-            for code in CODES}
-            for temperature in parameters.temperatures}
+    return {temperature: shmoo(supplies, low, high, step, (temperature,)) for temperature in supplies.temperatures}
+
+
+def limiting_mechanisms(supplies, minimums, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP,
+                        temperatures=None):
+    """Mechanisms that set each code's minimum supply: those failing one step below it.
+
+    A code that fails at the top of the range is named by what fails there,
+    and a code that passes at the bottom by nothing.
+    """
+    result = {}
+    for code, minimum in minimums.items():
+        if minimum is None:
+            result[code] = supplies.failing(code, high, temperatures)
+        elif minimum - step < low - 1e-9:
+            result[code] = ()
+        else:
+            result[code] = supplies.failing(code, round(minimum - step, 6), temperatures)
+            if not result[code]:
+                raise ModelError(f"code {code} passes one step below its minimum supply {minimum:g} V")
+    return result
 
 
 # block simulations
@@ -671,14 +904,16 @@ WWL_PER_COLUMN = 10e-15 / 15
 WWL_WIRE = 33e-15
 
 
-def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model_assist"):
+def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model_assist", codes=CODES,
+                zeros_codes=None):
     """ngspice deck of one write with a column per pattern and code, at every temperature.
 
     Every column has its own assist, set to its own code, on the shared HDR
     and PDP, so one transient gives all four codes. The control timer does
     not depend on the code.
     """
-    columns = [(pattern, code) for pattern in patterns for code in CODES]
+    columns = [(pattern, code) for pattern in patterns
+               for code in (zeros_codes if pattern == "zeros" and zeros_codes is not None else codes)]
     others = 16 - len(columns)
     lines = [
         "Rhovell model column transient",
@@ -737,8 +972,8 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
     ]
     lines += [f"Cwwl{row} wwl{row} 0 {(others * WWL_PER_COLUMN + WWL_WIRE) * 1e15:.2f}f" for row in range(16)]
     names = [f"{pattern[0]}{code}" for pattern, code in columns]
-    vectors = ("v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names) + " "
-               + " ".join(drive_vector(pattern) for pattern in patterns))
+    vectors = "v(clk) v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names)
+    vectors += "".join(f" {drive_vector(pattern)}" for pattern in patterns if (pattern, 0) in columns)
     lines += [
         "",
         ".option method=gear reltol=1e-4 klu",
@@ -758,6 +993,70 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
                   f"wrdata {prefix}_{temp_tag(temperature)}.txt {vectors}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sense_deck(header, netlist, supply, temperatures):
+    """ngspice deck of the read path's sense trip, half-keeper current and input capacitance."""
+    lines = [
+        "Rhovell model read path",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* read phase, precharge off, RBL swept",
+        f"Vhigh high 0 {supply:g}",
+        f"Vrbl rbl 0 dc {supply:g} ac 1",
+        "Xread rbl high q high 0 rhovell_rdpath",
+        "Xprecharge rbl high high rhovell_precharge",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=8",
+    ]
+    for temperature in temperatures:
+        tag = temp_tag(temperature)
+        lines += [
+            f"option temp={temperature:g}",
+            f"dc vrbl 0 {supply:g} 0.005",
+            f"wrdata model_sense_{tag}.txt v(xread.so) i(vrbl)",
+            "ac lin 1 1meg 1meg",
+            "let csense = -imag(i(vrbl)) / (2 * pi * 1e6)",
+            f"echo model_sense_cap {tag} $&csense",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def load_sense(workdir, corner, supply, log):
+    """Sense trip curve, half-keeper current and input capacitance of one temperature."""
+    tag = temp_tag(corner.temperature)
+    data = read_wrdata(workdir / f"model_sense_{tag}.txt", ["v-sweep", "v(xread.so)", "i(vrbl)"])
+    if data["v-sweep"].size < 10 or not math.isclose(float(data["v-sweep"][-1]), supply, abs_tol=1e-6):
+        raise ModelError(f"model_sense_{tag}.txt does not sweep RBL up to {supply:g} V")
+    match = re.search(rf"^model_sense_cap {tag} (\S+)\s*$", log, re.M)
+    if not match:
+        raise ModelError(f"no read path capacitance at {corner.temperature:g} C in the log")
+    try:
+        c_sense = float(match.group(1))
+    except ValueError:
+        raise ModelError(f"garbled read path capacitance: {match.group(0)!r}") from None
+    if not 0 < c_sense < 1e-12:
+        raise ModelError(f"read path capacitance out of range: {match.group(0)!r}")
+
+    # The keeper pushes current into RBL, which ngspice gives as a current into the source.
+    corner.sense_rbl = data["v-sweep"]
+    corner.sense_out = data["v(xread.so)"]
+    corner.keeper_current = data["i(vrbl)"]
+    corner.c_sense = c_sense
+    sense_trip(corner, supply)
+
+
+def supply_header(header_text, supply):
+    """The corner header with its vdd parameter set to the supply."""
+    pattern = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.M | re.I)
+    if len(pattern.findall(header_text)) != 1:
+        raise ModelError("the corner header must set .param vdd exactly once")
+    return pattern.sub(f".param vdd={supply:g}", header_text)
 
 
 def run_ngspice(deck_text, name, workdir):
@@ -839,21 +1138,28 @@ def drive_vector(pattern):
     return f"v(xdriver_{pattern[0]}0.{'gl' if pattern == 'zeros' else 'gr'})"
 
 
-def read_columns(path, pattern):
+def read_columns(path, pattern, codes=CODES):
     """time, HDR, WWL and {code: VDDC} of one pattern from a column transient."""
-    names = {code: f"v(vddc_{pattern[0]}{code})" for code in CODES}
+    names = {code: f"v(vddc_{pattern[0]}{code})" for code in codes}
     data = read_wrdata(path, ["time", "v(hdr)", "v(wwl0)"] + list(names.values()))
     keep = np.concatenate(([True], np.diff(data["time"]) > 0))
     return (data["time"][keep], data["v(hdr)"][keep], data["v(wwl0)"][keep],
             {code: data[name][keep] for code, name in names.items()})
 
 
-def load_assist(workdir, corner, supply):
-    """Column transients of one temperature, every code."""
+def load_assist(workdir, corner, supply, zeros_codes=CODES):
+    """Column transients of one temperature, every code, both solid patterns.
+
+    A write still open at the end of the transient is kept as a failing
+    window. Any other fault of the waveforms is an error.
+    """
     path = workdir / f"model_assist_{temp_tag(corner.temperature)}.txt"
     time, hdr, wwl, vddc = read_columns(path, "ones")
-    data = read_wrdata(path, ["time", drive_vector("ones")])
-    drive = data[drive_vector("ones")][np.concatenate(([True], np.diff(data["time"]) > 0))]
+    _, _, _, vddc_zeros = read_columns(path, "zeros", zeros_codes)
+    data = read_wrdata(path, ["time", "v(clk)", drive_vector("ones")])
+    keep = np.concatenate(([True], np.diff(data["time"]) > 0))
+    drive = data[drive_vector("ones")][keep]
+    corner.clock = data["v(clk)"][keep]
     corner.supply_simulated = supply
     for code in CODES:
         corner.time[code] = time
@@ -861,52 +1167,88 @@ def load_assist(workdir, corner, supply):
         corner.wwl[code] = wwl
         corner.vddc_ones[code] = vddc[code]
         corner.drive[code] = drive
-    write_window(time, wwl, supply)
-    race_start(time, wwl, drive, supply)
+    corner.vddc_zeros.update(vddc_zeros)
+    if math.isfinite(window_slack(time, corner.clock, hdr, wwl, supply)):
+        race_start(time, wwl, drive, supply)
 
 
 def load_factors(path=SIGMA_FIT):
+    """Sigma factors: the write margin's per code with its sample counts, and the hold SNM's."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no sigma fit")
-    fit = json.loads(path.read_text())
     try:
-        factors = {"wm": float(fit["factors"]["wm"]), "hsnm": float(fit["factors"]["hsnm"])}
-    except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"{path}: garbled sigma fit ({error})") from None
-    if not all(math.isfinite(value) and value > 0 for value in factors.values()):
+        fit = json.loads(path.read_text())
+        block = fit["factors"]
+        factors = {
+            "wm": {code: float(block["wm"][str(code)]) for code in CODES},
+            "wm_samples": {code: int(block["wm_samples"][str(code)]) for code in CODES},
+            "hsnm": float(block["hsnm"]),
+        }
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"{path}: garbled sigma fit ({error!r})") from None
+    values = [*factors["wm"].values(), factors["hsnm"]]
+    if not all(math.isfinite(value) and value > 0 for value in values):
         raise ModelError(f"{path}: sigma factors must be positive: {factors}")
+    if not all(samples >= 8 for samples in factors["wm_samples"].values()):
+        raise ModelError(f"{path}: a write-margin sigma needs at least 8 samples: {factors['wm_samples']}")
     return factors
 
 
+def load_zeros(workdir, corner, supply, code):
+    """The all-0 column of one code from a transient of its own, on the first transient's time axis."""
+    path = workdir / f"model_zeros{code}_{temp_tag(corner.temperature)}.txt"
+    time, hdr, _, vddc = read_columns(path, "zeros", (code,))
+    window_end_droop(time, vddc[code], hdr, supply)
+    corner.vddc_zeros[code] = np.interp(corner.time[code], time, vddc[code])
+
+
 def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPERATURES, factors=None,
-                 progress=print, columns=True):
-    """Run the block simulations of a corner and return its Parameters.
+                 progress=print, columns=True, zeros_codes=CODES):
+    """Run the block simulations of a corner at one supply and return its Parameters.
 
     Without columns, only the device tables and capacitances are taken, which
-    is enough for the hold margin.
+    is enough for the hold margin. The all-0 columns of zeros_codes run in the
+    first transient, and any other code's in a transient of its own when it
+    is first judged.
     """
+    original_header = Path(header).read_text()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
     sizes = bitcell_sizes(netlist_text)
     devices = sizes | driver_sizes(netlist_text)
 
+    # corner header at this supply
+    header = workdir / "model_header.spice"
+    header.write_text(supply_header(original_header, supply))
+
     # device tables and capacitances
-    progress(f"model: device tables at {', '.join(f'{t:g}' for t in temperatures)} C")
+    progress(f"model: device tables at {supply:g} V, {', '.join(f'{t:g}' for t in temperatures)} C")
     run_ngspice(device_deck(header, netlist, devices, supply, temperatures), "model_devices", workdir)
     text = run_ngspice(capacitance_deck(header, netlist, devices, supply, temperatures), "model_caps", workdir)
     corners = {temperature: load_tables(workdir, temperature, text) for temperature in temperatures}
 
-    # column transients
+    # column transients and read path
     if columns:
-        progress("model: column transients, every code")
-        run_ngspice(assist_deck(header, netlist, temperatures), "model_assist", workdir)
+        progress(f"model: column transients, all-1 at every code, all-0 at {list(zeros_codes)}")
+        run_ngspice(assist_deck(header, netlist, temperatures, patterns=("zeros", "ones"), codes=CODES,
+                                zeros_codes=zeros_codes), "model_assist", workdir)
+        text = run_ngspice(sense_deck(header, netlist, supply, temperatures), "model_sense", workdir)
         for temperature in temperatures:
-            load_assist(workdir, corners[temperature], supply)
+            load_assist(workdir, corners[temperature], supply, zeros_codes)
+            load_sense(workdir, corners[temperature], supply, text)
+
+    def zeros_loader(code):
+        progress(f"model: all-0 column transient at code {code}")
+        run_ngspice(assist_deck(header, netlist, temperatures, patterns=("zeros",), prefix=f"model_zeros{code}",
+                                codes=(code,)), f"model_zeros{code}", workdir)
+        for temperature in temperatures:
+            load_zeros(workdir, corners[temperature], supply, code)
 
     return Parameters(corner=corner, supply=supply, sizes=sizes,
-                      factors=factors if factors is not None else load_factors(), temperatures=corners)
+                      factors=factors if factors is not None else load_factors(), temperatures=corners,
+                      zeros_loader=zeros_loader if columns else None)
 
 
 def cpu_seconds():
@@ -915,10 +1257,36 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+def corner_supplies(header, netlist, workdir, corner="", temperatures=TEMPERATURES, factors=None, progress=print):
+    """A Supplies cache that characterises the corner in a folder of its own at each supply."""
+    factors = factors if factors is not None else load_factors()
+
+    def characterise_at(supply):
+        folder = Path(workdir) / f"supply_{int(round(supply * 1000))}mv"
+        return characterise(header, netlist, supply, folder, corner, temperatures, factors, progress)
+
+    return Supplies(characterise_at, temperatures)
+
+
+def print_shmoo(supplies, log):
+    """Each code's minimum supply and the mechanisms that set it."""
+    minimums = shmoo(supplies)
+    limits = limiting_mechanisms(supplies, minimums)
+    for code in CODES:
+        if minimums[code] is None:
+            log(f"model: code {code} fails the rule at {SHMOO_RANGE[1]:g} V")
+            print(f"vmin_code{code} = nan")
+        else:
+            print(f"vmin_code{code} = {minimums[code]:.2f}")
+        print(f"limit_code{code} = {'+'.join(limits[code]) or 'range'}")
+    log(f"model: shmoo characterised {len(supplies.parameters)} supplies")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Assist code and shmoo of the current corner")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--shmoo", action="store_true", help="also print each code's minimum supply")
+    parser.add_argument("--shmoo", action="store_true",
+                        help="also print each code's minimum supply and the mechanism that sets it")
     options = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -930,20 +1298,15 @@ def main(argv=None):
         return 1
     log = lambda message: print(message, file=sys.stderr, flush=True)  # noqa: E731
     try:
-        parameters = characterise(header, netlist, supply, Path(options.workdir) / "model", corner, progress=log)
-        code = select_code(parameters)
+        supplies = corner_supplies(header, netlist, Path(options.workdir) / "model", corner, progress=log)
+        code = select_code(supplies.at(supply))
         log(f"model: code chosen after {cpu_seconds():.1f} s of CPU")
         if code is None:
             log(f"model: no code meets the rule at {supply:g} V")
             return 1
         print(f"model_code = {code}")
         if options.shmoo:
-            for code, vmin in shmoo(parameters).items():
-                if vmin is None:
-                    log(f"model: code {code} fails the rule at {SHMOO_RANGE[1]:g} V")
-                    print(f"vmin_code{code} = nan")
-                else:
-                    print(f"vmin_code{code} = {vmin:.2f}")
+            print_shmoo(supplies, log)
     except (ModelError, MeasurementError) as error:
         log(f"model: ERROR {error}")
         return 1

@@ -24,7 +24,13 @@ def decide(code):
     return Choice(code, True, "the smallest code that meets the model's rule")
 
 
+# The model selects code 0 or 1 at 0.75 V, so the first column transient
+# carries only their all-0 columns. A higher code runs its own when judged.
+FIRST_ZEROS = (0, 1)
+
+
 def choose_code(header, netlist, supply, workdir, corner="", progress=print):
     """Characterise the corner and take the model's code for the supply."""
-    parameters = model.characterise(header, netlist, supply, Path(workdir), corner, progress=progress)
+    parameters = model.characterise(header, netlist, supply, Path(workdir), corner, progress=progress,
+                                    zeros_codes=FIRST_ZEROS)
     return decide(model.select_code(parameters, supply))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rhovell import model  # noqa: E402
-from rhovell.measure import MeasurementError  # noqa: E402
+from rhovell.measure import MeasurementError, window_end_droop  # noqa: E402
 
 SUPPLY = 0.8
 C_Q = 2e-15
@@ -228,6 +228,152 @@ def test_rbl_swing():
     assert model.rbl_swing(corner, SUPPLY, 1e-9) == pytest.approx(20e-6 * 1e-9 / 20e-15)
 
 
+def read_corner(read_current=20e-6, keeper=0.0, trip_share=0.5, c_sense=0.0):
+    """A read path whose sense output falls linearly through half the supply at trip_share of it."""
+    corner = linear_corner()
+    dense = np.linspace(0.0, 10e-9, 1001)
+    for code in model.CODES:
+        corner.wwl[code] = np.interp(dense, corner.time[code], corner.wwl[code])
+        corner.time[code] = dense
+    rbl = np.linspace(0.0, SUPPLY, 161)
+    corner.read_drain = rbl
+    corner.read_current = np.full(rbl.size, read_current)
+    corner.sense_rbl = rbl
+    corner.sense_out = np.clip(SUPPLY / 2 - 10 * (rbl - trip_share * SUPPLY), 0.0, SUPPLY)
+    corner.keeper_current = np.full(rbl.size, keeper)
+    corner.c_sense = c_sense
+    corner.clock = np.where((corner.time[0] > 1e-9) & (corner.time[0] < 9e-9), SUPPLY, 0.0)
+    return corner
+
+
+def test_sense_trip_from_the_sweep():
+    assert model.sense_trip(read_corner(trip_share=0.6), SUPPLY) == pytest.approx(0.6 * SUPPLY, abs=1e-3)
+
+
+def test_sense_output_that_never_or_twice_crosses_fails():
+    corner = read_corner()
+    corner.sense_out = np.zeros(corner.sense_rbl.size)
+    with pytest.raises(model.ModelError):
+        model.sense_trip(corner, SUPPLY)
+    rbl = corner.sense_rbl
+    corner.sense_out = np.where((rbl < 0.2) | ((rbl > 0.4) & (rbl < 0.5)), SUPPLY, 0.0)
+    with pytest.raises(model.ModelError):
+        model.sense_trip(corner, SUPPLY)
+
+
+def test_read_time_of_a_constant_current():
+    # 20 fF plus 13 fF from the supply to the 0.3 V trip at 20 uA, and half as fast against a 10 uA keeper.
+    corner = read_corner(trip_share=0.375, c_sense=0.0)
+    expected = (corner.c_rbl) * (SUPPLY - 0.3) / 20e-6
+    assert model.read_time(corner, SUPPLY) == pytest.approx(expected, rel=1e-3)
+    assert model.read_time(read_corner(trip_share=0.375, keeper=10e-6), SUPPLY) == pytest.approx(2 * expected, rel=1e-3)
+    assert model.read_time(read_corner(trip_share=0.375, c_sense=corner.c_rbl), SUPPLY) == pytest.approx(
+        2 * expected, rel=1e-3)
+
+
+def test_keeper_that_holds_the_bitline_never_reads():
+    assert model.read_time(read_corner(keeper=20e-6), SUPPLY) == math.inf
+    assert model.read_slack(read_corner(keeper=25e-6), SUPPLY) == -math.inf
+
+
+def test_read_slack_counts_from_the_word_line_to_clock_fall():
+    # WWL crosses half the supply at 2.005 ns and CLK at 8.995 ns on the 10 ps grid.
+    corner = read_corner(trip_share=0.375)
+    slack = model.read_slack(corner, SUPPLY)
+    assert slack == pytest.approx(8.995e-9 - 2.005e-9 - model.read_time(corner, SUPPLY), abs=2e-12)
+
+
+def test_read_slack_without_a_clock_fall_fails():
+    corner = read_corner()
+    corner.clock = np.full(corner.time[0].size, SUPPLY)
+    with pytest.raises(MeasurementError):
+        model.read_slack(corner, SUPPLY)
+
+
+def window_waves(header_back=20e-9, word_fall=15e-9, clock_fall=27e-9):
+    time = np.linspace(0.0, 30e-9, 3001)
+    clock = np.where((time > 2e-9) & (time < clock_fall), SUPPLY, 0.0)
+    hdr = np.where((time > 3e-9) & (time < header_back), SUPPLY, 0.0)
+    wwl = np.where((time > 5e-9) & (time < word_fall), SUPPLY, 0.0)
+    return time, clock, hdr, wwl
+
+
+def test_window_slack_is_clock_fall_minus_the_header_return():
+    assert model.window_slack(*window_waves(), SUPPLY) == pytest.approx(7e-9, abs=2e-11)
+    assert model.window_slack(*window_waves(header_back=24e-9), SUPPLY) == pytest.approx(3e-9, abs=2e-11)
+    assert model.window_slack(*window_waves(header_back=28e-9), SUPPLY) == pytest.approx(-1e-9, abs=2e-11)
+
+
+def test_write_still_open_is_a_failing_window():
+    assert model.window_slack(*window_waves(header_back=31e-9), SUPPLY) == -math.inf
+    assert model.window_slack(*window_waves(word_fall=31e-9), SUPPLY) == -math.inf
+
+
+def test_window_without_a_header_rise_or_clock_fall_fails():
+    time, clock, hdr, wwl = window_waves()
+    with pytest.raises(MeasurementError):
+        model.window_slack(time, clock, np.zeros(time.size), wwl, SUPPLY)
+    with pytest.raises(MeasurementError):
+        model.window_slack(*window_waves(clock_fall=31e-9), SUPPLY)
+
+
+def test_write_margin_refuses_a_supply_it_was_not_characterised_at():
+    with pytest.raises(model.ModelError):
+        model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, 0.7)
+
+
+@pytest.mark.parametrize("ones, zeros", [(0.7, 0.6), (0.6, 0.7)])
+def test_hold_takes_the_deeper_pattern_in_either_order(ones, zeros):
+    corner = linear_corner()
+    for code in model.CODES:
+        corner.vddc_ones[code] = np.where(corner.hdr[code] > 0, ones, SUPPLY)
+        corner.vddc_zeros[code] = np.where(corner.hdr[code] > 0, zeros, SUPPLY)
+    deeper = np.where(corner.hdr[1] > 0, 0.6, SUPPLY)
+    shallower = np.where(corner.hdr[1] > 0, 0.7, SUPPLY)
+    expected = 1 - window_end_droop(corner.time[1], deeper, corner.hdr[1], SUPPLY)
+    assert model.droop_end(corner, 1) == pytest.approx(expected)
+    assert expected < 1 - window_end_droop(corner.time[1], shallower, corner.hdr[1], SUPPLY) - 0.05
+
+
+def test_supply_header_sets_the_supply():
+    text = "* ss vdd=0.75\n.lib x mos_ss\n.temp -40\n.param vdd=0.75\n"
+    assert model.supply_header(text, 0.68).splitlines()[3] == ".param vdd=0.68"
+    assert model.supply_header(text, 0.68).splitlines()[0] == "* ss vdd=0.75"
+
+
+@pytest.mark.parametrize("text", [".lib x mos_ss\n", ".param vdd=0.75\n.param vdd=0.8\n", ".param vdd=0.75 code=3\n"])
+def test_header_without_one_supply_line_fails(text):
+    with pytest.raises(model.ModelError):
+        model.supply_header(text, 0.68)
+
+
+def write_sense(folder, tag, text=None):
+    rows = ["v-sweep v(xread.so) i(vrbl)"]
+    for step in range(151):
+        level = 0.005 * step
+        rows.append(f"{level:.3f} {0.75 if level < 0.4 else 0.0} {1e-7 if level > 0.4 else 0}")
+    (folder / f"model_sense_{tag}.txt").write_text(text or "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("log, text", [
+    ("model_sense_cap t127 2.3e-15\n", None),
+    ("", None),
+    ("model_sense_cap t127 x\n", None),
+    ("model_sense_cap t127 -1e-15\n", None),
+    ("model_sense_cap t127 2.3e-15\n", "v-sweep v(xread.so)\n0 0.75\n"),
+])
+def test_sense_sweep_loads_or_fails(tmp_path, log, text):
+    write_sense(tmp_path, "t127", text)
+    corner = empty_corner()
+    if log.startswith("model_sense_cap t127 2.3") and text is None:
+        model.load_sense(tmp_path, corner, 0.75, log)
+        assert corner.c_sense == pytest.approx(2.3e-15)
+        assert model.sense_trip(corner, 0.75) == pytest.approx(0.4, abs=0.006)
+    else:
+        with pytest.raises((model.ModelError, MeasurementError)):
+            model.load_sense(tmp_path, corner, 0.75, log)
+
+
 def test_sigma_vt_of_the_pull_down():
     size = {"kind": "nmos", "w": 0.30, "l": 0.13}
     assert model.sigma_vt(size) == pytest.approx(3.9e-3 / math.sqrt(0.039))
@@ -248,20 +394,50 @@ def test_sensitivity_sigma_sums_in_quadrature():
 
 # code rule
 
-GOOD = (120.0, 10.0, 200.0, 8.0)
-LOW_WM = (80.0, 10.0, 200.0, 8.0)
-NO_HOLD = (120.0, 10.0, 30.0, 8.0)
+def judgement(wm=120.0, wm_sigma=10.0, snm=200.0, snm_sigma=8.0, window=8.0, read=3.0, supply=0.75):
+    return model.Judgement(supply, window, read, wm, wm_sigma, snm, snm_sigma)
 
 
-@pytest.mark.parametrize("rows", [[GOOD, LOW_WM], [LOW_WM, GOOD], [GOOD, NO_HOLD], [NO_HOLD, GOOD]])
-def test_code_fails_on_any_temperature_in_either_order(rows):
-    assert not model.code_passes(rows)
+GOOD = judgement()
+LOW_WM = judgement(wm=80.0)
+NO_HOLD = judgement(snm=30.0)
+SHORT_WINDOW = judgement(window=4.0)
+LATE_READ = judgement(read=-0.1)
+
+
+@pytest.mark.parametrize("bad", [LOW_WM, NO_HOLD, SHORT_WINDOW, LATE_READ, judgement(supply=0.65)])
+def test_code_fails_on_any_temperature_in_either_order(bad):
+    assert not model.code_passes([GOOD, bad])
+    assert not model.code_passes([bad, GOOD])
+    assert model.code_passes([GOOD, GOOD])
 
 
 def test_code_passes_at_exactly_the_floor():
-    assert model.code_passes([(90.0, 10.0, 40.0, 9.0)])
-    assert not model.code_passes([(89.9, 10.0, 40.0, 9.0)])
-    assert not model.code_passes([(90.0, 10.0, 36.0, 9.0)])
+    assert judgement(wm=90.0, wm_sigma=10.0, snm=40.0, snm_sigma=9.0).failing() == ()
+    assert judgement(wm=89.9, wm_sigma=10.0).failing() == ("write",)
+    assert judgement(snm=36.0, snm_sigma=9.0).failing() == ("hold",)
+
+
+def test_window_and_read_floors():
+    assert judgement(window=5.0).failing() == ()
+    assert judgement(window=4.99).failing() == ("window",)
+    assert judgement(read=0.0).failing() == ()
+    assert judgement(read=-0.01).failing() == ("read",)
+
+
+def test_self_test_floor():
+    assert judgement(supply=0.66).failing() == ()
+    assert judgement(supply=0.65).failing() == ("self-test",)
+
+
+def test_open_window_judges_neither_write_nor_hold():
+    assert judgement(wm=math.nan, snm=math.nan, window=-math.inf).failing() == ("window",)
+    assert judgement(wm=math.nan, window=-math.inf, read=-1.0, supply=0.6).failing() == (
+        "window", "read", "self-test")
+
+
+def test_every_failing_mechanism_is_named_in_order():
+    assert judgement(wm=10.0, snm=-5.0, window=1.0, read=-1.0, supply=0.6).failing() == model.MECHANISMS
 
 
 def test_code_rule_without_temperatures_fails():
@@ -287,19 +463,99 @@ def test_lowest_supply_on_the_step_grid():
     assert model.lowest_supply(lambda supply: False, 0.5, 1.0, 0.01) is None
 
 
+# sigma factors
+
+def test_write_sigma_factor_takes_the_sample_uncertainty():
+    factors = {"wm": {0: 0.6, 3: 0.5}, "wm_samples": {0: 32, 3: 64}, "hsnm": 1.0}
+    assert model.wm_sigma_factor(factors, 0) == pytest.approx(0.6 * (1 + 1 / math.sqrt(62)))
+    assert model.wm_sigma_factor(factors, 3) == pytest.approx(0.5 * (1 + 1 / math.sqrt(126)))
+    assert model.wm_sigma_factor({"wm": {1: 0.7}, "hsnm": 1.0}, 1) == pytest.approx(0.7)
+    with pytest.raises(model.ModelError):
+        model.wm_sigma_factor(factors, 2)
+
+
+def test_committed_fit_has_a_factor_for_every_code():
+    factors = model.load_factors()
+    assert sorted(factors["wm"]) == list(model.CODES)
+    fit = json.loads(model.SIGMA_FIT.read_text())
+    assert fit["wm_checked_on"]["code"] in model.CODES
+    fitted = {(point["corner"], point["code"]) for point in fit["wm_fitted_on"]}
+    assert (fit["wm_checked_on"]["corner"], fit["wm_checked_on"]["code"]) not in fitted
+    assert abs(fit["wm_checked_on"]["error_mv"]) <= fit["wm_checked_on"]["tolerance_mv"]
+
+
+# shmoo
+
+class FakeParameters:
+    def __init__(self, supply):
+        self.supply = supply
+
+
+def fake_supplies(monkeypatch, need, temperatures=(-40.0, 125.0)):
+    """Supplies whose judgement fails the mechanism of need(code, temperature) below its supply."""
+    characterised = []
+
+    def characterise_at(supply):
+        characterised.append(supply)
+        return FakeParameters(supply)
+
+    def judge(parameters, code, temperature):
+        supply = parameters.supply
+        mechanism, floor = need(code, temperature)
+        values = {"write": dict(wm=0.0), "hold": dict(snm=-1.0), "window": dict(window=1.0),
+                  "read": dict(read=-1.0)}[mechanism] if supply < floor - 1e-9 else {}
+        return judgement(supply=supply, **values)
+
+    monkeypatch.setattr(model, "judge", judge)
+    monkeypatch.setattr(model, "timing_judgement", judge)
+    return model.Supplies(characterise_at, temperatures), characterised
+
+
 def test_shmoo_by_temperature_keeps_each_temperature_apart(monkeypatch):
-    print("shmoo with a margin that needs 10 mV more supply per degree above 0 C")
-    parameters = model.Parameters.__new__(model.Parameters)
-    object.__setattr__(parameters, "temperatures", {-40.0: None, 125.0: None})
+    print("shmoo with a write that needs 1 mV more supply per degree above 0 C")
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature:
+                                ("write", 0.70 + 0.001 * max(temperature, 0.0) - 0.02 * code))
+    table = model.shmoo_by_temperature(supplies)
+    assert table[-40.0][0] == pytest.approx(0.70) and table[125.0][0] == pytest.approx(0.83)
+    assert table[125.0][3] == pytest.approx(0.77) and table[-40.0][3] == pytest.approx(0.66)
+    assert model.shmoo(supplies)[0] == pytest.approx(0.83)
 
-    def margins(parameters, code, supply, temperature):
-        need = 0.60 + 0.001 * max(temperature, 0.0) - 0.02 * code
-        return (200.0 if supply >= need - 1e-9 else 0.0, 10.0, 100.0, 5.0)
 
-    monkeypatch.setattr(model, "margins", margins)
-    table = model.shmoo_by_temperature(parameters)
-    assert table[-40.0][0] == pytest.approx(0.60) and table[125.0][0] == pytest.approx(0.73)
-    assert table[125.0][3] == pytest.approx(0.67) and table[-40.0][3] == pytest.approx(0.54)
+@pytest.mark.parametrize("first, second", [(("window", 0.74), ("write", 0.71)), (("write", 0.71), ("window", 0.74))])
+def test_shmoo_names_the_mechanism_of_the_higher_floor_in_either_order(monkeypatch, first, second):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: first if temperature < 0 else second)
+    minimums = model.shmoo(supplies)
+    assert minimums[1] == pytest.approx(0.74)
+    assert model.limiting_mechanisms(supplies, minimums)[1] == ("window",)
+
+
+def test_shmoo_at_the_self_test_floor(monkeypatch):
+    supplies, characterised = fake_supplies(monkeypatch, lambda code, temperature: ("read", 0.60))
+    minimums = model.shmoo(supplies)
+    assert minimums == {code: pytest.approx(0.66) for code in model.CODES}
+    assert all(supply >= 0.66 for supply in characterised), "characterised below the self-test's floor"
+    assert model.limiting_mechanisms(supplies, minimums)[0] == ("self-test",)
+
+
+def test_shmoo_characterises_each_supply_once(monkeypatch):
+    supplies, characterised = fake_supplies(monkeypatch, lambda code, temperature: ("hold", 0.80 - 0.02 * code))
+    model.shmoo(supplies)
+    model.shmoo_by_temperature(supplies)
+    assert len(characterised) == len(set(characterised))
+    assert model.limiting_mechanisms(supplies, model.shmoo(supplies)) == {code: ("hold",) for code in model.CODES}
+
+
+def test_code_failing_at_the_top_is_named_there(monkeypatch):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("read", 2.0))
+    minimums = model.shmoo(supplies)
+    assert minimums[0] is None
+    assert model.limiting_mechanisms(supplies, minimums)[0] == ("read",)
+
+
+def test_supplies_refuse_a_characterisation_at_another_supply():
+    supplies = model.Supplies(lambda supply: FakeParameters(supply + 0.01))
+    with pytest.raises(model.ModelError):
+        supplies.at(0.70)
 
 
 # inputs
@@ -332,16 +588,34 @@ def test_sigma_fit_matches_the_bitcell():
     assert recorded == sizes, "the cell was resized: run make sigma-fit"
 
 
-def test_sigma_fit_garbled_fails(tmp_path):
+GOOD_FACTORS = {"wm": {"0": 0.7, "1": 0.8, "2": 0.5, "3": 0.5}, "wm_samples": {"0": 32, "1": 32, "2": 32, "3": 64},
+                "hsnm": 0.8}
+
+
+@pytest.mark.parametrize("change", [
+    {"wm": "x"},
+    {"wm": {"0": 0.7, "1": 0.8, "2": 0.5}},
+    {"wm": {"0": 0.7, "1": -0.8, "2": 0.5, "3": 0.5}},
+    {"wm_samples": {"0": 32, "1": 32, "2": 32}},
+    {"wm_samples": {"0": 32, "1": 2, "2": 32, "3": 64}},
+    {"hsnm": -1.0},
+    {"hsnm": None},
+])
+def test_sigma_fit_garbled_fails(tmp_path, change):
     path = tmp_path / "fit.json"
-    path.write_text('{"factors": {"wm": "x"}}')
+    path.write_text(json.dumps({"factors": GOOD_FACTORS}))
+    assert model.load_factors(path)["wm"][1] == pytest.approx(0.8)
+    path.write_text(json.dumps({"factors": GOOD_FACTORS | change}))
     with pytest.raises(model.ModelError):
         model.load_factors(path)
-    path.write_text('{"factors": {"wm": 1.0, "hsnm": -1.0}}')
-    with pytest.raises(model.ModelError):
-        model.load_factors(path)
+
+
+def test_sigma_fit_missing_or_not_json_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.load_factors(tmp_path / "missing.json")
+    (tmp_path / "fit.json").write_text("{factors")
+    with pytest.raises(model.ModelError):
+        model.load_factors(tmp_path / "fit.json")
 
 
 def write_tables(folder, tag, points=None, drop=None):
@@ -394,19 +668,30 @@ def test_missing_table_fails(tmp_path):
         model.load_tables(tmp_path, 27.0, CAPACITANCES)
 
 
-def write_assist(folder, tag, columns=None, gate_text=None):
-    names = ["time", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES]
-    names += [model.drive_vector("ones")]
-    names = names if columns is None else columns
+ASSIST_COLUMNS = (["time", "v(clk)", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES]
+                  + [f"v(vddc_z{code})" for code in model.CODES])
+
+
+def write_assist(folder, tag, columns=None, gate_text=None, header_back=11e-9):
+    """A column transient: CLK high 1 to 17 ns, headers off 5 ns to header_back, WWL 6 to 10 ns."""
+    names = ASSIST_COLUMNS + [model.drive_vector("ones")] if columns is None else columns
     rows = [" ".join(names)]
     for step in range(40):
         instant = step * 0.5e-9
-        word = 0.75 if 6e-9 <= instant <= 10e-9 else 0.0
-        gate = 0.75 if instant >= 4e-9 else 0.0
-        fields = {"time": f"{instant:g}", "v(hdr)": "0.75", "v(wwl0)": f"{word:g}",
-                  model.drive_vector("ones"): gate_text or f"{gate:g}"}
-        rows.append(" ".join(fields.get(name, "0.7") for name in names))
+        fields = {"time": f"{instant:g}",
+                  "v(clk)": "0.75" if 1e-9 <= instant <= 17e-9 else "0",
+                  "v(hdr)": "0.75" if 5e-9 <= instant <= header_back else "0",
+                  "v(wwl0)": "0.75" if 6e-9 <= instant <= 10e-9 else "0",
+                  model.drive_vector("ones"): gate_text or ("0.75" if instant >= 4e-9 else "0")}
+        rows.append(" ".join(fields.get(name, "0.7" if "_o" in name else "0.6") for name in names))
     (folder / f"model_assist_{tag}.txt").write_text("\n".join(rows) + "\n")
+
+
+def empty_corner():
+    corner = model.Corner.__new__(model.Corner)
+    corner.temperature, corner.time, corner.hdr, corner.wwl = 27.0, {}, {}, {}
+    corner.vddc_ones, corner.vddc_zeros, corner.drive = {}, {}, {}
+    return corner
 
 
 def test_assist_deck_saves_each_patterns_driver_gate():
@@ -417,24 +702,40 @@ def test_assist_deck_saves_each_patterns_driver_gate():
 
 def test_column_transient_loads_the_driver_gate(tmp_path):
     write_assist(tmp_path, "t127")
-    corner = model.Corner.__new__(model.Corner)
-    corner.temperature, corner.time, corner.hdr, corner.wwl, corner.vddc_ones, corner.drive = 27.0, {}, {}, {}, {}, {}
+    corner = empty_corner()
     model.load_assist(tmp_path, corner, 0.75)
     assert corner.drive[3][7] == 0.0 and corner.drive[3][8] == 0.75
     assert model.race_start(corner.time[3], corner.wwl[3], corner.drive[3], 0.75) == pytest.approx(4e-9)
+    assert corner.vddc_zeros[2][0] == pytest.approx(0.6) and corner.vddc_ones[2][0] == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("columns, gate_text", [
-    (["time", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES], None),
+    (ASSIST_COLUMNS, None),
+    ([name for name in ASSIST_COLUMNS if name != "v(vddc_z1)"] + [model.drive_vector("ones")], None),
+    ([name for name in ASSIST_COLUMNS if name != "v(clk)"] + [model.drive_vector("ones")], None),
     (None, "x"),
     (None, "0"),
 ])
 def test_column_transient_without_a_good_driver_gate_fails(tmp_path, columns, gate_text):
     write_assist(tmp_path, "t127", columns, gate_text)
-    corner = model.Corner.__new__(model.Corner)
-    corner.temperature, corner.time, corner.hdr, corner.wwl, corner.vddc_ones, corner.drive = 27.0, {}, {}, {}, {}, {}
     with pytest.raises(MeasurementError):
-        model.load_assist(tmp_path, corner, 0.75)
+        model.load_assist(tmp_path, empty_corner(), 0.75)
+
+
+def test_column_transient_with_the_write_still_open_loads(tmp_path):
+    # Headers still off at the end of the run: a failing window, not an error.
+    write_assist(tmp_path, "t127", header_back=1.0)
+    corner = empty_corner()
+    model.load_assist(tmp_path, corner, 0.75)
+    assert model.window_slack(corner.time[0], corner.clock, corner.hdr[0], corner.wwl[0], 0.75) == -math.inf
+
+
+def test_column_transient_with_only_some_all_0_codes(tmp_path):
+    write_assist(tmp_path, "t127", [name for name in ASSIST_COLUMNS if name not in ("v(vddc_z2)", "v(vddc_z3)")]
+                 + [model.drive_vector("ones")])
+    corner = empty_corner()
+    model.load_assist(tmp_path, corner, 0.75, zeros_codes=(0, 1))
+    assert sorted(corner.vddc_zeros) == [0, 1]
 
 
 def test_failing_deck_raises(tmp_path):

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# Model shmoo of every corner
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sigma_fit  # noqa: E402
+from rhovell import model  # noqa: E402
+
+CORNERS = ("tt", "ss", "sf", "fs", "ff")
+NOMINAL = 0.75
+OUTPUT = ROOT / "build" / "shmoo" / "shmoo.json"
+
+
+def progress(message):
+    print(f"shmoo: {message}", file=sys.stderr, flush=True)
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + ("+" if dirty else "") if result.returncode == 0 else "unknown"
+
+
+def corner_shmoo(name, folder):
+    """Code at 0.75 V, shmoo, shmoo by temperature and limiting mechanisms of one corner."""
+    start, cpu = time.monotonic(), model.cpu_seconds()
+    work = Path(folder) / name
+    work.mkdir(parents=True)
+    sigma_fit.write_spiceinit(work)
+    sigma_fit.write_header(work / "header.spice", name, NOMINAL, 27.0)
+    sigma_fit.write_netlist(work / "cells.spice")
+    log = lambda message: progress(f"{name}: {message}")  # noqa: E731
+    supplies = model.corner_supplies(work / "header.spice", work / "cells.spice", work, name, progress=log)
+
+    # code at 0.75 V and its margins at -40 C
+    nominal = supplies.at(NOMINAL)
+    code = model.select_code(nominal)
+    log(f"code {code} at {NOMINAL:g} V")
+    cold = {}
+    for each in model.CODES:
+        judgement = supplies.judge(each, NOMINAL, -40.0)
+        cold[each] = {"wm_mv": round(judgement.wm, 2), "wm_sigma_mv": round(judgement.wm_sigma, 2),
+                      "wm_4sigma_mv": round(judgement.wm - model.SIGMAS * judgement.wm_sigma, 2)}
+
+    # minimum supplies
+    minimums = model.shmoo(supplies)
+    limits = model.limiting_mechanisms(supplies, minimums)
+    log(f"shmoo {minimums}, set by {limits}")
+    by_temperature = model.shmoo_by_temperature(supplies)
+    limits_by_temperature = {temperature: model.limiting_mechanisms(supplies, table, temperatures=(temperature,))
+                             for temperature, table in by_temperature.items()}
+    log(f"by temperature {by_temperature}")
+
+    return name, {
+        "code_at_0v75": code,
+        "margins_0v75_m40": {str(each): figures for each, figures in cold.items()},
+        "shmoo": {str(each): vmin for each, vmin in minimums.items()},
+        "limited_by": {str(each): list(names) for each, names in limits.items()},
+        "shmoo_by_temperature": {f"{temperature:g}": {str(each): vmin for each, vmin in table.items()}
+                                 for temperature, table in by_temperature.items()},
+        "limited_by_temperature": {f"{temperature:g}": {str(each): list(names) for each, names in table.items()}
+                                   for temperature, table in limits_by_temperature.items()},
+        "supplies_characterised": sorted(supplies.parameters),
+        "cpu_s": round(model.cpu_seconds() - cpu, 1),
+        "wall_s": round(time.monotonic() - start, 1),
+    }
+
+
+def check(result):
+    """Refuse a result with a corner or code missing, or a supply that is not a number."""
+    for name in CORNERS:
+        corner = result["corners"].get(name)
+        if corner is None:
+            raise model.ModelError(f"no shmoo at {name}")
+        for each in model.CODES:
+            vmin = corner["shmoo"][str(each)]
+            if vmin is not None and not math.isfinite(vmin):
+                raise model.ModelError(f"{name}, code {each}: minimum supply {vmin!r}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model shmoo of every corner, characterised at each supply")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    options = parser.parse_args(argv)
+    corners = options.corners.split(",")
+    unknown = [name for name in corners if name not in CORNERS]
+    if unknown:
+        progress(f"ERROR unknown corners {unknown}")
+        return 1
+
+    start = time.monotonic()
+    result = {"generated": "by scripts/shmoo.py (make shmoo) from the margin model", "commit": commit(),
+              "corners": {}}
+    with tempfile.TemporaryDirectory(prefix="shmoo_") as folder:
+        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+            futures = [pool.submit(corner_shmoo, name, folder) for name in corners]
+            try:
+                for future in futures:
+                    name, corner = future.result()
+                    result["corners"][name] = corner
+                    progress(f"{name} done, {corner['cpu_s']:.0f} s of CPU")
+            except (model.ModelError, model.MeasurementError) as error:
+                progress(f"ERROR {error}")
+                return 1
+    result["cpu_s"] = round(sum(corner["cpu_s"] for corner in result["corners"].values()), 1)
+    result["wall_s"] = round(time.monotonic() - start, 1)
+    if corners == list(CORNERS):
+        check(result)
+
+    options.output.parent.mkdir(parents=True, exist_ok=True)
+    options.output.write_text(json.dumps(result, indent=2) + "\n")
+    plot = {name: corner["shmoo"] for name, corner in result["corners"].items()}
+    options.output.with_name(options.output.stem + "_plot.json").write_text(json.dumps(plot, indent=2) + "\n")
+    progress(f"wrote {options.output}, {result['cpu_s'] / 60:.1f} CPU-minutes in {result['wall_s'] / 60:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
