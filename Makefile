@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit shmoo
+.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit shmoo vmin-check
 
 all: generated cosim
 
@@ -55,6 +55,10 @@ sigma-fit:
 SHMOO_JOBS ?= 4
 shmoo:
 	$(PYTHON) scripts/shmoo.py --jobs $(SHMOO_JOBS)
+
+# checkerboard at the model's minimum supply and 20 mV below, ss and sf, outside CI
+vmin-check: layout
+	$(PYTHON) scripts/vmin_check.py --jobs $(SHMOO_JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

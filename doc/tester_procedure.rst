@@ -162,9 +162,15 @@ temperature, as ``{temperature: {code: vmin}}``, with -40 C, 125 C and the
 test temperature among them. It returns the worst shift of each code.
 program_code accepts that map or one shift for every code.
 
-The map comes from the model. rhovell.model.characterise runs the model's
-block simulations at one corner (from the netlists and corner header that
-signoff gives a command bench), and rhovell.model.shmoo_by_temperature then
-gives each code's minimum supply at -40, 27 and 125 C alone, in 10 mV steps.
-The corner of a die is not known at test, so take each code's worst shift over
-the five corners.
+The map comes from the model. ``make shmoo`` characterises each of the five
+corners at every supply that its search judges, with the model's block
+simulations of the schematic column at that supply, and writes
+build/shmoo/shmoo.json. It holds each corner's minimum supply of each code at
+-40, 27 and 125 C alone, in 10 mV steps, and the mechanism that sets it. The
+corner of a die is not known at test, so the tester takes each code's worst
+shift over the five corners. Give the file to the command in place of
+``--shift``, with the test temperature:
+
+.. code-block:: console
+
+   $ python3 -m rhovell.tester die.csv --shmoo build/shmoo/shmoo.json --test-temperature 27

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import sys
 from dataclasses import dataclass
@@ -156,6 +157,37 @@ def temperature_shift(shmoo_by_temperature, test_temperature):
     return shift
 
 
+def worst_shift(corners, test_temperature):
+    """Each code's worst temperature shift over the corners, from {corner: shmoo by temperature}.
+
+    The corner of a die is not known at test, so every corner's shift counts.
+    A code that some corner leaves without a minimum supply gets None.
+    """
+    if not corners:
+        raise ResultsError("the model's shmoo has no corners")
+    shifts = [temperature_shift(table, test_temperature) for table in corners.values()]
+    return {code: None if any(shift[code] is None for shift in shifts) else max(shift[code] for shift in shifts)
+            for code in CODES}
+
+
+def read_shmoo(path):
+    """{corner: {temperature: {code: V or None}}} from the model shmoo's JSON (make shmoo)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no model shmoo")
+    try:
+        corners = json.loads(path.read_text())["corners"]
+        result = {}
+        for name, corner in corners.items():
+            result[name] = {}
+            for temperature, table in corner["shmoo_by_temperature"].items():
+                result[name][float(temperature)] = {code: None if table[str(code)] is None else float(table[str(code)])
+                                                    for code in CODES}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ResultsError(f"{path}: garbled model shmoo ({error!r})") from None
+    return result
+
+
 def guard_band_mv(shift):
     """Guard band of each code in mV: the shift rounded up to the step, plus one step."""
     if not isinstance(shift, dict):
@@ -203,15 +235,21 @@ def volts(value_mv):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Assist code to program from a die's self-test results")
     parser.add_argument("results", help="CSV with the columns " + ", ".join(COLUMNS))
-    parser.add_argument("--shift", type=float, required=True,
-                        help="the model's worst minimum-supply shift over -40 to 125 C, in V")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--shift", type=float, help="the model's worst minimum-supply shift over -40 to 125 C, in V")
+    source.add_argument("--shmoo", help="the model shmoo's JSON, whose worst shift over the corners is taken")
+    parser.add_argument("--test-temperature", type=float, default=27.0, help="in C, with --shmoo")
     options = parser.parse_args(argv)
 
     # read and judge the die
     try:
+        shift = options.shift
+        if options.shmoo:
+            shift = worst_shift(read_shmoo(options.shmoo), options.test_temperature)
+            print(f"tester: model shift from {options.test_temperature:g} C, in V: {shift}")
         runs = read_results(options.results)
         print(f"tester: {len(runs)} self-test runs read from {options.results}")
-        verdict = program_code(runs, options.shift)
+        verdict = program_code(runs, shift)
     except ResultsError as error:
         print(f"tester: unreadable results ({error})")
         print("REJECT: no code")

@@ -108,6 +108,10 @@ def main(argv=None):
     result = {"generated": "by scripts/shmoo.py (make shmoo) from the margin model", "commit": commit(),
               "corners": {}}
     with tempfile.TemporaryDirectory(prefix="shmoo_") as folder:
+        # ngspice reads the kit's compiled models from the .spiceinit in HOME, as under signoff,
+        # because each supply is characterised in a folder of its own.
+        sigma_fit.write_spiceinit(Path(folder))
+        os.environ["HOME"] = folder
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
             futures = [pool.submit(corner_shmoo, name, folder) for name in corners]
             try:

@@ -2,8 +2,10 @@
 
 import pytest
 
+import json
+
 from rhovell.tester import (CYCLE_LIMIT, SelfTest, ResultsError, guard_band_mv, main, minimum_supply,
-                            program_code, read_results, temperature_shift)
+                            program_code, read_results, read_shmoo, temperature_shift, worst_shift)
 
 HEADER = "code,vdd_v,done_cycle,fail,fail_addr\n"
 
@@ -240,3 +242,49 @@ def test_command_exit_codes(tmp_path, capsys):
     garbled.write_text(HEADER + "0,1.2,163,0\n")
     assert main([str(garbled), "--shift", "0.02"]) == 2
     assert "REJECT" in capsys.readouterr().out
+
+
+# the model shmoo's JSON
+
+def corner_table(cold, typical, hot):
+    return {"-40": {str(code): cold for code in range(4)}, "27": {str(code): typical for code in range(4)},
+            "125": {str(code): hot for code in range(4)}}
+
+
+def write_shmoo(path, corners):
+    path.write_text(json.dumps({"corners": {name: {"shmoo_by_temperature": table} for name, table in corners.items()}}))
+    return path
+
+
+@pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
+def test_worst_shift_over_the_corners_in_both_orders(tmp_path, order):
+    tables = {"ss": corner_table(0.71, 0.68, 0.67), "ff": corner_table(0.66, 0.66, 0.66)}
+    path = write_shmoo(tmp_path / "shmoo.json", {name: tables[name] for name in order})
+    shift = worst_shift(read_shmoo(path), 27)
+    assert shift == {code: pytest.approx(0.03) for code in range(4)}
+    assert guard_band_mv(shift) == {code: 40 for code in range(4)}
+
+
+def test_corner_without_a_minimum_leaves_the_code_unprogrammed(tmp_path):
+    table = corner_table(0.71, 0.68, 0.67)
+    table["125"]["3"] = None
+    path = write_shmoo(tmp_path / "shmoo.json", {"ss": table, "ff": corner_table(0.66, 0.66, 0.66)})
+    assert worst_shift(read_shmoo(path), 27)[3] is None
+
+
+@pytest.mark.parametrize("text", ["{", '{"corners": {"ss": {}}}', '{"corners": {"ss": {"shmoo_by_temperature": '
+                                  '{"27": {"0": "x", "1": 0.7, "2": 0.7, "3": 0.7}}}}}', '{"corners": {}}'])
+def test_garbled_or_empty_shmoo_fails(tmp_path, text):
+    path = tmp_path / "shmoo.json"
+    path.write_text(text)
+    with pytest.raises(ResultsError):
+        worst_shift(read_shmoo(path), 27)
+    with pytest.raises(ResultsError):
+        read_shmoo(tmp_path / "missing.json")
+
+
+def test_command_takes_the_shift_from_the_shmoo(tmp_path, capsys):
+    path = write_shmoo(tmp_path / "shmoo.json", {"ss": corner_table(0.71, 0.68, 0.67)})
+    good = write_csv(tmp_path / "good.csv", die([900, 770, 700, 680]))
+    assert main([str(good), "--shmoo", str(path)]) == 0
+    assert "must pass at 0.71 V" in capsys.readouterr().out

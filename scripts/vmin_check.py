@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# Model minimum supply against transistors
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SHMOO = ROOT / "build" / "shmoo" / "shmoo.json"
+REPORT = ROOT / "doc" / "vmin_check.md"
+CORNERS = ("ss", "sf")
+BELOW = 0.02
+COLD = -40
+
+# the bench and figure that shows each mechanism, and the figure's failing side
+EVIDENCE = {
+    "write": ("wm", "post.log", "wm_mv", lambda value: value < 50.0),
+    "window": ("half_select", "post.log", "write_window_slack_ns", lambda value: value < 5.0),
+    "hold": ("half_select", "post.log", "flips", lambda value: value > 0),
+    "self-test": ("bist_low_supply", "run.log", "bist_low_supply_slack_ns", lambda value: value < 0.0),
+}
+
+
+class CheckError(RuntimeError):
+    """A run that could not be made or read."""
+
+
+def progress(message):
+    print(f"vmin_check: {message}", file=sys.stderr, flush=True)
+
+
+def prediction(shmoo, corner):
+    """Lowest model minimum supply of a corner, the smallest code that reaches it, and what sets it."""
+    try:
+        table = shmoo["corners"][corner]
+        minimums = {int(code): vmin for code, vmin in table["shmoo"].items() if vmin is not None}
+        if not minimums:
+            raise CheckError(f"{corner}: no code has a minimum supply in the model shmoo")
+        supply = min(minimums.values())
+        code = min(code for code, vmin in minimums.items() if vmin == supply)
+        return float(supply), code, list(table["limited_by"][str(code)])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"garbled model shmoo at {corner} ({error!r})") from None
+
+
+def figure(text, name):
+    """The last 'name = value' line that a bench printed."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not values:
+        raise CheckError(f"no {name} in the bench's output")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise CheckError(f"{name} = {values[-1]!r} is not a number") from None
+
+
+def simulate(bench, corner, supply, code, out):
+    """One signoff sim of a bench at one point, no mismatch; returns its run folder and CPU seconds."""
+    command = ["signoff", "sim", "signoff/rhovell.toml", bench, "--corner", corner, "--at", f"vdd={supply:.2f}",
+               "--samples", "0", "-j", "1", "--out", str(out)]
+    if bench != "trimmed_array":
+        command += ["--at", f"temp={COLD}"]
+    if bench in ("wm", "half_select"):
+        command += ["--at", f"code={code}"]
+    progress(" ".join(command))
+    start = time.monotonic()
+    result = subprocess.run(["/usr/bin/time", "-f", "cpu_s %U %S", *command], cwd=ROOT, capture_output=True,
+                            text=True)
+    cpu = re.findall(r"^cpu_s (\S+) (\S+)$", result.stderr, re.M)
+    if not cpu:
+        raise CheckError(f"{bench} at {corner}, {supply:.2f} V: no CPU time ({result.stderr[-300:]})")
+    runs = sorted((ROOT / out / "spec" / bench).glob("*"))
+    if len(runs) != 1:
+        raise CheckError(f"{bench} at {corner}, {supply:.2f} V: {len(runs)} run folders in {out}")
+    progress(f"{bench} at {corner}, {supply:.2f} V done in {time.monotonic() - start:.0f} s")
+    return runs[0], sum(float(value) for value in cpu[-1])
+
+
+def checkerboard(corner, supply):
+    folder, cpu = simulate("trimmed_array", corner, supply, None,
+                           Path("build/signoff") / f"vmin_{corner}_{round(supply * 1000)}mv")
+    log = (folder / "command.log").read_text(errors="replace")
+    return {"bench": "trimmed_array", "corner": corner, "supply": supply, "code": int(figure(log, "code")),
+            "bit_errors": int(figure(log, "bit_errors")), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
+
+
+def mechanism(corner, supply, code, name):
+    bench, log_name, name_printed, fails = EVIDENCE[name]
+    folder, cpu = simulate(bench, corner, supply, code,
+                           Path("build/signoff") / f"vmin_{bench}_{corner}_{round(supply * 1000)}mv")
+    value = figure((folder / log_name).read_text(errors="replace"), name_printed)
+    return {"bench": bench, "corner": corner, "supply": supply, "code": code, "figure": name_printed,
+            "value": value, "fails": bool(fails(value)), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
+
+
+def report(shmoo, predictions, boards, evidence):
+    lines = [
+        "# Model minimum supply against transistors",
+        "",
+        f"The model's shmoo (commit {shmoo.get('commit', 'unknown')}, `make shmoo`) predicts each corner's",
+        "minimum supply from block simulations at each supply. `make vmin-check` runs the checkerboard",
+        f"(extracted core, schematic periphery) at ss and sf, {COLD} C, at that supply and {1000 * BELOW:.0f} mV",
+        "below it, each at the code that the model selects there (code 3 where it selects none), and the bench",
+        "that shows the mechanism the model names at the same two supplies (schematic column, no mismatch).",
+        "",
+        "| corner | model minimum | code | set by | run | supply | code run | bit errors | CPU s |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, (supply, code, names) in predictions.items():
+        for board in boards[corner]:
+            lines.append(f"| {corner} | {supply:.2f} V | {code} | {', '.join(names) or 'range'} | {board['run']} "
+                         f"| {board['supply']:.2f} V | {board['code']} | {board['bit_errors']} | {board['cpu_s']} |")
+    lines += ["", "| corner | mechanism | bench | supply | figure | value | fails | run | CPU s |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner, items in evidence.items():
+        for name, item in items:
+            lines.append(f"| {corner} | {name} | {item['bench']} | {item['supply']:.2f} V | {item['figure']} "
+                         f"| {item['value']:g} | {'yes' if item['fails'] else 'no'} | {item['run']} "
+                         f"| {item['cpu_s']} |")
+    lines += ["", "## Verdict", ""]
+    for corner, (supply, code, names) in predictions.items():
+        at, below = boards[corner]
+        shown = [name for name, item in evidence[corner] if item["supply"] < supply and item["fails"]]
+        held = [name for name, item in evidence[corner] if item["supply"] >= supply and item["fails"]]
+        read = "read" in names and below["bit_errors"] > 0
+        agrees = at["bit_errors"] == 0 and (bool(shown) or read) and not held
+        lines.append(f"* {corner}: {at['bit_errors']} bit errors at {supply:.2f} V and {below['bit_errors']} at "
+                     f"{below['supply']:.2f} V. The named mechanism "
+                     f"{'fails' if shown or read else 'does not fail'} {1000 * BELOW:.0f} mV below"
+                     f"{' but already fails at the minimum' if held else ''}, so the model "
+                     f"{'agrees' if agrees else 'disagrees'} with the transistors here.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Checkerboard at the model's minimum supply and below it")
+    parser.add_argument("--shmoo", type=Path, default=SHMOO)
+    parser.add_argument("--output", type=Path, default=REPORT)
+    parser.add_argument("--jobs", type=int, default=4)
+    options = parser.parse_args(argv)
+    try:
+        if not options.shmoo.is_file():
+            raise CheckError(f"{options.shmoo}: no model shmoo, run make shmoo first")
+        shmoo = json.loads(options.shmoo.read_text())
+        predictions = {corner: prediction(shmoo, corner) for corner in CORNERS}
+        for corner, (supply, code, names) in predictions.items():
+            progress(f"{corner}: model minimum {supply:.2f} V at code {code}, set by {names}")
+
+        # checkerboards and mechanism benches, each its own run
+        jobs = []
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            for corner, (supply, code, names) in predictions.items():
+                for level in (supply, round(supply - BELOW, 2)):
+                    jobs.append(("board", corner, pool.submit(checkerboard, corner, level)))
+                    for name in names:
+                        if name in EVIDENCE:
+                            jobs.append((name, corner, pool.submit(mechanism, corner, level, code, name)))
+            boards = {corner: [] for corner in CORNERS}
+            evidence = {corner: [] for corner in CORNERS}
+            for kind, corner, future in jobs:
+                if kind == "board":
+                    boards[corner].append(future.result())
+                else:
+                    evidence[corner].append((kind, future.result()))
+    except (CheckError, OSError, json.JSONDecodeError) as error:
+        progress(f"ERROR {error}")
+        return 1
+
+    options.output.write_text(report(shmoo, predictions, boards, evidence))
+    progress(f"wrote {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
