@@ -267,8 +267,10 @@ def write_window(time, wwl, supply):
 def window_slack(time, clock, hdr, wwl, supply):
     """First CLK fall after the write minus the headers' return, in s.
 
-    A write still open at the end of the transient (WWL or HDR still high)
-    gives minus infinity: a failing window at that supply, not an error.
+    A write still open at the end of the transient (the headers still off,
+    or WWL still high) gives minus infinity: a failing window at that
+    supply, not an error. Headers that come back on with no WWL pulse are
+    an error.
     """
     half = supply / 2
     header_offs = crossings(time, hdr, half, 1)
@@ -278,13 +280,13 @@ def window_slack(time, clock, hdr, wwl, supply):
     falls = falls[falls > header_offs[0]]
     if not falls.size:
         raise MeasurementError("the column transient ends before CLK falls")
-    try:
-        write_window(time, wwl, supply)
-    except WindowOpen:
-        return -math.inf
     returns = crossings(time, hdr, half, -1)
     returns = returns[returns > header_offs[0]]
     if not returns.size:
+        return -math.inf
+    try:
+        write_window(time, wwl, supply)
+    except WindowOpen:
         return -math.inf
     return float(falls[0] - returns[0])
 
@@ -575,8 +577,9 @@ class Judgement:
     def failing(self):
         """Mechanisms that fail, in the order of MECHANISMS.
 
-        Write and hold are not judged while the write is still open at the
-        end of the transient, because neither has a window end to read.
+        Write, hold and read are not judged while the write is still open at
+        the end of the transient, because the column transient then has
+        neither a window end nor a word-line rise to read them from.
         """
         failed = set()
         if math.isfinite(self.window_slack):
@@ -584,10 +587,10 @@ class Judgement:
                 failed.add("write")
             if not self.snm - SIGMAS * self.snm_sigma > 0:
                 failed.add("hold")
+            if not self.read_slack >= 0:
+                failed.add("read")
         if not self.window_slack >= 1e9 * WINDOW_SLACK_MIN:
             failed.add("window")
-        if not self.read_slack >= 0:
-            failed.add("read")
         if not self.supply >= SELF_TEST_SUPPLY - 1e-9:
             failed.add("self-test")
         return tuple(mechanism for mechanism in MECHANISMS if mechanism in failed)
@@ -601,6 +604,8 @@ def timing_judgement(parameters, code, temperature):
     corner = parameters.temperatures[temperature]
     supply = parameters.supply
     window = window_slack(corner.time[code], corner.clock, corner.hdr[code], corner.wwl[code], supply)
+    if window == -math.inf:
+        return Judgement(supply, window, math.nan)
     read = read_slack(corner, supply)
     if math.isnan(window) or math.isnan(read):
         raise ModelError(f"window or read slack is not a number at {supply:g} V, {temperature:g} C")
@@ -739,7 +744,9 @@ def limiting_mechanisms(supplies, minimums, low=SHMOO_RANGE[0], high=SHMOO_RANGE
     """Mechanisms that set each code's minimum supply: those failing one step below it.
 
     A code that fails at the top of the range is named by what fails there,
-    and a code that passes at the bottom by nothing.
+    and a code that passes at the bottom by nothing. One step below the
+    self-test's own minimum the self-test alone is named, and the corner is
+    not characterised there, because the tester's sweep ends at that step.
     """
     result = {}
     for code, minimum in minimums.items():
@@ -747,6 +754,8 @@ def limiting_mechanisms(supplies, minimums, low=SHMOO_RANGE[0], high=SHMOO_RANGE
             result[code] = supplies.failing(code, high, temperatures)
         elif minimum - step < low - 1e-9:
             result[code] = ()
+        elif minimum - step < SELF_TEST_SUPPLY - 1e-9:
+            result[code] = ("self-test",)
         else:
             result[code] = supplies.failing(code, round(minimum - step, 6), temperatures)
             if not result[code]:
@@ -1059,20 +1068,36 @@ def supply_header(header_text, supply):
     return pattern.sub(f".param vdd={supply:g}", header_text)
 
 
-def run_ngspice(deck_text, name, workdir):
-    """Run one deck in workdir; raise ModelError when it fails."""
+COMPLETE = "Simulation executed from .control section"
+
+
+def run_ngspice(deck_text, name, workdir, reuse=False):
+    """Run one deck in workdir; raise ModelError when it fails.
+
+    With reuse, a deck of the same text whose log ran to its end is not run
+    again, so an interrupted shmoo resumes where it stopped.
+    """
     deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
     log = workdir / f"{name}.log"
+    if reuse and deck.is_file() and log.is_file() and deck.read_text() == deck_text:
+        text = log.read_text()
+        if text.rstrip().endswith(COMPLETE):
+            return check_log(text, deck.name)
+    deck.write_text(deck_text)
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
     if result.returncode != 0:
         raise ModelError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    return check_log(text, deck.name)
+
+
+def check_log(text, deck_name):
+    """The log, or ModelError on an error line or a solver stop."""
     for line in text.splitlines():
         if re.match(r"^\s*(Error|ERROR)\b", line) or "timestep too small" in line:
-            raise ModelError(f"{deck.name}: {line.strip()}")
+            raise ModelError(f"{deck_name}: {line.strip()}")
     return text
 
 
@@ -1204,7 +1229,7 @@ def load_zeros(workdir, corner, supply, code):
 
 
 def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPERATURES, factors=None,
-                 progress=print, columns=True, zeros_codes=CODES):
+                 progress=print, columns=True, zeros_codes=CODES, reuse=False):
     """Run the block simulations of a corner at one supply and return its Parameters.
 
     Without columns, only the device tables and capacitances are taken, which
@@ -1225,16 +1250,16 @@ def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPE
 
     # device tables and capacitances
     progress(f"model: device tables at {supply:g} V, {', '.join(f'{t:g}' for t in temperatures)} C")
-    run_ngspice(device_deck(header, netlist, devices, supply, temperatures), "model_devices", workdir)
-    text = run_ngspice(capacitance_deck(header, netlist, devices, supply, temperatures), "model_caps", workdir)
+    run_ngspice(device_deck(header, netlist, devices, supply, temperatures), "model_devices", workdir, reuse)
+    text = run_ngspice(capacitance_deck(header, netlist, devices, supply, temperatures), "model_caps", workdir, reuse)
     corners = {temperature: load_tables(workdir, temperature, text) for temperature in temperatures}
 
     # column transients and read path
     if columns:
         progress(f"model: column transients, all-1 at every code, all-0 at {list(zeros_codes)}")
         run_ngspice(assist_deck(header, netlist, temperatures, patterns=("zeros", "ones"), codes=CODES,
-                                zeros_codes=zeros_codes), "model_assist", workdir)
-        text = run_ngspice(sense_deck(header, netlist, supply, temperatures), "model_sense", workdir)
+                                zeros_codes=zeros_codes), "model_assist", workdir, reuse)
+        text = run_ngspice(sense_deck(header, netlist, supply, temperatures), "model_sense", workdir, reuse)
         for temperature in temperatures:
             load_assist(workdir, corners[temperature], supply, zeros_codes)
             load_sense(workdir, corners[temperature], supply, text)
@@ -1242,7 +1267,7 @@ def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPE
     def zeros_loader(code):
         progress(f"model: all-0 column transient at code {code}")
         run_ngspice(assist_deck(header, netlist, temperatures, patterns=("zeros",), prefix=f"model_zeros{code}",
-                                codes=(code,)), f"model_zeros{code}", workdir)
+                                codes=(code,)), f"model_zeros{code}", workdir, reuse)
         for temperature in temperatures:
             load_zeros(workdir, corners[temperature], supply, code)
 
@@ -1257,13 +1282,14 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def corner_supplies(header, netlist, workdir, corner="", temperatures=TEMPERATURES, factors=None, progress=print):
+def corner_supplies(header, netlist, workdir, corner="", temperatures=TEMPERATURES, factors=None, progress=print,
+                    reuse=False):
     """A Supplies cache that characterises the corner in a folder of its own at each supply."""
     factors = factors if factors is not None else load_factors()
 
     def characterise_at(supply):
         folder = Path(workdir) / f"supply_{int(round(supply * 1000))}mv"
-        return characterise(header, netlist, supply, folder, corner, temperatures, factors, progress)
+        return characterise(header, netlist, supply, folder, corner, temperatures, factors, progress, reuse=reuse)
 
     return Supplies(characterise_at, temperatures)
 

@@ -7,7 +7,6 @@ import math
 import os
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -22,6 +21,7 @@ from rhovell import model  # noqa: E402
 CORNERS = ("tt", "ss", "sf", "fs", "ff")
 NOMINAL = 0.75
 OUTPUT = ROOT / "build" / "shmoo" / "shmoo.json"
+WORKDIR = ROOT / "build" / "shmoo" / "work"
 
 
 def progress(message):
@@ -39,12 +39,13 @@ def corner_shmoo(name, folder):
     """Code at 0.75 V, shmoo, shmoo by temperature and limiting mechanisms of one corner."""
     start, cpu = time.monotonic(), model.cpu_seconds()
     work = Path(folder) / name
-    work.mkdir(parents=True)
+    work.mkdir(parents=True, exist_ok=True)
     sigma_fit.write_spiceinit(work)
     sigma_fit.write_header(work / "header.spice", name, NOMINAL, 27.0)
     sigma_fit.write_netlist(work / "cells.spice")
     log = lambda message: progress(f"{name}: {message}")  # noqa: E731
-    supplies = model.corner_supplies(work / "header.spice", work / "cells.spice", work, name, progress=log)
+    supplies = model.corner_supplies(work / "header.spice", work / "cells.spice", work, name, progress=log,
+                                     reuse=True)
 
     # code at 0.75 V and its margins at -40 C
     nominal = supplies.at(NOMINAL)
@@ -97,6 +98,8 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--workdir", type=Path, default=WORKDIR,
+                        help="block simulations, kept so that a rerun takes the decks that already ran")
     options = parser.parse_args(argv)
     corners = options.corners.split(",")
     unknown = [name for name in corners if name not in CORNERS]
@@ -107,21 +110,27 @@ def main(argv=None):
     start = time.monotonic()
     result = {"generated": "by scripts/shmoo.py (make shmoo) from the margin model", "commit": commit(),
               "corners": {}}
-    with tempfile.TemporaryDirectory(prefix="shmoo_") as folder:
-        # ngspice reads the kit's compiled models from the .spiceinit in HOME, as under signoff,
-        # because each supply is characterised in a folder of its own.
-        sigma_fit.write_spiceinit(Path(folder))
-        os.environ["HOME"] = folder
-        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [pool.submit(corner_shmoo, name, folder) for name in corners]
+    folder = options.workdir.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads the kit's compiled models from the .spiceinit in HOME, as under signoff,
+    # because each supply is characterised in a folder of its own.
+    sigma_fit.write_spiceinit(folder)
+    os.environ["HOME"] = str(folder)
+    failed = False
+    with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+        futures = {name: pool.submit(corner_shmoo, name, folder) for name in corners}
+        for name, future in futures.items():
             try:
-                for future in futures:
-                    name, corner = future.result()
-                    result["corners"][name] = corner
-                    progress(f"{name} done, {corner['cpu_s']:.0f} s of CPU")
+                _, corner = future.result()
             except (model.ModelError, model.MeasurementError) as error:
-                progress(f"ERROR {error}")
-                return 1
+                progress(f"ERROR at {name}: {error}")
+                failed = True
+                continue
+            result["corners"][name] = corner
+            progress(f"{name} done, {corner['cpu_s']:.0f} s of CPU")
+    if failed:
+        return 1
     result["cpu_s"] = round(sum(corner["cpu_s"] for corner in result["corners"].values()), 1)
     result["wall_s"] = round(time.monotonic() - start, 1)
     if corners == list(CORNERS):

@@ -307,6 +307,25 @@ def test_window_slack_is_clock_fall_minus_the_header_return():
 def test_write_still_open_is_a_failing_window():
     assert model.window_slack(*window_waves(header_back=31e-9), SUPPLY) == -math.inf
     assert model.window_slack(*window_waves(word_fall=31e-9), SUPPLY) == -math.inf
+    time, clock, hdr, _ = window_waves(header_back=31e-9)
+    assert model.window_slack(time, clock, hdr, np.zeros(time.size), SUPPLY) == -math.inf
+
+
+def test_headers_back_with_no_word_line_pulse_fails():
+    time, clock, hdr, _ = window_waves()
+    with pytest.raises(MeasurementError):
+        model.window_slack(time, clock, hdr, np.zeros(time.size), SUPPLY)
+
+
+def test_finished_deck_is_reused_and_a_changed_one_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model.subprocess, "run", lambda *arguments, **keywords: calls.append(1) or
+                        type("Result", (), {"returncode": 0})())
+    (tmp_path / "deck.sp").write_text("title\n")
+    (tmp_path / "deck.log").write_text("lines\nNote: " + model.COMPLETE + " \n")
+    assert model.run_ngspice("title\n", "deck", tmp_path, reuse=True).startswith("lines") and not calls
+    model.run_ngspice("other\n", "deck", tmp_path, reuse=True)
+    assert calls == [1]
 
 
 def test_window_without_a_header_rise_or_clock_fall_fails():
@@ -432,8 +451,7 @@ def test_self_test_floor():
 
 def test_open_window_judges_neither_write_nor_hold():
     assert judgement(wm=math.nan, snm=math.nan, window=-math.inf).failing() == ("window",)
-    assert judgement(wm=math.nan, window=-math.inf, read=-1.0, supply=0.6).failing() == (
-        "window", "read", "self-test")
+    assert judgement(wm=math.nan, window=-math.inf, read=math.nan, supply=0.6).failing() == ("window", "self-test")
 
 
 def test_every_failing_mechanism_is_named_in_order():
