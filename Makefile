@@ -45,7 +45,7 @@ plots:
 	$(SIGNOFF) sim signoff/rhovell.toml hsnm --corner tt --at vdd=0.75 --at temp=125 --samples 0
 	$(PYTHON) scripts/plots.py --run $(RUN) --label "$(RUN_LABEL)" \
 		--butterfly-label "Run of the hsnm bench at tt, 125 C, 0.75 V, no mismatch" \
-		$(if $(SHMOO),--shmoo $(SHMOO))
+		$(if $(SHMOO),--shmoo $(SHMOO)) $(if $(SHMOO_LABEL),--shmoo-label "$(SHMOO_LABEL)")
 
 # sigma factors of the margin model, from the mismatch benches' sigmas
 sigma-fit:

@@ -27,9 +27,9 @@ simulated:
   selects at its corner and supply. The column benches (write margin,
   half-select, droop) simulate one schematic column with the extracted line
   loads, at code 3. The model bench compares the model with that column.
-* **Model shmoo**. The model alone (``python3 -m rhovell.model --shmoo``),
-  run once at 0.75 V at each corner on commit 3311dd4. It characterises the
-  corner from its own block simulations of the schematic column.
+* **Model shmoo**. The model alone (``make shmoo``) on commit 6588b0f. It
+  characterises each corner from its own block simulations of the schematic
+  column at every supply it judges.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -453,44 +453,79 @@ A deeper droop makes writes easier and weakens the hold of the half-selected
 cells, so the code to program is the smallest one that writes reliably. The
 tester finds it for each die (see the Tester procedure document). The model
 predicts it: the smallest code whose write margin at mean minus 4 sigma is at
-least 50 mV from -40 C to 125 C, with the hold margin at the drooped VDDC
-still positive at mean minus 4 sigma. At 0.75 V it selects code 0 at every
-corner, and the checkerboard runs of CI a25f169 ran at that code.
+least 50 mV from -40 C to 125 C, with the hold SNM at the VDDC of the
+deeper-drooping of the all-0 and all-1 columns still positive at mean minus
+4 sigma. Each code's sigma comes from a factor fitted to the write-margin
+mismatch runs at that code, raised by the standard error of the runs' sample
+count. At 0.75 V the model selects code 1 at sf and code 0 at the other
+corners. Its thinnest margin at its own code is at ss, -40 C, code 0
+(126.0 mV, sigma 16.5 mV, 60.0 mV at mean minus 4 sigma), next to sf, -40 C,
+code 1 (62.7 mV).
+
+Minimum supply
+~~~~~~~~~~~~~~
+
+Every figure in this section comes from the model (Model shmoo), not from
+transistors, and none has been checked against the checkerboard yet. The
+model characterises the corner at each supply it judges, with no waveform
+scaled from another supply. A code passes at a supply only where, at -40, 27
+and 125 C, all of these hold:
+
+* the write margin is at least 50 mV at mean minus 4 sigma,
+* the hold SNM at the deeper pattern's VDDC is positive at mean minus 4 sigma,
+* the headers are back on at least 5 ns before CLK fall,
+* the read bitline of a discharging read crosses the sense trip before CLK
+  fall, from the write's word-line rise (a read's RWL rises earlier), and
+* the supply is at least 0.66 V, the self-test's own minimum at ss, -40 C
+  (bist_low_supply bench, self-test paths in transistors).
+
+The last column names what fails one 10 mV step below the minimum.
 
 .. list-table:: Minimum supply in V for each code, -40 C to 125 C (Model shmoo, 10 mV steps)
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 10 10 10 10 10 50
 
    * - Corner
      - Code 0
      - Code 1
      - Code 2
      - Code 3
+     - Set by
    * - tt
-     - 0.62
-     - 0.60
-     - 0.59
-     - 0.59
+     - 0.68
+     - 0.66
+     - 0.66
+     - 0.66
+     - write at -40 C for code 0, the self-test otherwise
    * - ss
-     - 0.69
-     - 0.67
-     - 0.67
-     - 0.67
+     - 0.75
+     - 0.71
+     - 0.71
+     - 0.71
+     - write at -40 C for code 0, the write window (and write at code 1) otherwise
    * - sf
-     - 0.70
-     - 0.65
-     - 0.63
-     - 0.63
+     - 0.77
+     - 0.69
+     - 0.66
+     - 0.66
+     - write at -40 C for codes 0 and 1, the self-test otherwise
    * - fs
-     - 0.57
-     - 0.56
-     - 0.56
-     - 0.56
+     - 0.66
+     - 0.66
+     - 0.66
+     - 0.66
+     - the self-test
    * - ff
-     - 0.55
-     - 0.54
-     - 0.54
-     - 0.54
+     - 0.66
+     - 0.66
+     - 0.66
+     - 0.66
+     - the self-test
+
+At the fast corners and at tt from code 1 up, the self-test's own minimum
+sets the floor. At ss the write window sets it: below 0.71 V at -40 C the
+headers come back on less than 5 ns before CLK fall, and at 0.65 V the write
+is still running at CLK fall.
 
 .. image:: rhovell_shmoo.png
    :alt: Minimum supply per assist code at each corner, from the model

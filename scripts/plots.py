@@ -250,6 +250,7 @@ def main(argv=None):
     parser.add_argument("--butterfly-label", default="signoff sim hsnm at tt, 125 C, 0.75 V")
     parser.add_argument("--droop-point", default="ss_temp_-40_vdd_0.75")
     parser.add_argument("--shmoo", type=Path, help="JSON of {corner: {code: vmin}} from the model")
+    parser.add_argument("--shmoo-label", default="Model shmoo", help="name of the model's run on the shmoo plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
 
@@ -265,7 +266,7 @@ def main(argv=None):
     ]
     if options.shmoo:
         jobs.append(("shmoo", lambda: plot_shmoo(json.loads(options.shmoo.read_text()),
-                                                 options.out / "rhovell_shmoo.png", "Model shmoo")))
+                                                 options.out / "rhovell_shmoo.png", options.shmoo_label)))
 
     # draw each plot, and name every one that could not be drawn
     missed = []

@@ -412,3 +412,71 @@ back on at ss, -40 C, 0.70 V. It now runs to CLK fall (27 ns in its deck),
 and the checkerboard at ss, 0.70 V then ran at the model's code 0 with
 0 bit errors and 15.95 ns (`signoff sim signoff/rhovell.toml trimmed_array`,
 no mismatch, for every figure of this section).
+
+## Write-margin sigma per code
+
+The model took one sigma factor (0.50), fitted at ss, -40 C, 0.75 V and
+code 3, at every code. Its sensitivity sigma does not scale alike over the
+codes, because the write driver flattens the margin at codes 2 and 3: the
+raw sigma at ss, -40 C, 0.75 V is 21.6, 17.7, 28.2 and 27.0 mV at codes 0
+to 3, against 14.65, 13.72, 13.75 and 13.0 mV in the wm bench's mismatch
+runs. The code 0 figure comes from the design review's runs, code 3 from the
+whole sign-off run on a25f169 (64 samples), and codes 1 and 2 from
+`signoff sim signoff/rhovell.toml wm --corner ss --at vdd=0.75 --at temp=-40
+--at code=N --samples 32` (code 1: mean 148.9 mV, 31 samples; code 2: mean
+154.6 mV, 32 samples). Sample 32 at code 1 stopped in the solver at 25.29 ns
+('trouble with node xbdata.net1', the bench's data buffer) in bisection
+step 7, after step 4 had passed at 159.4 mV. Its margin lies between 159.4
+and 167.6 mV, so leaving it out lowers the code 1 sigma a little.
+
+Fix: `make sigma-fit` fits one factor per code at ss (0.678, 0.777, 0.488
+and 0.481) and checks the code 0 factor at sf, -40 C, 0.75 V, where it was
+not fitted. There the model gives 18.02 mV against the measured 14.57 mV, an
+error of +3.45 mV (+24 %), inside two standard errors of a 32-sample sigma
+(3.70 mV). The rule raises each factor by the standard error of its own
+sample count (13 % at 32 samples, 9 % at 64), so the model's mean minus
+4 sigma at code 0 and -40 C is 60.0 mV at ss and 26.8 mV at sf. The model
+now selects code 1 at sf at 0.75 V and code 0 at the other corners. Note
+that at sf the model's raw sigma at codes 2 and 3 collapses (8.1 and 2.8 mV
+after the factor, at -40 C, 0.75 V), well under the 13 to 14 mV that the
+wm bench gives at ss, so the fitted factors are trusted at codes 0 and 1
+only, where they were checked or selected.
+
+## Hold check on the deeper pattern
+
+The model's hold SNM was taken at the all-1 column's VDDC. The all-0 column
+droops deeper (33.8 % against 31.5 % at ss, -40 C, 0.75 V, code 3, in the
+model bench's own transient). The column transient now carries both
+patterns, and the hold SNM is taken at the lower of the two VDDC.
+
+Carrying all eight columns doubled the transient's CPU time (72 s against
+35 s at ss, three temperatures, on a loaded machine), which would add about
+40 s to each of the 16 checkerboard runs. The default reltol of 1e-3 was
+tried on the eight-column deck and moved the write window's slack by
+0.86 ns at ss, -40 C, so it was not taken. The checkerboard's model part now
+carries the all-0 columns of codes 0 and 1 only, the codes it selects at
+0.75 V, and a higher code runs its own all-0 column when the rule first
+judges it.
+
+## Minimum supply characterised at each supply
+
+The shmoo scaled the 0.75 V column transient in amplitude to each lower
+supply on the 0.75 V time axis, and held no timing. It gave 0.67 V at ss for
+codes 1 to 3, where the model's own transient at ss, -40 C, 0.68 V, stopped
+at 27 ns, ended with WWL still high.
+
+Fix: the model is characterised at every supply it judges (device tables,
+capacitances, both patterns' column transients and a DC sweep of the read
+path), and write_margin refuses a supply it was not characterised at. The
+column transient runs to 29 ns, 2 ns past the clock's fall at the input, so
+the window's slack is read at the lowest supplies too. A code passes only
+where the write, hold, window, read and self-test rules all hold at -40, 27
+and 125 C, and the shmoo names what fails one step below each minimum. At
+ss, -40 C the window sets the minimum at 0.71 V for codes 1 to 3. At 0.65 V
+the model's transient ends with the headers still off and WWL only starting
+to rise, which first stopped the shmoo with 'WWL never rises'. Headers still
+off at the end of the run are now a failing window. Because the search
+bisects from 1.0 V, each corner was characterised at 4 to 12 supplies
+(`make shmoo`, about 116 CPU-minutes in all, of which about 96 went to a
+first run that stopped on that error and whose finished decks the second
+run took again).
