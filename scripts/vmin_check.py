@@ -17,9 +17,11 @@ CORNERS = ("ss", "sf")
 BELOW = 0.02
 COLD = -40
 
+SIGMA_FIT = ROOT / "rhovell" / "sigma_fit.json"
+
 # the bench and figure that shows each mechanism, and the figure's failing side
 EVIDENCE = {
-    "write": ("wm", "post.log", "wm_mv", lambda value: value < 50.0),
+    "write": ("wm", "post.log", "wm_mv", None),
     "window": ("half_select", "post.log", "write_window_slack_ns", lambda value: value < 5.0),
     "hold": ("half_select", "post.log", "flips", lambda value: value > 0),
     "self-test": ("bist_low_supply", "run.log", "bist_low_supply_slack_ns", lambda value: value < 0.0),
@@ -89,8 +91,24 @@ def checkerboard(corner, supply):
             "bit_errors": int(figure(log, "bit_errors")), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
 
 
+def measured_sigma(code, path=SIGMA_FIT):
+    """The wm bench's sigma at a code, in mV, from the mismatch runs that the sigma fit records."""
+    try:
+        points = json.loads(Path(path).read_text())["wm_fitted_on"]
+        return float(next(point["sigma_mv"] for point in points if point["code"] == code))
+    except (OSError, KeyError, TypeError, ValueError, StopIteration, json.JSONDecodeError) as error:
+        raise CheckError(f"{path}: no measured write-margin sigma at code {code} ({error!r})") from None
+
+
+def write_fails(value, code):
+    """A nominal write margin fails where it is under 50 mV plus 4 of the code's measured sigmas."""
+    return value < 50.0 + 4 * measured_sigma(code)
+
+
 def mechanism(corner, supply, code, name):
     bench, log_name, name_printed, fails = EVIDENCE[name]
+    if fails is None:
+        fails = lambda value: write_fails(value, code)  # noqa: E731
     folder, cpu = simulate(bench, corner, supply, code,
                            Path("build/signoff") / f"vmin_{bench}_{corner}_{round(supply * 1000)}mv")
     value = figure((folder / log_name).read_text(errors="replace"), name_printed)
@@ -107,6 +125,8 @@ def report(shmoo, predictions, boards, evidence):
         f"(extracted core, schematic periphery) at ss and sf, {COLD} C, at that supply and {1000 * BELOW:.0f} mV",
         "below it, each at the code that the model selects there (code 3 where it selects none), and the bench",
         "that shows the mechanism the model names at the same two supplies (schematic column, no mismatch).",
+        "A nominal write margin fails under 50 mV plus 4 times the sigma that the wm bench's mismatch runs gave",
+        "at that code at ss, -40 C, 0.75 V.",
         "",
         "| corner | model minimum | code | set by | run | supply | code run | bit errors | CPU s |",
         "|---|---|---|---|---|---|---|---|---|",

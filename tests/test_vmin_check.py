@@ -50,8 +50,23 @@ def test_missing_or_garbled_figure_fails(text):
         vmin_check.figure(text, "bit_errors")
 
 
-@pytest.mark.parametrize("name, value, fails", [("write", 49.9, True), ("write", 50.0, False),
-                                                ("window", 4.9, True), ("window", 5.0, False),
+def test_write_fails_under_four_measured_sigmas(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps({"wm_fitted_on": [{"code": 0, "sigma_mv": 14.65}, {"code": 1, "sigma_mv": 10.0}]}))
+    assert vmin_check.measured_sigma(1, path) == 10.0
+    assert vmin_check.measured_sigma(0, path) == 14.65
+    with pytest.raises(vmin_check.CheckError):
+        vmin_check.measured_sigma(2, path)
+    path.write_text("{")
+    with pytest.raises(vmin_check.CheckError):
+        vmin_check.measured_sigma(1, path)
+
+
+def test_committed_fit_sets_the_write_floor():
+    assert vmin_check.write_fails(50.0 + 4 * 13.0 - 0.1, 3) and not vmin_check.write_fails(50.0 + 4 * 13.0, 3)
+
+
+@pytest.mark.parametrize("name, value, fails", [("window", 4.9, True), ("window", 5.0, False),
                                                 ("hold", 1, True), ("hold", 0, False),
                                                 ("self-test", -0.1, True), ("self-test", 0.0, False)])
 def test_failing_side_of_each_mechanism(name, value, fails):
