@@ -66,6 +66,10 @@ SETTLE = 5e-9
 RESOLVED = 0.8
 
 VT_STEP = 0.01
+
+# write margin scan around the nominal bracket, and its rescan inside each step, in V
+FINE_STEP = 0.002
+REFINE_POINTS = 9
 WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1", "PG1")
 HOLD_DEVICES = ("PU0", "PD0", "PU1", "PD1")
 
@@ -433,11 +437,19 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
         return np.full(cases, supply)
 
     # every case near it
-    fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, 0.002), (cases, 1))
-    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
+    fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, FINE_STEP), (cases, 1))
+    least = write_race(corner, time, vddc, wwl, drive, supply, fine, shifts)
+    result = highest_crossing(fine, least)
     if np.any(np.isnan(result)) or np.any(result >= fine[:, -1]):
         raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
-    return result
+
+    # The race ends settled on one side, so its end state is nearly binary in
+    # the level and a scan alone quantises the margin to its step. Rescan each
+    # case inside its own step to keep the VT sensitivities smooth.
+    low = fine[np.arange(cases), [np.flatnonzero(row < 0).max() for row in least]]
+    refine = low[:, None] + np.linspace(0.0, FINE_STEP, REFINE_POINTS)[None, :]
+    refined = highest_crossing(refine, write_race(corner, time, vddc, wwl, drive, supply, refine, shifts))
+    return np.where(np.isnan(refined) | (refined >= refine[:, -1]), result, refined)
 
 
 # hold margin
@@ -519,15 +531,23 @@ def sensitivity_sigma(margin, sizes, devices):
 
 
 def write_statistics(corner, code, supply, sizes):
-    """WM and its raw sigma, in V, from one batch of perturbed races."""
-    cases = 1 + len(WRITE_DEVICES)
+    """WM and its raw sigma, in V, from one batch of perturbed races.
+
+    The sensitivities are central differences. Near the lowest supplies the
+    margin bends within one VT step (at ss, -40 C, 0.71 V, code 0 the PG0
+    slope is -0.56 above and -1.03 below the nominal), and a one-sided
+    difference then takes whichever branch it lands on.
+    """
+    count = len(WRITE_DEVICES)
+    cases = 1 + 2 * count
     shifts = {}
     for index, device in enumerate(WRITE_DEVICES):
         column = np.zeros((cases, 1))
-        column[index + 1, 0] = VT_STEP
+        column[1 + index, 0] = VT_STEP
+        column[1 + count + index, 0] = -VT_STEP
         shifts[device] = column
     margins = write_margin(corner, code, supply, shifts, cases)
-    total = sum(((margins[index + 1] - margins[0]) / VT_STEP * sigma_vt(sizes[device])) ** 2
+    total = sum(((margins[1 + index] - margins[1 + count + index]) / (2 * VT_STEP) * sigma_vt(sizes[device])) ** 2
                 for index, device in enumerate(WRITE_DEVICES))
     return float(margins[0]), math.sqrt(total)
 

@@ -791,3 +791,25 @@ def test_cli_without_the_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
+
+
+def test_cli_shmoo_prints_each_code_and_its_mechanism(monkeypatch, capsys):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("window", 0.71) if code else ("write", 0.75))
+    model.print_shmoo(supplies, lambda message: None)
+    out = capsys.readouterr().out.splitlines()
+    assert "vmin_code0 = 0.75" in out and "limit_code0 = write" in out
+    assert "vmin_code3 = 0.71" in out and "limit_code3 = window" in out
+
+
+def test_write_sigma_takes_central_differences(monkeypatch):
+    # A margin of 0.1 + 2 s + 50 s^2 on PG0 alone has a slope of 2 at the nominal, which a
+    # one-sided 10 mV difference reads as 2.5.
+    def margins(corner, code, supply, shifts, cases):
+        shift = shifts["PG0"][:, 0]
+        return 0.1 + 2.0 * shift + 50.0 * shift ** 2
+
+    monkeypatch.setattr(model, "write_margin", margins)
+    sizes = {name: {"kind": "nmos", "w": 1.0, "l": 1.0} for name in model.WRITE_DEVICES}
+    nominal, sigma = model.write_statistics(None, 0, SUPPLY, sizes)
+    assert nominal == pytest.approx(0.1)
+    assert sigma == pytest.approx(2.0 * 3.9e-3)
