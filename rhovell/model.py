@@ -67,9 +67,10 @@ RESOLVED = 0.8
 
 VT_STEP = 0.01
 
-# write margin scan around the nominal bracket, and its rescan inside each step, in V
-FINE_STEP = 0.002
-REFINE_POINTS = 9
+# write margin scans, in V: the nominal bracket, then every case around it
+COARSE_STEP = 0.01
+FINE_SPAN = 0.02
+FINE_STEP = 0.0005
 WRITE_DEVICES = ("PU0", "PD0", "PG0", "PU1", "PD1", "PG1")
 HOLD_DEVICES = ("PU0", "PD0", "PU1", "PD1")
 
@@ -417,15 +418,15 @@ def check_supply(corner, supply):
 def write_margin(corner, code, supply, shifts=None, cases=1):
     """Highest bitline level, in V, at which the write still lands, per case.
 
-    The nominal case is bracketed on a 50 mV scan, and every case is then
-    solved on a 2 mV scan around that bracket, because VT shifts move the
-    margin by a few mV only.
+    The nominal case is bracketed on a 10 mV scan, and every case is then
+    solved on a 0.5 mV scan within 20 mV of that bracket, because VT shifts
+    move the margin by a few mV only.
     """
     check_supply(corner, supply)
     time, vddc, wwl, drive = corner.time[code], corner.vddc_ones[code], corner.wwl[code], corner.drive[code]
 
     # bracket of the nominal cell
-    coarse = np.append(np.arange(-0.3, supply - 1e-9, 0.05), supply)[None, :]
+    coarse = np.append(np.arange(-0.3, supply - 1e-9, COARSE_STEP), supply)[None, :]
     least = write_race(corner, time, vddc, wwl, drive, supply, coarse)
     nominal = highest_crossing(coarse, least)[0]
     if math.isnan(nominal):
@@ -436,20 +437,15 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     if nominal >= supply:
         return np.full(cases, supply)
 
-    # every case near it
-    fine = np.tile(np.arange(nominal - 0.04, nominal + 0.04 + 1e-9, FINE_STEP), (cases, 1))
-    least = write_race(corner, time, vddc, wwl, drive, supply, fine, shifts)
-    result = highest_crossing(fine, least)
+    # Every case near it, on a fine scan. The race ends settled on one side,
+    # so its end state is nearly binary in the level and the margin is
+    # quantised to the scan step. The step is kept fine enough for the VT
+    # slopes that the sigma takes from 10 mV shifts.
+    fine = np.tile(np.arange(nominal - FINE_SPAN, nominal + FINE_SPAN + 1e-9, FINE_STEP), (cases, 1))
+    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
     if np.any(np.isnan(result)) or np.any(result >= fine[:, -1]):
         raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
-
-    # The race ends settled on one side, so its end state is nearly binary in
-    # the level and a scan alone quantises the margin to its step. Rescan each
-    # case inside its own step to keep the VT sensitivities smooth.
-    low = fine[np.arange(cases), [np.flatnonzero(row < 0).max() for row in least]]
-    refine = low[:, None] + np.linspace(0.0, FINE_STEP, REFINE_POINTS)[None, :]
-    refined = highest_crossing(refine, write_race(corner, time, vddc, wwl, drive, supply, refine, shifts))
-    return np.where(np.isnan(refined) | (refined >= refine[:, -1]), result, refined)
+    return result
 
 
 # hold margin
