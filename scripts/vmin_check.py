@@ -120,6 +120,8 @@ def report(shmoo, predictions, boards, evidence):
     lines = [
         "# Model minimum supply against transistors",
         "",
+        "Written by scripts/vmin_check.py (`make vmin-check`) from its runs; do not edit.",
+        "",
         f"The model's shmoo (commit {shmoo.get('commit', 'unknown')}, `make shmoo`) predicts each corner's",
         "minimum supply from block simulations at each supply. `make vmin-check` runs the checkerboard",
         f"(extracted core, schematic periphery) at ss and sf, {COLD} C, at that supply and {1000 * BELOW:.0f} mV",

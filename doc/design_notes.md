@@ -429,18 +429,37 @@ whole sign-off run on a25f169 (64 samples), and codes 1 and 2 from
 step 7, after step 4 had passed at 159.4 mV. Its margin lies between 159.4
 and 167.6 mV, so leaving it out lowers the code 1 sigma a little.
 
-Fix: `make sigma-fit` fits one factor per code at ss (0.678, 0.777, 0.488
-and 0.481) and checks the code 0 factor at sf, -40 C, 0.75 V, where it was
-not fitted. There the model gives 18.02 mV against the measured 14.57 mV, an
-error of +3.45 mV (+24 %), inside two standard errors of a 32-sample sigma
-(3.70 mV). The rule raises each factor by the standard error of its own
-sample count (13 % at 32 samples, 9 % at 64), so the model's mean minus
-4 sigma at code 0 and -40 C is 60.0 mV at ss and 26.8 mV at sf. The model
-now selects code 1 at sf at 0.75 V and code 0 at the other corners. Note
-that at sf the model's raw sigma at codes 2 and 3 collapses (8.1 and 2.8 mV
-after the factor, at -40 C, 0.75 V), well under the 13 to 14 mV that the
-wm bench gives at ss, so the fitted factors are trusted at codes 0 and 1
-only, where they were checked or selected.
+Fix: `make sigma-fit` fits one factor per code at ss and checks the code 0
+factor at sf, -40 C, 0.75 V, where it was not fitted. The rule raises each
+factor by the standard error of its own sample count (13 % at 32 samples,
+9 % at 64).
+
+The first fit (0.678, 0.777, 0.488 and 0.481) took one-sided VT slopes on a
+2 mV scan of the margin. The race ends settled on one side, so its end state
+is nearly binary in the level, each margin was quantised to the scan step,
+and each slope to 0.2 V/V. Near the lowest supplies the margin also bends
+within one 10 mV VT step: at ss, -40 C, 0.71 V, code 0 the PG0 slope was
+-0.56 above the nominal and -1.03 below it. The model's sigma at ss, -40 C,
+code 0 then jumped from 12.7 mV at 0.71 V to 19.7 mV at 0.74 V, and the
+checkerboard's own characterisation at ss, 0.71 V passed code 0 with
+51.1 mV at mean minus 4 sigma where the shmoo's failed it with 49.4 mV.
+
+Fix: the nominal case is bracketed on a 10 mV scan, every case is solved
+on a 0.5 mV scan within 20 mV of it, and the slopes are central
+differences. A rescan of each case inside its 2 mV step gave the same raw
+sigma but took a third race. The fit then gives 0.730, 0.638, 0.559 and
+0.554 for codes 0 to 3 (raw sigma 20.1, 21.5, 24.6 and 23.5 mV at ss), and
+the check at sf, code 0 gives 17.46 mV against the measured 14.57 mV, an
+error of +2.89 mV (+20 %), inside two standard errors of a 32-sample sigma
+(3.70 mV). At ss, -40 C, code 0 the raw sigma is still 16.2, 20.7, 24.8,
+21.3 and 20.1 mV at 0.70, 0.71, 0.72, 0.74 and 0.75 V, so near its lowest
+supplies the margin is not Gaussian in the VT shifts, and a minimum supply
+set by the write is uncertain by about 20 mV.
+
+With the central slopes the checkerboard's model part takes 77.9 s of CPU
+at ss (code 0) and 78.5 s at sf (code 1), against 49.4 and 50.5 s before
+this work, the all-0 columns and the read path included (the model part
+alone, run outside signoff on the same loaded machine).
 
 ## Hold check on the deeper pattern
 
