@@ -27,7 +27,7 @@ simulated:
   selects at its corner and supply. The column benches (write margin,
   half-select, droop) simulate one schematic column with the extracted line
   loads, at code 3. The model bench compares the model with that column.
-* **Model shmoo**. The model alone (``make shmoo``) on commit 6588b0f. It
+* **Model shmoo**. The model alone (``make shmoo``) on commit e79ee7d. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
@@ -459,16 +459,15 @@ deeper-drooping of the all-0 and all-1 columns still positive at mean minus
 mismatch runs at that code, raised by the standard error of the runs' sample
 count. At 0.75 V the model selects code 1 at sf and code 0 at the other
 corners. Its thinnest margin at its own code is at ss, -40 C, code 0
-(126.0 mV, sigma 16.5 mV, 60.0 mV at mean minus 4 sigma), next to sf, -40 C,
-code 1 (62.7 mV).
+(125.9 mV, sigma 16.5 mV, 59.9 mV at mean minus 4 sigma), next to sf, -40 C,
+code 1 (88.0 mV).
 
 Minimum supply
 ~~~~~~~~~~~~~~
 
 Every figure in this section comes from the model (Model shmoo), not from
-transistors, and none has been checked against the checkerboard yet. The
-model characterises the corner at each supply it judges, with no waveform
-scaled from another supply. A code passes at a supply only where, at -40, 27
+transistors. The model characterises the corner at each supply it judges,
+with no waveform scaled from another supply. A code passes at a supply only where, at -40, 27
 and 125 C, all of these hold:
 
 * the write margin is at least 50 mV at mean minus 4 sigma,
@@ -492,20 +491,20 @@ The last column names what fails one 10 mV step below the minimum.
      - Code 3
      - Set by
    * - tt
-     - 0.68
+     - 0.67
      - 0.66
      - 0.66
      - 0.66
      - write at -40 C for code 0, the self-test otherwise
    * - ss
-     - 0.75
+     - 0.74
      - 0.71
      - 0.71
      - 0.71
-     - write at -40 C for code 0, the write window (and write at code 1) otherwise
+     - write at -40 C for code 0, the write window otherwise
    * - sf
-     - 0.77
-     - 0.69
+     - 0.78
+     - 0.68
      - 0.66
      - 0.66
      - write at -40 C for codes 0 and 1, the self-test otherwise
@@ -529,6 +528,17 @@ is still running at CLK fall.
 
 .. image:: rhovell_shmoo.png
    :alt: Minimum supply per assist code at each corner, from the model
+
+The checkerboard on the extracted core read 0 bit errors at ss, 0.71 and
+0.69 V, and at sf, 0.66 and 0.64 V, each at -40 C and at the code that the
+model selected there (``make vmin-check``, no mismatch, recorded in Model
+minimum supply against transistors). In the half-select bench at ss,
+-40 C, code 1, the write window's slack was 5.02 ns at 0.71 V and 1.20 ns
+at 0.69 V, so the window fails first below the minimum at ss, as the model
+names. At sf the self-test keeps 7.0 ns of slack at 0.64 V, so the
+self-test's floor, taken from ss, is conservative there. Those runs followed
+an earlier shmoo, whose model took one-sided VT slopes, with the same
+minimum supplies at codes 1 to 3 of ss and codes 2 and 3 of sf.
 
 The model's write margin agrees with the transistors' within 8.6 mV (tt) to
 10.4 mV (fs) at 0.75 V over codes 0 to 3 (CI a25f169, model bench against the

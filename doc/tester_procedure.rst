@@ -175,7 +175,7 @@ shift over the five corners. Give the file to the command in place of
 
    $ python3 -m rhovell.tester die.csv --shmoo build/shmoo/shmoo.json --test-temperature 27
 
-The model shmoo on commit 6588b0f gives the guard bands below for a test at
+The model shmoo on commit e79ee7d gives the guard bands below for a test at
 27 C. Every figure in the table is the model's, and the worst shift of each
 code comes from ss or sf at -40 C.
 
@@ -188,13 +188,13 @@ code comes from ss or sf at -40 C.
      - Guard band
      - Must pass at
    * - 0
-     - 60 mV (ss)
+     - 60 mV (sf)
      - 70 mV
      - 0.68 V
    * - 1
-     - 30 mV (sf)
-     - 40 mV
-     - 0.71 V
+     - 20 mV (ss, sf)
+     - 30 mV
+     - 0.72 V
    * - 2
      - 20 mV (ss)
      - 30 mV

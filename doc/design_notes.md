@@ -495,7 +495,30 @@ ss, -40 C the window sets the minimum at 0.71 V for codes 1 to 3. At 0.65 V
 the model's transient ends with the headers still off and WWL only starting
 to rise, which first stopped the shmoo with 'WWL never rises'. Headers still
 off at the end of the run are now a failing window. Because the search
-bisects from 1.0 V, each corner was characterised at 4 to 12 supplies
-(`make shmoo`, about 116 CPU-minutes in all, of which about 96 went to a
-first run that stopped on that error and whose finished decks the second
-run took again).
+bisects from 1.0 V, each corner is characterised at 4 to 13 supplies. A
+`make shmoo` from nothing took about 96 CPU-minutes (25 minutes on 4 cores,
+the run that stopped on that error). The shmoo keeps its block simulations
+in build/shmoo/work and takes a finished deck of the same text again, so the
+last run on e79ee7d, which changed only the model's equations, took 32.3
+CPU-minutes (9.9 minutes).
+
+## Minimum supply against the checkerboard
+
+`make vmin-check` ran the checkerboard (extracted core) at ss and sf, -40 C,
+at the minimum supplies of the shmoo on 6588b0f and 20 mV below them, with
+the bench of the mechanism that the shmoo named at both supplies. It read
+0 bit errors at ss, 0.71 and 0.69 V and at sf, 0.66 and 0.64 V. At ss the
+half-select bench's window slack (code 1) was 5.02 ns at 0.71 V and 1.20 ns
+at 0.69 V, and the wm bench gave 118.4 and 106.1 mV, so the window fails
+first, as the model named it. At sf the bist_low_supply bench kept 7.19 ns
+at 0.66 V and 7.02 ns at 0.64 V: the self-test floor of 0.66 V comes from
+ss, where the capturing flop fails at 0.65 V, and does not bind at sf. The
+floor stays the same at every corner, because the corner of a die is not
+known at test, and the disagreement at sf is kept in the record. The check
+took about 91 CPU-minutes (26 minutes on 4 cores).
+
+The checkerboard's own model part at ss, 0.71 V selected code 0 (51.1 mV at
+mean minus 4 sigma, -40 C), where the shmoo's characterisation of the same
+point failed it (49.4 mV), because the one-sided slopes jittered between
+the two transients. The central slopes above remove most of that jitter,
+and the shmoo on e79ee7d puts code 0 at ss at 0.74 V.
