@@ -456,6 +456,12 @@ error of +2.89 mV (+20 %), inside two standard errors of a 32-sample sigma
 supplies the margin is not Gaussian in the VT shifts, and a minimum supply
 set by the write is uncertain by about 20 mV.
 
+With this rule the model's mean minus 4 sigma at code 0, -40 C, 0.75 V is
+59.9 mV at ss and 29.1 mV at sf, so it selects code 1 at sf (88.0 mV) and
+code 0 at the other corners (shmoo on e79ee7d). The wm bench at ss, -40 C,
+0.75 V, code 0 gave 120.0 mV, sigma 14.65 mV over 32 samples, 61.4 mV at
+mean minus 4 sigma.
+
 With the central slopes the checkerboard's model part takes 77.9 s of CPU
 at ss (code 0) and 78.5 s at sf (code 1), against 49.4 and 50.5 s before
 this work, the all-0 columns and the read path included (the model part
