@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit
+.PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit shmoo vmin-check
 
 all: generated cosim
 
@@ -45,11 +45,20 @@ plots:
 	$(SIGNOFF) sim signoff/rhovell.toml hsnm --corner tt --at vdd=0.75 --at temp=125 --samples 0
 	$(PYTHON) scripts/plots.py --run $(RUN) --label "$(RUN_LABEL)" \
 		--butterfly-label "Run of the hsnm bench at tt, 125 C, 0.75 V, no mismatch" \
-		$(if $(SHMOO),--shmoo $(SHMOO))
+		$(if $(SHMOO),--shmoo $(SHMOO)) $(if $(SHMOO_LABEL),--shmoo-label "$(SHMOO_LABEL)")
 
 # sigma factors of the margin model, from the mismatch benches' sigmas
 sigma-fit:
 	$(PYTHON) scripts/sigma_fit.py
+
+# model shmoo of every corner, characterised at each supply, outside CI
+SHMOO_JOBS ?= 4
+shmoo:
+	$(PYTHON) scripts/shmoo.py --jobs $(SHMOO_JOBS)
+
+# checkerboard at the model's minimum supply and 20 mV below, ss and sf, outside CI
+vmin-check: layout
+	$(PYTHON) scripts/vmin_check.py --jobs $(SHMOO_JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

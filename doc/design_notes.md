@@ -536,3 +536,119 @@ control.
 Fix: the bench runs at the default tolerances (Gear, reltol 1e-4, KLU) and
 gives a hold of 1.196 ns there. A step takes about 14 s of CPU in place of
 9 s, about 10 CPU-minutes a corner.
+
+## Write-margin sigma per code
+
+The model took one sigma factor (0.50), fitted at ss, -40 C, 0.75 V and
+code 3, at every code. Its sensitivity sigma does not scale alike over the
+codes, because the write driver flattens the margin at codes 2 and 3: the
+raw sigma at ss, -40 C, 0.75 V is 21.6, 17.7, 28.2 and 27.0 mV at codes 0
+to 3, against 14.65, 13.72, 13.75 and 13.0 mV in the wm bench's mismatch
+runs. The code 0 figure comes from the design review's runs, code 3 from the
+whole sign-off run on a25f169 (64 samples), and codes 1 and 2 from
+`signoff sim signoff/rhovell.toml wm --corner ss --at vdd=0.75 --at temp=-40
+--at code=N --samples 32` (code 1: mean 148.9 mV, 31 samples; code 2: mean
+154.6 mV, 32 samples). Sample 32 at code 1 stopped in the solver at 25.29 ns
+('trouble with node xbdata.net1', the bench's data buffer) in bisection
+step 7, after step 4 had passed at 159.4 mV. Its margin lies between 159.4
+and 167.6 mV, so leaving it out lowers the code 1 sigma a little.
+
+Fix: `make sigma-fit` fits one factor per code at ss and checks the code 0
+factor at sf, -40 C, 0.75 V, where it was not fitted. The rule raises each
+factor by the standard error of its own sample count (13 % at 32 samples,
+9 % at 64).
+
+The first fit (0.678, 0.777, 0.488 and 0.481) took one-sided VT slopes on a
+2 mV scan of the margin. The race ends settled on one side, so its end state
+is nearly binary in the level, each margin was quantised to the scan step,
+and each slope to 0.2 V/V. Near the lowest supplies the margin also bends
+within one 10 mV VT step: at ss, -40 C, 0.71 V, code 0 the PG0 slope was
+-0.56 above the nominal and -1.03 below it. The model's sigma at ss, -40 C,
+code 0 then jumped from 12.7 mV at 0.71 V to 19.7 mV at 0.74 V, and the
+checkerboard's own characterisation at ss, 0.71 V passed code 0 with
+51.1 mV at mean minus 4 sigma where the shmoo's failed it with 49.4 mV.
+
+Fix: the nominal case is bracketed on a 10 mV scan, every case is solved
+on a 0.5 mV scan within 20 mV of it, and the slopes are central
+differences. A rescan of each case inside its 2 mV step gave the same raw
+sigma but took a third race. The fit then gives 0.730, 0.638, 0.559 and
+0.554 for codes 0 to 3 (raw sigma 20.1, 21.5, 24.6 and 23.5 mV at ss), and
+the check at sf, code 0 gives 17.46 mV against the measured 14.57 mV, an
+error of +2.89 mV (+20 %), inside two standard errors of a 32-sample sigma
+(3.70 mV). At ss, -40 C, code 0 the raw sigma is still 16.2, 20.7, 24.8,
+21.3 and 20.1 mV at 0.70, 0.71, 0.72, 0.74 and 0.75 V, so near its lowest
+supplies the margin is not Gaussian in the VT shifts, and a minimum supply
+set by the write is uncertain by about 20 mV.
+
+With this rule the model's mean minus 4 sigma at code 0, -40 C, 0.75 V is
+59.9 mV at ss and 29.1 mV at sf, so it selects code 1 at sf (88.0 mV) and
+code 0 at the other corners (shmoo on e79ee7d). The wm bench at ss, -40 C,
+0.75 V, code 0 gave 120.0 mV, sigma 14.65 mV over 32 samples, 61.4 mV at
+mean minus 4 sigma.
+
+With the central slopes the checkerboard's model part takes 77.9 s of CPU
+at ss (code 0) and 78.5 s at sf (code 1), against 49.4 and 50.5 s before
+this work, the all-0 columns and the read path included (the model part
+alone, run outside signoff on the same loaded machine).
+
+## Hold check on the deeper pattern
+
+The model's hold SNM was taken at the all-1 column's VDDC. The all-0 column
+droops deeper (33.8 % against 31.5 % at ss, -40 C, 0.75 V, code 3, in the
+model bench's own transient). The column transient now carries both
+patterns, and the hold SNM is taken at the lower of the two VDDC.
+
+Carrying all eight columns doubled the transient's CPU time (72 s against
+35 s at ss, three temperatures, on a loaded machine), which would add about
+40 s to each of the 16 checkerboard runs. The default reltol of 1e-3 was
+tried on the eight-column deck and moved the write window's slack by
+0.86 ns at ss, -40 C, so it was not taken. The checkerboard's model part now
+carries the all-0 columns of codes 0 and 1 only, the codes it selects at
+0.75 V, and a higher code runs its own all-0 column when the rule first
+judges it.
+
+## Minimum supply characterised at each supply
+
+The shmoo scaled the 0.75 V column transient in amplitude to each lower
+supply on the 0.75 V time axis, and held no timing. It gave 0.67 V at ss for
+codes 1 to 3, where the model's own transient at ss, -40 C, 0.68 V, stopped
+at 27 ns, ended with WWL still high.
+
+Fix: the model is characterised at every supply it judges (device tables,
+capacitances, both patterns' column transients and a DC sweep of the read
+path), and write_margin refuses a supply it was not characterised at. The
+column transient runs to 29 ns, 2 ns past the clock's fall at the input, so
+the window's slack is read at the lowest supplies too. A code passes only
+where the write, hold, window, read and self-test rules all hold at -40, 27
+and 125 C, and the shmoo names what fails one step below each minimum. At
+ss, -40 C the window sets the minimum at 0.71 V for codes 1 to 3. At 0.65 V
+the model's transient ends with the headers still off and WWL only starting
+to rise, which first stopped the shmoo with 'WWL never rises'. Headers still
+off at the end of the run are now a failing window. Because the search
+bisects from 1.0 V, each corner is characterised at 4 to 13 supplies. A
+`make shmoo` from nothing took about 96 CPU-minutes (25 minutes on 4 cores,
+the run that stopped on that error). The shmoo keeps its block simulations
+in build/shmoo/work and takes a finished deck of the same text again, so the
+last run on e79ee7d, which changed only the model's equations, took 32.3
+CPU-minutes (9.9 minutes).
+
+## Minimum supply against the checkerboard
+
+`make vmin-check` ran the checkerboard (extracted core) at ss and sf, -40 C,
+at the minimum supplies of the shmoo on 6588b0f and 20 mV below them, with
+the bench of the mechanism that the shmoo named at both supplies. It read
+0 bit errors at ss, 0.71 and 0.69 V and at sf, 0.66 and 0.64 V. At ss the
+half-select bench's window slack (code 1) was 5.02 ns at 0.71 V and 1.20 ns
+at 0.69 V, and the wm bench gave 118.4 and 106.1 mV, so the window fails
+first, as the model named it. At sf the bist_low_supply bench kept 7.19 ns
+at 0.66 V and 7.02 ns at 0.64 V: the self-test floor of 0.66 V comes from
+ss, where the capturing flop fails at 0.65 V, and does not bind at sf. The
+floor stays the same at every corner, because the corner of a die is not
+known at test, and the disagreement at sf is kept in the record. The check
+took about 91 CPU-minutes (26 minutes on 4 cores).
+
+The checkerboard's own model part at ss, 0.71 V selected code 0 (51.1 mV at
+mean minus 4 sigma, -40 C), where the shmoo's characterisation of the same
+point failed it (49.4 mV), because the one-sided slopes jittered between
+the two transients. The central slopes above remove most of that jitter,
+and the shmoo on e79ee7d puts code 0 at ss at 0.74 V.
