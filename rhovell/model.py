@@ -30,14 +30,23 @@ WM_FLOOR_MV = 50.0
 SIGMAS = 4.0
 WINDOW_SLACK_MIN = 5e-9
 SHMOO_STEP = 0.01
-SHMOO_RANGE = (0.50, 1.00)
+SHMOO_RANGE = (0.55, 1.00)
 MECHANISMS = ("write", "hold", "window", "read", "self-test")
+
+ARRAY_MECHANISMS = MECHANISMS[:4]
 
 # The self-test's own minimum supply. The bist_low_supply bench (the
 # self-test's critical paths in transistors, ss, -40 C, the slowest logic
 # corner) keeps 3.85 ns of slack at 0.66 V, and at 0.65 V its capturing flop
-# no longer takes a 0. It is applied at every corner and temperature.
+# no longer takes a 0. A die's corner is not known at test, so the tester's
+# sweep ends here at every corner and temperature: it is the floor of each
+# code's programmed minimum supply, and not a mechanism of the array.
 SELF_TEST_SUPPLY = 0.66
+
+# The array's own minimum supply is searched down to the shmoo's low end, 110 mV
+# under the self-test's floor, so that the model's mechanisms can be checked
+# against transistors at corners where the floor sets the programmed minimum.
+ARRAY_LOW = SHMOO_RANGE[0]
 
 # table grids, in V
 GRID_HIGH = 1.0
@@ -591,11 +600,13 @@ class Judgement:
     snm_sigma: float = math.nan
 
     def failing(self):
-        """Mechanisms that fail, in the order of MECHANISMS.
+        """Mechanisms of the array that fail, in the order of MECHANISMS.
 
         Write, hold and read are not judged while the write is still open at
         the end of the transient, because the column transient then has
-        neither a window end nor a word-line rise to read them from.
+        neither a window end nor a word-line rise to read them from. The
+        self-test's floor is not judged here: it bounds the programmed
+        minimum supply (programmed_minimums), not the code at a supply.
         """
         failed = set()
         if math.isfinite(self.window_slack):
@@ -607,16 +618,14 @@ class Judgement:
                 failed.add("read")
         if not self.window_slack >= 1e9 * WINDOW_SLACK_MIN:
             failed.add("window")
-        if not self.supply >= SELF_TEST_SUPPLY - 1e-9:
-            failed.add("self-test")
         return tuple(mechanism for mechanism in MECHANISMS if mechanism in failed)
 
 
-TIMING = ("window", "read", "self-test")
+TIMING = ("window", "read")
 
 
 def timing_judgement(parameters, code, temperature):
-    """The window, read and self-test figures alone, which take no write race."""
+    """The window and read figures alone, which take no write race."""
     corner = parameters.temperatures[temperature]
     supply = parameters.supply
     window = window_slack(corner.time[code], corner.clock, corner.hdr[code], corner.wwl[code], supply)
@@ -710,10 +719,7 @@ class Supplies:
         return tuple(mechanism for mechanism in MECHANISMS if mechanism in failed)
 
     def holds(self, code, supply, temperatures=None):
-        # No code passes below the self-test's own minimum, so the corner is not characterised there.
-        if supply < SELF_TEST_SUPPLY - 1e-9:
-            return False
-
+        """Whether the array meets the rule at the supply at every temperature."""
         # A failing window or read fails the code before any write race is run.
         for temperature in temperatures or self.temperatures:
             timing = timing_judgement(self.at(supply), code, temperature)
@@ -740,42 +746,57 @@ def lowest_supply(holds, low, high, step):
     return float(grid[passing])
 
 
-def shmoo(supplies, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP, temperatures=None):
-    """Minimum supply of each code over the temperatures, in V, or None where the code fails at the top."""
+def array_shmoo(supplies, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP, temperatures=None):
+    """The array's own minimum supply of each code over the temperatures, in V, or None where it fails at the top."""
     return {code: lowest_supply(lambda supply, code=code: supplies.holds(code, supply, temperatures),
                                 low, high, step)
             for code in CODES}
 
 
-def shmoo_by_temperature(supplies, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP):
-    """Minimum supply of each code at each temperature alone, {temperature: {code: V or None}}.
+def programmed_minimums(array_minimums):
+    """Each code's programmed minimum supply: the array's own, raised to the self-test's floor."""
+    return {code: None if vmin is None else round(max(vmin, SELF_TEST_SUPPLY), 6)
+            for code, vmin in array_minimums.items()}
+
+
+def shmoo(supplies, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP, temperatures=None):
+    """Programmed minimum supply of each code over the temperatures, in V, or None where the code fails at the top."""
+    return programmed_minimums(array_shmoo(supplies, low, high, step, temperatures))
+
+
+def shmoo_by_temperature(supplies, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP):
+    """Programmed minimum supply of each code at each temperature alone, {temperature: {code: V or None}}.
 
     The tester's guard band is the worst rise of these from the test temperature.
     """
     return {temperature: shmoo(supplies, low, high, step, (temperature,)) for temperature in supplies.temperatures}
 
 
-def limiting_mechanisms(supplies, minimums, low=SHMOO_RANGE[0], high=SHMOO_RANGE[1], step=SHMOO_STEP,
-                        temperatures=None):
+def limiting_mechanisms(supplies, minimums, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP,
+                        temperatures=None, floor=True):
     """Mechanisms that set each code's minimum supply: those failing one step below it.
 
     A code that fails at the top of the range is named by what fails there,
-    and a code that passes at the bottom by nothing. One step below the
-    self-test's own minimum the self-test alone is named, and the corner is
-    not characterised there, because the tester's sweep ends at that step.
+    and a code whose array passes at the bottom of the search by nothing but
+    the floor. With floor, the minimums are programmed ones, and the
+    self-test is named where one step below is under its floor; without it,
+    they are the array's own.
     """
     result = {}
     for code, minimum in minimums.items():
         if minimum is None:
             result[code] = supplies.failing(code, high, temperatures)
-        elif minimum - step < low - 1e-9:
-            result[code] = ()
-        elif minimum - step < SELF_TEST_SUPPLY - 1e-9:
-            result[code] = ("self-test",)
-        else:
-            result[code] = supplies.failing(code, round(minimum - step, 6), temperatures)
-            if not result[code]:
+            continue
+        below = round(minimum - step, 6)
+        names = set()
+        if floor and below < SELF_TEST_SUPPLY - 1e-9:
+            names.add("self-test")
+        if below >= low - 1e-9:
+            failed = supplies.failing(code, below, temperatures)
+            if not failed and "self-test" not in names:
                 raise ModelError(f"code {code} passes one step below its minimum supply {minimum:g} V")
+            names.update(failed)
+        result[code] = tuple(mechanism for mechanism in MECHANISMS if mechanism in names)
     return result
 
 
@@ -1311,16 +1332,17 @@ def corner_supplies(header, netlist, workdir, corner="", temperatures=TEMPERATUR
 
 
 def print_shmoo(supplies, log):
-    """Each code's minimum supply and the mechanisms that set it."""
-    minimums = shmoo(supplies)
-    limits = limiting_mechanisms(supplies, minimums)
+    """Each code's programmed and array minimum supply and the mechanisms that set them."""
+    arrays = array_shmoo(supplies)
+    minimums = programmed_minimums(arrays)
+    tables = (("", minimums, limiting_mechanisms(supplies, minimums)),
+              ("array_", arrays, limiting_mechanisms(supplies, arrays, floor=False)))
     for code in CODES:
         if minimums[code] is None:
             log(f"model: code {code} fails the rule at {SHMOO_RANGE[1]:g} V")
-            print(f"vmin_code{code} = nan")
-        else:
-            print(f"vmin_code{code} = {minimums[code]:.2f}")
-        print(f"limit_code{code} = {'+'.join(limits[code]) or 'range'}")
+        for prefix, table, limits in tables:
+            print(f"{prefix}vmin_code{code} = " + ("nan" if table[code] is None else f"{table[code]:.2f}"))
+            print(f"{prefix}limit_code{code} = {'+'.join(limits[code]) or 'range'}")
     log(f"model: shmoo characterised {len(supplies.parameters)} supplies")
 
 

@@ -36,7 +36,7 @@ def commit():
 
 
 def corner_shmoo(name, folder):
-    """Code at 0.75 V, shmoo, shmoo by temperature and limiting mechanisms of one corner."""
+    """Code at 0.75 V, programmed and array shmoo, shmoo by temperature and limiting mechanisms of one corner."""
     start, cpu = time.monotonic(), model.cpu_seconds()
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
@@ -58,9 +58,11 @@ def corner_shmoo(name, folder):
                       "wm_4sigma_mv": round(judgement.wm - model.SIGMAS * judgement.wm_sigma, 2)}
 
     # minimum supplies
-    minimums = model.shmoo(supplies)
+    arrays = model.array_shmoo(supplies)
+    array_limits = model.limiting_mechanisms(supplies, arrays, floor=False)
+    minimums = model.programmed_minimums(arrays)
     limits = model.limiting_mechanisms(supplies, minimums)
-    log(f"shmoo {minimums}, set by {limits}")
+    log(f"shmoo {minimums}, set by {limits}; array {arrays}, set by {array_limits}")
     by_temperature = model.shmoo_by_temperature(supplies)
     limits_by_temperature = {temperature: model.limiting_mechanisms(supplies, table, temperatures=(temperature,))
                              for temperature, table in by_temperature.items()}
@@ -71,6 +73,8 @@ def corner_shmoo(name, folder):
         "margins_0v75_m40": {str(each): figures for each, figures in cold.items()},
         "shmoo": {str(each): vmin for each, vmin in minimums.items()},
         "limited_by": {str(each): list(names) for each, names in limits.items()},
+        "array_shmoo": {str(each): vmin for each, vmin in arrays.items()},
+        "array_limited_by": {str(each): list(names) for each, names in array_limits.items()},
         "shmoo_by_temperature": {f"{temperature:g}": {str(each): vmin for each, vmin in table.items()}
                                  for temperature, table in by_temperature.items()},
         "limited_by_temperature": {f"{temperature:g}": {str(each): list(names) for each, names in table.items()}
@@ -87,10 +91,14 @@ def check(result):
         corner = result["corners"].get(name)
         if corner is None:
             raise model.ModelError(f"no shmoo at {name}")
-        for each in model.CODES:
-            vmin = corner["shmoo"][str(each)]
-            if vmin is not None and not math.isfinite(vmin):
-                raise model.ModelError(f"{name}, code {each}: minimum supply {vmin!r}")
+        for table in ("shmoo", "array_shmoo"):
+            for each in model.CODES:
+                try:
+                    vmin = corner[table][str(each)]
+                except (KeyError, TypeError):
+                    raise model.ModelError(f"{name}, code {each}: no {table} minimum supply") from None
+                if vmin is not None and not math.isfinite(vmin):
+                    raise model.ModelError(f"{name}, code {each}: {table} minimum supply {vmin!r}")
 
 
 def main(argv=None):

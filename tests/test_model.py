@@ -424,7 +424,7 @@ SHORT_WINDOW = judgement(window=4.0)
 LATE_READ = judgement(read=-0.1)
 
 
-@pytest.mark.parametrize("bad", [LOW_WM, NO_HOLD, SHORT_WINDOW, LATE_READ, judgement(supply=0.65)])
+@pytest.mark.parametrize("bad", [LOW_WM, NO_HOLD, SHORT_WINDOW, LATE_READ])
 def test_code_fails_on_any_temperature_in_either_order(bad):
     assert not model.code_passes([GOOD, bad])
     assert not model.code_passes([bad, GOOD])
@@ -444,18 +444,19 @@ def test_window_and_read_floors():
     assert judgement(read=-0.01).failing() == ("read",)
 
 
-def test_self_test_floor():
+def test_self_test_floor_is_not_a_mechanism_of_the_array():
     assert judgement(supply=0.66).failing() == ()
-    assert judgement(supply=0.65).failing() == ("self-test",)
+    assert judgement(supply=0.65).failing() == ()
+    assert "self-test" not in model.ARRAY_MECHANISMS and model.ARRAY_MECHANISMS == model.MECHANISMS[:4]
 
 
 def test_open_window_judges_neither_write_nor_hold():
     assert judgement(wm=math.nan, snm=math.nan, window=-math.inf).failing() == ("window",)
-    assert judgement(wm=math.nan, window=-math.inf, read=math.nan, supply=0.6).failing() == ("window", "self-test")
+    assert judgement(wm=math.nan, window=-math.inf, read=math.nan, supply=0.6).failing() == ("window",)
 
 
 def test_every_failing_mechanism_is_named_in_order():
-    assert judgement(wm=10.0, snm=-5.0, window=1.0, read=-1.0, supply=0.6).failing() == model.MECHANISMS
+    assert judgement(wm=10.0, snm=-5.0, window=1.0, read=-1.0, supply=0.6).failing() == model.ARRAY_MECHANISMS
 
 
 def test_code_rule_without_temperatures_fails():
@@ -548,11 +549,41 @@ def test_shmoo_names_the_mechanism_of_the_higher_floor_in_either_order(monkeypat
 
 
 def test_shmoo_at_the_self_test_floor(monkeypatch):
+    print("array reads down to 0.60 V: programmed at the 0.66 V floor, array minimum kept apart")
     supplies, characterised = fake_supplies(monkeypatch, lambda code, temperature: ("read", 0.60))
     minimums = model.shmoo(supplies)
+    arrays = model.array_shmoo(supplies)
     assert minimums == {code: pytest.approx(0.66) for code in model.CODES}
-    assert all(supply >= 0.66 for supply in characterised), "characterised below the self-test's floor"
+    assert arrays == {code: pytest.approx(0.60) for code in model.CODES}
+    assert min(characterised) >= model.ARRAY_LOW - 1e-9
     assert model.limiting_mechanisms(supplies, minimums)[0] == ("self-test",)
+    assert model.limiting_mechanisms(supplies, arrays, floor=False)[0] == ("read",)
+
+
+def test_floor_and_array_both_named_one_step_under_the_floor(monkeypatch):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("window", 0.66))
+    minimums = model.shmoo(supplies)
+    assert minimums[2] == pytest.approx(0.66) and model.array_shmoo(supplies)[2] == pytest.approx(0.66)
+    assert model.limiting_mechanisms(supplies, minimums)[2] == ("window", "self-test")
+    assert model.limiting_mechanisms(supplies, minimums, floor=False)[2] == ("window",)
+
+
+def test_programmed_minimum_is_the_array_minimum_raised_to_the_floor():
+    assert model.programmed_minimums({0: 0.71, 1: 0.64, 2: None, 3: 0.66}) == {0: 0.71, 1: 0.66, 2: None, 3: 0.66}
+
+
+def test_array_passing_at_the_bottom_of_the_search_is_named_by_the_range(monkeypatch):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("read", 0.30))
+    arrays = model.array_shmoo(supplies)
+    assert arrays[0] == pytest.approx(model.ARRAY_LOW)
+    assert model.limiting_mechanisms(supplies, arrays, floor=False)[0] == ()
+    assert model.limiting_mechanisms(supplies, model.shmoo(supplies))[0] == ("self-test",)
+
+
+def test_array_minimum_that_passes_one_step_below_is_refused(monkeypatch):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("read", 0.60))
+    with pytest.raises(model.ModelError):
+        model.limiting_mechanisms(supplies, {code: 0.70 for code in model.CODES}, floor=False)
 
 
 def test_shmoo_characterises_each_supply_once(monkeypatch):
@@ -799,6 +830,15 @@ def test_cli_shmoo_prints_each_code_and_its_mechanism(monkeypatch, capsys):
     out = capsys.readouterr().out.splitlines()
     assert "vmin_code0 = 0.75" in out and "limit_code0 = write" in out
     assert "vmin_code3 = 0.71" in out and "limit_code3 = window" in out
+    assert "array_vmin_code3 = 0.71" in out and "array_limit_code3 = window" in out
+
+
+def test_cli_shmoo_prints_the_array_minimum_under_the_floor(monkeypatch, capsys):
+    supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: ("write", 0.62))
+    model.print_shmoo(supplies, lambda message: None)
+    out = capsys.readouterr().out.splitlines()
+    assert "vmin_code1 = 0.66" in out and "limit_code1 = self-test" in out
+    assert "array_vmin_code1 = 0.62" in out and "array_limit_code1 = write" in out
 
 
 def test_write_sigma_takes_central_differences(monkeypatch):
