@@ -24,8 +24,11 @@ EVIDENCE = {
     "write": ("wm", "post.log", "wm_mv", None),
     "window": ("half_select", "post.log", "write_window_slack_ns", lambda value: value < 5.0),
     "hold": ("half_select", "post.log", "flips", lambda value: value > 0),
-    "self-test": ("bist_low_supply", "run.log", "bist_low_supply_slack_ns", lambda value: value < 0.0),
 }
+
+# The self-test's floor is the bist_low_supply bench's figure for the slowest logic, applied at every
+# corner; it bounds the programmed minimum and is no mechanism of the array that a checkerboard could show.
+FLOOR = "self-test"
 
 
 class CheckError(RuntimeError):
@@ -36,18 +39,32 @@ def progress(message):
     print(f"vmin_check: {message}", file=sys.stderr, flush=True)
 
 
-def prediction(shmoo, corner):
-    """Lowest model minimum supply of a corner, the smallest code that reaches it, and what sets it."""
+def prediction(shmoo, corner, kind="programmed"):
+    """Lowest model minimum supply of a corner, the smallest code that reaches it, and what sets it.
+
+    kind "programmed" takes the minimums that the tester programs (the array's, raised to the
+    self-test's floor); kind "array" takes the array's own.
+    """
+    shmoo_key, limit_key = {"programmed": ("shmoo", "limited_by"), "array": ("array_shmoo", "array_limited_by")}[kind]
     try:
         table = shmoo["corners"][corner]
-        minimums = {int(code): vmin for code, vmin in table["shmoo"].items() if vmin is not None}
+        minimums = {int(code): vmin for code, vmin in table[shmoo_key].items() if vmin is not None}
         if not minimums:
-            raise CheckError(f"{corner}: no code has a minimum supply in the model shmoo")
+            raise CheckError(f"{corner}: no code has a {kind} minimum supply in the model shmoo")
         supply = min(minimums.values())
         code = min(code for code, vmin in minimums.items() if vmin == supply)
-        return float(supply), code, list(table["limited_by"][str(code)])
+        return float(supply), code, list(table[limit_key][str(code)])
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"garbled model shmoo at {corner} ({error!r})") from None
+
+
+def target(shmoo, corner):
+    """The minimum whose mechanism is checked 20 mV below: the programmed one where an array
+    mechanism sets it, else the array's own, under the self-test's floor."""
+    programmed = prediction(shmoo, corner)
+    if [name for name in programmed[2] if name != FLOOR]:
+        return "programmed", programmed
+    return "array", prediction(shmoo, corner, "array")
 
 
 def figure(text, name):
@@ -116,7 +133,7 @@ def mechanism(corner, supply, code, name):
             "value": value, "fails": bool(fails(value)), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
 
 
-def report(shmoo, predictions, boards, evidence):
+def report(shmoo, programmed, targets, boards, evidence):
     lines = [
         "# Model minimum supply against transistors",
         "",
@@ -124,19 +141,25 @@ def report(shmoo, predictions, boards, evidence):
         "",
         f"The model's shmoo (commit {shmoo.get('commit', 'unknown')}, `make shmoo`) predicts each corner's",
         "minimum supply from block simulations at each supply. `make vmin-check` runs the checkerboard",
-        f"(extracted core, schematic periphery) at ss and sf, {COLD} C, at that supply and {1000 * BELOW:.0f} mV",
-        "below it, each at the code that the model selects there (code 3 where it selects none), and the bench",
-        "that shows the mechanism the model names at the same two supplies (schematic column, no mismatch).",
-        "A nominal write margin fails under 50 mV plus 4 times the sigma that the wm bench's mismatch runs gave",
-        "at that code at ss, -40 C, 0.75 V.",
+        f"(extracted core, schematic periphery) at ss and sf, {COLD} C, at the programmed minimum supply (the",
+        "array's own, raised to the self-test's floor) and checks a mechanism 20 mV below a minimum: below the",
+        "programmed one where an array mechanism sets it, and below the array's own minimum where the self-test's",
+        "floor alone sets the programmed one. The floor is the bist_low_supply bench's figure for the slowest",
+        "logic, applied at every corner because a die's corner is not known at test; no checkerboard can show it.",
+        "Each checkerboard runs at the code that the model selects at its supply (code 3 where it selects none),",
+        "and the bench that shows each named mechanism runs at the checked minimum and 20 mV below it",
+        "(schematic column, no mismatch). A nominal write margin fails under 50 mV plus 4 times the sigma that",
+        "the wm bench's mismatch runs gave at that code at ss, -40 C, 0.75 V. A read failure shows as bit errors.",
         "",
-        "| corner | model minimum | code | set by | run | supply | code run | bit errors | CPU s |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | minimum | model supply | code | set by | run | supply | code run | bit errors | CPU s |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner, (supply, code, names) in predictions.items():
-        for board in boards[corner]:
-            lines.append(f"| {corner} | {supply:.2f} V | {code} | {', '.join(names) or 'range'} | {board['run']} "
-                         f"| {board['supply']:.2f} V | {board['code']} | {board['bit_errors']} | {board['cpu_s']} |")
+    for corner, items in boards.items():
+        for kind, board in items:
+            supply, code, names = programmed[corner] if kind == "programmed" else targets[corner][1]
+            lines.append(f"| {corner} | {kind} | {supply:.2f} V | {code} | {', '.join(names) or 'range'} "
+                         f"| {board['run']} | {board['supply']:.2f} V | {board['code']} | {board['bit_errors']} "
+                         f"| {board['cpu_s']} |")
     lines += ["", "| corner | mechanism | bench | supply | figure | value | fails | run | CPU s |",
               "|---|---|---|---|---|---|---|---|---|"]
     for corner, items in evidence.items():
@@ -145,18 +168,33 @@ def report(shmoo, predictions, boards, evidence):
                          f"| {item['value']:g} | {'yes' if item['fails'] else 'no'} | {item['run']} "
                          f"| {item['cpu_s']} |")
     lines += ["", "## Verdict", ""]
-    for corner, (supply, code, names) in predictions.items():
-        at, below = boards[corner]
-        shown = [name for name, item in evidence[corner] if item["supply"] < supply and item["fails"]]
-        held = [name for name, item in evidence[corner] if item["supply"] >= supply and item["fails"]]
-        read = "read" in names and below["bit_errors"] > 0
-        agrees = at["bit_errors"] == 0 and (bool(shown) or read) and not held
-        lines.append(f"* {corner}: {at['bit_errors']} bit errors at {supply:.2f} V and {below['bit_errors']} at "
-                     f"{below['supply']:.2f} V. The named mechanism "
-                     f"{'fails' if shown or read else 'does not fail'} {1000 * BELOW:.0f} mV below"
-                     f"{' but already fails at the minimum' if held else ''}, so the model "
-                     f"{'agrees' if agrees else 'disagrees'} with the transistors here.")
+    for corner in boards:
+        lines.append("* " + verdict(corner, programmed[corner], targets[corner], boards[corner], evidence[corner]))
     return "\n".join(lines) + "\n"
+
+
+def verdict(corner, programmed, target_, boards, evidence):
+    """One corner's sentence: the checkerboard at the programmed minimum, and the named mechanism below the
+    checked minimum."""
+    kind, (supply, code, names) = target_
+    runs = dict((item["supply"], item) for each, item in boards if each == kind)
+    at, below = runs.get(supply), runs.get(round(supply - BELOW, 2))
+    first = next(item for each, item in boards if each == "programmed")
+    if at is None or below is None:
+        raise CheckError(f"{corner}: no checkerboard at {supply:.2f} V or {BELOW * 1000:.0f} mV below")
+    shown = [name for name, item in evidence if item["supply"] < supply and item["fails"]]
+    held = [name for name, item in evidence if item["supply"] >= supply and item["fails"]]
+    read = "read" in names and below["bit_errors"] > 0
+    agrees = first["bit_errors"] == 0 and at["bit_errors"] == 0 and (bool(shown) or read) and not held
+    text = f"{corner}: {first['bit_errors']} bit errors at the programmed minimum {first['supply']:.2f} V"
+    if kind == "array":
+        text += (f", set by the self-test's floor alone; the array's own minimum is {supply:.2f} V at code {code}"
+                 f" ({', '.join(names) or 'range'}), with {at['bit_errors']} bit errors there")
+    text += (f" and {below['bit_errors']} at {below['supply']:.2f} V. The named mechanism "
+             f"{'fails' if shown or read else 'does not fail'} {1000 * BELOW:.0f} mV below"
+             f"{' but already fails at the minimum' if held else ''}, so the model "
+             f"{'agrees' if agrees else 'disagrees'} with the transistors here.")
+    return text
 
 
 def main(argv=None):
@@ -169,31 +207,39 @@ def main(argv=None):
         if not options.shmoo.is_file():
             raise CheckError(f"{options.shmoo}: no model shmoo, run make shmoo first")
         shmoo = json.loads(options.shmoo.read_text())
-        predictions = {corner: prediction(shmoo, corner) for corner in CORNERS}
-        for corner, (supply, code, names) in predictions.items():
-            progress(f"{corner}: model minimum {supply:.2f} V at code {code}, set by {names}")
+        programmed = {corner: prediction(shmoo, corner) for corner in CORNERS}
+        targets = {corner: target(shmoo, corner) for corner in CORNERS}
+        for corner, (kind, (supply, code, names)) in targets.items():
+            progress(f"{corner}: programmed minimum {programmed[corner][0]:.2f} V; checking the {kind} minimum "
+                     f"{supply:.2f} V at code {code}, set by {names}")
 
         # checkerboards and mechanism benches, each its own run
         jobs = []
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            for corner, (supply, code, names) in predictions.items():
+            for corner, (kind, (supply, code, names)) in targets.items():
+                levels = [("programmed", programmed[corner][0])]
+                if kind == "array":
+                    levels.append(("array", supply))
+                levels.append((kind, round(supply - BELOW, 2)))
+                for each, level in levels:
+                    jobs.append((("board", each), corner, pool.submit(checkerboard, corner, level)))
                 for level in (supply, round(supply - BELOW, 2)):
-                    jobs.append(("board", corner, pool.submit(checkerboard, corner, level)))
                     for name in names:
                         if name in EVIDENCE:
-                            jobs.append((name, corner, pool.submit(mechanism, corner, level, code, name)))
+                            jobs.append(((name, None), corner, pool.submit(mechanism, corner, level, code, name)))
             boards = {corner: [] for corner in CORNERS}
             evidence = {corner: [] for corner in CORNERS}
-            for kind, corner, future in jobs:
-                if kind == "board":
-                    boards[corner].append(future.result())
+            for (name, each), corner, future in jobs:
+                if name == "board":
+                    boards[corner].append((each, future.result()))
                 else:
-                    evidence[corner].append((kind, future.result()))
+                    evidence[corner].append((name, future.result()))
+        text = report(shmoo, programmed, targets, boards, evidence)
     except (CheckError, OSError, json.JSONDecodeError) as error:
         progress(f"ERROR {error}")
         return 1
 
-    options.output.write_text(report(shmoo, predictions, boards, evidence))
+    options.output.write_text(text)
     progress(f"wrote {options.output}")
     return 0
 

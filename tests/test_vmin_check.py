@@ -67,7 +67,84 @@ def test_committed_fit_sets_the_write_floor():
 
 
 @pytest.mark.parametrize("name, value, fails", [("window", 4.9, True), ("window", 5.0, False),
-                                                ("hold", 1, True), ("hold", 0, False),
-                                                ("self-test", -0.1, True), ("self-test", 0.0, False)])
+                                                ("hold", 1, True), ("hold", 0, False)])
 def test_failing_side_of_each_mechanism(name, value, fails):
     assert vmin_check.EVIDENCE[name][3](value) is fails
+
+
+def floored(array, array_limits, programmed=None, limits=None):
+    data = shmoo(programmed or {code: 0.66 for code in array}, limits or {code: ["self-test"] for code in array})
+    table = data["corners"]["ss"]
+    table["array_shmoo"] = {str(code): value for code, value in array.items()}
+    table["array_limited_by"] = {str(code): names for code, names in array_limits.items()}
+    return data
+
+
+def test_floor_alone_sends_the_check_to_the_array_minimum():
+    data = floored({0: 0.70, 1: 0.64, 2: 0.62, 3: 0.62}, {0: ["write"], 1: ["write"], 2: ["read"], 3: ["window"]},
+                   {0: 0.70, 1: 0.66, 2: 0.66, 3: 0.66}, {0: ["write"], 1: ["self-test"], 2: ["self-test"],
+                                                          3: ["self-test"]})
+    assert vmin_check.prediction(data, "ss") == (0.66, 1, ["self-test"])
+    assert vmin_check.target(data, "ss") == ("array", (0.62, 2, ["read"]))
+
+
+def test_array_mechanism_at_the_programmed_minimum_is_checked_there():
+    data = floored({code: 0.66 for code in range(4)}, {code: ["window"] for code in range(4)},
+                   limits={code: ["window", "self-test"] for code in range(4)})
+    assert vmin_check.target(data, "ss") == ("programmed", (0.66, 0, ["window", "self-test"]))
+    data = floored({0: 0.71, 1: 0.70}, {0: ["write"], 1: ["window"]}, {0: 0.71, 1: 0.70},
+                   {0: ["write"], 1: ["window"]})
+    assert vmin_check.target(data, "ss") == ("programmed", (0.70, 1, ["window"]))
+
+
+def test_missing_array_minimum_fails_where_the_floor_sets_the_programmed_one():
+    with pytest.raises(vmin_check.CheckError):
+        vmin_check.target(shmoo({0: 0.66}, {0: ["self-test"]}), "ss")
+
+
+def board(supply, errors, code=2):
+    return {"supply": supply, "code": code, "bit_errors": errors, "run": "r", "cpu_s": 1}
+
+
+def item(supply, fails, name="window"):
+    return {"bench": "half_select", "supply": supply, "figure": name, "value": 1.0, "fails": fails, "run": "r",
+            "cpu_s": 1}
+
+
+def test_verdict_on_the_array_minimum():
+    target = ("array", (0.62, 2, ["window"]))
+    boards = [("programmed", board(0.66, 0)), ("array", board(0.62, 0)), ("array", board(0.60, 5, 3))]
+    text = vmin_check.verdict("sf", (0.66, 1, ["self-test"]), target, boards,
+                              [("window", item(0.62, False)), ("window", item(0.60, True))])
+    assert "array's own minimum is 0.62 V at code 2" in text and "model agrees" in text
+    text = vmin_check.verdict("sf", (0.66, 1, ["self-test"]), target, boards,
+                              [("window", item(0.62, True)), ("window", item(0.60, True))])
+    assert "already fails at the minimum" in text and "model disagrees" in text
+    text = vmin_check.verdict("sf", (0.66, 1, ["self-test"]), target,
+                              [("programmed", board(0.66, 2))] + boards[1:],
+                              [("window", item(0.62, False)), ("window", item(0.60, True))])
+    assert "model disagrees" in text
+
+
+def test_read_named_is_shown_by_bit_errors_below():
+    target = ("programmed", (0.70, 1, ["read"]))
+    boards = [("programmed", board(0.70, 0, 1)), ("programmed", board(0.68, 4, 3))]
+    assert "model agrees" in vmin_check.verdict("ss", target[1], target, boards, [])
+    boards[1] = ("programmed", board(0.68, 0, 3))
+    assert "does not fail" in vmin_check.verdict("ss", target[1], target, boards, [])
+
+
+def test_verdict_without_its_checkerboards_fails():
+    with pytest.raises(vmin_check.CheckError):
+        vmin_check.verdict("ss", (0.70, 1, ["read"]), ("programmed", (0.70, 1, ["read"])),
+                           [("programmed", board(0.70, 0, 1))], [])
+
+
+def test_report_lists_each_run_and_a_verdict_per_corner():
+    target = ("array", (0.62, 2, ["window"]))
+    boards = {"sf": [("programmed", board(0.66, 0)), ("array", board(0.62, 0)), ("array", board(0.60, 5, 3))]}
+    evidence = {"sf": [("window", item(0.62, False)), ("window", item(0.60, True))]}
+    text = vmin_check.report({"commit": "abc"}, {"sf": (0.66, 1, ["self-test"])}, {"sf": target}, boards, evidence)
+    assert "| sf | programmed | 0.66 V | 1 | self-test | r | 0.66 V | 2 | 0 | 1 |" in text
+    assert "| sf | array | 0.62 V | 2 | window | r | 0.60 V | 3 | 5 | 1 |" in text
+    assert text.count("\n* sf:") == 1 and "commit abc" in text
