@@ -764,10 +764,11 @@ def shmoo(supplies, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP, tempera
     return programmed_minimums(array_shmoo(supplies, low, high, step, temperatures))
 
 
-def shmoo_by_temperature(supplies, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP):
+def shmoo_by_temperature(supplies, low=SELF_TEST_SUPPLY, high=SHMOO_RANGE[1], step=SHMOO_STEP):
     """Programmed minimum supply of each code at each temperature alone, {temperature: {code: V or None}}.
 
-    The tester's guard band is the worst rise of these from the test temperature.
+    The tester's guard band is the worst rise of these from the test temperature. A programmed
+    minimum is never under the self-test's floor, so the search ends there.
     """
     return {temperature: shmoo(supplies, low, high, step, (temperature,)) for temperature in supplies.temperatures}
 

@@ -540,6 +540,12 @@ def test_shmoo_by_temperature_keeps_each_temperature_apart(monkeypatch):
     assert model.shmoo(supplies)[0] == pytest.approx(0.83)
 
 
+def test_shmoo_by_temperature_searches_no_lower_than_the_floor(monkeypatch):
+    supplies, characterised = fake_supplies(monkeypatch, lambda code, temperature: ("read", 0.58))
+    assert model.shmoo_by_temperature(supplies)[125.0] == {code: pytest.approx(0.66) for code in model.CODES}
+    assert min(characterised) == pytest.approx(model.SELF_TEST_SUPPLY)
+
+
 @pytest.mark.parametrize("first, second", [(("window", 0.74), ("write", 0.71)), (("write", 0.71), ("window", 0.74))])
 def test_shmoo_names_the_mechanism_of_the_higher_floor_in_either_order(monkeypatch, first, second):
     supplies, _ = fake_supplies(monkeypatch, lambda code, temperature: first if temperature < 0 else second)
