@@ -283,17 +283,14 @@ def window_slack(time, clock, hdr, wwl, supply):
 
     A write still open at the end of the transient (the headers still off,
     or WWL still high) gives minus infinity: a failing window at that
-    supply, not an error. Headers that come back on with no WWL pulse are
-    an error.
+    supply, not an error, even where the slowed clock buffer has not yet
+    fallen either. Headers that come back on with no WWL pulse, or before a
+    CLK fall that the transient holds, are an error.
     """
     half = supply / 2
     header_offs = crossings(time, hdr, half, 1)
     if not header_offs.size:
         raise MeasurementError("HDR never rises: no write window")
-    falls = crossings(time, clock, half, -1)
-    falls = falls[falls > header_offs[0]]
-    if not falls.size:
-        raise MeasurementError("the column transient ends before CLK falls")
     returns = crossings(time, hdr, half, -1)
     returns = returns[returns > header_offs[0]]
     if not returns.size:
@@ -302,6 +299,10 @@ def window_slack(time, clock, hdr, wwl, supply):
         write_window(time, wwl, supply)
     except WindowOpen:
         return -math.inf
+    falls = crossings(time, clock, half, -1)
+    falls = falls[falls > header_offs[0]]
+    if not falls.size:
+        raise MeasurementError("the column transient ends before CLK falls")
     return float(falls[0] - returns[0])
 
 

@@ -311,6 +311,13 @@ def test_write_still_open_is_a_failing_window():
     assert model.window_slack(time, clock, hdr, np.zeros(time.size), SUPPLY) == -math.inf
 
 
+def test_write_open_with_the_clock_still_high_is_a_failing_window():
+    # fs, -40 C, 0.55 V: the buffered CLK has not fallen by the transient's end, and the headers are still off
+    assert model.window_slack(*window_waves(header_back=31e-9, word_fall=31e-9, clock_fall=31e-9),
+                              SUPPLY) == -math.inf
+    assert model.window_slack(*window_waves(header_back=31e-9, clock_fall=31e-9), SUPPLY) == -math.inf
+
+
 def test_headers_back_with_no_word_line_pulse_fails():
     time, clock, hdr, _ = window_waves()
     with pytest.raises(MeasurementError):
