@@ -164,11 +164,11 @@ Crwl15 rwl15 0 35f
 * output latches start at 1, so the read of 0 must move them
 .ic v(xread_one.x)=0 v(xread_zero.x)=0
 
-* Looser current, voltage and charge tolerances cut the run by over a third.
-* At ss and ff, -40, 27 and 125 C, the flips match the default tolerances and
-* the held differential of either column moves by under 1.5 mV, while the
-* header return comes up to 0.61 ns later, which only lowers the slack.
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
+* Default current, voltage and charge tolerances. Looser ones (abstol 1e-10,
+* vntol 1e-5, chgtol 1e-13) ran a third faster, but let one step cross several
+* control-chain edges: they put the headers' return 0.77 ns late at sf, -40 C,
+* 0.64 V, and stopped one mismatch sample in the solver at fs, -40 C, 0.75 V.
+.option method=gear reltol=1e-4 klu
 
 .control
 save v(clk) v(hdr) v(vddc_one) v(vddc_zero) v(rbl_one) v(rbl_zero) v(q_one) v(q_zero)
