@@ -81,8 +81,10 @@ Cvddc_b vddc_b 0 14f
 * the other 14 columns on the shared lines
 * Word lines carry 14 more cells' gates and 33 fF of wire.
 Cwde wde 0 28f
-Chdr hdr 0 68f
-Cpdp pdp 0 37f
+* HDR and PDP carry 14 more columns' gates (2.5 fF of header, 2.8 fF of legs
+* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+Chdr hdr 0 62.9f
+Cpdp pdp 0 90.5f
 Cle le 0 70f
 Cwwl0 wwl0 0 19f
 Cwwl1 wwl1 0 19f

@@ -59,8 +59,10 @@ Cvddc vddc 0 14f
 
 * the other 15 columns on the shared lines
 Cwde wde 0 30f
-Chdr hdr 0 71f
-Cpdp pdp 0 40f
+* HDR and PDP carry 15 more columns' gates (2.5 fF of header, 2.8 fF of legs
+* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+Chdr hdr 0 65.4f
+Cpdp pdp 0 93.3f
 Cle le 0 70f
 Cwwl0 wwl0 0 43f
 Cwwl1 wwl1 0 43f

@@ -66,8 +66,10 @@ Cvddc vddc 0 14f
 * Word lines carry 15 more cells' gates and 33 fF of wire, latch enable the
 * 22 input latches and its wire.
 Cwde wde 0 30f
-Chdr hdr 0 71f
-Cpdp pdp 0 40f
+* HDR and PDP carry 15 more columns' gates (2.5 fF of header, 2.8 fF of legs
+* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+Chdr hdr 0 65.4f
+Cpdp pdp 0 93.3f
 Cle le 0 70f
 Cwwl0 wwl0 0 43f
 Cwwl1 wwl1 0 43f

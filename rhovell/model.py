@@ -942,11 +942,16 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
     return "\n".join(lines)
 
 
-# Extra loads on the shared lines, per column not simulated, from the
-# column supply droop deck (HDR, PDP, WDE over 14 columns) and the write
-# margin deck's row (43 fF over 15 columns plus wire).
-HDR_PER_COLUMN = 68e-15 / 14
-PDP_PER_COLUMN = 37e-15 / 14
+# Extra loads on the shared lines. HDR and PDP carry each column not
+# simulated as its gates (one column's header, 2.5 fF, and its three leg
+# devices, 2.8 fF, from an AC run at sf, -40 C, 0.64 V, the mean of the
+# on and off states) and the whole line's wire in the extracted core
+# (27.9 fF on HDR and 51.3 fF on PDP, which crosses every column foot).
+# WDE runs in the periphery, which is not drawn: 2 fF per column for its
+# gate and wire. The row's load is the write margin deck's (43 fF over 15
+# columns plus wire).
+HDR_GATE, HDR_WIRE = 2.5e-15, 27.9e-15
+PDP_GATE, PDP_WIRE = 2.8e-15, 51.3e-15
 WDE_PER_COLUMN = 28e-15 / 14
 WWL_PER_COLUMN = 10e-15 / 15
 WWL_WIRE = 33e-15
@@ -1012,10 +1017,10 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
                          f"v(xcell_{name}_{row}.qb)={'{vdd}' if low else '0'}")
     lines += [
         "",
-        f"* the other {others} columns on the shared lines",
+        f"* the other {others} columns and the wire on the shared lines",
         f"Cwde wde 0 {others * WDE_PER_COLUMN * 1e15:.2f}f",
-        f"Chdr hdr 0 {others * HDR_PER_COLUMN * 1e15:.2f}f",
-        f"Cpdp pdp 0 {others * PDP_PER_COLUMN * 1e15:.2f}f",
+        f"Chdr hdr 0 {(others * HDR_GATE + HDR_WIRE) * 1e15:.2f}f",
+        f"Cpdp pdp 0 {(others * PDP_GATE + PDP_WIRE) * 1e15:.2f}f",
         "Cle le 0 70f",
     ]
     lines += [f"Cwwl{row} wwl{row} 0 {(others * WWL_PER_COLUMN + WWL_WIRE) * 1e15:.2f}f" for row in range(16)]
