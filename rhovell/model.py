@@ -451,9 +451,13 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     # so its end state is nearly binary in the level and the margin is
     # quantised to the scan step. The step is kept fine enough for the VT
     # slopes that the sigma takes from 10 mV shifts.
-    fine = np.tile(np.arange(nominal - FINE_SPAN, nominal + FINE_SPAN + 1e-9, FINE_STEP), (cases, 1))
+    # Like the bracket, the scan ends at the supply, where a case that still
+    # writes gets a margin equal to the supply.
+    top = min(nominal + FINE_SPAN, supply)
+    levels = np.append(np.arange(nominal - FINE_SPAN, top - 1e-9, FINE_STEP), top)
+    fine = np.tile(levels, (cases, 1))
     result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
-    if np.any(np.isnan(result)) or np.any(result >= fine[:, -1]):
+    if np.any(np.isnan(result)) or (top < supply and np.any(result >= top)):
         raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
     return result
 

@@ -121,6 +121,36 @@ def test_write_margin_stops_at_the_supply(monkeypatch):
     assert np.array_equal(found, np.full(3, SUPPLY))
 
 
+def test_shifted_case_that_writes_at_the_supply_gets_the_supply(monkeypatch):
+    print("nominal margin 5 mV under the supply, one shifted case writes even at VDD")
+    margin = SUPPLY - 0.005
+
+    def race(corner, time, vddc, wwl, drive, supply, levels, shifts=None):
+        assert levels.max() <= supply + 1e-12
+        least = levels - margin
+        if levels.shape[0] == 2:
+            least[1] = -1.0
+        return least
+
+    monkeypatch.setattr(model, "write_race", race)
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, cases=2)
+    assert found[0] == pytest.approx(margin, abs=1e-4) and found[1] == pytest.approx(SUPPLY)
+
+
+def test_case_past_the_top_of_a_scan_under_the_supply_fails(monkeypatch):
+    margin = SUPPLY - 0.1
+
+    def race(corner, time, vddc, wwl, drive, supply, levels, shifts=None):
+        least = levels - margin
+        if levels.shape[0] == 2:
+            least[1] = -1.0
+        return least
+
+    monkeypatch.setattr(model, "write_race", race)
+    with pytest.raises(model.ModelError):
+        model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, cases=2)
+
+
 def test_write_margin_follows_the_storage_capacitance():
     # Twice the capacitance halves the nodes' reach in the window, so the margin drops by over 100 mV.
     single = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY)[0]
