@@ -453,13 +453,40 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     # slopes that the sigma takes from 10 mV shifts.
     # Like the bracket, the scan ends at the supply, where a case that still
     # writes gets a margin equal to the supply.
-    top = min(nominal + FINE_SPAN, supply)
-    levels = np.append(np.arange(nominal - FINE_SPAN, top - 1e-9, FINE_STEP), top)
-    fine = np.tile(levels, (cases, 1))
-    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
-    if np.any(np.isnan(result)) or (top < supply and np.any(result >= top)):
-        raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
+    result, astray = fine_margins(corner, code, supply, shifts, np.full(cases, nominal))
+    # A case that a shift moves out of the span, where the margin is steep
+    # near the supply, is bracketed on its own coarse scan and solved again.
+    if np.any(astray):
+        index = np.flatnonzero(astray)
+        own = {name: np.asarray(value)[index] for name, value in (shifts or {}).items()}
+        coarse_cases = np.tile(coarse, (index.size, 1))
+        brackets = highest_crossing(coarse_cases, write_race(corner, time, vddc, wwl, drive, supply,
+                                                             coarse_cases, own))
+        writes = ~np.isnan(brackets)
+        result[index[~writes]] = -0.3
+        if np.any(writes):
+            own = {name: value[writes] for name, value in own.items()}
+            again, still = fine_margins(corner, code, supply, own, brackets[writes])
+            if np.any(still):
+                raise ModelError(f"write margin outside its bracket around {nominal:.3f} V at code {code}")
+            result[index[writes]] = again
     return result
+
+
+def fine_margins(corner, code, supply, shifts, centres):
+    """Each case's margin on a 0.5 mV scan within 20 mV of its centre, ending at the supply.
+
+    Returns the margins and the cases left unsolved: those that do not write at
+    the scan's bottom, or still write at a top that is under the supply.
+    """
+    time, vddc, wwl, drive = corner.time[code], corner.vddc_ones[code], corner.wwl[code], corner.drive[code]
+    steps = np.arange(-FINE_SPAN, FINE_SPAN + 1e-9, FINE_STEP)
+    fine = np.minimum(centres[:, None] + steps[None, :], supply)
+    result = highest_crossing(fine, write_race(corner, time, vddc, wwl, drive, supply, fine, shifts))
+    top = fine[:, -1]
+    at_top = result >= top - 1e-12
+    result[at_top & (top >= supply - 1e-12)] = supply
+    return result, np.isnan(result) | (at_top & (top < supply - 1e-12))
 
 
 # hold margin

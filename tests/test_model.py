@@ -137,18 +137,28 @@ def test_shifted_case_that_writes_at_the_supply_gets_the_supply(monkeypatch):
     assert found[0] == pytest.approx(margin, abs=1e-4) and found[1] == pytest.approx(SUPPLY)
 
 
-def test_case_past_the_top_of_a_scan_under_the_supply_fails(monkeypatch):
-    margin = SUPPLY - 0.1
-
+def race_with_shifted_margins(margins):
+    """A race whose case i writes below margins[i]; shifts carry each case's index."""
     def race(corner, time, vddc, wwl, drive, supply, levels, shifts=None):
-        least = levels - margin
-        if levels.shape[0] == 2:
-            least[1] = -1.0
-        return least
+        index = np.zeros(levels.shape[0], dtype=int) if not shifts else shifts["PG0"][:, 0].astype(int)
+        return levels - np.asarray(margins)[index][:, None]
+    return race
 
-    monkeypatch.setattr(model, "write_race", race)
-    with pytest.raises(model.ModelError):
-        model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, cases=2)
+
+@pytest.mark.parametrize("margins", [(0.60, 0.54), (0.60, 0.66), (0.60, 0.30)])
+def test_case_that_a_shift_moves_out_of_the_span_is_solved_on_its_own(monkeypatch, margins):
+    print(f"nominal at {margins[0]:g} V, a shifted case at {margins[1]:g} V, {SUPPLY:g} V supply")
+    monkeypatch.setattr(model, "write_race", race_with_shifted_margins(margins))
+    shifts = {"PG0": np.array([[0.0], [1.0]])}
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, shifts, cases=2)
+    assert found == pytest.approx(margins, abs=2e-4)
+
+
+def test_shifted_case_that_never_writes_gets_the_floor_of_the_scan(monkeypatch):
+    monkeypatch.setattr(model, "write_race", race_with_shifted_margins((0.60, -1.0)))
+    shifts = {"PG0": np.array([[0.0], [1.0]])}
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, shifts, cases=2)
+    assert found[0] == pytest.approx(0.60, abs=2e-4) and found[1] == -0.3
 
 
 def test_write_margin_follows_the_storage_capacitance():
