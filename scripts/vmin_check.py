@@ -78,8 +78,21 @@ def figure(text, name):
         raise CheckError(f"{name} = {values[-1]!r} is not a number") from None
 
 
+REUSE = False
+FINISHED = {"trimmed_array": "command.log", "wm": "post.log", "half_select": "post.log"}
+
+
 def simulate(bench, corner, supply, code, out):
-    """One signoff sim of a bench at one point, no mismatch; returns its run folder and CPU seconds."""
+    """One signoff sim of a bench at one point, no mismatch; returns its run folder and CPU seconds.
+
+    With REUSE, a run folder that a run of this point already finished is read again, and its
+    CPU seconds are unknown (None).
+    """
+    if REUSE:
+        runs = sorted((ROOT / out / "spec" / bench).glob("*"))
+        if len(runs) == 1 and (runs[0] / FINISHED[bench]).is_file():
+            progress(f"{bench} at {corner}, {supply:.2f} V: reusing {runs[0].relative_to(ROOT)}")
+            return runs[0], None
     command = ["signoff", "sim", "signoff/rhovell.toml", bench, "--corner", corner, "--at", f"vdd={supply:.2f}",
                "--samples", "0", "-j", "1", "--out", str(out)]
     if bench != "trimmed_array":
@@ -100,12 +113,29 @@ def simulate(bench, corner, supply, code, out):
     return runs[0], sum(float(value) for value in cpu[-1])
 
 
+def stop_in(folder):
+    """The solver's stop in a run's ngspice log, or None."""
+    log = folder / "run.log"
+    if not log.is_file():
+        return None
+    found = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log.read_text(errors="replace"))
+    return f"ngspice stopped, timestep too small at {float(found.group(1)) * 1e9:.1f} ns" if found else None
+
+
 def checkerboard(corner, supply):
+    """Bit errors of the checkerboard at a supply; a run that the solver stopped has none (None), and says so."""
     folder, cpu = simulate("trimmed_array", corner, supply, None,
                            Path("build/signoff") / f"vmin_{corner}_{round(supply * 1000)}mv")
-    log = (folder / "command.log").read_text(errors="replace")
+    log = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
+    stopped = stop_in(folder)
+    if stopped and "bit_errors" not in log:
+        code = re.search(r"model code (\d)", log)
+        return {"bench": "trimmed_array", "corner": corner, "supply": supply,
+                "code": int(code.group(1)) if code else None, "bit_errors": None, "stopped": stopped,
+                "cpu_s": None if cpu is None else round(cpu), "run": str(folder.relative_to(ROOT))}
     return {"bench": "trimmed_array", "corner": corner, "supply": supply, "code": int(figure(log, "code")),
-            "bit_errors": int(figure(log, "bit_errors")), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
+            "bit_errors": int(figure(log, "bit_errors")), "cpu_s": None if cpu is None else round(cpu),
+            "run": str(folder.relative_to(ROOT))}
 
 
 def measured_sigma(code, path=SIGMA_FIT):
@@ -130,7 +160,8 @@ def mechanism(corner, supply, code, name):
                            Path("build/signoff") / f"vmin_{bench}_{corner}_{round(supply * 1000)}mv")
     value = figure((folder / log_name).read_text(errors="replace"), name_printed)
     return {"bench": bench, "corner": corner, "supply": supply, "code": code, "figure": name_printed,
-            "value": value, "fails": bool(fails(value)), "cpu_s": round(cpu), "run": str(folder.relative_to(ROOT))}
+            "value": value, "fails": bool(fails(value)), "cpu_s": None if cpu is None else round(cpu),
+            "run": str(folder.relative_to(ROOT))}
 
 
 def report(shmoo, programmed, targets, boards, evidence):
@@ -158,19 +189,28 @@ def report(shmoo, programmed, targets, boards, evidence):
         for kind, board in items:
             supply, code, names = programmed[corner] if kind == "programmed" else targets[corner][1]
             lines.append(f"| {corner} | {kind} | {supply:.2f} V | {code} | {', '.join(names) or 'range'} "
-                         f"| {board['run']} | {board['supply']:.2f} V | {board['code']} | {board['bit_errors']} "
-                         f"| {board['cpu_s']} |")
+                         f"| {board['run']} | {board['supply']:.2f} V | {board['code']} "
+                         f"| {board.get('stopped') or board['bit_errors']} | {cpu_text(board)} |")
     lines += ["", "| corner | mechanism | bench | supply | figure | value | fails | run | CPU s |",
               "|---|---|---|---|---|---|---|---|---|"]
     for corner, items in evidence.items():
         for name, item in items:
             lines.append(f"| {corner} | {name} | {item['bench']} | {item['supply']:.2f} V | {item['figure']} "
                          f"| {item['value']:g} | {'yes' if item['fails'] else 'no'} | {item['run']} "
-                         f"| {item['cpu_s']} |")
+                         f"| {cpu_text(item)} |")
+    reused = [run for items in boards.values() for _, run in items if run["cpu_s"] is None]
+    reused += [run for items in evidence.values() for _, run in items if run["cpu_s"] is None]
+    if reused:
+        lines += ["", "A CPU figure of 'reused' marks a run that an earlier pass of `make vmin-check` made and",
+                  "finished, read back with `--reuse`; its CPU time was not recorded."]
     lines += ["", "## Verdict", ""]
     for corner in boards:
         lines.append("* " + verdict(corner, programmed[corner], targets[corner], boards[corner], evidence[corner]))
     return "\n".join(lines) + "\n"
+
+
+def cpu_text(run):
+    return "reused" if run["cpu_s"] is None else str(run["cpu_s"])
 
 
 def verdict(corner, programmed, target_, boards, evidence):
@@ -184,13 +224,14 @@ def verdict(corner, programmed, target_, boards, evidence):
         raise CheckError(f"{corner}: no checkerboard at {supply:.2f} V or {BELOW * 1000:.0f} mV below")
     shown = [name for name, item in evidence if item["supply"] < supply and item["fails"]]
     held = [name for name, item in evidence if item["supply"] >= supply and item["fails"]]
-    read = "read" in names and below["bit_errors"] > 0
+    read = "read" in names and (below["bit_errors"] or 0) > 0
     agrees = first["bit_errors"] == 0 and at["bit_errors"] == 0 and (bool(shown) or read) and not held
     text = f"{corner}: {first['bit_errors']} bit errors at the programmed minimum {first['supply']:.2f} V"
     if kind == "array":
         text += (f", set by the self-test's floor alone; the array's own minimum is {supply:.2f} V at code {code}"
                  f" ({', '.join(names) or 'range'}), with {at['bit_errors']} bit errors there")
-    text += (f" and {below['bit_errors']} at {below['supply']:.2f} V. The named mechanism "
+    below_text = below.get("stopped") or f"{below['bit_errors']} bit errors"
+    text += (f" and {below_text} at {below['supply']:.2f} V. The named mechanism "
              f"{'fails' if shown or read else 'does not fail'} {1000 * BELOW:.0f} mV below"
              f"{' but already fails at the minimum' if held else ''}, so the model "
              f"{'agrees' if agrees else 'disagrees'} with the transistors here.")
@@ -202,7 +243,10 @@ def main(argv=None):
     parser.add_argument("--shmoo", type=Path, default=SHMOO)
     parser.add_argument("--output", type=Path, default=REPORT)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read run folders that a run of the same point finished")
     options = parser.parse_args(argv)
+    global REUSE
+    REUSE = options.reuse
     try:
         if not options.shmoo.is_file():
             raise CheckError(f"{options.shmoo}: no model shmoo, run make shmoo first")

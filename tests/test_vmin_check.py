@@ -148,3 +148,20 @@ def test_report_lists_each_run_and_a_verdict_per_corner():
     assert "| sf | programmed | 0.66 V | 1 | self-test | r | 0.66 V | 2 | 0 | 1 |" in text
     assert "| sf | array | 0.62 V | 2 | window | r | 0.60 V | 3 | 5 | 1 |" in text
     assert text.count("\n* sf:") == 1 and "commit abc" in text
+
+
+def test_stopped_checkerboard_below_is_reported_as_a_stop():
+    target = ("array", (0.65, 2, ["window"]))
+    stopped = dict(board(0.63, None, 3), stopped="ngspice stopped, timestep too small at 531.3 ns")
+    boards = [("programmed", board(0.66, 0)), ("array", board(0.65, 0)), ("array", stopped)]
+    text = vmin_check.verdict("sf", (0.66, 2, ["self-test"]), target, boards,
+                              [("window", item(0.65, False)), ("window", item(0.63, True))])
+    assert "timestep too small at 531.3 ns at 0.63 V" in text and "model agrees" in text
+
+
+def test_solver_stop_is_read_from_the_run_log(tmp_path):
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.31309e-07, timestep = 1e-21\n")
+    assert vmin_check.stop_in(tmp_path) == "ngspice stopped, timestep too small at 531.3 ns"
+    (tmp_path / "run.log").write_text("Note: done\n")
+    assert vmin_check.stop_in(tmp_path) is None
+    assert vmin_check.stop_in(tmp_path / "missing") is None
