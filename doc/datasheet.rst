@@ -20,6 +20,12 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
+* **CI beb2e77**. The whole sign-off run of the macro configuration on
+  commit beb2e77, after the column decks took the extracted wire of HDR and
+  PDP and the half-select bench its default tolerances. The write-window
+  table, the model's agreement and the minimum-supply section take their
+  figures from it; the tables that still name CI a25f169 were not
+  regenerated from it.
 * **CI a25f169**. The whole sign-off run (``signoff run`` of the macro
   configuration) on commit a25f169. The macro benches (checkerboard, self-test,
   power) simulate the extracted drawn core with the periphery as transistor
@@ -27,7 +33,7 @@ simulated:
   selects at its corner and supply. The column benches (write margin,
   half-select, droop) simulate one schematic column with the extracted line
   loads, at code 3. The model bench compares the model with that column.
-* **Model shmoo**. The model alone (``make shmoo``) on commit e79ee7d. It
+* **Model shmoo**. The model alone (``make shmoo``) on commit beb2e77. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
 * **power bench on c3c7c3d**. ``signoff sim signoff/rhovell.toml power``
@@ -154,12 +160,12 @@ Timing
      - 0.35 ns least
      - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
    * - Write window, CLK rise to VDDC restored
-     - 14.94 ns worst
-     - 0.75 V, ss, -40 C, 10.06 ns before CLK fall. The project requires
+     - 15.06 ns worst (CI beb2e77)
+     - 0.75 V, ss, -40 C, 9.94 ns before CLK fall. The project requires
        at least 5 ns before CLK fall.
    * - Write window at 0.70 V
-     - 21.61 ns worst
-     - ss, -40 C, only 3.39 ns before CLK fall.
+     - 21.88 ns worst (CI beb2e77)
+     - ss, -40 C, only 3.12 ns before CLK fall.
 
 The input latches close shortly after CLK rise, because their enable follows
 CLK through four inverters. An input may therefore change up to 0.06 ns after
@@ -393,7 +399,7 @@ read correctly under 15 discharging neighbours at ff, 1.32 V, 125 C.
 Write window slack
 ~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI a25f169, schematic column, code 3)
+.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI beb2e77, schematic columns with the extracted HDR and PDP wire, code 3)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -401,20 +407,20 @@ Write window slack
      - 0.75 V
      - 0.70 V
    * - tt
-     - 15.60 (-40 C)
-     - 12.59 (-40 C)
+     - 15.54 (-40 C)
+     - 12.55 (-40 C)
    * - ss
-     - 10.06 (-40 C)
-     - 3.39 (-40 C)
+     - 9.94 (-40 C)
+     - 3.12 (-40 C)
    * - sf
-     - 15.15 (-40 C)
-     - 11.74 (-40 C)
+     - 15.16 (-40 C)
+     - 11.84 (-40 C)
    * - fs
-     - 15.72 (-40 C)
-     - 12.79 (-40 C)
+     - 15.55 (-40 C)
+     - 12.51 (-40 C)
    * - ff
-     - 18.59 (125 C)
-     - 17.13 (-40 C)
+     - 18.54 (125 C)
+     - 17.11 (-40 C)
 
 Power
 ~~~~~
@@ -503,20 +509,23 @@ Minimum supply
 
 Every figure in this section comes from the model (Model shmoo), not from
 transistors. The model characterises the corner at each supply it judges,
-with no waveform scaled from another supply. A code passes at a supply only where, at -40, 27
-and 125 C, all of these hold:
+with no waveform scaled from another supply. The array passes a code at a supply only where, at
+-40, 27 and 125 C, all of these hold:
 
 * the write margin is at least 50 mV at mean minus 4 sigma,
 * the hold SNM at the deeper pattern's VDDC is positive at mean minus 4 sigma,
 * the headers are back on at least 5 ns before CLK fall,
 * the read bitline of a discharging read crosses the sense trip before CLK
-  fall, from the write's word-line rise (a read's RWL rises earlier), and
-* the supply is at least 0.66 V, the self-test's own minimum at ss, -40 C
-  (bist_low_supply bench, self-test paths in transistors).
+  fall, from the write's word-line rise (a read's RWL rises earlier).
 
-The last column names what fails one 10 mV step below the minimum.
+The lowest such supply is the array's own minimum. The minimum supply that
+the tester finds and programs is the array's own raised to 0.66 V, the
+self-test's own minimum at ss, -40 C (bist_low_supply bench, self-test paths
+in transistors): the corner of a die is not known at test, so the tester's
+sweep ends at 0.66 V at every corner. The last column names what fails one
+10 mV step below the minimum.
 
-.. list-table:: Minimum supply in V for each code, -40 C to 125 C (Model shmoo, 10 mV steps)
+.. list-table:: Programmed minimum supply in V for each code, -40 C to 125 C (Model shmoo on beb2e77, 10 mV steps)
    :header-rows: 1
    :widths: 10 10 10 10 10 50
 
@@ -527,16 +536,16 @@ The last column names what fails one 10 mV step below the minimum.
      - Code 3
      - Set by
    * - tt
-     - 0.67
+     - 0.68
      - 0.66
      - 0.66
      - 0.66
      - write at -40 C for code 0, the self-test otherwise
    * - ss
      - 0.74
-     - 0.71
-     - 0.71
-     - 0.71
+     - 0.72
+     - 0.72
+     - 0.72
      - write at -40 C for code 0, the write window otherwise
    * - sf
      - 0.78
@@ -548,36 +557,85 @@ The last column names what fails one 10 mV step below the minimum.
      - 0.66
      - 0.66
      - 0.66
-     - 0.66
-     - the self-test
+     - none
+     - the self-test; code 3 fails the model's write rule at 125 C up to 1.0 V
    * - ff
      - 0.66
      - 0.66
      - 0.66
-     - 0.66
-     - the self-test
+     - none
+     - the self-test; code 3 fails the model's write rule at 125 C up to 1.0 V
+
+At fs and ff the model fails code 3 at 125 C at every supply up to 1.0 V,
+because one threshold-shifted case of its write-margin sigma writes at no
+bitline level and takes the scan's floor of -0.3 V. No transistor run has
+checked that case; it is on the pending list, and code 3 is never the
+smallest passing code at those corners.
 
 At the fast corners and at tt from code 1 up, the self-test's own minimum
-sets the floor. At ss the write window sets it: below 0.71 V at -40 C the
+sets the floor. At ss the write window sets it: below 0.72 V at -40 C the
 headers come back on less than 5 ns before CLK fall, and at 0.65 V the write
 is still running at CLK fall.
+
+.. list-table:: The array's own minimum supply in V for each code, -40 C to 125 C (Model shmoo on beb2e77, searched down to 0.55 V)
+   :header-rows: 1
+   :widths: 10 10 10 10 10 50
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Set by
+   * - tt
+     - 0.68
+     - 0.64
+     - 0.64
+     - 0.64
+     - write for code 0, the write window otherwise
+   * - ss
+     - 0.74
+     - 0.72
+     - 0.72
+     - 0.72
+     - write for code 0, the write window otherwise
+   * - sf
+     - 0.78
+     - 0.68
+     - 0.65
+     - 0.65
+     - write for codes 0 and 1, write and window for code 2, the window for code 3
+   * - fs
+     - 0.64
+     - 0.64
+     - 0.64
+     - none
+     - the write window; code 3 as above
+   * - ff
+     - 0.62
+     - 0.56
+     - 0.56
+     - none
+     - write for code 0, the window for codes 1 and 2; code 3 as above
 
 .. image:: rhovell_shmoo.png
    :alt: Minimum supply per assist code at each corner, from the model
 
-The checkerboard on the extracted core read 0 bit errors at ss, 0.71 and
-0.69 V, and at sf, 0.66 and 0.64 V, each at -40 C and at the code that the
-model selected there (``make vmin-check``, no mismatch, recorded in Model
-minimum supply against transistors). In the half-select bench at ss,
--40 C, code 1, the write window's slack was 5.02 ns at 0.71 V and 1.20 ns
-at 0.69 V, so the window fails first below the minimum at ss, as the model
-names. At sf the self-test keeps 7.0 ns of slack at 0.64 V, so the
-self-test's floor, taken from ss, is conservative there. Those runs followed
-an earlier shmoo, whose model took one-sided VT slopes, with the same
-minimum supplies at codes 1 to 3 of ss and codes 2 and 3 of sf.
+The checkerboard on the extracted core read 0 bit errors at ss, 0.72 V
+(code 1) and 0.70 V (code 3), and at sf, 0.66 and 0.65 V (code 2), each at
+-40 C and at the code that the model selected there (``make vmin-check`` on
+the shmoo of beb2e77, no mismatch, recorded in Model minimum supply against
+transistors). 20 mV below each minimum the mechanism that the model names
+fails on the schematic column: at ss the write window's slack falls from
+6.35 ns at 0.72 V to 3.11 ns at 0.70 V (code 1), and at sf the write margin
+from 110.2 to 93.8 mV and the window's slack from 5.99 to 2.30 ns between
+0.65 and 0.63 V (code 2). The checkerboard at sf, 0.63 V stopped in the
+solver. The checkerboard deck runs at reltol 1e-3 for its run time, which
+puts its write up to 1.5 ns late at these supplies, so the window is judged
+on the half-select bench.
 
-The model's write margin agrees with the transistors' within 8.6 mV (tt) to
-10.4 mV (fs) at 0.75 V over codes 0 to 3 (CI a25f169, model bench against the
+The model's write margin agrees with the transistors' within 12.34 mV at
+0.75 V over codes 0 to 3 at every corner (CI beb2e77, model bench against the
 schematic column, limit 25 mV).
 
 Layout

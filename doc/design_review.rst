@@ -133,9 +133,9 @@ covers the case. A case that is not closed is on the pending list
      - The droop bench prints the droop at each code for both solid column
        patterns. Project rows droop_code3_low and droop_code3_high hold code
        3 in the band, and half_select_cold_mismatch runs 32 samples at ss and
-       fs, -40 C. The band is not met (19.71 to 36.9 % in the whole CI run
-       on a25f169) after five recorded detector changes, and both droop rows
-       are pending.
+       fs, -40 C. The band is not met (21.39 to 39.99 % in the whole CI run
+       on beb2e77) after five recorded detector changes,
+       and both droop rows are pending.
      - Rows droop_code3_low, droop_code3_high (pending) and
        half_select_cold_mismatch.
    * - R7
@@ -143,15 +143,21 @@ covers the case. A case that is not closed is on the pending list
      - Nothing measured the write window's slack to CLK fall at the slowest
        point.
      - half_select prints write_window_slack_ns. A project row holds it at
-       least 5 ns at 0.75 V, and a stretch row at 0.70 V.
-     - Rows write_window_slack and write_window_slack_0v70 (stretch, 3.27 ns
-       at ss, -40 C, 0.70 V).
+       least 5 ns at 0.75 V, and a stretch row at 0.70 V. The column decks
+       and the model carry the extracted wire of HDR and PDP (51.3 fF on
+       PDP), without which a short copy of the checkerboard deck showed the
+       headers returning about 1 ns later than the column bench at ss,
+       0.71 V (design notes).
+     - Rows write_window_slack and write_window_slack_0v70 (stretch),
+       9.94 ns at ss, -40 C, 0.75 V and 3.12 ns (stretch, missed) at 0.70 V
+       in the whole CI run on beb2e77.
    * - R8
      - serious
      - The whole CI took 377 CPU-minutes, so a 2-core machine would need
        over 3 hours against its 2-hour limit.
      - The stopped-clock case is its own bench at nominal, half_select runs
-       three cycles on looser charge and voltage tolerances, and the wm
+       three cycles (at the default tolerances since the looser ones moved
+       the headers' return by 0.77 ns at sf, 0.64 V), and the wm
        bisection alters its level source in place. The checkerboard's
        tolerances stay at their defaults, because every looser setting
        stopped in a bench buffer at ss, 0.75 V. The budget of 200
@@ -203,6 +209,43 @@ covers the case. A case that is not closed is on the pending list
        their routed loads at ss, -40 C, 0.70 V. The worst slack is 5.64 ns,
        and the self-test's own minimum supply there is 0.66 V.
      - Project row bist_low_supply_slack (benches/bist_low_supply.sp).
+   * - R14
+     - serious
+     - The model selected code 0 at every corner at 0.75 V with one
+       write-margin sigma factor fitted at code 3 alone, and no mismatch run
+       was made at code 0. At sf, -40 C, code 0 the wm bench gave 52.0 mV at
+       mean minus 4 sigma, 2 mV above the limit within the 13 % uncertainty of
+       a 32-sample sigma.
+     - make sigma-fit fits one factor per code at ss, -40 C, 0.75 V on a
+       0.5 mV scan with central VT slopes (0.730, 0.638, 0.559, 0.554) and
+       checks it at sf, code 0, a point it was not fitted on (17.46 mV
+       against 14.57 mV measured, +2.89 mV, inside two standard errors,
+       3.70 mV). The model raises each factor by the standard error of its
+       runs' sample count, 1/sqrt(2(n-1)). It then selects code 1 at sf
+       (88.0 mV) and code 0 elsewhere; its thinnest margin at its own code is
+       ss, code 0 (59.9 mV).
+     - Project row wm_model_code (ss, -40 C, 0.75 V, code 0, 32 samples):
+       120.0 mV mean, 14.65 mV sigma, 61.4 mV at mean minus 4 sigma; the
+       fit's check in tests/test_model.py.
+   * - R15
+     - serious
+     - The shmoo scaled the 0.75 V column transient to lower supplies on the
+       0.75 V time axis and held no timing: it gave 0.67 V at ss, where the
+       model's own transient at 0.68 V ended with the write still open.
+     - The model is characterised at every supply that it judges. A code
+       passes only where the write, the hold, the window (headers on at least
+       5 ns before CLK fall) and the read bitline's crossing hold at -40, 27
+       and 125 C. Each code's programmed minimum is the array's own raised to
+       the self-test's floor of 0.66 V; the floor is not judged as a
+       mechanism of the array, so where it alone sets the programmed minimum,
+       the array's own minimum is checked against transistors instead.
+     - make shmoo and make vmin-check (Model minimum supply against
+       transistors), outside CI. On the shmoo of beb2e77 the checkerboard
+       read 0 bit errors at ss, 0.72 V (code 1) and sf, 0.66 and 0.65 V
+       (code 2), and 20 mV below each the named mechanism failed: the
+       window at ss (6.35 to 3.11 ns) and the write and the window at sf
+       (110.2 to 93.8 mV, 5.99 to 2.30 ns). The checkerboard at sf, 0.63 V
+       stopped in the solver.
    * - R16
      - moderate
      - Every half-select run held the all-1 background in rows 1 to 15, so
@@ -231,10 +274,11 @@ covers the case. A case that is not closed is on the pending list
      - The checkerboard stops in ngspice at tt, 1.32 V (652 ns) and at tt and
        ff, 0.70 V, each about 2 to 7 ns after a clock edge. A one-column
        half-select copy stopped the same way at the end of the write window.
-     - Open. In the half-select bench the stop follows chgtol = 1e-13, which
-       lets one step cross four edges of the control chain; with the default
-       chgtol it runs through (design notes). The checkerboard's stops are not
-       yet explained.
+     - Open. In the half-select bench the stop followed chgtol = 1e-13, which
+       lets one step cross four edges of the control chain, and the same
+       setting put the headers' return 0.77 ns late at sf, 0.64 V; the bench
+       now runs at the default tolerances (design notes). The checkerboard's
+       stops are not yet explained.
      - array_1v32 and array_0v70 (pending).
    * - R19
      - moderate
@@ -262,7 +306,9 @@ faults check of the whole CI run on a25f169 (the model bench at ss, 0.75 V on
 a patched copy, no mismatch) the model's droop at code 3 moved from 31.46 %
 to 22.45 % of VDD (all-1 column), its code 1 droop from 11.44 % to 8.40 %,
 and its write margin at code 1 from 152.2 mV to 148.1 mV. The project row
-model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Three
+model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Since PDP
+carries its extracted wire, the whole CI run on beb2e77 gives 33.59 % and
+23.84 % with the fault, still caught but by only 0.16 points. Three
 other slips were tried first and were not caught by any row of the model
 bench: both pull-ups at 0.30 um (the model's margin at code 0 fell from 116.0
 to 92.1 mV, and every code still met the rule), both pass gates at

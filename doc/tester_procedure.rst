@@ -166,7 +166,11 @@ The map comes from the model. ``make shmoo`` characterises each of the five
 corners at every supply that its search judges, with the model's block
 simulations of the schematic column at that supply, and writes
 build/shmoo/shmoo.json. It holds each corner's minimum supply of each code at
--40, 27 and 125 C alone, in 10 mV steps, and the mechanism that sets it. The
+-40, 27 and 125 C alone, in 10 mV steps, and the mechanism that sets it. These
+are programmed minimums: the array's own minimum raised to 0.66 V, where the
+sweep ends, so they are what the sweep can find. The file also holds the
+array's own minimums over the three temperatures, which the tester does not
+use. The
 corner of a die is not known at test, so the tester takes each code's worst
 shift over the five corners. Give the file to the command in place of
 ``--shift``, with the test temperature:
@@ -175,9 +179,11 @@ shift over the five corners. Give the file to the command in place of
 
    $ python3 -m rhovell.tester die.csv --shmoo build/shmoo/shmoo.json --test-temperature 27
 
-The model shmoo on commit e79ee7d gives the guard bands below for a test at
+The model shmoo on commit beb2e77 gives the guard bands below for a test at
 27 C. Every figure in the table is the model's, and the worst shift of each
-code comes from ss or sf at -40 C.
+code comes from ss or sf at -40 C. At fs and ff the model gives code 3 no
+minimum supply at 125 C, so program_code never programs code 3 from this map
+(see the datasheet's Minimum supply section).
 
 .. list-table:: Guard band from the model shmoo, test at 27 C
    :header-rows: 1
@@ -192,14 +198,14 @@ code comes from ss or sf at -40 C.
      - 70 mV
      - 0.68 V
    * - 1
-     - 20 mV (ss, sf)
-     - 30 mV
-     - 0.72 V
+     - 30 mV (ss)
+     - 40 mV
+     - 0.71 V
    * - 2
-     - 20 mV (ss)
-     - 30 mV
-     - 0.72 V
+     - 30 mV (ss)
+     - 40 mV
+     - 0.71 V
    * - 3
-     - 20 mV (ss)
-     - 30 mV
-     - 0.72 V
+     - none at fs and ff, 125 C
+     - none
+     - not programmed

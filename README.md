@@ -34,35 +34,37 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on a25f169 (`.ci/run` on a clean
+The figures below come from the whole CI run on beb2e77 (`.ci/run` on a clean
 clone) unless a row names another run. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
-schematics. The column benches (wm, half_select, droop, stop_high) and the
-model bench simulate one schematic column with the extraction's line loads.
-Each checkerboard run takes the assist code that the model selects at its
-corner and supply, and the model selected code 0 at every point. Mismatch
+schematics. The column benches (wm, droop, stop_high) and the model bench
+simulate one schematic column with the extraction's line loads, and
+half_select two columns (an all-1 and an all-0 pattern) on the shared control
+and decoder. Each checkerboard run takes the assist code that the model
+selects at its corner and supply: code 1 at sf at 0.75 V, where the model's
+write margin at code 0 is thinnest, and code 0 at every other point. Mismatch
 rows use the fixed seeds of the sign-off command.
 
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
 | march_done, march_fail | DONE 1 (at 8.225 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | extracted core, self-test in d_cosim |
 | array_typical | 0 bit errors (0.982 ns) | 0 | tt, 1.2 V, 27 C | extracted core, model's code 0 |
-| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code 0 |
-| array_1v32 | 0 bit errors at ss, sf, fs and ff; tt stopped in the solver at 652 ns (pending) | 0 | all five, 1.32 V | extracted core, model's code 0 |
+| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code (1 at sf, 0 elsewhere) |
+| array_1v32 | 0 bit errors at ss, sf, fs and ff; tt stopped in the solver (pending) | 0 | all five, 1.32 V | extracted core, model's code 0 |
 | read_access | 9.691 ns worst (ss), 2.291 ns best (ff) | at most 20 ns | all five, 0.75 V | extracted core |
-| wm_mean, wm_sigma | 156.9 mV, 13.0 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
-| goal wm_4sigma_mv | 105.0 mV | at least 50 mV | as above | schematic |
+| wm_mean, wm_sigma | 157.6 mV, 13.5 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
+| goal wm_4sigma_mv | 103.8 mV | at least 50 mV | as above | schematic |
 | hsnm goals, mean minus 4 sigma | 250.7 mV (ff) to 288.1 mV (ss) | at least 80 mV | all five, 0.75 V, 125 C, 64 samples | schematic, one cell |
-| half_select | 0 flips | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, one column |
+| half_select | 0 flips | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, an all-1 and an all-0 column |
 | half_select_mismatch | 0 flips | 0 | fs and ff, 125 C, 32 samples | schematic |
 | read_energy | 1.546 pJ | at most 2 pJ | tt, 1.2 V, 27 C | extracted core |
-| standby_current | 21.26 nA | at most 200 nA | tt, 1.2 V, 27 C | extracted core, from a transient |
+| standby_current | 21.30 nA | at most 200 nA | tt, 1.2 V, 27 C | extracted core, from a transient |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
-| model_wm_agreement | 8.6 (tt) to 10.4 mV (fs) | at most 25 mV | all five, 0.75 V | model against the schematic column |
-| array_0v70 (stretch) | 0 bit errors at sf and fs; ff and tt stopped in the solver, and the model stopped at ss (its transient ended before the window did, since mended) | 0 | all five, 0.7 V | extracted core, model's code 0 |
+| model_wm_agreement | 12.34 mV worst | at most 25 mV | all five, 0.75 V | model against the schematic column |
+| array_0v70 (stretch) | 0 bit errors at ss (code 3), sf (code 1) and fs (code 0); ff and tt stopped in the solver | 0 | all five, 0.7 V | extracted core, model's code |
 | code0_fast (stretch) | the model selected code 0 | code 0 | ff and fs, 0.75 V | model |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
@@ -72,13 +74,16 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
 | wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
-| array_code_from_model | 1 | at least 1 | the checkerboard runs at the code that the model selects (code 0 at every corner) |
-| model_droop_code3 | 31.46 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
+| array_code_from_model | 1 | at least 1 | the checkerboard runs at the code that the model selects |
+| model_droop_code3 | 33.59 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
 | bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
-| droop_code3_low, droop_code3_high | 19.71 % (sf, 125 C, 1.32 V) to 36.9 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
-| write_window_slack | 10.06 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
-| write_window_slack_0v70 (stretch) | 3.39 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
+| droop_code3_low, droop_code3_high | 21.39 % (sf, 125 C, 1.32 V) to 39.99 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
+| write_window_slack | 9.94 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
+| write_window_slack_0v70 (stretch) | 3.12 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
 | half_select_cold_mismatch | 0 flips | 0 | 32 samples at ss and fs, -40 C, where the droop is deepest |
+| read_energy_code3, standby_current_code3 | 1.546 pJ, 21.26 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
+| input_setup, input_hold | -0.063 ns and 1.196 ns worst | at most 12.5 and 25 ns | each input's edge bisected against CLK rise at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C |
+| wm_model_code | 119.9 mV mean, 15.1 mV sigma, 59.4 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 0, 32 samples: the model's thinnest margin at its own code |
 
 `signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run: zero DRC
 errors, an LVS match, and core_column_errors = 0 at tt, ss and ff on the
@@ -144,7 +149,9 @@ sign-off runs. These targets run outside CI:
 | `make crossings` | runs the column benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 CPU-minutes) |
 | `make sigma-fit` | fits the model's sigma factors to the mismatch benches and writes rhovell/sigma_fit.json |
 | `make bist-paths` | runs the self-test's stock flow, takes its critical paths into flow/bist/paths.json and writes benches/bist_low_supply.sp |
-| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install); `SHMOO=file.json` adds the shmoo plot from the model's `vmin_code*` figures, as {corner: {code: V}} |
+| `make shmoo` | characterises the model at each supply that it judges at every corner and writes build/shmoo/shmoo.json: each code's programmed minimum supply (the array's own, raised to the self-test's floor of 0.66 V), the array's own minimum, and what sets each (about 100 CPU-minutes from nothing; `SHMOO_JOBS` runs corners side by side) |
+| `make vmin-check` | runs the checkerboard at ss and sf, -40 C, at the model's minimum supply and 20 mV below it, with the bench of the mechanism that the model names, and writes doc/vmin_check.md (about 100 CPU-minutes) |
+| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install); `SHMOO=build/shmoo/shmoo_plot.json` adds the shmoo plot, as {corner: {code: V}} |
 
 The datasheet is doc/datasheet.rst, and the tester procedure, with its code
 rule in rhovell/tester.py, is doc/tester_procedure.rst.
@@ -225,9 +232,14 @@ node capacitances, and one column's assist transient at each code. The write
 is a race of Q, QB and the bitline over the real word-line window, with VDDC(t)
 from the transient. Each margin's sigma comes from the model's own threshold
 sensitivities and the kit's sigma(VT), times a factor per margin that
-`make sigma-fit` fits to the mismatch benches. The code rule is the smallest
-code whose write margin at mean minus 4 sigma is at least 50 mV from -40 to
-125 C, with the hold margin at VDDC(code) still positive at mean minus 4 sigma.
+`make sigma-fit` fits to the mismatch benches, one write-margin factor per
+code. The code rule is the smallest code whose write margin at mean minus 4
+sigma is at least 50 mV from -40 to 125 C, with the hold margin at the deeper
+pattern's VDDC still positive at mean minus 4 sigma, the headers back on at
+least 5 ns before CLK fall, and a discharging read's bitline across the
+sense's trip before CLK fall. Below 0.75 V the model is characterised again at
+each supply that it judges (`make shmoo`), and the tester's sweep ends at the
+self-test's own minimum supply, 0.66 V.
 
 The trimmed_array bench runs that model at its corner and supply, takes the
 code, and then runs the checkerboard at that code on the extracted core. The
@@ -250,32 +262,34 @@ write margin at codes 0 to 3, and their largest gap.
 
 ## Run time
 
-The figures are from the whole CI run on a25f169 on this machine (8 cores),
-with one thread for each ngspice run. A run's minutes are its wall time from
-its run folder's files, which is its CPU time on one thread while other runs
-share the machine. Four checkerboard runs stopped early in that run (see the
-results above), so the checkerboard's total is a little short of a full one.
+The figures are from the whole CI run on beb2e77 on this machine (8 cores),
+with one thread for each ngspice run, while `make shmoo` ran beside it at the
+lowest priority. A run's minutes are its wall time from its run folder's
+files, which is its CPU time on one thread while other runs share the
+machine. Three checkerboard runs stopped early in that run (see the results
+above), so the checkerboard's total is a little short of a full one.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|
-| trimmed_array (model part included) | 16 | 255 | 15.9 |
-| wm | 64 | 62 | 0.97 |
-| march (extracted core) | 1 | 45 | 45 |
-| half_select | 159 | 25 | 0.16 |
-| model | 5 | 21 | 4.3 |
-| droop | 30 | 19 | 0.62 |
-| bist_low_supply | 1 | 5 | 4.9 |
-| stop_high | 15 | 5 | 0.30 |
-| power (extracted core) | 1 | 3 | 3.4 |
-| hsnm | 320 | 3 | 0.01 |
-| bist_flow, bist_sim | 1 each | 1 | |
-| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | 5 | |
+| trimmed_array (model part included) | 16 | 249 | 15.6 |
+| wm | 96 | 76 | 0.79 |
+| half_select (default tolerances) | 159 | 47 | 0.30 |
+| march (extracted core) | 1 | 39 | 39 |
+| model | 5 | 25 | 5.0 |
+| droop | 30 | 16 | 0.52 |
+| setup_hold | 2 | 15 | 7.4 |
+| power (extracted core) | 2 | 7 | 3.4 |
+| bist_low_supply | 1 | 5 | 5.0 |
+| stop_high | 15 | 4 | 0.27 |
+| hsnm | 320 | 4 | 0.01 |
+| bist_flow, bist_sim | 1 each | 2 | |
+| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | about 5 (327 s wall) | |
 | rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 3 | |
-| whole CI (`.ci/run`) | | about 450 | 64 min wall for the macro configuration |
+| whole CI (`.ci/run`) | | about 495 | 80 min wall, of which 62 min for the macro configuration's rows |
 
 The whole CI is over twice the budget of 200 CPU-minutes, so a machine with
-2 cores would need nearly 4 hours against CI's 2-hour limit, and the item
-stays on the pending list. The checkerboard alone takes 255 of them. These
+2 cores would need about 4 hours against CI's 2-hour limit, and the item
+stays on the pending list. The checkerboard alone takes 249 of them. These
 were tried and measured to shorten it:
 
 - Looser charge, current and voltage tolerances (abstol = 1e-10,

@@ -497,12 +497,19 @@ points and 16.8 s. vntol 1e-6 also ran through, but with 438 points, about
 as many as the stopped run, so its steps stay as long and it only moves the
 stop. abstol 1e-12 stopped at the same point.
 
-Status: open. The two-column bench keeps the deck's tolerances, since its
-figures agree with the default ones. Its steps also reach 0.49 to 0.51 ns
-just before the first window's end at fs, -40 C (nominal and the sample
-with the lowest held differential), so the exposure is still there, although
-none of the 167 runs above stopped. Default tolerances would cost about
-60 % more CPU a run.
+The two-column bench first kept the deck's tolerances, since its figures
+agreed with the default ones at 0.75 V. Its steps also reached 0.49 to
+0.51 ns just before the first window's end at fs, -40 C, so the exposure
+stayed. Below 0.75 V the figures no longer agree: at sf, -40 C, 0.64 V,
+code 3 (`make vmin-check`) the looser tolerances put the headers' return
+0.77 ns late and gave a window slack of 4.17 ns, against 4.96 ns at the
+default tolerances on the same deck, and at ss, -40 C, 0.70 V, code 3 3.39
+against 4.25 ns. A copy with only chgtol at its default gave the same
+return as the default tolerances within 0.2 ns.
+
+Fix: the half-select bench runs at the default abstol, vntol and chgtol
+(reltol 1e-4, Gear, KLU). A run at sf, 0.64 V took 20.2 s of CPU against
+about 17 s before.
 
 ## Latch-enable load in the column benches
 
@@ -652,3 +659,103 @@ mean minus 4 sigma, -40 C), where the shmoo's characterisation of the same
 point failed it (49.4 mV), because the one-sided slopes jittered between
 the two transients. The central slopes above remove most of that jitter,
 and the shmoo on e79ee7d puts code 0 at ss at 0.74 V.
+
+## Self-test floor judged as a mechanism of the array
+
+The check above found at sf that the self-test's floor, which the model
+named as what sets the minimum of codes 2 and 3, does not fail 20 mV below
+it: the floor comes from the slowest logic, and a checkerboard cannot show
+it at all. The model had folded the floor into its rule for the array, so
+it neither knew nor named what the array itself would fail on there.
+
+Fix: the rule for the array holds the write, the hold, the window and the
+read alone, and the shmoo searches each code's array minimum down to
+0.55 V. Each code's programmed minimum, which the tester finds and the
+guard band is taken from, is the array's own raised to 0.66 V, and the
+shmoo records both with what sets each. `make vmin-check` checks the
+programmed minimum with the checkerboard and, where the floor alone sets
+it, checks the array's own minimum and 20 mV below it. On 7b3dfe1 the
+programmed minimums are unchanged; the array's own are 0.67, 0.63, 0.63
+and 0.63 V at tt, 0.78, 0.68, 0.65 and 0.64 V at sf, 0.63 V for every code
+at fs, and at ff 0.62 V for code 0 and at or below 0.55 V for codes 1 to 3
+(the model's shmoo).
+
+## Write window lighter in the column decks than in the macro
+
+The first `make vmin-check` after the floor was kept apart (shmoo on
+7b3dfe1) ran the half-select bench at sf, -40 C, code 3: 4.96 ns of window
+slack at 0.64 V, the array's own minimum, where the model gave 5.17 ns. A
+short copy of the checkerboard deck (extracted core, first write only,
+headers and PDP saved) then gave 2.45 ns at sf, 0.64 V, 6.19 ns at sf,
+0.66 V, 3.18 ns at ss, 0.71 V, code 1, and 8.69 ns at ss, 0.75 V, code 0,
+each at -40 C: the macro's write ran 1.5 to 2.7 ns later than both the
+column bench and the model.
+
+Two causes, each measured alone at ss, -40 C, 0.71 V, code 1:
+
+- Loads. PDP crosses every column foot, and the extracted core gives it
+  51.3 fF of wire besides the legs' gates (2.8 fF a column, AC run), while
+  the column decks carried 37 to 40 fF in all for the columns they leave
+  out, and the model's transient only 21 fF. HDR has 27.9 fF of wire
+  besides 2.5 fF of header gate a column. With PDP at 90.5 fF and HDR at
+  62.9 fF the half-select deck's headers return 1.0 ns later (5.02 ns of
+  slack against 6.05 ns, both at converged settings). The model's own
+  transient, with 8 columns simulated, was lighter still; adding 13 fF to
+  its HDR alone moved its headers' return onto the half-select deck's.
+- Solver tolerance. The same half-select deck gives 4.59 ns at reltol 1e-3,
+  5.88 ns at 1e-4, 6.05 ns at 1e-5, and 6.05 ns at 1e-4 with a 50 ps
+  largest step. The checkerboard runs at reltol 1e-3, so its write is late
+  by about 1.5 ns at this supply: the copy of the checkerboard at reltol
+  1e-4 gave 4.75 ns, within 0.3 ns of the half-select deck with the
+  extracted loads.
+
+Fix: every column deck and the model's transient carry, for each column
+they leave out, its gates, and the whole line's extracted wire on HDR and
+PDP (half-select and droop: 62.9 and 90.5 fF; wm, model_wm, stop_high
+and setup_hold: 65.4 and 93.3 fF; the model: 8 columns' gates and the
+wire). The checkerboard keeps reltol 1e-3, which the run-time budget
+needs, so its timing near the window's edge is pessimistic; it judges bit
+errors and access time, and the window is judged on the half-select bench.
+
+With the loads, the shmoo on beb2e77 puts ss at 0.72 V for codes 1 to 3
+(the window) and the array's own minimum at sf at 0.65 V for codes 2 and 3.
+`make vmin-check` on it read 0 bit errors at ss, 0.72 and 0.70 V and at sf,
+0.66 and 0.65 V, and the named mechanisms fail 20 mV below: the window's
+slack at ss, code 1 fell from 6.35 to 3.11 ns, and at sf, code 2 the write
+margin from 110.2 to 93.8 mV (against 105 mV, 50 mV plus 4 measured sigmas)
+and the window's slack from 5.99 to 2.30 ns. The checkerboard at sf, 0.63 V
+stopped with 'timestep too small' at 531 ns (trouble with node clk), which
+the next round of solver stops takes up; the check first stopped on it,
+and now records such a run as a stop, and reads the finished runs back with
+`--reuse`.
+
+Two model findings stay open. The model's write-margin sigma is not smooth
+in the supply near a code's minimum: at sf, -40 C, code 1 it is 9.9 mV at
+0.64 V against 17.3 and 17.8 mV at 0.66 and 0.67 V, so the rule passes
+code 1 at 0.64 V and fails it just above; the shmoo's bisection did not
+land there, but the checkerboard's own model picked code 1 at sf, 0.64 V.
+And at fs and ff, 125 C, code 3, one VT-shifted case writes at no bitline
+level near 1.0 V, takes the scan's floor, and fails code 3 at every supply
+(pending as model_code3_fast_hot).
+
+## Model shmoo stopped at fs, 0.55 V
+
+The first shmoo with the array searched below the floor stopped at fs with
+'the column transient ends before CLK falls'. At fs, -40 C, 0.55 V the
+column's buffered CLK rose at 3.2 ns and had not fallen by the transient's
+end at 29 ns, the headers went off at 17.6 ns and WWL never rose: the
+write was still open at the end. The window was read as an error because
+the clock fall was looked for before the write's end.
+
+Fix: a write still open at the transient's end is a failing window before
+any clock fall is looked for. The search by temperature, which the guard
+band takes, also ends at the floor now, since no programmed minimum lies
+below it.
+
+With the extracted wire on PDP the shmoo stopped again at fs and ff with
+'write margin outside its bracket around 0.545 V at code 3'. Near 0.55 V
+the nominal cell at code 3 writes with its bitline only 5 mV under VDD, and
+the fine scan around it ran 20 mV past VDD, where one shifted case still
+wrote at the scan's top. The bracket already ended at the supply and gave
+a cell that writes there the supply as its margin; the fine scan now ends
+there too and does the same for each case.
