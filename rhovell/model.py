@@ -162,20 +162,27 @@ class CurrentTable:
         return index, position - index
 
     def __call__(self, gate, drain, bias=0.0):
-        gate, drain, bias = np.broadcast_arrays(np.asarray(gate, float), np.asarray(drain, float),
-                                                np.asarray(bias, float))
+        gate, drain, bias = np.asarray(gate, float), np.asarray(drain, float), np.asarray(bias, float)
+        shape = np.broadcast_shapes(gate.shape, drain.shape, bias.shape)
         ib, fb = self._index(self.bias, bias)
         ig, fg = self._index(self.gate, gate)
         idr, fd = self._index(self.drain, drain)
-        nb = 1 if self.bias.size > 1 else 0
+
+        # The write race calls this about a million times a run, so the eight
+        # corners are gathered from the flat table in one index operation each.
+        table = self.current.reshape(-1)
+        drains = self.drain.size
+        row = self.gate.size * drains
+        corner = (ib * self.gate.size + ig) * drains + idr
+        bias_step = row if self.bias.size > 1 else 0
 
         # bilinear in bias and drain on both gate neighbours
         planes = []
-        for dg in (0, 1):
-            plane = np.zeros(gate.shape)
-            for db, wb in ((0, 1 - fb), (nb, fb)):
+        for dg in (0, drains):
+            plane = np.zeros(shape)
+            for db, wb in ((0, 1 - fb), (bias_step, fb)):
                 for dd, wd in ((0, 1 - fd), (1, fd)):
-                    plane += wb * wd * self.current[ib + db, ig + dg, idr + dd]
+                    plane += wb * wd * table[corner + (db + dg + dd)]
             planes.append(np.arcsinh(plane / CURRENT_SCALE))
 
         # near-logarithmic along the gate

@@ -906,3 +906,30 @@ def test_write_sigma_takes_central_differences(monkeypatch):
     nominal, sigma = model.write_statistics(None, 0, SUPPLY, sizes)
     assert nominal == pytest.approx(0.1)
     assert sigma == pytest.approx(2.0 * 3.9e-3)
+
+
+# current table lookup
+
+def test_current_table_corners_and_axes():
+    bias = np.array([0.0, 0.5, 1.0])
+    gate = np.array([0.0, 0.4, 0.8, 1.2])
+    drain = np.array([0.0, 0.3, 0.6, 0.9, 1.2])
+    b, g, d = np.meshgrid(bias, gate, drain, indexing="ij")
+    current = 1e-6 * (1 + 3 * b + 10 * g + 0.5 * d)
+    table = model.CurrentTable(bias, gate, drain, current)
+
+    # grid points come back exactly, each axis in its own place
+    assert table(0.8, 0.3, 0.5) == pytest.approx(current[1, 2, 1], rel=1e-12)
+    assert table(0.4, 1.2, 1.0) == pytest.approx(current[2, 1, 4], rel=1e-12)
+
+    # linear between bias and drain points on one gate plane
+    assert table(0.8, 0.45, 0.25) == pytest.approx(1e-6 * (1 + 0.75 + 8 + 0.225), rel=1e-9)
+
+    # arguments broadcast, and beyond the grid the edge is held
+    values = table(np.array([[0.0], [1.2]]), np.array([0.0, 0.6, 2.0]), 1.0)
+    assert values.shape == (2, 3)
+    assert values[1, 2] == pytest.approx(current[2, 3, 4], rel=1e-12)
+
+    # a single bias plane serves every bias
+    plane = model.CurrentTable(np.array([0.0]), gate, drain, current[:1])
+    assert plane(0.4, 0.6, 0.7) == pytest.approx(current[0, 1, 2], rel=1e-12)
