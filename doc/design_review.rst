@@ -274,17 +274,26 @@ covers the case. A case that is not closed is on the pending list
      - The checkerboard stops in ngspice at tt, 1.32 V (652 ns) and at tt and
        ff, 0.70 V, each about 2 to 7 ns after a clock edge. A one-column
        half-select copy stopped the same way at the end of the write window.
-     - Open. In the half-select bench the stop followed chgtol = 1e-13, which
-       lets one step cross four edges of the control chain, and the same
-       setting put the headers' return 0.77 ns late at sf, 0.64 V; the bench
-       now runs at the default tolerances (design notes). The checkerboard's
-       stops are not yet explained.
-     - array_1v32 and array_0v70 (pending).
+     - Cause found, not mended. In the half-select bench the stop followed
+       chgtol = 1e-13, and the bench now runs at the default tolerances. In
+       the checkerboard the circuit is sound at each stop (no node beyond a
+       rail by more than 0.18 V, no fight, the accepted point converges with
+       a shorter next step); a trial step's Newton iteration ends in NaN and
+       ngspice retries every smaller step from that iterate, at which the
+       kit's OSDI MOS models evaluate. A buffered TD1, 10 fF on CLK and a
+       second bench buffer each moved the stop (design notes, 'Checkerboard
+       stops come from a NaN iterate that ngspice retries').
+     - array_1v32 (pending, tool) and array_0v70 (no figure at tt and ff).
    * - R19
      - moderate
      - CI takes about 450 CPU-minutes and over an hour on 8 cores, and the
        march is one 45-minute run.
-     - Open.
+     - Profiled: about 70 % of a macro run is the PSP103 evaluation, at 5 to
+       6 Newton iterations a time point and 96 to 131 points a cycle. Gear
+       order 3, 0.5 ns source edges and one .ic a cell pair gave no saving
+       or moved a solver stop; the model's table lookup saves about
+       4 CPU-minutes (design notes, 'Where the macro benches spend their
+       time'). Open.
      - ci_cpu_budget (pending), README run-time table.
    * - R20
      - moderate

@@ -302,3 +302,17 @@ were tried and measured to shorten it:
   ff, 1.32 V, and 5 ns stopped in the solver.
 - The sparse solver in place of KLU: the same iterations, but 1.7 times the
   run time of a 400 ns window (factoring 18 s in place of 5.8 s).
+- Gear order 3: no change, because ngspice raises the order only to 2.
+- Source edges of 0.5 ns: 4 % more iterations, since the kit buffers set the
+  macro's edges anyway.
+- One .ic on each cell and latch pair: the same figures at ss, 0.75 V and
+  ff, 1.32 V and an operating point about 20 s shorter, but a solver stop
+  at fs, 0.75 V.
+- The model's current tables read from their flat arrays: the same code and
+  judgements, and the model part about 25 s shorter at 1.32 V. This one is
+  taken.
+
+About 70 % of a macro run's transient is the PSP103 evaluation, at about
+23 ms an iteration and 5 to 6 iterations a time point, so the run time
+follows the number of cycles and time points (see 'Where the macro benches
+spend their time' in the design notes).

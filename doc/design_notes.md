@@ -759,3 +759,180 @@ the fine scan around it ran 20 mV past VDD, where one shifted case still
 wrote at the scan's top. The bracket already ended at the supply and gave
 a cell that writes there the supply as its margin; the fine scan now ends
 there too and does the same for each case.
+
+## Checkerboard stops come from a NaN iterate that ngspice retries
+
+The whole CI run on beb2e77 stopped the checkerboard with 'timestep too
+small' (step 1.25e-21 s) at tt, 1.32 V (652.294 ns), tt, 0.70 V
+(827.687 ns) and ff, 0.70 V (456.325 ns), and the minimum-supply check
+stopped it at sf, 0.63 V (531.309 ns). Copies of those rendered decks
+(extracted core, the model's code 0) were rerun in ngspice with every node
+saved from a few ns before each stop. A copy with the CI's `tran` line stops
+at exactly the same time point, so the runs are deterministic.
+
+What the circuit does in the last accepted step:
+
+| stop | event | last accepted steps |
+|---|---|---|
+| tt, 1.32 V, 652.294 ns | end of a write's word-line window, 2.37 ns after CLK rise: TD1 rises from 0.396 to 0.776 V, WD4 falls from 1.358 to 0.838 V, WWEI from 1.340 to 0.894 V | 141, 149, 144 ps |
+| ff, 0.70 V, 456.325 ns | the same event, 6.4 ns after CLK rise: TD1 0.244 to 0.496 V, WD4 0.688 to 0.142 V, WWEI 0.709 to 0.306 V | 372, 463, 531 ps |
+| tt, 0.70 V, 827.687 ns | 2.76 ns after CLK fall: LE falls and the input latches open (DL1 0.612 to 0.092 V, DL0 -0.050 to 0.417 V), PRE_N falls, TN recharges | 312, 314, 349 ps |
+| sf, 0.63 V, 531.309 ns | the same event as tt, 0.70 V, 6.38 ns after CLK fall | 676, 732, 762 ps |
+
+Nothing in the circuit is out of order there:
+
+- No node is beyond a rail by more than 0.18 V. The largest excursions in
+  the 13 ns before the tt, 1.32 V stop are WD1 at 1.499 V and WD3 at
+  1.446 V, kicked over the rail as the long-L stages switch. The read
+  stacks' middle nodes in cells that hold 0 and the decoder's NR9 float
+  between two off devices at -0.08 to -0.14 V.
+- At 0.70 V the kit buffers' outputs, CLK among them, overshoot to about
+  0.80 V at each fall of their input.
+- At code 0 the rise of PDP pulls the 48 leg nodes from VDDC to ground and
+  its fall lets the keepers recharge them. This kicks WA0 by -23.7 and
+  +23.6 mV and WA1 by -37.1 and +41.5 mV at tt, 1.32 V (650.57 and
+  651.35 ns), and the WA0 buffer's inner node stays between 1.318 and
+  1.322 V. It comes about 1 ns before the stop.
+- No two drivers fight. TN and TS float after the droop pulse until the
+  keeper turns on with TD1, as designed.
+- The singular-matrix warning at the operating point is on the induced-gate
+  noise node of a header's PSP103 instance, whose only DC conductance is the
+  model's own. All 3,618 such nodes stay at exactly 0 V in the transient.
+
+The accepted point is sound. Copies whose end time cut the next step short
+(457 ns at ff, 0.70 V, 828 ns at tt, 0.70 V, 652.4 ns at tt, 1.32 V)
+followed the CI run's time points exactly and then converged with steps of
+0.373, 0.313 and 0.106 ns. The write at 600 ns at tt, 1.32 V passes through
+the same state (every control node within 16 mV) and its run goes on.
+
+Cause: from that point the CI run tries a longer step, up to the largest
+step of 1 ns, and its Newton iteration ends in NaN. After each stop `show
+all` gives NaN for the operating point of every MOS instance. ngspice 45
+does not go back to the last accepted solution before it retries a smaller
+step, and the kit's MOS models are OSDI devices, which evaluate at the
+solver's last iterate (ngspice's OSDI load passes the previous iterate as
+the solution and has no predictor of its own, where the built-in MOS models
+extrapolate from their stored state). Every retry down to 1e-20 s therefore
+starts from NaN. The node named in the message is left over from the last
+iteration that was not NaN. Any change in the sequence of steps changes
+which trial step, if any, ends in NaN, which is why the stops moved with
+the shunt, gmin, ITL4, Gear order 2 and the largest step before.
+
+Three mends were tried on copies of the stopped decks with the CI's `tran`
+line:
+
+1. A minimum inverter pair after the long-L stage that drives TD1, so that
+   WD4, WWEI and the TN keeper see a restored edge at the end of the
+   word-line window. tt, 1.32 V ran through (0 bit errors, 0.818 ns), but
+   ff, 0.70 V then stopped at 1127.0 ns, 2.1 ns after a read's CLK rise.
+2. An estimated 10 fF of wire on CLK in the macro, against the buffer's
+   overshoot on the light pin. tt, 0.70 V (0 bit errors, 6.009 ns) and tt,
+   1.32 V (0 bit errors, 0.827 ns) ran through, but ff, 0.70 V stopped
+   earlier, at 406.083 ns, at the end of a write's window.
+3. A second kit sg13g2_buf_2 in front of every bench input, so that the
+   bench buffers see a kit edge. tt, 1.32 V stopped earlier, at 252.352 ns,
+   at the end of a write's window.
+
+Each moved the stop and none is taken. The fix lies in the simulator: a
+retry from the last accepted solution, or MOS models that never return NaN
+at a wild iterate. array_1v32 at tt stays on the pending list with this
+cause, and array_0v70 has no figure at tt and ff.
+
+## Where the macro benches spend their time
+
+A checkerboard run and the march spend about 70 % of their transient in
+the PSP103 evaluation, about 15 % in the KLU factorisation and the rest in
+ngspice's own loading, so the Newton iteration count sets the run time. The
+table gives the profile of 400 ns copies of the checkerboard decks
+(8 cycles, 6 of them writes) and a 1.3 us copy of the march deck, taken
+with `rusage all` and, at ss, with `perf record`, against the whole runs of
+the CI on beb2e77 (extracted core).
+
+| | checkerboard, ss, 0.75 V, -40 C | checkerboard, ff, 1.32 V, 125 C | march, tt, 1.2 V |
+|---|---|---|---|
+| time points a cycle | 96 | 125 | 131 |
+| rejected points | 16 % | 17 % | 15 % |
+| Newton iterations an accepted point | 6.5 | 5.2 | 5.1 |
+| CPU an iteration | 22.7 ms | 22.9 ms | 25.2 ms |
+| device load, factor, solve | 81, 15, 1.2 % | 81, 15, 1.2 % | 82, 14, 1.1 % |
+| operating point | 332 iterations, 47 s | 42 s | 308 iterations, 49 s |
+| whole run in CI | 6,440 points, 976 s | 8,369 points, 976 s | 20,725 points, 2,309 s |
+
+In the transient `perf` put 58 % of the samples in psp103.osdi, 12 % in the
+maths library that it calls and 28 % in ngspice. In the operating point
+ngspice clamps each of the 588 nodes that have an .ic by a search of its
+whole matrix row on every iteration, about 37 of the 47 s at ss.
+
+Time points a cycle by phase, from the CLK source's rise:
+
+| phase | ss, 0.75 V | ff, 1.32 V | march, tt, 1.2 V |
+|---|---|---|---|
+| 0 to 0.5 ns (CLK rise) | 8.5 | 18.0 | 14.6 |
+| 0.5 to 5 ns (decode, word line, read) | 14.1 | 31.8 | 38.0 |
+| 5 to 24.85 ns | 28.4 | 19.8 | 20.2 |
+| 24.85 to 26 ns (CLK fall, new inputs) | 12.1 | 25.2 | 27.0 |
+| 26 to 30 ns (write end, precharge) | 10.3 | 9.8 | 11.4 |
+| 30 to 50 ns | 22.7 | 20.3 | 20.4 |
+
+At 1.2 V and above the 40 points a cycle between the edges sit at the
+largest step of 1 ns and cost about 4.3 iterations each (2.0 in a quiet
+chain of 40 kit inverters), because the nodes' slow leakage at 125 C keeps
+the Newton loop busy. At ss, 0.75 V the read holds the step near 0.4 to
+0.6 ns up to 20 ns after CLK rise. The smallest steps, 2.7 to 6 ps, follow
+the corners of the source ramps, where ngspice cuts the step to a tenth of
+the gap. The march has a second group at each CLK fall, where the
+self-test's outputs change 0.11 ns after the fall (the bridge's 10 ps and
+d_cosim's 100 ps), about 10 points a cycle more than the checkerboard at tt.
+The bench's source edges do not set the macro's edges: the kit buffer gives
+CLK 165 ps rising and 154 ps falling at ss, 0.75 V and 13 and 23 ps at ff,
+1.32 V from a 120 ps source edge.
+
+Attempts to shorten the runs, on copies of the CI decks:
+
+1. Gear order 3 (`maxord=3`): the same points, rejections and iterations at
+   ss and ff (4,440 and 4,916 iterations in 400 ns), because ngspice's step
+   control raises the order only to 2.
+2. Source edges of 0.5 ns on CLK and every input (ss, 400 ns): CLK at the
+   macro stayed at 167 and 156 ps, and the run took 4,619 iterations against
+   4,440. Not taken.
+3. One .ic on each bistable pair (Q of each cell and X of each latch, 294
+   nodes in place of 588), the other node set by the pair's own inverter in
+   the operating point. Whole copies gave the CI's figures at ss, 0.75 V
+   (0 bit errors, 9.691 ns) and ff, 1.32 V (0 bit errors, 0.706 ns) with the
+   operating point at 23 s in place of 44 s (the march's 23.0 s against
+   48.9 s), but fs, 0.75 V then stopped at 557.18 ns, where the CI run went
+   through (the NaN retry above). Not taken.
+4. The model part of trimmed_array.py took 64 to 173 s a run in the CI, of
+   which the write race in Python took 85 to 112 s at 1.32 V. Gathering each
+   current table's eight corners from its flat array gives the same
+   judgements to the last bit, and through `signoff sim` the model part took
+   136 s at ff, 1.32 V (163 s in the CI) and 123 s at sf, 1.32 V (143 s),
+   with code 0 and the CI's checkerboard figures (0 bit errors, 0.706 and
+   0.777 ns). Taken. It saves about 4 CPU-minutes over the 16 runs.
+
+A larger largest step was not tried again (see 'Larger time steps in the
+checkerboard'). About 125 points a cycle at 1.2 V and above, 5 iterations
+a point and 23 ms an iteration give about 14 s a cycle, and the
+checkerboard has 67 cycles and the march 166. Halving a run needs half the
+iterations, which no setting tried here gives at reltol 1e-3 and the
+default tolerances, so neither a checkerboard run under 8 CPU-minutes nor a
+march under 20 minutes was reached.
+
+## Read path at ff, 1.32 V
+
+Looser tolerances (abstol 1e-10, vntol 1e-5, chgtol 1e-13) once gave 8 bit
+errors at ff, 1.32 V. A copy of the CI's ff, 1.32 V deck with every
+column's RBL, SO, X and Y and every RWL saved, at the default tolerances
+(0 bit errors, 0.706 ns), shows wide margins. Over the 256 bits read as 0,
+RBL stayed at 1,317 mV or more and SO at 7 mV or less, against a half
+supply of 660 mV. Over the 256 bits read as 1, SO rose through half supply
+at most 571 ps after CLK (with RBL at 478 to 504 mV) and Q at most 706 ps
+after CLK, about 23.7 ns before the bench samples it. The closest approach
+is the end of a read: SO falls back as the precharge lifts RBL at least
+312 ps after RPH closes the output latch (cycle 26, Q0).
+
+The same looser tolerances give 0 bit errors on the present circuit
+(0.747 ns, the latch closing 297 ps ahead of SO), so the 8 errors belonged
+to an earlier state of the design and the node that decided them can't be
+traced on this one. None of the read path's margins above is near a
+decision.
