@@ -20,19 +20,15 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI beb2e77**. The whole sign-off run of the macro configuration on
-  commit beb2e77, after the column decks took the extracted wire of HDR and
-  PDP and the half-select bench its default tolerances. The write-window
-  table, the model's agreement and the minimum-supply section take their
-  figures from it; the tables that still name CI a25f169 were not
-  regenerated from it.
-* **CI a25f169**. The whole sign-off run (``signoff run`` of the macro
-  configuration) on commit a25f169. The macro benches (checkerboard, self-test,
-  power) simulate the extracted drawn core with the periphery as transistor
+* **CI 2cb7502**. The whole sign-off run (``signoff run`` of the macro
+  configuration) on commit 2cb7502, whose bench figures equal those of the
+  run on beb2e77. The macro benches (checkerboard, self-test, power)
+  simulate the extracted drawn core with the periphery as transistor
   schematics, and each checkerboard run takes the assist code that the model
   selects at its corner and supply. The column benches (write margin,
-  half-select, droop) simulate one schematic column with the extracted line
-  loads, at code 3. The model bench compares the model with that column.
+  half-select, droop) simulate schematic columns with the extracted line
+  loads and the extracted HDR and PDP wire, at code 3. The model bench
+  compares the model with that column.
 * **Model shmoo**. The model alone (``make shmoo``) on commit beb2e77. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
@@ -122,7 +118,7 @@ headers stay on.
 
 **Self-test**. TEST high runs March C- (160 operations) on the macro's own
 VDD. Its registers run on CLK fall, so the macro's inputs are stable around
-CLK rise. In CI a25f169 it completed with no fail on the extracted core at
+CLK rise. In CI 2cb7502 it completed with no fail on the extracted core at
 tt, 1.2 V (DONE at 8.225 us). Its critical paths, simulated with the kit's
 cells and their routed loads, keep 5.64 ns of slack at ss, -40 C, 0.70 V,
 the tester's lowest supply, and its own minimum supply there is 0.66 V
@@ -131,7 +127,7 @@ the tester's lowest supply, and its own minimum supply there is 0.66 V
 Timing
 ------
 
-.. list-table:: Timing at 20 MHz (CI a25f169, extracted core for access and Q hold, schematic column for the write window; setup_hold runs of bf5c08e, schematic column, for setup and hold)
+.. list-table:: Timing at 20 MHz (CI 2cb7502, extracted core for access and Q hold, schematic column for the write window; setup_hold runs of bf5c08e, schematic column, for setup and hold)
    :header-rows: 1
    :widths: 34 22 44
 
@@ -154,17 +150,18 @@ Timing
      - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
        the checkerboard. Limit 20 ns.
    * - Read access at 0.70 V
-     - 9.25 ns worst of the runs that ended
-     - sf, -40 C, below the specified range. The ss run did not end.
+     - 15.95 ns worst of the runs that ended
+     - ss, -40 C, code 3, below the specified range. The tt and ff runs
+       stopped in the solver.
    * - Q hold after the next CLK rise
      - 0.35 ns least
      - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
    * - Write window, CLK rise to VDDC restored
-     - 15.06 ns worst (CI beb2e77)
+     - 15.06 ns worst (CI 2cb7502)
      - 0.75 V, ss, -40 C, 9.94 ns before CLK fall. The project requires
        at least 5 ns before CLK fall.
    * - Write window at 0.70 V
-     - 21.88 ns worst (CI beb2e77)
+     - 21.88 ns worst (CI 2cb7502)
      - ss, -40 C, only 3.12 ns before CLK fall.
 
 The input latches close shortly after CLK rise, because their enable follows
@@ -216,11 +213,11 @@ The macro writes a checkerboard and its inverse into all 16 words and reads
 them back (64 cycles). Every run that ended read every bit as written (0 bit
 errors). The figures are the worst read access of the run in ns. Where a
 run is marked stopped, ngspice stopped with 'timestep too small' on the
-extracted core (tt at 0.70 V and 1.32 V, ff at 0.70 V), or the model's
-column transient ended before the write window at ss, 0.70 V, which has
-since been mended. The design notes give each case.
+extracted core (tt at 0.70 V and 1.32 V, ff at 0.70 V). The design notes
+give the cause of each stop. At ss, 0.70 V no code meets the model's rule,
+and the run takes code 3.
 
-.. list-table:: Read access in ns (CI a25f169, extracted core, the model's code 0)
+.. list-table:: Read access in ns (CI 2cb7502, extracted core, the model's code: 1 at sf below 1.32 V, 3 at ss at 0.70 V, 0 elsewhere)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -238,7 +235,7 @@ since been mended. The design notes give each case.
      - stopped
    * - ss
      - -40 C
-     - stopped
+     - 15.951
      - 9.691
      -
      - 0.949
@@ -266,7 +263,7 @@ before it moves toward the precharged value. The figures below are the
 earliest crossing of VDD/2 by any Q bit after any CLK rise of the same runs,
 taken from their waveforms by ``make plots``.
 
-.. list-table:: Q hold after the next CLK rise in ns (CI a25f169, extracted core, the model's code 0)
+.. list-table:: Q hold after the next CLK rise in ns (CI 2cb7502, extracted core, the model's code: 1 at sf below 1.32 V, 3 at ss at 0.70 V, 0 elsewhere)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -284,7 +281,7 @@ taken from their waveforms by ``make plots``.
      -
    * - ss
      - -40 C
-     -
+     - 6.625
      - 4.214
      -
      - 0.471
@@ -319,7 +316,7 @@ real assist, control, word-line driver and write driver. The hold static
 noise margin is the side of the largest square in the smaller lobe of the
 butterfly, at VDDC = VDD.
 
-.. list-table:: Margins (CI a25f169, schematic, 64 fixed-seed mismatch samples each)
+.. list-table:: Margins (CI 2cb7502, schematic, 64 fixed-seed mismatch samples each)
    :header-rows: 1
    :widths: 30 22 12 12 12 12
 
@@ -331,9 +328,9 @@ butterfly, at VDDC = VDD.
      - Limit
    * - Write margin
      - ss, -40 C, 0.75 V, code 3
-     - 156.9 mV
-     - 13.0 mV
-     - 105.0 mV
+     - 157.6 mV
+     - 13.5 mV
+     - 103.8 mV
      - 50 mV
    * - Hold SNM, tt
      - 125 C, 0.75 V
@@ -392,14 +389,14 @@ flipped:
   and at ss and fs, -40 C, where the droop is deepest (447.0 mV least, fs).
 
 With the clock held high for 10 us after a write, at all five corners and
-three temperatures, the headers come back on and stay on (CI a25f169, one
+three temperatures, the headers come back on and stay on (CI 2cb7502, one
 schematic column). The value that does not discharge the read bitline was
 read correctly under 15 discharging neighbours at ff, 1.32 V, 125 C.
 
 Write window slack
 ~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI beb2e77, schematic columns with the extracted HDR and PDP wire, code 3)
+.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI 2cb7502, schematic columns with the extracted HDR and PDP wire, code 3)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -459,7 +456,7 @@ window, in % of VDD. It is measured on two columns that hold solid 0 and solid
 1, and the range below covers both columns, all five corners and -40, 27 and
 125 C.
 
-.. list-table:: VDDC droop in % of VDD (CI a25f169, schematic column with extracted wire loads, droop bench)
+.. list-table:: VDDC droop in % of VDD (CI 2cb7502, schematic columns with the extracted line loads and HDR and PDP wire, droop bench)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -467,23 +464,23 @@ window, in % of VDD. It is measured on two columns that hold solid 0 and solid
      - 0.75 V
      - 1.32 V
    * - 0
-     - 1.2 to 2.6
-     - 1.2 to 2.5
+     - 1.2 to 3.2
+     - 1.3 to 3.3
    * - 1
-     - 8.7 to 13.4
-     - 7.7 to 10.0
+     - 9.4 to 14.3
+     - 8.4 to 10.9
    * - 2
-     - 15.7 to 25.2
-     - 13.7 to 18.5
+     - 17.1 to 27.0
+     - 14.9 to 20.0
    * - 3
-     - 22.8 to 36.9
-     - 19.7 to 27.0
+     - 24.8 to 40.0
+     - 21.4 to 29.2
 
 At code 0 VDDC still falls by 1 to 3 %, because each unused leg's keeper
 recharges its small middle node from VDDC after the pulse. The droop is
 deepest at fs, -40 C and shallowest at sf, 125 C. At code 3 it is outside
-the design band of 24 % to 36 % at both ends (36.9 % at fs, -40 C, 0.75 V and
-19.7 % at sf, 125 C, 1.32 V). This is an open item of the design.
+the design band of 24 % to 36 % at both ends (40.0 % at fs, -40 C, 0.75 V and
+21.4 % at sf, 125 C, 1.32 V). This is an open item of the design.
 
 .. image:: rhovell_droop.png
    :alt: VDDC during a write at each code, ss, -40 C, 0.75 V
@@ -635,7 +632,7 @@ puts its write up to 1.5 ns late at these supplies, so the window is judged
 on the half-select bench.
 
 The model's write margin agrees with the transistors' within 12.34 mV at
-0.75 V over codes 0 to 3 at every corner (CI beb2e77, model bench against the
+0.75 V over codes 0 to 3 at every corner (CI 2cb7502, model bench against the
 schematic column, limit 25 mV).
 
 Layout

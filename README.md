@@ -34,8 +34,9 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on beb2e77 (`.ci/run` on a clean
-clone) unless a row names another run. The macro benches (trimmed_array,
+The figures below come from the whole CI run on 2cb7502 (`.ci/run` on a clean
+clone, with the same figures as the run on beb2e77) unless a row names
+another run. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
 schematics. The column benches (wm, droop, stop_high) and the model bench
@@ -262,34 +263,33 @@ write margin at codes 0 to 3, and their largest gap.
 
 ## Run time
 
-The figures are from the whole CI run on beb2e77 on this machine (8 cores),
-with one thread for each ngspice run, while `make shmoo` ran beside it at the
-lowest priority. A run's minutes are its wall time from its run folder's
-files, which is its CPU time on one thread while other runs share the
-machine. Three checkerboard runs stopped early in that run (see the results
+The figures are from the whole CI run on 2cb7502 on this machine (8 cores),
+with one thread for each ngspice run and nothing else running. A run's minutes
+are its wall time from its run folder's files, which is its CPU time on one
+thread. Three checkerboard runs stopped early in that run (see the results
 above), so the checkerboard's total is a little short of a full one.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|
-| trimmed_array (model part included) | 16 | 249 | 15.6 |
-| wm | 96 | 76 | 0.79 |
-| half_select (default tolerances) | 159 | 47 | 0.30 |
-| march (extracted core) | 1 | 39 | 39 |
-| model | 5 | 25 | 5.0 |
-| droop | 30 | 16 | 0.52 |
-| setup_hold | 2 | 15 | 7.4 |
-| power (extracted core) | 2 | 7 | 3.4 |
-| bist_low_supply | 1 | 5 | 5.0 |
-| stop_high | 15 | 4 | 0.27 |
-| hsnm | 320 | 4 | 0.01 |
-| bist_flow, bist_sim | 1 each | 2 | |
-| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | about 5 (327 s wall) | |
+| trimmed_array (model part included) | 16 | 232 | 14.5 |
+| wm | 96 | 74 | 0.77 |
+| half_select (default tolerances) | 159 | 44 | 0.28 |
+| march (extracted core) | 1 | 37 | 37 |
+| model | 5 | 22 | 4.4 |
+| droop | 30 | 15 | 0.51 |
+| setup_hold | 2 | 14 | 7.2 |
+| power (extracted core) | 2 | 6 | 3.2 |
+| bist_low_supply | 1 | 5 | 4.7 |
+| stop_high | 15 | 4 | 0.26 |
+| hsnm | 320 | 2 | 0.01 |
+| bist_flow, bist_sim | 1 each | 1.5 | |
+| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | about 5 (290 s wall) | |
 | rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 3 | |
-| whole CI (`.ci/run`) | | about 495 | 80 min wall, of which 62 min for the macro configuration's rows |
+| whole CI (`.ci/run`) | | about 466 | 64 min wall, of which 58 min for the macro configuration's rows |
 
 The whole CI is over twice the budget of 200 CPU-minutes, so a machine with
 2 cores would need about 4 hours against CI's 2-hour limit, and the item
-stays on the pending list. The checkerboard alone takes 249 of them. These
+stays on the pending list. The checkerboard alone takes 232 of them. These
 were tried and measured to shorten it:
 
 - Looser charge, current and voltage tolerances (abstol = 1e-10,
