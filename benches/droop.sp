@@ -81,10 +81,11 @@ Cvddc_b vddc_b 0 14f
 * the other 14 columns on the shared lines
 * Word lines carry 14 more cells' gates and 33 fF of wire.
 Cwde wde 0 28f
-* HDR and PDP carry 14 more columns' gates (2.5 fF of header, 2.8 fF of legs
-* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+* HDR and PDP carry 14 more columns' gates (2.5 fF of header each, and 10.3 fF
+* of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
+* in the extracted core (27.9 and 51.3 fF).
 Chdr hdr 0 62.9f
-Cpdp pdp 0 90.5f
+Cpdp pdp 0 196f
 Cle le 0 70f
 Cwwl0 wwl0 0 19f
 Cwwl1 wwl1 0 19f
@@ -124,7 +125,7 @@ Cwwl15 wwl15 0 19f
 .option method=gear reltol=1e-4 klu
 
 .control
-save v(hdr) v(vddc_a) v(vddc_b)
+save v(hdr) v(pdp) v(vddc_a) v(vddc_b)
 set wr_singlescale
 set wr_vecnames
 set numdgt=8
@@ -133,22 +134,22 @@ set numdgt=8
 alterparam code = 0
 reset
 tran 100p 30n 0 1n
-wrdata droop_code0.txt v(hdr) v(vddc_a) v(vddc_b)
+wrdata droop_code0.txt v(hdr) v(pdp) v(vddc_a) v(vddc_b)
 
 alterparam code = 1
 reset
 tran 100p 30n 0 1n
-wrdata droop_code1.txt v(hdr) v(vddc_a) v(vddc_b)
+wrdata droop_code1.txt v(hdr) v(pdp) v(vddc_a) v(vddc_b)
 
 alterparam code = 2
 reset
 tran 100p 30n 0 1n
-wrdata droop_code2.txt v(hdr) v(vddc_a) v(vddc_b)
+wrdata droop_code2.txt v(hdr) v(pdp) v(vddc_a) v(vddc_b)
 
 alterparam code = 3
 reset
 tran 100p 30n 0 1n
-wrdata droop_code3.txt v(hdr) v(vddc_a) v(vddc_b)
+wrdata droop_code3.txt v(hdr) v(pdp) v(vddc_a) v(vddc_b)
 .endc
 
 .end

@@ -3,27 +3,27 @@
 .subckt rhovell_assist HDR PDP WA0 WA1 VDDC VDD VSS
 
 * column header
-* 2 um keeps the drop under 20 mV while a cell flips; off while HDR is high.
+* Off while the cells flip. 2 um pulls VDDC the last few mV back to VDD
+* after the K restore, well before CLK falls at ss, -40 C, 0.70 V.
 XHDR VDDC HDR VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
 
-* unit leg, WA0
-* The leg device is a copy of the one in the control timer, which
-* discharges a MIM capacitor with the same PDP waveform, so the pulse width
-* tracks the legs' current over corners. Long L makes the pulse long
-* against the two-gate loop that ends it. The minimum pMOS keeper holds the
-* middle node at VDDC while PDP is low, so that an unused leg's node never
-* floats between its two off devices.
-XSW0 LEG0 WA0 VDDC VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XLEG0 LEG0 PDP VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
-XKP0 LEG0 PDP VDDC VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* unit coupling, K0 = NAND(PDP, WA0)
+* K0 falls from VDD to VSS while VDDC floats, so VDDC falls by the ratio of
+* the coupling capacitor to the column's whole capacitance. The drivers set
+* only how fast K moves, so their corner does not enter the droop.
+XNK0A K0 PDP NK0 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNK0B NK0 WA0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XPK0A K0 PDP VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
+XPK0B K0 WA0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XCK0 VDDC K0 cap_cmim w=3.70u l=3.70u
 
-* double leg, WA1: two unit legs
-XSW1A LEG1A WA1 VDDC VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XLEG1A LEG1A PDP VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
-XKP1A LEG1A PDP VDDC VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XSW1B LEG1B WA1 VDDC VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XLEG1B LEG1B PDP VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
-XKP1B LEG1B PDP VDDC VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* double coupling, K1 = NAND(PDP, WA1), two unit capacitors
+XNK1A K1 PDP NK1 VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XNK1B NK1 WA1 VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XPK1A K1 PDP VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
+XPK1B K1 WA1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XCK1A VDDC K1 cap_cmim w=3.70u l=3.70u
+XCK1B VDDC K1 cap_cmim w=3.70u l=3.70u
 
 * column supply reservoir
 * About 100 fF swamps the cells' share of VDDC, so the droop hardly

@@ -49,8 +49,8 @@ XN13 RPH NRP VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XP13 RPH NRP VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
 
 * assist start, four gates after X
-* The legs must not pull against a header that is still on, so PDP starts
-* after HDR has risen at the far column.
+* K must not fall against a header that is still on, so PDP starts after
+* HDR has risen at the far column.
 XN14 XD1 X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP14 XD1 X VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XN15 XD2 XD1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -60,44 +60,20 @@ XP16 XD3 XD2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XN17 XS XD3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP17 XS XD3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
-* droop timer
-* A copy of one column's unit leg (switch and leg device) discharges a MIM
-* capacitor with the same PDP waveform that the legs see. Its charge over
-* C_VDDC sets the droop per unit step, so the droop stays a fixed share of
-* VDD over corners, where an inverter-chain pulse would scale with the pMOS.
-XPTR TN XS VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XNTS TN VDD TS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNTL TS PDP VSS VSS sg13_lv_nmos w=0.15u l=0.60u ng=1
-XCT TN VSS cap_cmim w=2.50u l=2.50u
+* word-line start, after K has fallen
+* Every later edge of the window comes from this chain off XS, never from
+* PDP, so with the clock stopped high the window ends and stays ended.
+XN18 WS1 XS VSS VSS sg13_lv_nmos w=0.15u l=1.00u ng=1
+XP18 WS1 XS VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1
+XN19 WS2 WS1 VSS VSS sg13_lv_nmos w=0.15u l=1.00u ng=1
+XP19 WS2 WS1 VDD VDD sg13_lv_pmos w=0.30u l=1.00u ng=1
+XN22 WSB WS2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP22 WSB WS2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
-* hold TN low until CLK falls
-* With the clock stopped high, leakage through the off reset pMOS would
-* recharge TN in about 2 us at 125 C and restart the write window. The
-* keeper turns on only after the word-line window, so it never adds to the
-* timed charge, and the reset pMOS overpowers it at CLK fall.
-XNTK TN TD1 VSS VSS sg13_lv_nmos w=0.15u l=1.00u ng=1
-
-* PDP = XS and TN high, two stages
-* TN drives the NAND directly, so the loop that ends the pulse is two gates.
-* The wide pMOS on TN moves the trip up, so TN stays clear of ground while
-* the loop turns PDP off and the timer goes on tracking the legs' charge.
-XN20A PDPB XS N20 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XN20B N20 TN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XP20A PDPB XS VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XP20B PDPB TN VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
-XN21 PDP PDPB VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
-XP21 PDP PDPB VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2
-
-* droop-done detector for the word-line window
-XN18 TDONE TN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP18 TDONE TN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XN19 TDONEB TDONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP19 TDONEB TDONE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-
-* word-line window from the end of the droop
+* word-line window
 * Long-L stages set the write time, so it scales with gate delay over corners.
-XN24 WD0 TDONEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP24 WD0 TDONEB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XN24 WD0 WSB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP24 WD0 WSB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XN25 WD1 WD0 VSS VSS sg13_lv_nmos w=0.30u l=0.80u ng=1
 XP25 WD1 WD0 VDD VDD sg13_lv_pmos w=0.60u l=0.80u ng=1
 XN26 WD2 WD1 VSS VSS sg13_lv_nmos w=0.30u l=0.80u ng=1
@@ -107,20 +83,44 @@ XP27 WD3 WD2 VDD VDD sg13_lv_pmos w=0.60u l=0.80u ng=1
 XN27B TD1 WD3 VSS VSS sg13_lv_nmos w=0.30u l=0.80u ng=1
 XP27B TD1 WD3 VDD VDD sg13_lv_pmos w=0.60u l=0.80u ng=1
 
-* release steps: bitlines, then headers
+* release steps: bitlines, then K, then headers
 XN28 WD4 TD1 VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
 XP28 WD4 TD1 VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1
 XN29 TD2 WD4 VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
 XP29 TD2 WD4 VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1
 XN30 WD5 TD2 VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
 XP30 WD5 TD2 VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1
-XN31 TD3 WD5 VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
-XP31 TD3 WD5 VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1
+XN31 WD6 WD5 VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
+XP31 WD6 WD5 VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1
+XN23 TKB WD6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP23 TKB WD6 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
-* WWE = TDONE and not TD1
-XN32A WWEI TDONEB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* K restore time before the headers turn on
+* VDDC still floats while K rises, so it comes back by the same ratio. A
+* header that turned on first would let K kick VDDC above VDD.
+XN44K WD7 TKB VSS VSS sg13_lv_nmos w=0.15u l=0.80u ng=1
+XP44K WD7 TKB VDD VDD sg13_lv_pmos w=0.30u l=0.80u ng=1
+XN45K WD8 WD7 VSS VSS sg13_lv_nmos w=0.15u l=0.80u ng=1
+XP45K WD8 WD7 VDD VDD sg13_lv_pmos w=0.30u l=0.80u ng=1
+XN46K WD9 WD8 VSS VSS sg13_lv_nmos w=0.15u l=0.80u ng=1
+XP46K WD9 WD8 VDD VDD sg13_lv_pmos w=0.30u l=0.80u ng=1
+XN47K WD10 WD9 VSS VSS sg13_lv_nmos w=0.15u l=0.80u ng=1
+XP47K WD10 WD9 VDD VDD sg13_lv_pmos w=0.30u l=0.80u ng=1
+XN48K TD3 WD10 VSS VSS sg13_lv_nmos w=0.15u l=0.80u ng=1
+XP48K TD3 WD10 VDD VDD sg13_lv_pmos w=0.30u l=0.80u ng=1
+
+* PDP = XS and not TK, into 32 K drivers and the line's wire
+XN20A PDPB XS N20 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XN20B N20 TKB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XP20A PDPB XS VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XP20B PDPB TKB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XN21 PDP PDPB VSS VSS sg13_lv_nmos w=2.40u l=0.13u ng=4
+XP21 PDP PDPB VDD VDD sg13_lv_pmos w=4.80u l=0.13u ng=4
+
+* WWE = WS and not TD1
+XN32A WWEI WSB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XN32B WWEI TD1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP32A P32 TDONEB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
+XP32A P32 WSB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 XP32B WWEI TD1 P32 VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 XN33 WWEB WWEI VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XP33 WWEB WWEI VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1

@@ -184,44 +184,61 @@ def highest_pass(steps):
 
 # column supply droop
 
-# HDR has left this share of the supply when the headers start to turn back on.
-HEADER_OFF_SHARE = 0.9
+# PDP has left this share of the supply when the K nodes start to rise again.
+WINDOW_SHARE = 0.9
 
 
-def window_end_droop(time, vddc, hdr, supply):
-    """Droop of VDDC below the supply at the end of the first write window, as a fraction of supply.
+def coupling_window_end(time, vddc, window, supply):
+    """Arrays as floats, and the index and fraction of the first write's coupling-window end.
 
-    The window is the span in which HDR is above HEADER_OFF_SHARE of the
-    supply, so the headers are off. Its end is the interpolated instant at
-    which HDR falls back through that level, just before the headers start
-    to restore VDDC.
+    The coupling window is the span in which PDP is above WINDOW_SHARE of
+    the supply, so the selected K nodes are low and VDDC floats at its
+    drooped level. Its end is the interpolated instant at which PDP falls
+    back through that level.
     """
     time = np.asarray(time, dtype=float)
     vddc = np.asarray(vddc, dtype=float)
-    hdr = np.asarray(hdr, dtype=float)
-    if time.ndim != 1 or time.size < 2 or vddc.shape != time.shape or hdr.shape != time.shape:
-        raise MeasurementError("need equal 1-D time, VDDC and HDR arrays of at least 2 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vddc)) and np.all(np.isfinite(hdr))):
+    window = np.asarray(window, dtype=float)
+    if time.ndim != 1 or time.size < 2 or vddc.shape != time.shape or window.shape != time.shape:
+        raise MeasurementError("need equal 1-D time, VDDC and PDP arrays of at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vddc)) and np.all(np.isfinite(window))):
         raise MeasurementError("nan or inf in the droop waveforms")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time is not strictly increasing")
     if not supply > 0:
         raise MeasurementError(f"supply {supply} is not positive")
 
-    level = HEADER_OFF_SHARE * supply
-    off = hdr > level
-    starts = np.flatnonzero(~off[:-1] & off[1:])
+    level = WINDOW_SHARE * supply
+    high = window > level
+    starts = np.flatnonzero(~high[:-1] & high[1:])
     if not starts.size:
-        raise MeasurementError("HDR never rises: no write window")
-    ends = np.flatnonzero(off[:-1] & ~off[1:])
+        raise MeasurementError("PDP never rises: no write window")
+    ends = np.flatnonzero(high[:-1] & ~high[1:])
     ends = ends[ends >= starts[0]]
     if not ends.size:
-        raise MeasurementError("HDR never falls back: the write window does not end in the run")
-
+        raise MeasurementError("PDP never falls back: the write window does not end in the run")
     index = ends[0]
-    fraction = (hdr[index] - level) / (hdr[index] - hdr[index + 1])
+    fraction = (window[index] - level) / (window[index] - window[index + 1])
+    return time, vddc, index, fraction
+
+
+def window_end_droop(time, vddc, window, supply):
+    """Droop of VDDC below the supply at the end of the first coupling window, as a fraction of supply."""
+    time, vddc, index, fraction = coupling_window_end(time, vddc, window, supply)
     at_end = vddc[index] + fraction * (vddc[index + 1] - vddc[index])
     return float((supply - at_end) / supply)
+
+
+def restore_overshoot(time, vddc, window, supply):
+    """Highest VDDC above the supply from the end of the first coupling window to the end of the run, in V.
+
+    K rises while VDDC still floats, so VDDC comes back by the same ratio;
+    a header that turned on before K was back would let K kick VDDC above
+    the supply. The kick of the window's start is not counted.
+    """
+    time, vddc, index, fraction = coupling_window_end(time, vddc, window, supply)
+    at_end = vddc[index] + fraction * (vddc[index + 1] - vddc[index])
+    return float(max(at_end, vddc[index + 1:].max()) - supply)
 
 
 # clock and header edges

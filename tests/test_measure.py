@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rhovell.measure import (Butterfly, MeasurementError, butterfly_snm, crossings, highest_pass, read_wrdata,
-                             window_end_droop, write_window_slack)
+                             restore_overshoot, window_end_droop, write_window_slack)
 
 SWEEP = np.linspace(0.0, 1.0, 1001)
 
@@ -276,14 +276,16 @@ def test_window_end_droop_is_not_the_restored_level():
     assert window_end_droop(TIME, vddc, header, SUPPLY) == pytest.approx(0.30, abs=1e-3)
 
 
-@pytest.mark.parametrize("header, message", [
-    (np.zeros_like(TIME), "never rises"),
-    (np.where(TIME > 3e-9, SUPPLY, 0.0), "never falls back"),
+@pytest.mark.parametrize("window, message", [
+    (np.zeros_like(TIME), "PDP never rises"),
+    (np.where(TIME > 3e-9, SUPPLY, 0.0), "PDP never falls back"),
 ])
-def test_window_end_droop_rejects_a_missing_window(header, message):
-    print(f"checking a header that {message}")
+def test_window_end_droop_rejects_a_missing_window(window, message):
+    print(f"checking a window that {message}")
     with pytest.raises(MeasurementError, match=message):
-        window_end_droop(TIME, np.full_like(TIME, SUPPLY), header, SUPPLY)
+        window_end_droop(TIME, np.full_like(TIME, SUPPLY), window, SUPPLY)
+    with pytest.raises(MeasurementError, match=message):
+        restore_overshoot(TIME, np.full_like(TIME, SUPPLY), window, SUPPLY)
 
 
 def test_window_end_droop_rejects_nan():
@@ -292,3 +294,35 @@ def test_window_end_droop_rejects_nan():
     vddc[100] = np.nan
     with pytest.raises(MeasurementError, match="nan"):
         window_end_droop(TIME, vddc, pulse(3e-9, 17e-9), SUPPLY)
+
+
+def test_restore_overshoot_known_answer():
+    print("checking the kick of VDDC above the supply after the window")
+    window = pulse(3e-9, 17e-9)
+    vddc = np.interp(TIME, [0, 4e-9, 8e-9, 17e-9, 18e-9, 19e-9, 22e-9, 50e-9],
+                     [0.75, 0.75, 0.525, 0.525, 0.75, 0.79, 0.75, 0.75])
+    assert restore_overshoot(TIME, vddc, window, SUPPLY) == pytest.approx(0.04, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.05, 0.02), (0.02, 0.05)])
+def test_restore_overshoot_ignores_the_window_start(early, late):
+    print(f"checking a kick of {early} V at the window's start and {late} V after its end")
+    window = pulse(3e-9, 17e-9)
+    vddc = np.interp(TIME, [0, 3e-9, 4e-9, 5e-9, 8e-9, 17e-9, 18e-9, 19e-9, 22e-9, 50e-9],
+                     [0.75, 0.75, 0.75 + early, 0.75, 0.525, 0.525, 0.75, 0.75 + late, 0.75, 0.75])
+    assert restore_overshoot(TIME, vddc, window, SUPPLY) == pytest.approx(late, abs=1e-6)
+
+
+def test_restore_overshoot_below_the_supply_is_negative():
+    print("checking a VDDC that comes back short of the supply")
+    window = pulse(3e-9, 17e-9)
+    vddc = np.interp(TIME, [0, 4e-9, 8e-9, 17e-9, 18e-9, 50e-9], [0.75, 0.75, 0.525, 0.525, 0.73, 0.74])
+    assert restore_overshoot(TIME, vddc, window, SUPPLY) == pytest.approx(-0.01, abs=1e-6)
+
+
+def test_restore_overshoot_rejects_nan():
+    print("checking nan in the restore waveforms")
+    vddc = np.full_like(TIME, SUPPLY)
+    vddc[-5] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        restore_overshoot(TIME, vddc, pulse(3e-9, 17e-9), SUPPLY)
