@@ -103,11 +103,12 @@ Cvddc_zero vddc_zero 0 14f
 * Word lines carry 14 more cells' gates and the whole row's wire (33 fF on
 * WWL, 27 fF on RWL). Read phase and precharge carry 14 more read paths.
 Cwde wde 0 28f
-* HDR and PDP carry 14 more columns' gates (2.5 fF of header, 2.8 fF of legs
-* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+* HDR and PDP carry 14 more columns' gates (2.5 fF of header each, and 10.3 fF
+* of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
+* in the extracted core (27.9 and 51.3 fF).
 Chdr hdr 0 62.9f
-Cpdp pdp 0 90.5f
-Cle le 0 70f
+Cpdp pdp 0 196f
+Cle le 0 50f
 Crph rph 0 28f
 Cpre pre_n 0 28f
 Cwwl0 wwl0 0 42f

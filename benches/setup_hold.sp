@@ -99,10 +99,11 @@ Cvddc vddc 0 14f
 * 15 input latches left out (1.6 fF of gate each at ss, 0.75 V, 1.8 fF at
 * ff, 1.32 V) and the macro's 12 fF of wire.
 Cwde wde 0 30f
-* HDR and PDP carry 15 more columns' gates (2.5 fF of header, 2.8 fF of legs
-* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+* HDR and PDP carry 15 more columns' gates (2.5 fF of header each, and 10.3 fF
+* of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
+* in the extracted core (27.9 and 51.3 fF).
 Chdr hdr 0 65.4f
-Cpdp pdp 0 93.3f
+Cpdp pdp 0 206f
 Cle le 0 40f
 Crph rph 0 30f
 Cpre pre_n 0 30f

@@ -59,11 +59,12 @@ Cvddc vddc 0 14f
 
 * the other 15 columns on the shared lines
 Cwde wde 0 30f
-* HDR and PDP carry 15 more columns' gates (2.5 fF of header, 2.8 fF of legs
-* each) and the whole line's wire in the extracted core (27.9 and 51.3 fF).
+* HDR and PDP carry 15 more columns' gates (2.5 fF of header each, and 10.3 fF
+* of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
+* in the extracted core (27.9 and 51.3 fF).
 Chdr hdr 0 65.4f
-Cpdp pdp 0 93.3f
-Cle le 0 70f
+Cpdp pdp 0 206f
+Cle le 0 50f
 Cwwl0 wwl0 0 43f
 Cwwl1 wwl1 0 43f
 Cwwl2 wwl2 0 43f

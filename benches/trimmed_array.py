@@ -34,8 +34,8 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def render_deck(template, header, netlist, code, from_model):
-    """The checkerboard deck with signoff's models and cells and the chosen code."""
+def render_deck(template, header, netlist, code, from_model, shunt=None):
+    """The checkerboard deck with signoff's models and cells, the chosen code and an optional node shunt."""
     # The netlist from signoff already holds rhovell_core, extracted where the
     # core has a layout, so the schematic core's line gives way to it.
     replacements = {
@@ -51,6 +51,19 @@ def render_deck(template, header, netlist, code, from_model):
         if text.count(old) != 1:
             raise MeasurementError(f"{DECK.name}: expected one line '{old}'")
         text = text.replace(old, new)
+
+    # add the shunt from every node to ground, for the stand-in run
+    if shunt is not None:
+        try:
+            value = float(shunt)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"shunt {shunt!r} is not a positive resistance")
+        if text.count("\n.end") < 1:
+            raise MeasurementError(f"{DECK.name}: no .end line")
+        head, _, tail = text.rpartition("\n.end")
+        text = f"{head}\n.option rshunt={value:g}\n.end{tail}"
     return text
 
 
@@ -112,8 +125,11 @@ def main():
 
     # run the checkerboard at that code
     progress("checkerboard, 64 cycles")
+    shunt = os.environ.get("SIGNOFF_RSHUNT")
+    if shunt is not None:
+        progress(f"checkerboard with {shunt} ohm from every node to ground")
     deck = render_deck(DECK.read_text(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                       choice.code, choice.from_model)
+                       choice.code, choice.from_model, shunt)
     log = simulate(folder, deck)
     initial = initial_values(log, supply)
     errors, access_ns = checkerboard(folder)

@@ -178,27 +178,51 @@ def test_stop_high_reads_its_wrdata_file(tmp_path):
 
 # column supply droop
 
-def write_droop_files(folder, droops, supply=SUPPLY):
-    """One wrdata file a code: HDR high from 2 to 14 ns, VDDC ramping down to its droop by 8 ns."""
+def write_droop_files(folder, droops, supply=SUPPLY, kicks=None, codes=None):
+    """One wrdata file a code: PDP high from 3 to 12 ns, VDDC down to its droop by 8 ns, back by 14 ns."""
     time = np.linspace(0.0, 30e-9, 3001)
+    pdp = np.interp(time, [0, 3e-9, 3.1e-9, 12e-9, 12.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
     header = np.interp(time, [0, 2e-9, 2.1e-9, 14e-9, 14.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
-    for code, (zeros, ones) in enumerate(droops):
-        columns = [time, header]
-        for droop in (zeros, ones):
-            columns.append(np.interp(time, [0, 3e-9, 8e-9, 14.05e-9, 16e-9, 30e-9],
-                                     [supply, supply, supply * (1 - droop), supply * (1 - droop), supply, supply]))
-        lines = ["time v(hdr) v(vddc_a) v(vddc_b)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    kicks = kicks or [(0.0, 0.0)] * len(droops)
+    codes = codes or range(len(droops))
+    for code, (zeros, ones), (kick_zeros, kick_ones) in zip(codes, droops, kicks):
+        columns = [time, header, pdp]
+        for droop, kick in ((zeros, kick_zeros), (ones, kick_ones)):
+            columns.append(np.interp(time, [0, 3e-9, 8e-9, 12.05e-9, 13e-9, 14e-9, 16e-9, 30e-9],
+                                     [supply, supply, supply * (1 - droop), supply * (1 - droop),
+                                      supply + kick, supply + kick, supply, supply]))
+        lines = ["time v(hdr) v(pdp) v(vddc_a) v(vddc_b)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
         (folder / f"droop_code{code}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_droop_post_known_droops(tmp_path):
     print("checking the droop at each code and pattern")
     write_droop_files(tmp_path, [(0.0, 0.0), (0.10, 0.09), (0.20, 0.18), (0.30, 0.27)])
-    result = droop_post.droops(tmp_path, SUPPLY)
-    assert result[1, "zeros"] == pytest.approx(10.0, abs=0.05)
-    assert result[3, "zeros"] == pytest.approx(30.0, abs=0.05)
-    assert result[3, "ones"] == pytest.approx(27.0, abs=0.05)
-    assert result[0, "ones"] == pytest.approx(0.0, abs=0.05)
+    droop, kick = droop_post.droops(tmp_path, SUPPLY)
+    assert droop[1, "zeros"] == pytest.approx(10.0, abs=0.05)
+    assert droop[3, "zeros"] == pytest.approx(30.0, abs=0.05)
+    assert droop[3, "ones"] == pytest.approx(27.0, abs=0.05)
+    assert droop[0, "ones"] == pytest.approx(0.0, abs=0.05)
+    assert max(kick.values()) == pytest.approx(0.0, abs=0.05)
+
+
+def test_droop_post_known_kicks_in_both_orders(tmp_path):
+    print("checking VDDC above VDD after the window, the larger kick on either column")
+    droops = [(0.0, 0.0), (0.1, 0.1), (0.2, 0.2), (0.3, 0.3)]
+    for kicks, code, pattern in (([(0, 0), (0, 0), (0, 0), (0.030, 0.012)], 3, "zeros"),
+                                 ([(0, 0), (0.012, 0.030), (0, 0), (0, 0)], 1, "ones")):
+        write_droop_files(tmp_path, droops, kicks=kicks)
+        _, kick = droop_post.droops(tmp_path, SUPPLY)
+        assert max(kick, key=kick.get) == (code, pattern)
+        assert kick[code, pattern] == pytest.approx(30.0, abs=0.5)
+
+
+def test_droop_post_reads_code_3_alone(tmp_path):
+    print("checking a code-3 run")
+    write_droop_files(tmp_path, [(0.31, 0.29)], codes=[3])
+    droop, _ = droop_post.droops(tmp_path, SUPPLY, codes=(3,))
+    assert set(droop) == {(3, "zeros"), (3, "ones")}
+    assert droop[3, "zeros"] == pytest.approx(31.0, abs=0.05)
 
 
 def test_droop_post_rejects_a_missing_code(tmp_path):
@@ -206,3 +230,14 @@ def test_droop_post_rejects_a_missing_code(tmp_path):
     write_droop_files(tmp_path, [(0.0, 0.0), (0.1, 0.1), (0.2, 0.2)])
     with pytest.raises(FileNotFoundError):
         droop_post.droops(tmp_path, SUPPLY)
+
+
+def test_droop_post_rejects_a_file_without_pdp(tmp_path):
+    print("checking a run whose file lost the PDP column")
+    write_droop_files(tmp_path, [(0.3, 0.3)], codes=[3])
+    path = tmp_path / "droop_code3.txt"
+    lines = path.read_text().split("\n")
+    lines[0] = lines[0].replace("v(pdp)", "v(wde)")
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasurementError):
+        droop_post.droops(tmp_path, SUPPLY, codes=(3,))

@@ -28,6 +28,20 @@ def test_deck_takes_signoff_netlists_and_the_code():
     assert ".param code_from_model=0\n" in fallback
 
 
+def test_shunt_goes_in_before_end():
+    print("rendering the checkerboard deck with a 1 Tohm shunt")
+    text = bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, "1e12")
+    assert text.count(".option rshunt=1e+12\n.end") == 1
+    assert "rshunt" not in bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True)
+
+
+@pytest.mark.parametrize("shunt", ["0", "-1e12", "nan", "tera"])
+def test_bad_shunt_fails(shunt):
+    print(f"rendering the checkerboard deck with shunt {shunt}")
+    with pytest.raises(MeasurementError):
+        bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, shunt)
+
+
 def test_deck_without_its_include_fails():
     print("rendering a deck that lost its core include")
     template = bench.DECK.read_text().replace(".include ../cells/rhovell_core.spice\n", "")
