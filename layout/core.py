@@ -34,7 +34,6 @@ TOP_VIA = 0.42               # TV1.a
 TOP_VIA_ENCLOSURE = 0.42     # TV1.d
 TOP_METAL_WIDTH = 1.64       # TM1.a
 NWELL_ENCLOSURE = 0.31       # NW.c
-METAL1_SPACE = 0.18          # M1.b
 PSD_ENCLOSURE = 0.18         # as the pMOS PCell draws it, so the rows' pSD merge (pSD.b)
 PSD_ENCLOSURE_Y = 0.225
 TAP_LENGTH = 0.55            # ntap1 nBuLay at least 1 um both ways, NBL.a
@@ -66,22 +65,32 @@ Q_STRIP_OFFSET = 0.20        # storage node strap, clear of the inverter gate pa
 TAP_X = 0.30                 # n-well tap on the VDD rail
 
 # column foot (um), y below the array
-FOOT_LEG_Y = -0.90           # bottom of the leg row, 0.3 um below the row 0 taps (pSD.j)
-FOOT_PDP_Y = -1.14
-FOOT_SWITCH_Y = -2.25        # bottom of the code switch row
-FOOT_WA0_Y = -2.57
-FOOT_WA1_Y = -3.03
-FOOT_NWELL_TOP = -3.20
-FOOT_KEEPER_Y = -3.81        # bottom of the keeper row, NW.c inside the well
-FOOT_KEEPER_PDP_Y = -4.11    # second PDP line, under the keeper gates
-FOOT_PMOS_TOP = -4.65
-FOOT_HDR_Y = -6.00
-FOOT_PRE_Y = -6.46
-FOOT_VDD_Y = -7.00
-FOOT_BOTTOM = -7.60
-FOOT_LEG_X = (0.15, 1.80, 3.45)
+FOOT_STRAP_Y = -0.55         # K straps and stacks between the VSS rail and the nMOS row
+FOOT_NMOS_TOP = -0.95        # 0.3 um below the row 0 taps (pSD.j)
+FOOT_NK_Y = -2.25            # middle node of the K1 stack
+FOOT_PDP_Y = -2.65
+FOOT_WA0_Y = -3.11
+FOOT_WA1_Y = -3.57
+FOOT_PMOS_TOP = -3.90        # top of the driver pMOS row, Cnt.e from the WA1 contacts
+FOOT_SUPPLY_Y = -5.20        # VDD rail between the driver and header rows
+FOOT_HEADER_TOP = -5.70
+FOOT_HDR_Y = -7.05
+FOOT_PRE_Y = -7.51
+FOOT_VDD_Y = -8.05
+FOOT_NWELL_BOTTOM = -8.65
+FOOT_BOTTOM = -16.50
 FOOT_TAP_X = 1.25
-FOOT_PDP_LINK_X = 5.15       # join of the two PDP lines, right of the last stack
+FOOT_TIE_X = 1.70            # joins the two VDD rails between the precharge and the header
+FOOT_DRIVER_X = (0.10, 1.12, 2.20, 3.73)   # K0A and PK0A, K0B and PK0B, K1B and PK1B, K1A and PK1A
+K0_X = 0.915                 # K stacks, clear of the Metal3 column tracks
+K1_X = 4.07
+K_PMOS_Y = -4.10             # K stacks in the pMOS row, clear of the WA1 line
+K_LINE = 0.29                # Metal4 K lines, Via3 and Via4 with endcap enclosure
+K1_VIA_DEPTH = 0.70          # of the K1 line's Via4 below the top of its plate
+SHIELD_MARGIN = 0.20         # of the Metal4 shield over each bit line track
+SHIELD_VDDC_GAP = 0.60       # VDDC is left open to the K plates
+SHIELD_BAR_Y = -14.50
+SHIELD_BAR = 0.40
 
 # column tracks on Metal3, x within a column
 RBL_X = 0.15
@@ -89,13 +98,19 @@ WBL_X = 1.68
 VDDC_X = AXIS
 WBLB_X = 2 * AXIS - WBL_X
 
-# MIM capacitors over the array (um)
+# MIM capacitors (um)
 MIM_SIDE = 8.0
 MIM_M5_MARGIN = 0.6
 ISLAND = 1.2
 ISLAND_GAP = 0.6
 CAP_ROW_Y = (2.80, 14.00)    # bottom of each row's Metal5 plate
 STRAP = 1.0
+COUPLING_SIDE = 3.70
+COUPLING_TOP = -0.90         # top of the K0 capacitor, TM1.b from the even columns' tabs
+COUPLING_PITCH = 5.43        # TopMetal1 3.78 um wide, TM1.b 1.64 apart
+MIM_SPACE = 0.60             # MIM.b
+PLATE_SPACE = 0.30           # Metal5 between the K0 and K1 plates, M5.e
+COUPLING_TM1_MARGIN = 0.04   # as the cmim PCell draws its TopMetal1
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -290,96 +305,155 @@ def gate_pad(cell, pd_x, pu_x, y, pd_top, pu_bottom):
     poly_contact(cell, pd_x, y)
 
 
+def coupling_rows():
+    """The bottom of the K0, K1A and K1B capacitors, and the y of the VDDC island below them."""
+    k0 = COUPLING_TOP - COUPLING_SIDE
+    k1a = k0 - MIM_M5_MARGIN - PLATE_SPACE - MIM_M5_MARGIN - COUPLING_SIDE
+    k1b = k1a - MIM_SPACE - COUPLING_SIDE
+    island_y = k1b - MIM_M5_MARGIN - PLATE_SPACE - ISLAND / 2
+    return (k0, k1a, k1b), island_y
+
+
 def draw_foot():
     cell = layout.create_cell("rhovell_foot")
-    switch_cell = device("nmos", w="0.6u", l="0.13u", ng=1)
-    leg_cell = device("nmos", w="0.15u", l="0.6u", ng=1)
-    keeper_cell = device("pmos", w="0.15u", l="0.13u", ng=1)
+    nand_k0_cell = device("nmos", w="1.0u", l="0.13u", ng=1)
+    nand_k1_cell = device("nmos", w="2.0u", l="0.13u", ng=2)
+    pull_k0_cell = device("pmos", w="0.8u", l="0.13u", ng=1)
+    pull_k1_cell = device("pmos", w="1.6u", l="0.13u", ng=2)
+    pull_data_cell = device("pmos", w="0.3u", l="0.13u", ng=1)
     header_cell = device("pmos", w="2u", l="0.13u", ng=2)
     precharge_cell = device("pmos", w="0.8u", l="0.13u", ng=1)
+    (k0_bottom, k1a_bottom, k1b_bottom), island_y = coupling_rows()
+    k0_plate_bottom = k0_bottom - MIM_M5_MARGIN
+    k1_plate_top = k0_plate_bottom - PLATE_SPACE
+    k1_plate_bottom = k1b_bottom - MIM_M5_MARGIN
+    k1_via_y = k1_plate_top - K1_VIA_DEPTH
 
     # draw the rails, well and tap
     wire(cell, "Metal1", 0, 0, CELL_WIDTH, 0, RAIL)
+    wire(cell, "Metal1", 0, FOOT_SUPPLY_Y, CELL_WIDTH, FOOT_SUPPLY_Y, RAIL)
     wire(cell, "Metal1", 0, FOOT_VDD_Y, CELL_WIDTH, FOOT_VDD_Y, RAIL)
-    box(cell, "NWell", 0, FOOT_NWELL_TOP, CELL_WIDTH, FOOT_BOTTOM)
+    wire(cell, "Metal1", FOOT_TIE_X, FOOT_VDD_Y, FOOT_TIE_X, FOOT_SUPPLY_Y, CONT)
+    box(cell, "NWell", -NWELL_ENCLOSURE, FOOT_PMOS_TOP + NWELL_ENCLOSURE, CELL_WIDTH, FOOT_NWELL_BOTTOM)
     tap_n = device("ntap1", w="1u", l=f"{TAP_LENGTH}u")
     cell.insert(db.DCellInstArray(tap_n.cell_index(), db.DTrans(FOOT_TAP_X, FOOT_VDD_Y - TAP_LENGTH / 2)))
 
     # run the control lines
-    for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_KEEPER_PDP_Y, FOOT_HDR_Y, FOOT_PRE_Y):
+    for y in (FOOT_PDP_Y, FOOT_WA0_Y, FOOT_WA1_Y, FOOT_HDR_Y, FOOT_PRE_Y):
         wire(cell, "Metal2", 0, y, CELL_WIDTH, y, M2_LINE)
 
-    # draw the legs, their code switches and keepers, one stack each
-    # Each switch's and keeper's drain sits under its leg's drain.
-    switch_drain = max(contact_columns(switch_cell))
-    keeper_drain = max(contact_columns(keeper_cell))
-    switch_inputs = (FOOT_WA0_Y, FOOT_WA1_Y, FOOT_WA1_Y)
-    sources = []
-    for index, leg_x in enumerate(FOOT_LEG_X):
-        leg = Placed(cell, leg_cell, leg_x, FOOT_LEG_Y)
-        switch = Placed(cell, switch_cell, leg.columns[1] - switch_drain, FOOT_SWITCH_Y)
-        keeper = Placed(cell, keeper_cell, leg.columns[1] - keeper_drain, FOOT_KEEPER_Y)
-        leg_y = (leg.bottom + leg.top) / 2
-        switch_y = (switch.bottom + switch.top) / 2
-        keeper_y = (keeper.bottom + keeper.top) / 2
-        wire(cell, "Metal1", leg.columns[0], leg_y, leg.columns[0], 0, CONT)
-        wire(cell, "GatPoly", leg.gates[0], leg.poly_bottom + OVERLAP, leg.gates[0], FOOT_PDP_Y, GATE)
-        poly_contact(cell, leg.gates[0], FOOT_PDP_Y, via=True)
-        wire(cell, "Metal1", leg.columns[1], leg_y, keeper.columns[1], keeper_y, CONT)
+    # place the NAND2 drivers, each pMOS under the nMOS of the same input
+    # K0A and K1A take PDP, K0B takes WA0 and K1B takes WA1.
+    nmos_cells = (nand_k0_cell, nand_k0_cell, nand_k1_cell, nand_k1_cell)
+    pmos_cells = (pull_k0_cell, pull_data_cell, pull_data_cell, pull_k1_cell)
+    nmos, pmos = [], []
+    for x, n_cell, p_cell in zip(FOOT_DRIVER_X, nmos_cells, pmos_cells):
+        n_height = extent(n_cell, "Activ").height()
+        p_height = extent(p_cell, "Activ").height()
+        nmos.append(Placed(cell, n_cell, x, FOOT_NMOS_TOP - n_height))
+        pmos.append(Placed(cell, p_cell, x, FOOT_PMOS_TOP - p_height))
+    k0a, k0b, k1b, k1a = nmos
+    pk0a, pk0b, pk1b, pk1a = pmos
+    nmos_y = (k0a.bottom + k0a.top) / 2
+    box(cell, "pSD", 0, pk0a.bottom - 0.30, CELL_WIDTH, pk0a.top + 0.30)
 
-        # contact the switch gate left of its source, clear of the lines to the keeper
-        gate_y = switch_inputs[index]
-        pad_x = switch.columns[0] - CONT / 2 - METAL1_SPACE - M1_CONT_PAD[0] / 2
-        wire(cell, "GatPoly", switch.gates[0], switch.poly_bottom + OVERLAP, switch.gates[0], gate_y, GATE)
-        wire(cell, "GatPoly", pad_x, gate_y, switch.gates[0] + GATE / 2, gate_y, POLY_PAD)
-        poly_contact(cell, pad_x, gate_y, via=True)
-        centred(cell, "Metal1", switch.columns[0], switch_y, *M1_VIA_PAD)
-        centred(cell, "Via1", switch.columns[0], switch_y, VIA)
-        sources.append((switch.columns[0], switch_y))
+    # tie the nMOS sources to VSS
+    for x in (k0b.columns[1], k1b.columns[1]):
+        wire(cell, "Metal1", x, nmos_y, x, 0, CONT)
 
-        # tie the keeper's source to the switch's, its gate to the lower PDP line
-        # The keeper's source column lies 0.06 um left of the switch's, so the
-        # line from the switch lands on its edge.
-        wire(cell, "Metal1", switch.columns[0], keeper_y, switch.columns[0], switch_y, CONT)
-        x = keeper.gates[0]
-        wire(cell, "GatPoly", x, FOOT_KEEPER_PDP_Y, x, keeper.poly_bottom + OVERLAP, GATE)
-        poly_contact(cell, x, FOOT_KEEPER_PDP_Y, via=True)
+    # join the stacks' middle nodes, NK0 within the row and NK1 below it
+    half = CONT / 2
+    box(cell, "Metal1", k0a.columns[1] - half, nmos_y - 0.15, k0b.columns[0] + half, nmos_y + 0.15)
+    nk1_columns = (k1b.columns[0], k1b.columns[2], k1a.columns[0], k1a.columns[2])
+    for x in nk1_columns:
+        wire(cell, "Metal1", x, FOOT_NK_Y, x, nmos_y, CONT)
+    wire(cell, "Metal1", nk1_columns[0] - half, FOOT_NK_Y, nk1_columns[-1] + half, FOOT_NK_Y, CONT)
 
-    # join the two PDP lines right of the last stack
-    for y in (FOOT_PDP_Y, FOOT_KEEPER_PDP_Y):
-        centred(cell, "Metal1", FOOT_PDP_LINK_X, y, *M1_VIA_PAD)
-        centred(cell, "Via1", FOOT_PDP_LINK_X, y, VIA)
-    wire(cell, "Metal1", FOOT_PDP_LINK_X, FOOT_KEEPER_PDP_Y, FOOT_PDP_LINK_X, FOOT_PDP_Y, CONT)
+    # take the nMOS drains of K0 and K1 above the row, to their stacks
+    # K1 is the middle finger of K1A, so that the finger under WBLB is NK1,
+    # which does not move while PDP is high.
+    for x in (k0a.columns[0], k1a.columns[1]):
+        wire(cell, "Metal1", x, FOOT_STRAP_Y, x, k0a.top, CONT)
+    wire(cell, "Metal1", k0a.columns[0] - half, FOOT_STRAP_Y, K0_X, FOOT_STRAP_Y, CONT)
+    box(cell, "Metal1", K1_X, FOOT_STRAP_Y - M1_VIA_PAD[1] / 2, k1a.columns[1] + half, FOOT_STRAP_Y + M1_VIA_PAD[1] / 2)
 
-    # join the switch sources to VDDC through a Metal2 strap
-    left, right = sources[0][0], sources[-1][0]
-    y = sources[0][1]
-    box(cell, "Metal2", left - MN_VIA_PAD[0] / 2, y - MN_VIA_PAD[1] / 2,
-        right + MN_VIA_PAD[0] / 2, y + MN_VIA_PAD[1] / 2)
-    centred(cell, "Via2", VDDC_X, y, VIA)
+    # run each input's gate from its nMOS to its pMOS, contacted on its line
+    for n_gate, p_gate in ((k0a.gates[0], pk0a.gates[0]), (k0b.gates[0], pk0b.gates[0]),
+                           (k1b.gates[0], pk1b.gates[0]), (k1a.gates[0], pk1a.gates[0]),
+                           (k1a.gates[1], pk1a.gates[1])):
+        assert abs(n_gate - p_gate) < 1e-6
+        wire(cell, "GatPoly", n_gate, pk0a.poly_top - OVERLAP, n_gate, k0a.poly_bottom + OVERLAP, GATE)
+    wire(cell, "GatPoly", k1b.gates[1], FOOT_WA1_Y, k1b.gates[1], k1b.poly_bottom + OVERLAP, GATE)
+    poly_contact(cell, k0a.gates[0], FOOT_PDP_Y, via=True)
+    poly_contact(cell, k0b.gates[0], FOOT_WA0_Y, via=True)
+    for placed, y in ((k1b, FOOT_WA1_Y), (k1a, FOOT_PDP_Y)):
+        wire(cell, "GatPoly", placed.gates[0] - GATE / 2, y, placed.gates[1] + GATE / 2, y, POLY_PAD)
+        poly_contact(cell, placed.columns[1], y, via=True)
 
-    # place the header, drain under VDDC, both gates on HDR
-    header_width = extent(header_cell, "Activ")
-    header = Placed(cell, header_cell, VDDC_X - header_width.center().x,
-                    FOOT_PMOS_TOP - header_width.height())
-    via_up(cell, header.columns[1], (header.bottom + header.top) / 2, "Metal3")
+    # join the pMOS drains, K0 on Metal1 and K1 over a VDD finger on Metal2
+    box(cell, "Metal1", pk0a.columns[1] - half, K_PMOS_Y - M1_VIA_PAD[1] / 2, pk0b.columns[0] + half, pk0b.top - 0.02)
+    for x in (pk1b.columns[1], pk1a.columns[1]):
+        centred(cell, "Metal1", x, K_PMOS_Y, *M1_VIA_PAD)
+        centred(cell, "Via1", x, K_PMOS_Y, VIA)
+    box(cell, "Metal2", pk1b.columns[1] - MN_VIA_PAD[0] / 2, K_PMOS_Y - MN_VIA_PAD[1] / 2,
+        pk1a.columns[1] + MN_VIA_PAD[0] / 2, K_PMOS_Y + MN_VIA_PAD[1] / 2)
+
+    # tie the pMOS sources to the middle VDD rail
+    for placed, x in ((pk0a, pk0a.columns[0]), (pk0b, pk0b.columns[1]), (pk1b, pk1b.columns[0]),
+                      (pk1a, pk1a.columns[0]), (pk1a, pk1a.columns[2])):
+        wire(cell, "Metal1", x, FOOT_SUPPLY_Y, x, (placed.bottom + placed.top) / 2, CONT)
+
+    # take K0 and K1 up to Metal4, K0 into its plate and K1 down to its own
+    # Both K lines run on Metal4 between the column tracks, clear of the bit
+    # lines, because K swings the full supply.
+    stack(cell, K0_X, FOOT_STRAP_Y, "Metal1", "Metal5")
+    stack(cell, K0_X, K_PMOS_Y, "Metal1", "Metal5")
+    wire(cell, "Metal4", K0_X, K_PMOS_Y, K0_X, FOOT_STRAP_Y, K_LINE)
+    stack(cell, K1_X, FOOT_STRAP_Y, "Metal1", "Metal4")
+    stack(cell, K1_X, K_PMOS_Y, "Metal2", "Metal4")
+    stack(cell, K1_X, k1_via_y, "Metal4", "Metal5")
+    wire(cell, "Metal4", K1_X, k1_via_y, K1_X, FOOT_STRAP_Y, K_LINE)
+
+    # shield the bit line tracks under the K plates with Metal4 on VSS
+    # The WBL strip widens on the side away from the K0 line, and the WBLB
+    # strip reaches the next column's RBL strip, so the two merge.
+    reach = M3_LINE / 2 + SHIELD_MARGIN
+    shield_top = COUPLING_TOP + MIM_M5_MARGIN
+    for left, right in ((RBL_X - reach, RBL_X + reach), (WBL_X - reach, VDDC_X - SHIELD_VDDC_GAP),
+                        (WBLB_X - reach, CELL_WIDTH + RBL_X - reach)):
+        box(cell, "Metal4", left, shield_top, right, k1_plate_bottom)
+    wire(cell, "Metal4", 0, SHIELD_BAR_Y, CELL_WIDTH, SHIELD_BAR_Y, SHIELD_BAR)
+
+    # place the header and the RBL precharge below the middle rail
+    header_size = extent(header_cell, "Activ")
+    header = Placed(cell, header_cell, VDDC_X - header_size.center().x, FOOT_HEADER_TOP - header_size.height())
+    precharge_size = extent(precharge_cell, "Activ")
+    precharge = Placed(cell, precharge_cell, 0, FOOT_HEADER_TOP - precharge_size.height())
+
+    # take the header's drain to VDDC, its sources up to the rail, both gates on HDR
+    header_y = (header.bottom + header.top) / 2
+    via_up(cell, header.columns[1], header_y, "Metal3")
     for x in (header.columns[0], header.columns[2]):
-        wire(cell, "Metal1", x, (header.bottom + header.top) / 2, x, FOOT_VDD_Y, CONT)
+        wire(cell, "Metal1", x, header_y, x, FOOT_SUPPLY_Y, CONT)
     for x in header.gates:
         wire(cell, "GatPoly", x, header.poly_bottom + OVERLAP, x, FOOT_HDR_Y, GATE)
     wire(cell, "GatPoly", header.gates[0] - GATE / 2, FOOT_HDR_Y, header.gates[1] + GATE / 2, FOOT_HDR_Y, POLY_PAD)
     poly_contact(cell, header.columns[1], FOOT_HDR_Y, via=True)
 
-    # place the RBL precharge, drain under RBL, gate pad beside the drain
-    precharge_size = extent(precharge_cell, "Activ")
-    precharge = Placed(cell, precharge_cell, 0, FOOT_PMOS_TOP - precharge_size.height())
-    via_up(cell, precharge.columns[0], (precharge.bottom + precharge.top) / 2, "Metal3")
+    # take the precharge's drain to RBL, its gate pad beside the drain
+    precharge_y = (precharge.bottom + precharge.top) / 2
+    via_up(cell, precharge.columns[0], precharge_y, "Metal3")
     x = precharge.columns[1]
-    wire(cell, "Metal1", x, (precharge.bottom + precharge.top) / 2, x, FOOT_VDD_Y, CONT)
+    wire(cell, "Metal1", x, precharge_y, x, FOOT_SUPPLY_Y, CONT)
     x = precharge.gates[0]
     wire(cell, "GatPoly", x, precharge.poly_bottom + OVERLAP, x, FOOT_PRE_Y, GATE)
     wire(cell, "GatPoly", precharge.columns[0], FOOT_PRE_Y, x + GATE / 2, FOOT_PRE_Y, POLY_PAD)
     poly_contact(cell, precharge.columns[0], FOOT_PRE_Y, via=True)
+
+    # tie VDDC up to the island under the coupling capacitors' top plates
+    stack(cell, VDDC_X, island_y, "Metal3", "Metal5")
+    centred(cell, "Metal5", VDDC_X, island_y, ISLAND)
+    centred(cell, "TopVia1", VDDC_X, island_y, TOP_VIA)
 
     # continue the column lines to the foot's edge
     for x in (RBL_X, WBL_X, VDDC_X, WBLB_X):
@@ -400,7 +474,7 @@ def row_y(row, offset):
 
 
 def draw_capacitors(top):
-    """One MIM capacitor per column over the array, even columns below, odd above."""
+    """The reservoirs over the array, even columns below and odd above, and the coupling capacitors in the feet."""
     mim = device("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
     plate = MIM_SIDE + 2 * MIM_M5_MARGIN
     for column in range(COLUMNS):
@@ -431,6 +505,25 @@ def draw_capacitors(top):
         wire(top, "Metal5", left - MN_VIA_PAD[0] / 2, y, last, y, STRAP)
         stack(top, left, y, "Metal3", "Metal5")
 
+    # place the K0, K1A and K1B capacitors of each column in one row across the feet
+    # A 3.70 um capacitor's TopMetal1 is 3.78 um wide, 0.02 um too wide for
+    # TM1.b at the 5.40 um column pitch, so the capacitors are spread to a
+    # 5.43 um pitch about the core's centre and sit up to 0.23 um off their
+    # columns' centres, still over their own K stacks and VDDC islands.
+    coupling = device("cmim", w=f"{COUPLING_SIDE}u", l=f"{COUPLING_SIDE}u")
+    bottoms, island_y = coupling_rows()
+    tm1_half = COUPLING_SIDE / 2 + COUPLING_TM1_MARGIN
+    tm1_bottom = island_y - TOP_VIA / 2 - TOP_VIA_ENCLOSURE
+    for column in range(COLUMNS):
+        x = COLUMNS * CELL_WIDTH / 2 + (column - (COLUMNS - 1) / 2) * COUPLING_PITCH
+        for bottom in bottoms:
+            top.insert(db.DCellInstArray(coupling.cell_index(), db.DTrans(x - COUPLING_SIDE / 2, bottom)))
+        box(top, "TopMetal1", x - tm1_half, COUPLING_TOP + COUPLING_TM1_MARGIN, x + tm1_half, tm1_bottom)
+
+    # tie the bit line shields to VSS
+    wire(top, "Metal4", left - MN_VIA_PAD[0] / 2, SHIELD_BAR_Y, 0, SHIELD_BAR_Y, SHIELD_BAR)
+    stack(top, left, SHIELD_BAR_Y, "Metal3", "Metal4")
+
 
 def main():
     bitcell = draw_bitcell()
@@ -460,7 +553,7 @@ def main():
     for y in [2 * k * CELL_HEIGHT for k in range(ROWS // 2 + 1)]:
         wire(top, "Metal1", vss_x - M1_VIA_PAD[0] / 2, y, 0, y, RAIL)
         stack(top, vss_x, y, "Metal1", "Metal3")
-    for y in [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)] + [FOOT_VDD_Y]:
+    for y in [(2 * k + 1) * CELL_HEIGHT for k in range(ROWS // 2)] + [FOOT_SUPPLY_Y, FOOT_VDD_Y]:
         wire(top, "Metal1", width, y, vdd_x + M1_VIA_PAD[0] / 2, y, RAIL)
         stack(top, vdd_x, y, "Metal1", "Metal3")
 
