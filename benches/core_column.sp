@@ -4,8 +4,8 @@ Vdd vdd 0 {vdd}
 
 * stimulus
 * Row 0 of column 0 is written with 1 and read, then written with 0 and
-* read. The headers are off and PDP pulses during each write with both
-* code switches open, so the column supply floats at VDD. Every other
+* read. The headers are off and PDP pulses during each write with WA0 and
+* WA1 low, so K stays at VDD and the column supply floats at VDD. Every other
 * word line is low and every other write bit line is high.
 Vwbl wbl_in 0 pwl(0 {vdd} 60n {vdd} 60.15n 0 76n 0 76.15n {vdd})
 Vwblb wblb_in 0 pwl(0 {vdd} 10n {vdd} 10.15n 0 26n 0 26.15n {vdd})

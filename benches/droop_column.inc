@@ -49,9 +49,9 @@ Xcell_a12 wwl12 rwl12 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a13 wwl13 rwl13 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a14 wwl14 rwl14 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
 Xcell_a15 wwl15 rwl15 wbl_a wblb_a vdd vddc_a vdd 0 rhovell_bitcell
-Cwbl_a wbl_a 0 10f
-Cwblb_a wblb_a 0 13f
-Cvddc_a vddc_a 0 14f
+Cwbl_a wbl_a 0 11f
+Cwblb_a wblb_a 0 14.5f
+Cvddc_a vddc_a 0 17.4f
 
 * column B, all cells 1
 Xassist_b hdr pdp wa0 wa1 vddc_b vdd 0 rhovell_assist
@@ -72,9 +72,9 @@ Xcell_b12 wwl12 rwl12 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b13 wwl13 rwl13 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b14 wwl14 rwl14 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
 Xcell_b15 wwl15 rwl15 wbl_b wblb_b vdd vddc_b vdd 0 rhovell_bitcell
-Cwbl_b wbl_b 0 10f
-Cwblb_b wblb_b 0 13f
-Cvddc_b vddc_b 0 14f
+Cwbl_b wbl_b 0 11f
+Cwblb_b wblb_b 0 14.5f
+Cvddc_b vddc_b 0 17.4f
 
 * the other 14 columns on the shared lines
 * Word lines carry 14 more cells' gates and 33 fF of wire, latch enable the
@@ -82,9 +82,9 @@ Cvddc_b vddc_b 0 14f
 Cwde wde 0 28f
 * HDR and PDP carry 14 more columns' gates (2.5 fF of header each, and 10.3 fF
 * of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
-* in the extracted core (27.9 and 51.3 fF).
+* in the extracted core (27.9 and 38.4 fF).
 Chdr hdr 0 62.9f
-Cpdp pdp 0 196f
+Cpdp pdp 0 183f
 Cle le 0 50f
 Cwwl0 wwl0 0 42f
 Cwwl1 wwl1 0 42f

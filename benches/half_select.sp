@@ -90,14 +90,14 @@ Xload_zero qload_zero q_zero vdd 0 sg13g2_inv_1
 Cq_zero q_zero 0 10f
 
 * column wire of the drawn core
-Cwbl_one wbl_one 0 10f
-Cwblb_one wblb_one 0 13f
-Crbl_one rbl_one 0 13f
-Cvddc_one vddc_one 0 14f
-Cwbl_zero wbl_zero 0 10f
-Cwblb_zero wblb_zero 0 13f
-Crbl_zero rbl_zero 0 13f
-Cvddc_zero vddc_zero 0 14f
+Cwbl_one wbl_one 0 11f
+Cwblb_one wblb_one 0 14.5f
+Crbl_one rbl_one 0 11f
+Cvddc_one vddc_one 0 17.4f
+Cwbl_zero wbl_zero 0 11f
+Cwblb_zero wblb_zero 0 14.5f
+Crbl_zero rbl_zero 0 11f
+Cvddc_zero vddc_zero 0 17.4f
 
 * the other 14 columns on the shared lines
 * Word lines carry 14 more cells' gates and the whole row's wire (33 fF on
@@ -105,9 +105,9 @@ Cvddc_zero vddc_zero 0 14f
 Cwde wde 0 28f
 * HDR and PDP carry 14 more columns' gates (2.5 fF of header each, and 10.3 fF
 * of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
-* in the extracted core (27.9 and 51.3 fF).
+* in the extracted core (27.9 and 38.4 fF).
 Chdr hdr 0 62.9f
-Cpdp pdp 0 196f
+Cpdp pdp 0 183f
 Cle le 0 50f
 Crph rph 0 28f
 Cpre pre_n 0 28f

@@ -58,9 +58,9 @@ Xcell14 wwl14 rwl14 wbl wblb vdd vddc vdd 0 rhovell_bitcell
 Xcell15 wwl15 rwl15 wbl wblb vdd vddc vdd 0 rhovell_bitcell
 
 * column wire of the drawn core
-Cwbl wbl 0 10f
-Cwblb wblb 0 13f
-Cvddc vddc 0 14f
+Cwbl wbl 0 11f
+Cwblb wblb 0 14.5f
+Cvddc vddc 0 17.4f
 
 * the other 15 columns on the shared lines
 * Word lines carry 15 more cells' gates and 33 fF of wire, latch enable the
@@ -68,9 +68,9 @@ Cvddc vddc 0 14f
 Cwde wde 0 30f
 * HDR and PDP carry 15 more columns' gates (2.5 fF of header each, and 10.3 fF
 * of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
-* in the extracted core (27.9 and 51.3 fF).
+* in the extracted core (27.9 and 38.4 fF).
 Chdr hdr 0 65.4f
-Cpdp pdp 0 206f
+Cpdp pdp 0 193f
 Cle le 0 50f
 Cwwl0 wwl0 0 43f
 Cwwl1 wwl1 0 43f

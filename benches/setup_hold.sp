@@ -88,10 +88,10 @@ Xcell14 wwl14 rwl14 wbl wblb rbl vddc vdd 0 rhovell_bitcell
 Xcell15 wwl15 rwl15 wbl wblb rbl vddc vdd 0 rhovell_bitcell
 
 * column wire of the drawn core
-Cwbl wbl 0 10f
-Cwblb wblb 0 13f
-Crbl rbl 0 13f
-Cvddc vddc 0 14f
+Cwbl wbl 0 11f
+Cwblb wblb 0 14.5f
+Crbl rbl 0 11f
+Cvddc vddc 0 17.4f
 
 * the other 15 columns on the shared lines
 * Word lines carry 15 more cells' gates and 33 fF of wire, read phase and
@@ -101,9 +101,9 @@ Cvddc vddc 0 14f
 Cwde wde 0 30f
 * HDR and PDP carry 15 more columns' gates (2.5 fF of header each, and 10.3 fF
 * of K drivers, PDP's charge per column at tt, 1.2 V) and the whole line's wire
-* in the extracted core (27.9 and 51.3 fF).
+* in the extracted core (27.9 and 38.4 fF).
 Chdr hdr 0 65.4f
-Cpdp pdp 0 206f
+Cpdp pdp 0 193f
 Cle le 0 40f
 Crph rph 0 30f
 Cpre pre_n 0 30f

@@ -8,8 +8,9 @@ single-ended read bitline, so a read never disturbs the stored value. It is
 specified from 0.75 V to 1.32 V and from -40 C to 125 C at a 20 MHz clock.
 
 Writes at low supply are helped by a column-supply droop. During a write the
-cell supply of every column (VDDC) is cut off from VDD and pulled down by an
-amount that you set with the 2-bit assist code WA. Each die is tested with its
+cell supply of every column (VDDC) is cut off from VDD and coupled down
+through capacitors on the column by a share of VDD that you set with the 2-bit
+assist code WA. Each die is tested with its
 own March C- self-test, which finds the die's minimum supply at each code, and
 the smallest code that passes with a guard band is programmed (see the Tester
 procedure document).
@@ -104,10 +105,12 @@ data arrives. Capture Q before or at the next CLK rise. The self-test captures
 it at the CLK fall of the read's own cycle.
 
 **Write** (CEN = 1, WEN = 1). The write is self-timed from CLK rise and ends
-before CLK fall. The headers cut VDDC off from VDD, the write drivers set the
-bitlines, and the legs selected by WA pull VDDC down for a pulse that a copy
-of one leg times on a MIM capacitor. The word line then rises and falls, the
-drivers release the bitlines and the headers restore VDDC, in that order. All
+before CLK fall. The headers cut VDDC off from VDD and the write drivers set
+the bitlines. The coupling capacitors selected by WA then have their bottom
+plates taken from VDD to VSS, which lowers the floating VDDC by a ratio of
+capacitors. The word line then rises and falls, the drivers release the
+bitlines, the bottom plates return to VDD, which lifts VDDC back, and the
+headers turn on, in that order. All
 16 bits of the word are written. The cells of the 15 other words sit on the
 drooped columns during the write and must hold.
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before circuit work, and the faults below were fixed in
 it. A second reading of the plan and the specification added R1 to R4, and a
-review of the first landing added R5 to R13, and a review of the drawn core
-and the model added R14 to R20. Each row names the bench, row or run that
+review of the first landing added R5 to R13, a review of the drawn core
+and the model added R14 to R20, and a review of the droop's architecture and
+of the modes to come added R21 to R28. Each row names the bench, row or run that
 covers the case. A case that is not closed is on the pending list
 (signoff/pending) with its reason.
 
@@ -305,6 +306,88 @@ covers the case. A case that is not closed is on the pending list
        input launched at CLK fall) hold them at ss and ff.
      - setup_hold runs of bf5c08e: setup -0.504 ns and hold 1.196 ns at ss,
        0.75 V, -40 C; setup -0.063 ns and hold 0.126 ns at ff, 1.32 V, 125 C.
+   * - R21
+     - serious
+     - The legs pulled VDDC to VSS for a pulse that a gate's threshold ended,
+       so the droop was current times time over C_VDDC and followed the
+       corner. Code 3 drooped 21.39 % at sf, 125 C, 1.32 V and 39.99 % at
+       fs, -40 C, 0.75 V against 24 to 36 %, after five recorded timer
+       attempts.
+     - VDDC floats and is coupled down through kit MIM capacitors (one unit
+       of 3.7 x 3.7 um for WA[0], two for WA[1]) whose bottom plates K are
+       driven by NAND(PDP, WA[i]), so the droop is VDD * C_sel / C_total and
+       the drivers set only K's edge rate. Every K is driven at all times.
+     - droop_code3_low, droop_code3_high, droop_code3_mismatch_deep and
+       droop_code3_mismatch_shallow (32 samples each).
+   * - R22
+     - moderate
+     - A K restored after the headers turned on would kick VDDC up to 30 %
+       above VDD, and K had to fall before WWL rose.
+     - The window is one feed-forward delay line from XS: K falls after
+       the headers are off and before WWL rises, K returns after WDE
+       releases the bitlines while VDDC still floats, and the headers turn
+       on only after a further five-stage delay, once K is above 90 % of
+       VDD. The window was budgeted at ss, -40 C, 0.70 and 0.75 V (design
+       notes, 'Droop set by a ratio of capacitors').
+     - restore_overshoot (at most 50 mV at 1.32 V), write_window_slack,
+       stop_high_headers with the planted fault ctrl_restore_stage_missing.
+   * - R23
+     - moderate
+     - The model found no code-3 minimum supply at fs and ff, 125 C, because
+       one VT-shifted case took the scan's floor.
+     - Decided by a transistor run of the wm deck with that case's VT
+       shifts (design notes, 'Code 3 at the fast corners, hot').
+     - The run recorded in the design notes.
+   * - R24
+     - serious
+     - ngspice cuts a failed step without going back to the last accepted
+       solution, and the kit's OSDI models are evaluated at the last
+       iterate, so one NaN iterate poisons every retry. Any change of the
+       circuit or of the step sequence re-rolls which runs stop.
+     - array_1v32 keeps its 'tool:' row, and the project row
+       array_1v32_shunt runs the same point with a 1 Tohm shunt on every
+       node as its stand-in. A stop that lands on another binding row needs
+       the same evidence and its own stand-in.
+     - array_1v32_shunt; the stops of the whole CI run are recorded in the
+       design notes.
+   * - R25
+     - serious
+     - The budgets contradicted each other: 200 CPU-minutes, and 100
+       minutes on 8 cores.
+     - The 200 CPU-minute budget stays on the pending list. Until it is met,
+       a change adds at most 10 % to the whole CI's CPU time and the whole
+       CI ends within 100 minutes on 8 cores.
+     - ci_cpu_budget (pending), the README's run-time table.
+   * - R26
+     - minor
+     - The droop deck's word lines carried 19 fF against a comment of 14
+       cells and 33 fF of wire, the column decks loaded LE with 70 fF
+       against about 50 fF, the self-test deck typed in an older access
+       time, and the model's -0.3 V scan floor appeared three times.
+     - The droop deck's word lines carry 42 fF like the half-select deck's,
+       LE carries 50 fF in every column deck and the model, the self-test
+       deck takes the extracted core's ss, 0.70 V access (15.951 ns, CI on
+       2cb7502) and says its row runs at ss alone, and the floor is one
+       named constant.
+     - The benches' own runs.
+   * - R27
+     - serious
+     - Retention: the coupled droop is a fixed step of 0.3 VDD, so a write
+       during or just after retention would take VDDC under the data
+       retention voltage.
+     - RET blocks CEN, is sampled at CLK fall, and the first access comes
+       one cycle after VDDC is restored. Open: the retention mode is not
+       built yet.
+     - Not covered yet: the retention mode and its rows are still to be
+       built.
+   * - R28
+     - serious
+     - On-chip code selection by a delay monitor reads sf like tt, and the
+       supply moves it as much as the process does.
+     - A replica pull-up current against a replica pass-gate current, run
+       on request and latched into WA at CLK fall. Open: the monitor is not
+       built yet.
+     - Not covered yet: the monitor and its rows are still to be built.
 
 Planted circuit fault of the model
 ----------------------------------

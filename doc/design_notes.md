@@ -67,8 +67,8 @@ Attempts, each a code-3 run of the droop bench on copies of the run folders:
    0.15/1.0 um): about 17 % more droop everywhere (18.3 to 33.2 %), with the
    same spread.
 
-Status: open, with the band's rows droop_code3_low and droop_code3_high on
-the pending list. The band allows a ratio of 1.5 between the deepest and the
+Status: closed by the coupled droop of the next entry. Before it, the
+band's rows droop_code3_low and droop_code3_high were on the pending list. The band allows a ratio of 1.5 between the deepest and the
 shallowest droop, and every detector that trips on a device threshold gave
 about 1.8. A detector whose trip does not follow the threshold, for example
 a comparator against a fraction of VDD set by a capacitor ratio, is an
@@ -76,6 +76,69 @@ architecture change and needs its own review. The circuit keeps the NAND2
 detector. The misses are on the safe side for the binding rows: the
 shallowest droops are at 1.32 V, where the write margin is widest, and the
 deepest at fs, -40 C, where the hold margin is widest.
+
+## Droop set by a ratio of capacitors
+
+The legs and the timer gave way to a coupled droop. The header turns off,
+VDDC floats, and NAND(PDP, WA[i]) takes the selected K nodes from VDD to
+VSS. Each K is the bottom plate of kit MIM capacitors whose top plate is
+VDDC (one unit for WA[0], two for WA[1]), so VDDC falls by
+VDD * C_sel / C_total, where C_total is all of VDDC's capacitance. The K
+drivers set only how fast K moves, and every K is driven at every moment.
+
+Sizing: PDP now carries 10.3 fF a column (charge into PDP over a full swing
+at tt, 1.2 V, one rhovell_assist alone), so the column decks load it with
+196 fF (14 more columns) or 206 fF (15), wire included. With 3.5 um unit
+capacitors (18.9 fF) code 3 drooped 25.7 % (ff, -40 C, 1.32 V, all 1) to
+29.2 % (ss, -40 C, 0.75 V, all 0) in single droop runs (`signoff sim
+signoff/rhovell.toml droop --corner C --at vdd=V --at temp=T`, schematic,
+at tt and ss, sf, fs and ff points), which puts C_total near 206 fF. The unit
+went to 3.7 um (21.1 fF), and the same runs gave 27.9 % (ff, -40 C,
+1.32 V, all 1) to 31.8 % (ss, -40 C, 0.70 V, all 0).
+
+Edges: PDP stays four gates after X. Taken two gates earlier, PDP crossed
+half supply only 60 ps after HDR at ff, -40 C, 1.32 V, with the header
+still partly on. WWL's start chain off XS has two inverters of L = 1.0 um.
+With 0.8 um, K reached 10 % of VDD 0.16 ns after WWL0 crossed half supply
+at ss, -40 C, 0.70 V.
+
+The window at ss, -40 C, code 3, from a copy of the droop bench's code-3
+run that saves the control's nodes (times after t = 0 in ns, half-supply
+crossings unless stated, working tree of cb9b6ed):
+
+| Event | 0.75 V | 0.70 V |
+|---|---|---|
+| CLK rises | 2.44 | 2.63 |
+| HDR rises, headers off | 5.76 | 7.91 |
+| PDP rises | 6.82 | 9.60 |
+| K1 falls from 90 % to 10 % of VDD | 7.68 to 8.66 | 11.00 to 12.50 |
+| WWL0 rises | 9.37 | 13.11 |
+| WDE falls | 12.98 | 17.49 |
+| WWL0 falls | 13.33 | 18.30 |
+| PDP falls | 14.72 | 20.09 |
+| WBL of the written 0 rises, bitlines released | 15.04 | 20.81 |
+| K1 rises from 10 % to 90 % of VDD | 15.83 to 16.99 | 21.97 to 23.71 |
+| HDR falls, headers on | 18.31 | 24.41 |
+| CLK falls | 27.45 | 27.62 |
+
+WDE falls before WWL0 at the control, but the written bitline rises only
+1.7 ns (0.75 V) and 2.5 ns (0.70 V) after WWL0 has fallen, so the write still
+ends in the order of the design review's F4. The headers return 1.3 and
+0.7 ns after K has passed 90 %. VDDC floats for 12.6 ns at 0.75 V and 16.5 ns
+at 0.70 V, against 23 ns of high phase, and rose at most 9.6 mV above VDD
+after the window in these runs. The half-select bench at the same corner
+and 0.75 V (no mismatch) gave 9.126 ns of write-window slack, VDDC back
+within 0.157 ns of the headers' return, and 512.5 mV of least held
+differential.
+
+The planted fault ctrl_restore_stage_missing drops one stage of the restore
+delay line, so the headers stay on through the droop and turn off when the
+window ends. With the clock held high it gave hold_headers_off = 1 at tt,
+27 C, 0.75 V (stop_high on a patched copy), where the product gives 0. A
+first choice, the start chain driven from PDP, closed a loop that repeats
+the window while the clock is held high. That run had not finished after
+10 minutes, against 27 s for the product at fs, 125 C, so it was not taken
+for a row that CI runs at fifteen points.
 
 ## Write window at 0.70 V, ss, -40 C
 
@@ -113,8 +176,10 @@ Cause: nothing held TN low once the pulse had ended.
 Fix: an nMOS keeper (0.15/1.00 um) gated by TD1 holds TN low from the end of
 the word-line window until CLK falls. It never adds to the timed charge, so
 the droop is unchanged (tt code 3: 25.4 % before, 25.4 % after). The project
-row stop_high_headers now holds the case at every corner, and the planted
-fault ctrl_timer_keeper_missing removes the keeper again.
+row stop_high_headers now holds the case at every corner. The timer and
+its keeper went with the coupled droop, whose window is a feed-forward delay
+line from XS with no dynamic node, and the row's planted fault is now
+ctrl_restore_stage_missing (see 'Droop set by a ratio of capacitors').
 
 ## Checkerboard bench stops in the solver at one corner
 
