@@ -642,9 +642,9 @@ Layout
 ------
 
 The drawn core holds the 16 x 16 bitcells, one column foot per column (the
-header, the assist legs and the read precharge) and the 16 VDDC MIM
-capacitors, which sit over the array. It measures 90.27 x 49.47 um
-(4,466 um2) with its supply stripes. It has no DRC errors in the kit's KLayout
+header, the K drivers with the three coupling capacitors above them, and the
+read precharge) and the 16 VDDC reservoir capacitors, which sit over the
+array. It measures 90.27 x 58.37 um (5,269 um2) with its supply stripes. It has no DRC errors in the kit's KLayout
 deck and matches its schematic in LVS.
 
 .. image:: rhovell_core_layout.png

@@ -196,9 +196,13 @@ must read it before you release TEST.
 
 `layout/core.py` draws rhovell_core in KLayout Python from the kit's SG13_dev
 PCells under the ordinary logic rules: the 16 x 16 bitcells, one column foot
-per column (the 2 um header, the unit and double assist legs with their code
-switches and keepers, and the RBL precharge), and the 16 VDDC MIM capacitors of 8 x 8 um,
-which sit over the array between Metal5 and TopMetal1. The bitcell is drawn
+per column (the 2 um header, the two NAND2 drivers of K0 and K1, the three
+3.7 x 3.7 um coupling MIM capacitors over the foot with K on their Metal5
+bottom plates, and the RBL precharge), and the 16 VDDC reservoir MIM
+capacitors of 8 x 8 um, which sit over the array between Metal5 and
+TopMetal1. The coupling capacitors sit at a 5.43 um pitch about the core's
+centre, because the kit's TopMetal1 plates at the 5.40 um column pitch would
+break the TopMetal1 spacing rule. The bitcell is drawn
 once, with its two inverters as mirror images, and rows are mirrored in y to
 share the VDD and VSS rails on Metal1. WWL and RWL run across on Metal2, and
 WBL, WBLB, RBL and VDDC run down on Metal3.
@@ -206,8 +210,8 @@ WBL, WBLB, RBL and VDDC run down on Metal3.
 | item | size |
 |---|---|
 | bitcell | 5.40 x 2.60 um |
-| column foot | 5.40 x 7.60 um |
-| core, with its supply stripes | 90.27 x 49.47 um (4,466 um2) |
+| column foot | 5.40 x 16.50 um |
+| core, with its supply stripes | 90.27 x 58.37 um (5,269 um2) |
 
 ![The drawn core](doc/rhovell_core_layout.png)
 

@@ -140,6 +140,46 @@ the window while the clock is held high. That run had not finished after
 10 minutes, against 27 s for the product at fs, 125 C, so it was not taken
 for a row that CI runs at fifteen points.
 
+## Column foot redrawn for the coupling capacitors
+
+The column foot now holds the two NAND2 K drivers, the header and the RBL
+precharge, and the three 3.7 um coupling MIM capacitors sit over it on two
+Metal5 bottom plates (K0, and K1 for the pair) under one TopMetal1 plate on
+VDDC. K0 and K1 reach their plates through via stacks clear of the Metal3
+bitline tracks, and Metal4 strips on VSS under the plates shield RBL, WBL
+and WBLB, which brought K1 to WBL0 under 0.1 fF. The foot grew from 7.60 to
+16.50 um and the core to 90.27 x 58.37 um.
+
+The kit's 3.7 um cmim draws its TopMetal1 3.78 um wide, which leaves
+1.62 um between columns at the 5.40 um pitch, under the 1.64 um of TM1.b, so
+the capacitors sit at a 5.43 um pitch about the core's centre, up to
+0.23 um off their columns.
+
+The extraction of the drawn core (`make layout`, then `signoff run
+signoff/rhovell_core.toml` on 88420ff: DRC 0, LVS match of 2272 devices,
+core_column_errors 0 at tt, ss and ff, core_header_narrow caught) gives:
+
+| Net, column 0 | C (fF) | Parts |
+|---|---|---|
+| VDDC, all | 190.6 | reservoir 97.3, coupling 63.4, wire 17.4, devices about 12.5 |
+| K0 | 29.1 | capacitor 21.1, wire 6.3 |
+| K1 | 54.6 | capacitors 42.3, wire 9.8 |
+| PDP wire | 38.4 | (51.3 with the old second PDP line) |
+| HDR wire | 27.9 | |
+| WWL0 wire | 33.3 | |
+
+VDDC's figure is a small-signal AC reading at 1 MHz, tt, of the flattened
+extracted core with K held at VDD, and its wire part is the sum of the
+extracted capacitors on the net. On it alone the ratio C_sel / C_total gives
+11.4, 22.8 and 34.2 % at codes 1 to 3 (counting the 0.5 and 1.3 fF of wire
+from K0 and K1 to VDDC), against about 30 % in the droop bench at code 3.
+The difference was not split up here. A likely part is each cell's high
+storage node, which follows VDDC down through its on pull-up in a large swing
+and so adds its own capacitance. The rows judge the droop bench, not this
+ratio. The column decks now take the
+extracted wire (VDDC 17.4 fF, PDP 38.4 fF, WBL 11 fF, WBLB 14.5 fF, RBL
+11 fF).
+
 ## Write window at 0.70 V, ss, -40 C
 
 half_select prints the slack from the headers' return to CLK fall. At 0.75 V
