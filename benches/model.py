@@ -52,7 +52,7 @@ def column_droops(corner, supply):
     result = {}
     for pattern, vddc in (("zeros", corner.vddc_zeros), ("ones", corner.vddc_ones)):
         for code in model.CODES:
-            result[code, pattern] = 100 * window_end_droop(corner.time[code], vddc[code], corner.hdr[code], supply)
+            result[code, pattern] = 100 * window_end_droop(corner.time[code], vddc[code], corner.pdp[code], supply)
     return result
 
 

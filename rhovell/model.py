@@ -48,11 +48,15 @@ SELF_TEST_SUPPLY = 0.66
 # against transistors at corners where the floor sets the programmed minimum.
 ARRAY_LOW = SHMOO_RANGE[0]
 
+# The tables reach down to a bitline level of -0.3 V, so the write margin
+# scans from there, and a case that writes at no level takes it as its margin.
+LEVEL_FLOOR = -0.3
+
 # table grids, in V
 GRID_HIGH = 1.0
-DRAIN_LOW, DRAIN_STEP = -0.3, 0.05
+DRAIN_LOW, DRAIN_STEP = LEVEL_FLOOR, 0.05
 GATE_LOW, GATE_STEP = 0.0, 0.025
-BIAS_LOW, BIAS_STEP, BIAS_COUNT = -0.3, 0.05, 19
+BIAS_LOW, BIAS_STEP, BIAS_COUNT = LEVEL_FLOOR, 0.05, 19
 SUPPLY_LOW = 0.3
 
 # column wires of the drawn core, as loaded in the write margin and half-select decks
@@ -213,6 +217,7 @@ class Corner:
     vddc_zeros: dict = field(default_factory=dict)
     wwl: dict = field(default_factory=dict)
     hdr: dict = field(default_factory=dict)
+    pdp: dict = field(default_factory=dict)
     drive: dict = field(default_factory=dict)
     clock: np.ndarray = None
     supply_simulated: float = 0.0
@@ -443,11 +448,11 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
     time, vddc, wwl, drive = corner.time[code], corner.vddc_ones[code], corner.wwl[code], corner.drive[code]
 
     # bracket of the nominal cell
-    coarse = np.append(np.arange(-0.3, supply - 1e-9, COARSE_STEP), supply)[None, :]
+    coarse = np.append(np.arange(LEVEL_FLOOR, supply - 1e-9, COARSE_STEP), supply)[None, :]
     least = write_race(corner, time, vddc, wwl, drive, supply, coarse)
     nominal = highest_crossing(coarse, least)[0]
     if math.isnan(nominal):
-        return np.full(cases, -0.3)
+        return np.full(cases, LEVEL_FLOOR)
 
     # A cell that writes with its bitline still at VDD, from the high side
     # alone at deep droop, has no margin to find below the supply.
@@ -470,7 +475,7 @@ def write_margin(corner, code, supply, shifts=None, cases=1):
         brackets = highest_crossing(coarse_cases, write_race(corner, time, vddc, wwl, drive, supply,
                                                              coarse_cases, own))
         writes = ~np.isnan(brackets)
-        result[index[~writes]] = -0.3
+        result[index[~writes]] = LEVEL_FLOOR
         if np.any(writes):
             own = {name: value[writes] for name, value in own.items()}
             again, still = fine_margins(corner, code, supply, own, brackets[writes])
@@ -602,8 +607,8 @@ def hold_statistics(corner, vddc, sizes):
 
 
 def droop_end(corner, code):
-    """VDDC at the end of the window, as a fraction of the simulated supply, the deeper of both patterns."""
-    return min(1 - window_end_droop(corner.time[code], vddc[code], corner.hdr[code], corner.supply_simulated)
+    """VDDC at PDP's fall, as a fraction of the simulated supply, the deeper of both patterns."""
+    return min(1 - window_end_droop(corner.time[code], vddc[code], corner.pdp[code], corner.supply_simulated)
                for vddc in (corner.vddc_zeros, corner.vddc_ones))
 
 
@@ -981,18 +986,21 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
 
 
 # Extra loads on the shared lines. HDR and PDP carry each column not
-# simulated as its gates (one column's header, 2.5 fF, and its three leg
-# devices, 2.8 fF, from an AC run at sf, -40 C, 0.64 V, the mean of the
-# on and off states) and the whole line's wire in the extracted core
+# simulated as its gates and the whole line's wire in the extracted core
 # (27.9 fF on HDR and 51.3 fF on PDP, which crosses every column foot).
+# A column's header gate is 2.5 fF, from an AC run at sf, -40 C, 0.64 V.
+# A column's K drivers take 10.3 fF, from the charge into PDP over a full
+# swing of one assist at tt, 1.2 V with both WA set.
 # WDE runs in the periphery, which is not drawn: 2 fF per column for its
 # gate and wire. The row's load is the write margin deck's (43 fF over 15
-# columns plus wire).
+# columns plus wire). LE carries the drawn input latches' 35 to 40 fF of
+# gates and about 12 fF of wire.
 HDR_GATE, HDR_WIRE = 2.5e-15, 27.9e-15
-PDP_GATE, PDP_WIRE = 2.8e-15, 51.3e-15
+PDP_GATE, PDP_WIRE = 10.3e-15, 51.3e-15
 WDE_PER_COLUMN = 28e-15 / 14
 WWL_PER_COLUMN = 10e-15 / 15
 WWL_WIRE = 33e-15
+LATCH_ENABLE_LOAD = 50e-15
 
 
 def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model_assist", codes=CODES,
@@ -1000,8 +1008,8 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
     """ngspice deck of one write with a column per pattern and code, at every temperature.
 
     Every column has its own assist, set to its own code, on the shared HDR
-    and PDP, so one transient gives all four codes. The control timer does
-    not depend on the code.
+    and PDP, so one transient gives all four codes. The control's window
+    does not depend on the code.
     """
     columns = [(pattern, code) for pattern in patterns
                for code in (zeros_codes if pattern == "zeros" and zeros_codes is not None else codes)]
@@ -1059,11 +1067,11 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
         f"Cwde wde 0 {others * WDE_PER_COLUMN * 1e15:.2f}f",
         f"Chdr hdr 0 {(others * HDR_GATE + HDR_WIRE) * 1e15:.2f}f",
         f"Cpdp pdp 0 {(others * PDP_GATE + PDP_WIRE) * 1e15:.2f}f",
-        "Cle le 0 70f",
+        f"Cle le 0 {LATCH_ENABLE_LOAD * 1e15:g}f",
     ]
     lines += [f"Cwwl{row} wwl{row} 0 {(others * WWL_PER_COLUMN + WWL_WIRE) * 1e15:.2f}f" for row in range(16)]
     names = [f"{pattern[0]}{code}" for pattern, code in columns]
-    vectors = "v(clk) v(hdr) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names)
+    vectors = "v(clk) v(hdr) v(pdp) v(wwl0) " + " ".join(f"v(vddc_{name})" for name in names)
     vectors += "".join(f" {drive_vector(pattern)}" for pattern in patterns if (pattern, 0) in columns)
     lines += [
         "",
@@ -1246,11 +1254,11 @@ def drive_vector(pattern):
 
 
 def read_columns(path, pattern, codes=CODES):
-    """time, HDR, WWL and {code: VDDC} of one pattern from a column transient."""
+    """time, HDR, PDP, WWL and {code: VDDC} of one pattern from a column transient."""
     names = {code: f"v(vddc_{pattern[0]}{code})" for code in codes}
-    data = read_wrdata(path, ["time", "v(hdr)", "v(wwl0)"] + list(names.values()))
+    data = read_wrdata(path, ["time", "v(hdr)", "v(pdp)", "v(wwl0)"] + list(names.values()))
     keep = np.concatenate(([True], np.diff(data["time"]) > 0))
-    return (data["time"][keep], data["v(hdr)"][keep], data["v(wwl0)"][keep],
+    return (data["time"][keep], data["v(hdr)"][keep], data["v(pdp)"][keep], data["v(wwl0)"][keep],
             {code: data[name][keep] for code, name in names.items()})
 
 
@@ -1261,8 +1269,8 @@ def load_assist(workdir, corner, supply, zeros_codes=CODES):
     window. Any other fault of the waveforms is an error.
     """
     path = workdir / f"model_assist_{temp_tag(corner.temperature)}.txt"
-    time, hdr, wwl, vddc = read_columns(path, "ones")
-    _, _, _, vddc_zeros = read_columns(path, "zeros", zeros_codes)
+    time, hdr, pdp, wwl, vddc = read_columns(path, "ones")
+    _, _, _, _, vddc_zeros = read_columns(path, "zeros", zeros_codes)
     data = read_wrdata(path, ["time", "v(clk)", drive_vector("ones")])
     keep = np.concatenate(([True], np.diff(data["time"]) > 0))
     drive = data[drive_vector("ones")][keep]
@@ -1271,6 +1279,7 @@ def load_assist(workdir, corner, supply, zeros_codes=CODES):
     for code in CODES:
         corner.time[code] = time
         corner.hdr[code] = hdr
+        corner.pdp[code] = pdp
         corner.wwl[code] = wwl
         corner.vddc_ones[code] = vddc[code]
         corner.drive[code] = drive
@@ -1305,8 +1314,8 @@ def load_factors(path=SIGMA_FIT):
 def load_zeros(workdir, corner, supply, code):
     """The all-0 column of one code from a transient of its own, on the first transient's time axis."""
     path = workdir / f"model_zeros{code}_{temp_tag(corner.temperature)}.txt"
-    time, hdr, _, vddc = read_columns(path, "zeros", (code,))
-    window_end_droop(time, vddc[code], hdr, supply)
+    time, _, pdp, _, vddc = read_columns(path, "zeros", (code,))
+    window_end_droop(time, vddc[code], pdp, supply)
     corner.vddc_zeros[code] = np.interp(corner.time[code], time, vddc[code])
 
 

@@ -63,6 +63,7 @@ def linear_corner(k_up=K, k_down=K, conductance=G, c_q=C_Q, pull_up=None, driver
         corner.time[code] = time
         corner.wwl[code] = wwl
         corner.hdr[code] = hdr
+        corner.pdp[code] = hdr
         corner.vddc_ones[code] = np.full(time.size, SUPPLY)
         corner.drive[code] = drive
     return corner
@@ -158,7 +159,20 @@ def test_shifted_case_that_never_writes_gets_the_floor_of_the_scan(monkeypatch):
     monkeypatch.setattr(model, "write_race", race_with_shifted_margins((0.60, -1.0)))
     shifts = {"PG0": np.array([[0.0], [1.0]])}
     found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, shifts, cases=2)
-    assert found[0] == pytest.approx(0.60, abs=2e-4) and found[1] == -0.3
+    assert found[0] == pytest.approx(0.60, abs=2e-4) and found[1] == model.LEVEL_FLOOR == -0.3
+
+
+def test_nominal_that_never_writes_gets_the_floor_of_the_scan(monkeypatch):
+    print("a race that writes at no level from the floor of the scan up")
+    lowest = []
+
+    def race(corner, time, vddc, wwl, drive, supply, levels, shifts=None):
+        lowest.append(levels.min())
+        return np.ones(levels.shape)
+
+    monkeypatch.setattr(model, "write_race", race)
+    found = model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, SUPPLY, cases=3)
+    assert np.array_equal(found, np.full(3, -0.3)) and lowest == [pytest.approx(-0.3, abs=1e-12)]
 
 
 def test_write_margin_follows_the_storage_capacitance():
@@ -388,17 +402,38 @@ def test_write_margin_refuses_a_supply_it_was_not_characterised_at():
         model.write_margin(linear_corner(k_down=0.0, pull_up=0.1e-6), 3, 0.7)
 
 
-@pytest.mark.parametrize("ones, zeros", [(0.7, 0.6), (0.6, 0.7)])
-def test_hold_takes_the_deeper_pattern_in_either_order(ones, zeros):
+def droop_waves(level):
+    """Headers off 2 to 8 ns, PDP high 2.5 to 6 ns, VDDC at level from 3 ns until K is back at 6.2 to 6.7 ns."""
+    time = np.linspace(0.0, 10e-9, 1001)
+    hdr = np.where((time > 2e-9) & (time < 8e-9), SUPPLY, 0.0)
+    pdp = np.where((time > 2.5e-9) & (time < 6e-9), SUPPLY, 0.0)
+    vddc = np.interp(time, [0.0, 2.5e-9, 3e-9, 6.2e-9, 6.7e-9, 10e-9], [SUPPLY, SUPPLY, level, level, SUPPLY, SUPPLY])
+    return time, hdr, pdp, vddc
+
+
+def droop_corner(ones, zeros):
+    """A corner whose VDDC droops to ones or zeros times the supply at PDP's fall, scaled by the code over 3."""
     corner = linear_corner()
     for code in model.CODES:
-        corner.vddc_ones[code] = np.where(corner.hdr[code] > 0, ones, SUPPLY)
-        corner.vddc_zeros[code] = np.where(corner.hdr[code] > 0, zeros, SUPPLY)
-    deeper = np.where(corner.hdr[1] > 0, 0.6, SUPPLY)
-    shallower = np.where(corner.hdr[1] > 0, 0.7, SUPPLY)
-    expected = 1 - window_end_droop(corner.time[1], deeper, corner.hdr[1], SUPPLY)
-    assert model.droop_end(corner, 1) == pytest.approx(expected)
-    assert expected < 1 - window_end_droop(corner.time[1], shallower, corner.hdr[1], SUPPLY) - 0.05
+        time, hdr, pdp, _ = droop_waves(SUPPLY)
+        corner.time[code], corner.hdr[code], corner.pdp[code] = time, hdr, pdp
+        corner.vddc_ones[code] = droop_waves(SUPPLY * (1 - (1 - ones) * code / 3))[3]
+        corner.vddc_zeros[code] = droop_waves(SUPPLY * (1 - (1 - zeros) * code / 3))[3]
+    return corner
+
+
+def test_droop_is_read_at_pdp_fall_before_the_headers_return():
+    time, hdr, pdp, vddc = droop_waves(0.56)
+    assert window_end_droop(time, vddc, pdp, SUPPLY) == pytest.approx(0.3, abs=1e-9)
+    assert window_end_droop(time, vddc, hdr, SUPPLY) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ones, zeros", [(0.7, 0.6), (0.6, 0.7)])
+def test_hold_takes_the_deeper_pattern_in_either_order(ones, zeros):
+    print(f"VDDC at {ones:g} and {zeros:g} of the supply at PDP's fall, back at the supply before HDR's")
+    corner = droop_corner(ones, zeros)
+    assert model.droop_end(corner, 3) == pytest.approx(0.6, abs=1e-9)
+    assert model.droop_end(corner, 0) == pytest.approx(1.0, abs=1e-9)
 
 
 def test_supply_header_sets_the_supply():
@@ -770,12 +805,12 @@ def test_missing_table_fails(tmp_path):
         model.load_tables(tmp_path, 27.0, CAPACITANCES)
 
 
-ASSIST_COLUMNS = (["time", "v(clk)", "v(hdr)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES]
+ASSIST_COLUMNS = (["time", "v(clk)", "v(hdr)", "v(pdp)", "v(wwl0)"] + [f"v(vddc_o{code})" for code in model.CODES]
                   + [f"v(vddc_z{code})" for code in model.CODES])
 
 
 def write_assist(folder, tag, columns=None, gate_text=None, header_back=11e-9):
-    """A column transient: CLK high 1 to 17 ns, headers off 5 ns to header_back, WWL 6 to 10 ns."""
+    """A column transient: CLK high 1 to 17 ns, headers off 5 ns to header_back, PDP 5.5 to 9.5 ns, WWL 6 to 10 ns."""
     names = ASSIST_COLUMNS + [model.drive_vector("ones")] if columns is None else columns
     rows = [" ".join(names)]
     for step in range(40):
@@ -783,6 +818,7 @@ def write_assist(folder, tag, columns=None, gate_text=None, header_back=11e-9):
         fields = {"time": f"{instant:g}",
                   "v(clk)": "0.75" if 1e-9 <= instant <= 17e-9 else "0",
                   "v(hdr)": "0.75" if 5e-9 <= instant <= header_back else "0",
+                  "v(pdp)": "0.75" if 5.5e-9 <= instant <= 9.5e-9 else "0",
                   "v(wwl0)": "0.75" if 6e-9 <= instant <= 10e-9 else "0",
                   model.drive_vector("ones"): gate_text or ("0.75" if instant >= 4e-9 else "0")}
         rows.append(" ".join(fields.get(name, "0.7" if "_o" in name else "0.6") for name in names))
@@ -791,7 +827,7 @@ def write_assist(folder, tag, columns=None, gate_text=None, header_back=11e-9):
 
 def empty_corner():
     corner = model.Corner.__new__(model.Corner)
-    corner.temperature, corner.time, corner.hdr, corner.wwl = 27.0, {}, {}, {}
+    corner.temperature, corner.time, corner.hdr, corner.pdp, corner.wwl = 27.0, {}, {}, {}, {}
     corner.vddc_ones, corner.vddc_zeros, corner.drive = {}, {}, {}
     return corner
 
@@ -800,6 +836,49 @@ def test_assist_deck_saves_each_patterns_driver_gate():
     deck = model.assist_deck("h.spice", "n.spice", [27.0], patterns=("zeros", "ones"))
     saved = next(line for line in deck.splitlines() if line.startswith("save "))
     assert "v(xdriver_z0.gl)" in saved.split() and "v(xdriver_o0.gr)" in saved.split()
+
+
+def test_assist_deck_saves_and_writes_pdp_and_loads_the_shared_lines():
+    deck = model.assist_deck("h.spice", "n.spice", [-40.0, 27.0], patterns=("zeros", "ones"))
+    lines = deck.splitlines()
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert "v(pdp)" in saved and "v(hdr)" in saved
+    assert len(written) == 2 and all(vectors == saved[1:] for vectors in written)
+    # eight columns simulated, eight more as loads: 10.3 fF of K drivers and 2.5 fF of header gate each
+    assert "Cpdp pdp 0 133.70f" in lines and "Chdr hdr 0 47.90f" in lines
+    assert "Cle le 0 50f" in lines
+
+
+def test_column_transient_loads_pdp_apart_from_hdr(tmp_path):
+    write_assist(tmp_path, "t127")
+    corner = empty_corner()
+    model.load_assist(tmp_path, corner, 0.75)
+    assert corner.hdr[3][10] == 0.75 and corner.pdp[3][10] == 0.0
+    assert corner.pdp[3][11] == 0.75 and corner.pdp[3][20] == 0.0 and corner.hdr[3][20] == 0.75
+
+
+def write_zeros(folder, code, pdp_back=9.5e-9):
+    """An all-0 column transient of its own, VDDC at 0.5 V while PDP is high from 5.5 ns to pdp_back."""
+    rows = [f"time v(hdr) v(pdp) v(wwl0) v(vddc_z{code})"]
+    for step in range(40):
+        instant = step * 0.5e-9
+        pdp = 5.5e-9 <= instant <= pdp_back
+        rows.append(f"{instant:g} {0.75 if 5e-9 <= instant <= 11e-9 else 0} {0.75 if pdp else 0} 0 "
+                    f"{0.5 if pdp else 0.75}")
+    (folder / f"model_zeros{code}_t127.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_own_all_0_transient_loads_or_fails_without_a_pdp_fall(tmp_path):
+    write_assist(tmp_path, "t127")
+    corner = empty_corner()
+    model.load_assist(tmp_path, corner, 0.75, zeros_codes=(0, 1))
+    write_zeros(tmp_path, 2)
+    model.load_zeros(tmp_path, corner, 0.75, 2)
+    assert corner.vddc_zeros[2][15] == pytest.approx(0.5) and corner.vddc_zeros[2][25] == pytest.approx(0.75)
+    write_zeros(tmp_path, 3, pdp_back=1.0)
+    with pytest.raises(MeasurementError, match="PDP never falls back"):
+        model.load_zeros(tmp_path, corner, 0.75, 3)
 
 
 def test_column_transient_loads_the_driver_gate(tmp_path):
@@ -815,6 +894,7 @@ def test_column_transient_loads_the_driver_gate(tmp_path):
     (ASSIST_COLUMNS, None),
     ([name for name in ASSIST_COLUMNS if name != "v(vddc_z1)"] + [model.drive_vector("ones")], None),
     ([name for name in ASSIST_COLUMNS if name != "v(clk)"] + [model.drive_vector("ones")], None),
+    ([name for name in ASSIST_COLUMNS if name != "v(pdp)"] + [model.drive_vector("ones")], None),
     (None, "x"),
     (None, "0"),
 ])
@@ -853,6 +933,15 @@ def test_bench_sets_the_code_of_the_write_margin_deck():
     deck = bench.wm_deck("h.spice", "n.spice", 2)
     assert ".param code=2\n" in deck and ".param code=3\n" not in deck
     assert deck.splitlines()[1] == ".include h.spice"
+
+
+def test_bench_reads_each_droop_at_pdp_fall():
+    import model as bench
+    droops = bench.column_droops(droop_corner(0.7, 0.6), SUPPLY)
+    print("bench droops: " + ", ".join(f"{code} {pattern} {value:.2f} %" for (code, pattern), value in droops.items()))
+    for code in model.CODES:
+        assert droops[code, "ones"] == pytest.approx(10 * code, abs=1e-6)
+        assert droops[code, "zeros"] == pytest.approx(40 / 3 * code, abs=1e-6)
 
 
 def test_bench_rejects_a_short_bisection(tmp_path, monkeypatch):
