@@ -56,8 +56,14 @@ LEVEL_FLOOR = -0.3
 GRID_HIGH = 1.0
 DRAIN_LOW, DRAIN_STEP = LEVEL_FLOOR, 0.05
 GATE_LOW, GATE_STEP = 0.0, 0.025
-BIAS_LOW, BIAS_STEP, BIAS_COUNT = LEVEL_FLOOR, 0.05, 19
 SUPPLY_LOW = 0.3
+
+# The bias planes take the pass gates' and the driver's source from the floor
+# to the top of the grid. WBL starts each race at VDD, and a source clipped at
+# a lower last plane lets PG0 pull Q down to that plane, which writes the
+# cell at any bitline level.
+BIAS_LOW, BIAS_STEP = LEVEL_FLOOR, 0.05
+BIAS_COUNT = int(round((GRID_HIGH - BIAS_LOW) / BIAS_STEP)) + 1
 
 # column wires of the drawn core, as loaded in the write margin and half-select decks
 WBL_WIRE = 10e-15
@@ -1328,6 +1334,9 @@ def characterise(header, netlist, supply, workdir, corner="", temperatures=TEMPE
     first transient, and any other code's in a transient of its own when it
     is first judged.
     """
+    top = bias_points()[1][-1]
+    if supply > top + 1e-9:
+        raise ModelError(f"the tables' bitline levels end at {top:g} V, under the {supply:g} V supply")
     original_header = Path(header).read_text()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
