@@ -178,27 +178,36 @@ def test_stop_high_reads_its_wrdata_file(tmp_path):
 
 # column supply droop
 
-def write_droop_files(folder, droops, supply=SUPPLY):
-    """One wrdata file a code: HDR high from 2 to 14 ns, VDDC ramping down to its droop by 8 ns."""
+def write_droop_files(folder, droops, supply=SUPPLY, kick=0.0):
+    """One wrdata file a code: headers off 2 to 16 ns, PDP high 3 to 12 ns.
+
+    VDDC falls to its droop by 8 ns, holds it until K rises at 12.3 ns,
+    overshoots the supply by kick at 13 ns and is back at the supply by 14 ns,
+    before the headers turn on.
+    """
     time = np.linspace(0.0, 30e-9, 3001)
-    header = np.interp(time, [0, 2e-9, 2.1e-9, 14e-9, 14.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
+    header = np.interp(time, [0, 2e-9, 2.1e-9, 16e-9, 16.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
+    pdp = np.interp(time, [0, 3e-9, 3.1e-9, 12e-9, 12.1e-9, 30e-9], [0, 0, supply, supply, 0, 0])
     for code, (zeros, ones) in enumerate(droops):
-        columns = [time, header]
+        columns = [time, header, pdp]
         for droop in (zeros, ones):
-            columns.append(np.interp(time, [0, 3e-9, 8e-9, 14.05e-9, 16e-9, 30e-9],
-                                     [supply, supply, supply * (1 - droop), supply * (1 - droop), supply, supply]))
-        lines = ["time v(hdr) v(vddc_a) v(vddc_b)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+            columns.append(np.interp(time, [0, 3.5e-9, 8e-9, 12.3e-9, 13e-9, 14e-9, 30e-9],
+                                     [supply, supply, supply * (1 - droop), supply * (1 - droop), supply + kick,
+                                      supply, supply]))
+        lines = (["time v(hdr) v(pdp) v(vddc_a) v(vddc_b)"]
+                 + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)])
         (folder / f"droop_code{code}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_droop_post_known_droops(tmp_path):
-    print("checking the droop at each code and pattern")
-    write_droop_files(tmp_path, [(0.0, 0.0), (0.10, 0.09), (0.20, 0.18), (0.30, 0.27)])
-    result = droop_post.droops(tmp_path, SUPPLY)
-    assert result[1, "zeros"] == pytest.approx(10.0, abs=0.05)
-    assert result[3, "zeros"] == pytest.approx(30.0, abs=0.05)
-    assert result[3, "ones"] == pytest.approx(27.0, abs=0.05)
-    assert result[0, "ones"] == pytest.approx(0.0, abs=0.05)
+    print("checking the droop at PDP's fall and the restore's kick at each code and pattern")
+    write_droop_files(tmp_path, [(0.0, 0.0), (0.10, 0.09), (0.20, 0.18), (0.30, 0.27)], kick=0.012)
+    droop, kick = droop_post.droops(tmp_path, SUPPLY)
+    assert droop[1, "zeros"] == pytest.approx(10.0, abs=1e-6)
+    assert droop[3, "zeros"] == pytest.approx(30.0, abs=1e-6)
+    assert droop[3, "ones"] == pytest.approx(27.0, abs=1e-6)
+    assert droop[0, "ones"] == pytest.approx(0.0, abs=1e-6)
+    assert all(value == pytest.approx(12.0, abs=1e-6) for value in kick.values())
 
 
 def test_droop_post_rejects_a_missing_code(tmp_path):
