@@ -993,7 +993,7 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
 
 # Extra loads on the shared lines. HDR and PDP carry each column not
 # simulated as its gates and the whole line's wire in the extracted core
-# (27.9 fF on HDR and 51.3 fF on PDP, which crosses every column foot).
+# (27.9 fF on HDR and 38.4 fF on PDP, which crosses every column foot).
 # A column's header gate is 2.5 fF, from an AC run at sf, -40 C, 0.64 V.
 # A column's K drivers take 10.3 fF, from the charge into PDP over a full
 # swing of one assist at tt, 1.2 V with both WA set.
@@ -1002,7 +1002,7 @@ def capacitance_deck(header, netlist, sizes, supply, temperatures):
 # columns plus wire). LE carries the drawn input latches' 35 to 40 fF of
 # gates and about 12 fF of wire.
 HDR_GATE, HDR_WIRE = 2.5e-15, 27.9e-15
-PDP_GATE, PDP_WIRE = 10.3e-15, 51.3e-15
+PDP_GATE, PDP_WIRE = 10.3e-15, 38.4e-15
 WDE_PER_COLUMN = 28e-15 / 14
 WWL_PER_COLUMN = 10e-15 / 15
 WWL_WIRE = 33e-15
@@ -1061,8 +1061,8 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
         for row in range(16):
             lines.append(f"Xcell_{name}_{row} wwl{row} rwl{row} wbl_{name} wblb_{name} vdd vddc_{name} vdd 0 "
                          "rhovell_bitcell")
-        lines += [f"Cwbl_{name} wbl_{name} 0 10f", f"Cwblb_{name} wblb_{name} 0 13f",
-                  f"Cvddc_{name} vddc_{name} 0 14f"]
+        lines += [f"Cwbl_{name} wbl_{name} 0 11f", f"Cwblb_{name} wblb_{name} 0 14.5f",
+                  f"Cvddc_{name} vddc_{name} 0 17.4f"]
         for row in range(16):
             low = pattern == "zeros"
             lines.append(f".ic v(xcell_{name}_{row}.q)={'0' if low else '{vdd}'} "

@@ -863,7 +863,7 @@ def test_assist_deck_saves_and_writes_pdp_and_loads_the_shared_lines():
     assert "v(pdp)" in saved and "v(hdr)" in saved
     assert len(written) == 2 and all(vectors == saved[1:] for vectors in written)
     # eight columns simulated, eight more as loads: 10.3 fF of K drivers and 2.5 fF of header gate each
-    assert "Cpdp pdp 0 133.70f" in lines and "Chdr hdr 0 47.90f" in lines
+    assert "Cpdp pdp 0 120.80f" in lines and "Chdr hdr 0 47.90f" in lines
     assert "Cle le 0 50f" in lines
 
 
