@@ -334,10 +334,12 @@ covers the case. A case that is not closed is on the pending list
    * - R23
      - moderate
      - The model found no code-3 minimum supply at fs and ff, 125 C, because
-       one VT-shifted case took the scan's floor.
-     - Decided by a transistor run of the wm deck with that case's VT
-       shifts (design notes, 'Code 3 at the fast corners, hot').
-     - The run recorded in the design notes.
+       VT-shifted cases of its sigma failed the write rule near 1.0 V.
+     - A transistor run of the wm deck with those cases' VT shifts wrote at
+       533 to 568 mV, so the model was at fault: its pass-gate and driver
+       tables ended at a 0.6 V source plane and clipped WBL there. The planes
+       now reach 1.0 V (design notes, 'Code 3 at the fast corners, hot').
+     - The wm runs recorded in the design notes, and the model shmoo.
    * - R24
      - serious
      - ngspice cuts a failed step without going back to the last accepted
@@ -392,18 +394,13 @@ covers the case. A case that is not closed is on the pending list
 Planted circuit fault of the model
 ----------------------------------
 
-The planted fault assist_legs_long draws the three assist leg devices at
-L = 1.20 um instead of the 0.60 um of their copy in the droop timer. In the
-faults check of the whole CI run on a25f169 (the model bench at ss, 0.75 V on
-a patched copy, no mismatch) the model's droop at code 3 moved from 31.46 %
-to 22.45 % of VDD (all-1 column), its code 1 droop from 11.44 % to 8.40 %,
-and its write margin at code 1 from 152.2 mV to 148.1 mV. The project row
-model_droop_code3 (at least 24 % at ss, 0.75 V) catches it. Since PDP
-carries its extracted wire, the whole CI run on beb2e77 gives 33.59 % and
-23.84 % with the fault, still caught but by only 0.16 points. Three
-other slips were tried first and were not caught by any row of the model
-bench: both pull-ups at 0.30 um (the model's margin at code 0 fell from 116.0
-to 92.1 mV, and every code still met the rule), both pass gates at
-0.15/0.20 um (the margin rose), and the WBL driver's pull-down at 0.15 um
-(the model's margin at code 0 fell to 92.0 mV while the transistors' fell to
-85.6 mV and at code 3 to 106.1 mV, so only the pending agreement row moved).
+The planted fault coupling_unit_half draws every coupling capacitor of the
+column assist (the unit of K0 and the two of K1) at 3.70 x 1.85 um, half the
+unit's area, so each selected K couples half the charge into VDDC. On a
+patched copy (a962016, before the column decks took the redrawn core's
+extracted wire) the model bench at ss, 0.75 V read 17.45 % at code 3 on the
+all-1 column against 29.98 % on the product, and the project row
+model_droop_code3 (at least 24 %) catches it. It took the place of
+assist_legs_long, which drew the droop legs long, once the legs had gone.
+The other circuit fault, ctrl_restore_stage_missing, drops one stage of the
+control's restore delay line and is caught by stop_high_headers.

@@ -90,7 +90,7 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 errors, an LVS match, and core_column_errors = 0 at tt, ss and ff on the
 extracted core. The planted faults are caught: bist_capture_at_rise
 (bist_bench), ctrl_restore_stage_missing (stop_high_headers),
-assist_legs_long (model_droop_code3) and core_header_narrow (LVS). The column benches were also run once outside CI at
+coupling_unit_half (model_droop_code3) and core_header_narrow (LVS). The column benches were also run once outside CI at
 the crossings of the ranges (`make crossings`, doc/crossings.md), before they took the extracted
 core's wire loads and before the assist legs gained their keepers: 34 of 36
 figures met, and the two misses are the droop band.

@@ -839,9 +839,9 @@ in the supply near a code's minimum: at sf, -40 C, code 1 it is 9.9 mV at
 0.64 V against 17.3 and 17.8 mV at 0.66 and 0.67 V, so the rule passes
 code 1 at 0.64 V and fails it just above; the shmoo's bisection did not
 land there, but the checkerboard's own model picked code 1 at sf, 0.64 V.
-And at fs and ff, 125 C, code 3, one VT-shifted case writes at no bitline
-level near 1.0 V, takes the scan's floor, and fails code 3 at every supply
-(pending as model_code3_fast_hot).
+And at fs and ff, 125 C, code 3, VT-shifted cases failed code 3 at every
+supply. That finding is closed in 'Code 3 at the fast corners, hot', where it
+turned out that the cases took the supply and not the scan's floor.
 
 ## Model shmoo stopped at fs, 0.55 V
 
@@ -1041,3 +1041,52 @@ The same looser tolerances give 0 bit errors on the present circuit
 to an earlier state of the design and the node that decided them can't be
 traced on this one. None of the read path's margins above is near a
 decision.
+
+## Code 3 at the fast corners, hot
+
+The model shmoo found no minimum supply for code 3 at fs and ff. On the
+previous assist (dc7810e), at fs, 125 C, 1.0 V, the model's nominal case
+wrote up to 548.37 mV. Two cases of its sigma, PD0 10 mV lower and PD1 10 mV
+higher, wrote at every bitline level up to the supply and read 1000 mV, so
+the judged sigma came to 384.6 mV. On the coupled assist the nominal case at
+fs and ff, 1.0 V read 1000 mV as well.
+
+A copy of the rendered wm deck at 1.0 V, 125 C, code 3, with its bisection
+taken up to the supply and delvto on the written cell's devices, decided
+it (`ngspice -b` on copies of `signoff sim signoff/rhovell.toml wm` decks,
+schematic, coupled assist):
+
+| Corner | Case | Transistors (mV) | Mended model (mV) |
+|---|---|---|---|
+| fs | nominal | 532.81 | 544.31 |
+| fs | PD0 -10 mV | 537.89 | 550.31 |
+| fs | PD1 +10 mV | 537.89 | 548.80 |
+| ff | nominal | 558.20 | 575.81 |
+| ff | PD0 -10 mV | 568.36 | 598.37 |
+
+The cell writes at an ordinary level, and with the bitline at VDD it keeps
+its 1 (QB peaks at 0.26 V and falls back), so the circuit is sound and the
+model was at fault.
+
+Cause: the model's pass-gate and driver tables had source planes from
+-0.3 V in 50 mV steps up to 0.6 V only. WBL, which starts each race at VDD,
+was looked up on the 0.6 V plane whenever it was higher, so a case whose
+margin lies near 0.6 V wrote at every level.
+
+Fix: the source planes run from -0.3 V to the grid's top of 1.0 V, and the
+model refuses a supply above its last plane. At fs, 125 C, 1.0 V the model
+then gives 544.31 mV with a judged sigma of 8.52 mV, and at ff 575.81 mV
+with 26.02 mV, so code 3 meets the rule there. At 0.75 V the model's margins
+moved by at most 1.2 mV (model bench at the five corners, one run each).
+
+## Planted fault of the coupled assist
+
+The planted fault assist_legs_long drew the droop legs long, and the legs
+are gone. Its place is taken by coupling_unit_half, which draws every
+coupling capacitor of rhovell_assist (XCK0, XCK1A and XCK1B, all of the
+unit) at 3.70 x 1.85 um, half the unit's area. On a patched copy the model
+bench at ss, 0.75 V read 17.45 % at code 3 on the all-1 column (18.56 %
+all-0) against 29.98 % on the product (on a962016, before the extracted
+wire loads), so model_droop_code3 (at least 24 %) fails. Codes 1 and 2 fell
+from 9.71 and 19.76 % to 5.53 and 11.47 %.
+
