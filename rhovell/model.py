@@ -53,7 +53,9 @@ ARRAY_LOW = SHMOO_RANGE[0]
 LEVEL_FLOOR = -0.3
 
 # table grids, in V
-GRID_HIGH = 1.0
+# The top covers the highest supply of the specification, 1.32 V, so the
+# model judges every supply that the checkerboard runs at on its own tables.
+GRID_HIGH = 1.35
 DRAIN_LOW, DRAIN_STEP = LEVEL_FLOOR, 0.05
 GATE_LOW, GATE_STEP = 0.0, 0.025
 SUPPLY_LOW = 0.3

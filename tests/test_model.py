@@ -774,19 +774,19 @@ CAPACITANCES = "model_cap t127 1.8e-15 1.3e-15 0.5e-15 0.2e-15 0.1e-15 15e-15 6e
 
 def test_device_deck_sweeps_the_bitline_level_from_the_floor_to_the_grid_top():
     supplies, levels = model.bias_points()
-    assert levels.size == supplies.size == 27
-    assert levels[0] == pytest.approx(-0.3) and levels[-1] == pytest.approx(1.0)
+    assert levels.size == supplies.size == 34
+    assert levels[0] == pytest.approx(-0.3) and levels[-1] == pytest.approx(1.35)
     assert np.allclose(np.diff(levels), 0.05)
-    assert supplies[0] == pytest.approx(0.3) and supplies[-1] == pytest.approx(1.0)
+    assert supplies[0] == pytest.approx(0.3) and supplies[-1] == pytest.approx(1.35)
     sizes = {name: {"kind": "nmos", "w": 0.3, "l": 0.13} for name in ("PU0", "PD0", "PG0", "NBL")}
     deck = model.device_deck("h.spice", "n.spice", sizes, 1.0, [27.0])
     swept = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("alter vl dc")]
-    assert len(swept) == 27 and swept[0] == pytest.approx(-0.3) and swept[-1] == pytest.approx(1.0)
+    assert len(swept) == 34 and swept[0] == pytest.approx(-0.3) and swept[-1] == pytest.approx(1.35)
 
 
 def test_supply_above_the_tables_bitline_levels_is_refused(tmp_path):
-    with pytest.raises(model.ModelError, match="bitline levels end at 1 V"):
-        model.characterise(tmp_path / "missing.spice", tmp_path / "missing.spice", 1.05, tmp_path)
+    with pytest.raises(model.ModelError, match="bitline levels end at 1.35 V"):
+        model.characterise(tmp_path / "missing.spice", tmp_path / "missing.spice", 1.4, tmp_path)
 
 
 def test_tables_load(tmp_path):

@@ -1090,3 +1090,45 @@ all-0) against 29.98 % on the product (on a962016, before the extracted
 wire loads), so model_droop_code3 (at least 24 %) fails. Codes 1 and 2 fell
 from 9.71 and 19.76 % to 5.53 and 11.47 %.
 
+## Column nodes without a DC path in the write window
+
+The solver stops were traced to the write window (see 'Checkerboard stops come
+from a NaN iterate that ngspice retries'), so the coupled assist was read for
+nodes left without a DC path. VDDC floats from the headers' turn-off to their
+return: 12.6 ns at ss, -40 C, 0.75 V (5.76 to 18.31 ns in the window table
+of 'Droop set by a ratio of capacitors'), of which K's fall and restore take
+7.68 to 16.99 ns. The 1.9 ns before K falls keeps K off a header that is
+still on at ff, and the 1.3 ns after keeps the header off until K is up.
+The float is what sets the droop, so it cannot be shorter by much. Every K is
+driven by its NAND2 at every moment. The node between each NAND2's series
+nMOS floats while PDP and WA are both low, as in any stacked gate, and holds
+only its own junctions. No change was made to the circuit for the stops.
+
+## Checkerboard stops after the coupled assist
+
+The coupled assist and the model's new tables changed the checkerboard's
+decks, and with them its steps. A whole CI run on 7966ab4, stopped early
+because the model then refused every supply above 1.0 V (its tables ended
+there, mended by taking them to 1.35 V), had its checkerboard stop with
+'timestep too small' at ss, 0.75 V (528.25 ns) and sf, 0.75 V (927.635 ns),
+both at the model's code 1. array_0v75 is a binding row, so both stops were
+taken apart on copies of the rendered decks (extracted core, the CI's `tran`
+line, every node saved from 6 ns before the stop):
+
+- Both stops come 0.75 ns (ss) and 2.48 ns (sf) after a CLK fall, as LE
+  falls and the input latches open. PDP, WDE and HDR sit at ground: the
+  assist is idle, and no write is under way.
+- The accepted points hold no NaN. The largest excursions are floating stack
+  nodes between two off devices in the decoder (NPL0 at -0.27 V at ss) and in
+  the input latches (ND and NK between -0.27 and 0.15 V), and CLK from the
+  bench's buffer overshoots to 0.85 and 0.87 V. No two drivers fight.
+- After each stop `show all` gives NaN for the operating points of the MOS
+  instances, the signature of 'Checkerboard stops come from a NaN iterate
+  that ngspice retries'.
+- Copies whose end time is 0.1 ns after the stop follow the same steps and
+  converge there.
+
+Both are listed as 'tool:' on the pending list, and the project row
+array_0v75_shunt runs the same two points with a 1 Tohm shunt from every
+node to ground as their stand-in.
+
