@@ -1128,7 +1128,16 @@ line, every node saved from 6 ns before the stop):
 - Copies whose end time is 0.1 ns after the stop follow the same steps and
   converge there.
 
-Both are listed as 'tool:' on the pending list, and the project row
-array_0v75_shunt runs the same two points with a 1 Tohm shunt from every
-node to ground as their stand-in.
+Both are listed as 'tool:' on the pending list, with stand-in rows that run
+the same points with a shunt from every node to ground. At sf a 1 Tohm shunt
+read 0 bit errors (5.981 ns) in a single run, and the row
+array_0v75_shunt_sf holds it. At ss every shunted copy stopped with the same
+signature: 1 Tohm at 909.8 ns (on the WA0 bench buffer), 0.1 Tohm at
+1707.3 ns and 10 Tohm at 2708.7 ns (on the CLK bench buffer). The shunt only
+re-rolls the steps, as before. The ss point therefore has no stand-in row
+yet, which is open: it is listed as 'tool:' on the evidence above alone.
+With the tables mended, the checkerboard at ff, 1.32 V read 0 bit errors
+(0.719 ns) and tt, 1.32 V with the 1 Tohm shunt 0 bit errors (0.832 ns)
+(`signoff sim signoff/rhovell.toml trimmed_array` on the tree of 2b72617,
+single points).
 
