@@ -21,15 +21,17 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI 2cb7502**. The whole sign-off run (``signoff run`` of the macro
-  configuration) on commit 2cb7502, whose bench figures equal those of the
-  run on beb2e77. The macro benches (checkerboard, self-test, power)
-  simulate the extracted drawn core with the periphery as transistor
+* **CI 7ae221a**. The whole sign-off run (``signoff run`` of the macro
+  configuration, from ``.ci/run`` on a clean clone) on commit 7ae221a, the
+  first with the coupled assist. The macro benches (checkerboard, self-test,
+  power) simulate the extracted drawn core with the periphery as transistor
   schematics, and each checkerboard run takes the assist code that the model
   selects at its corner and supply. The column benches (write margin,
-  half-select, droop) simulate schematic columns with the extracted line
-  loads and the extracted HDR and PDP wire, at code 3. The model bench
+  half-select, droop, stop_high) simulate schematic columns with the
+  extracted line loads and the extracted HDR and PDP wire. The model bench
   compares the model with that column.
+* **CI 2cb7502**. The whole sign-off run on commit 2cb7502, with the earlier
+  assist, for the figures that name it.
 * **Model shmoo**. The model alone (``make shmoo``) on commit beb2e77. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
@@ -447,8 +449,7 @@ Power
 
 Code 0 is the code that the model selects at tt, 1.2 V, and code 3 is the
 deepest assist. A read uses no assist, so the read energy does not depend on
-the code. With WA high each leg stack has one off device instead of two, which
-changes the standby current by well under 1 %.
+the code. With the clock stopped every K sits at VDD whatever WA holds.
 
 Write assist codes
 ------------------
@@ -508,7 +509,10 @@ Minimum supply
 ~~~~~~~~~~~~~~
 
 Every figure in this section comes from the model (Model shmoo), not from
-transistors. The model characterises the corner at each supply it judges,
+transistors. The shmoo and the checkerboard check below were run on beb2e77,
+with the earlier assist whose legs pulled VDDC down for a timed pulse, and
+they have not been retaken with the coupled assist and the model's mended
+tables. Read them as that design's figures until they are. The model characterises the corner at each supply it judges,
 with no waveform scaled from another supply. The array passes a code at a supply only where, at
 -40, 27 and 125 C, all of these hold:
 
@@ -566,11 +570,10 @@ sweep ends at 0.66 V at every corner. The last column names what fails one
      - none
      - the self-test; code 3 fails the model's write rule at 125 C up to 1.0 V
 
-At fs and ff the model fails code 3 at 125 C at every supply up to 1.0 V,
-because one threshold-shifted case of its write-margin sigma writes at no
-bitline level and takes the scan's floor of -0.3 V. No transistor run has
-checked that case; it is on the pending list, and code 3 is never the
-smallest passing code at those corners.
+In that shmoo the model failed code 3 at fs and ff at 125 C at every supply
+up to 1.0 V. Transistor runs of the write-margin deck showed the cell writing
+there, and the cause was the model's tables, which clipped the bitline at a
+0.6 V source plane. The tables now reach 1.35 V.
 
 At the fast corners and at tt from code 1 up, the self-test's own minimum
 sets the floor. At ss the write window sets it: below 0.72 V at -40 C the

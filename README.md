@@ -17,13 +17,13 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
         +-----v-----v---v----v---+          |    +----v--------------+
         | input latches (22)     |          |    | write drivers x16 |--WBL/WBLB--+
         | rhovell_ctrl: phases,  |--WDE-----+--->|                   |            |
-        | write window, droop    |--HDR/PDP----->+-------------------+            |
-        | timer                  |--PRE_N------------------------------+          |
+        | write window and its   |--HDR/PDP----->+-------------------+            |
+        | delay line             |--PRE_N------------------------------+          |
         +---+---------------+----+                                     |          |
             | A latched     | WWE, RPH     +---------------------------v----------v---+
         +---v-------------+ |              | drawn core: bitcells 16 x 16 (8T), and   |
-        | NAND-NOR rowdec |-+ WWL, RWL --->| a column foot x16 (header, assist legs,  |
-        | and WL drivers  |--------------->| RBL precharge), MIM capacitors on VDDC   |
+        | NAND-NOR rowdec |-+ WWL, RWL --->| a column foot x16 (header, K drivers and |
+        | and WL drivers  |--------------->| coupling MIMs, RBL precharge), VDDC MIMs |
         +-----------------+                +----------------------+-------------------+
                                                                   | RBL[15:0]
                                       RPH  +----------------------v--------------+
@@ -92,8 +92,9 @@ extracted core. The planted faults are caught: bist_capture_at_rise
 (bist_bench), ctrl_restore_stage_missing (stop_high_headers),
 coupling_unit_half (model_droop_code3) and core_header_narrow (LVS). The column benches were also run once outside CI at
 the crossings of the ranges (`make crossings`, doc/crossings.md), before they took the extracted
-core's wire loads and before the assist legs gained their keepers: 34 of 36
-figures met, and the two misses are the droop band.
+core's wire loads and on the earlier assist with droop legs: 34 of 36
+figures met, and the two misses were the droop band, which the coupled assist
+now meets.
 
 The self-test's stock flow counts routing and KLayout DRC markers, but it
 leaves out the kit's chip-level density and coverage rules, which judge a
@@ -178,10 +179,11 @@ moves to the precharged value early in the next read.
 
 A write is self-timed from CLK rise and ends before CLK fall. The headers cut
 each column's cell supply (VDDC) off from VDD, the write drivers set the bit
-lines, and the legs selected by WA pull VDDC down for the width of a pulse that
-a copy of one leg times on a MIM capacitor. The word line then rises, falls
-again, the drivers release the bit lines, and the headers restore VDDC, in that
-order.
+lines, and the K nodes selected by WA fall from VDD to VSS. Each K is the
+bottom plate of MIM capacitors whose top plate is VDDC, so the floating VDDC
+falls by a ratio of capacitors (about 10, 20 and 30 % of VDD at codes 1 to 3).
+The word line then rises and falls, the drivers release the bit lines, K
+returns to VDD, which lifts VDDC back, and the headers turn on, in that order.
 
 ## Self-test
 

@@ -1134,8 +1134,12 @@ read 0 bit errors (5.981 ns) in a single run, and the row
 array_0v75_shunt_sf holds it. At ss every shunted copy stopped with the same
 signature: 1 Tohm at 909.8 ns (on the WA0 bench buffer), 0.1 Tohm at
 1707.3 ns and 10 Tohm at 2708.7 ns (on the CLK bench buffer). The shunt only
-re-rolls the steps, as before. The ss point therefore has no stand-in row
-yet, which is open: it is listed as 'tool:' on the evidence above alone.
+re-rolls the steps, as before. A copy of the ss deck with a largest step
+of 0.5 ns in place of the default ran through at the model's code 1 and read
+0 bit errors (9.805 ns), and a copy at reltol 1e-4 had not ended after
+27 minutes when it was stopped. The 0.5 ns copy is the ss point's stand-in
+run. It is not a row yet, because the bench takes no largest step, so that
+part stays open.
 With the tables mended, the checkerboard at ff, 1.32 V read 0 bit errors
 (0.719 ns) and tt, 1.32 V with the 1 Tohm shunt 0 bit errors (0.832 ns)
 (`signoff sim signoff/rhovell.toml trimmed_array` on the tree of 2b72617,
