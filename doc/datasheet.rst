@@ -21,17 +21,20 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI 7ae221a**. The whole sign-off run (``signoff run`` of the macro
-  configuration, from ``.ci/run`` on a clean clone) on commit 7ae221a, the
-  first with the coupled assist. The macro benches (checkerboard, self-test,
-  power) simulate the extracted drawn core with the periphery as transistor
-  schematics, and each checkerboard run takes the assist code that the model
-  selects at its corner and supply. The column benches (write margin,
-  half-select, droop, stop_high) simulate schematic columns with the
-  extracted line loads and the extracted HDR and PDP wire. The model bench
-  compares the model with that column.
-* **CI 2cb7502**. The whole sign-off run on commit 2cb7502, with the earlier
-  assist, for the figures that name it.
+* **CI 2cb7502**. The whole sign-off run (``signoff run`` of the macro
+  configuration) on commit 2cb7502, with the earlier assist, whose legs
+  pulled VDDC down for a timed pulse. The macro benches (checkerboard,
+  self-test, power) simulate the extracted drawn core with the periphery as
+  transistor schematics, and each checkerboard run takes the assist code
+  that the model selects at its corner and supply. The column benches
+  (write margin, half-select, droop) simulate schematic columns with the
+  extracted line loads, at code 3. The model bench compares the model with
+  that column. The coupled assist has had no whole sign-off run that ended
+  yet, so every figure that names this run is the earlier assist's, except
+  where a section gives single runs of the coupled assist.
+* **droop runs of the coupled assist**. ``signoff sim signoff/rhovell.toml
+  droop`` at single points (corner, supply and temperature) on the trees
+  between 46de539 and 2b72617, schematic columns with lumped loads.
 * **Model shmoo**. The model alone (``make shmoo``) on commit beb2e77. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
@@ -454,37 +457,41 @@ the code. With the clock stopped every K sits at VDD whatever WA holds.
 Write assist codes
 ------------------
 
-WA selects the pull-down legs on each column's VDDC: a unit leg for WA[0] and
-a double leg for WA[1]. The droop is the fall of VDDC at the end of the write
-window, in % of VDD. It is measured on two columns that hold solid 0 and solid
-1, and the range below covers both columns, all five corners and -40, 27 and
-125 C.
+WA selects the coupling capacitors on each column's VDDC: a unit capacitor
+for WA[0] and a double one for WA[1]. While VDDC floats, the selected
+capacitors' bottom plates fall from VDD to VSS, so VDDC falls by a share of
+VDD that a ratio of capacitors sets. The droop is the fall of VDDC at the
+end of the write window, in % of VDD, measured on two columns that hold
+solid 0 and solid 1.
 
-.. list-table:: VDDC droop in % of VDD (CI 2cb7502, schematic columns with the extracted line loads and HDR and PDP wire, droop bench)
+.. list-table:: VDDC droop in % of VDD, all-1 to all-0 column (droop runs of the coupled assist on 0cfd6ce, schematic columns with the extracted line loads)
    :header-rows: 1
    :widths: 20 40 40
 
    * - Code
-     - 0.75 V
-     - 1.32 V
+     - ss, -40 C, 0.75 V
+     - ff, -40 C, 1.32 V
    * - 0
-     - 1.2 to 3.2
-     - 1.3 to 3.3
+     - -0.3
+     - -0.4 to -0.5
    * - 1
-     - 9.4 to 14.3
-     - 8.4 to 10.9
+     - 9.6 to 10.1
+     - 8.8 to 9.5
    * - 2
-     - 17.1 to 27.0
-     - 14.9 to 20.0
+     - 19.5 to 20.5
+     - 18.1 to 19.4
    * - 3
-     - 24.8 to 40.0
-     - 21.4 to 29.2
+     - 29.5 to 31.0
+     - 27.4 to 29.3
 
-At code 0 VDDC still falls by 1 to 3 %, because each unused leg's keeper
-recharges its small middle node from VDDC after the pulse. The droop is
-deepest at fs, -40 C and shallowest at sf, 125 C. At code 3 it is outside
-the design band of 24 % to 36 % at both ends (40.0 % at fs, -40 C, 0.75 V and
-21.4 % at sf, 125 C, 1.32 V). This is an open item of the design.
+These two points are the deepest and the shallowest that the single droop
+runs found. The other corners and temperatures, run on earlier trees of the
+same design (3.7 um unit capacitors, with lighter VDDC wire), gave code 3
+droops between 27.9 and 31.8 %, inside the design band of 24 % to 36 %. At
+code 0 VDDC rises slightly as HDR turns the headers off. After the window
+VDDC rose at most 9.6 mV above VDD in these runs. The droop table of a whole
+sign-off run, at every corner and temperature at both supply ends, is still
+to come.
 
 .. image:: rhovell_droop.png
    :alt: VDDC during a write at each code, ss, -40 C, 0.75 V

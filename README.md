@@ -36,7 +36,11 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 The figures below come from the whole CI run on 2cb7502 (`.ci/run` on a clean
 clone, with the same figures as the run on beb2e77) unless a row names
-another run. The macro benches (trimmed_array,
+another run. That run had the earlier assist, whose legs pulled VDDC down for
+a timed pulse. The coupled assist has had no whole CI run that ended yet (see
+the design notes, 'Whole CI on the coupled assist not finished'), so its own
+figures so far are single bench runs, given in the design notes and the
+datasheet. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
 schematics. The column benches (wm, droop, stop_high) and the model bench
@@ -76,9 +80,12 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
 | wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
 | array_code_from_model | 1 | at least 1 | the checkerboard runs at the code that the model selects |
-| model_droop_code3 | 33.59 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault assist_legs_long moves it |
+| model_droop_code3 | 33.59 % (earlier assist); 29.53 % in a single model run of the coupled assist | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault coupling_unit_half moves it |
 | bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
-| droop_code3_low, droop_code3_high | 21.39 % (sf, 125 C, 1.32 V) to 39.99 % (fs, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends; missed, pending |
+| droop_code3_low, droop_code3_high | coupled assist, single runs: 27.4 % (ff, -40 C, 1.32 V) to 31.0 % (ss, -40 C, 0.75 V); 21.39 to 39.99 % in the CI run on 2cb7502 with the earlier assist | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends |
+| restore_overshoot | single runs: 9.6 mV at most | at most 50 mV | VDDC above VDD after the window, where the K restore lifts VDDC back, at 1.32 V |
+| droop_code3_mismatch_deep, droop_code3_mismatch_shallow | single runs of two samples at ss: 31.5 % deepest, 30.0 % shallowest | at most 36 %, at least 24 % | code 3 with 32 fixed-seed samples at ss, -40 C, 0.75 V and ff, -40 C, 1.32 V |
+| array_1v32_shunt, array_0v75_shunt_sf | single runs: 0 bit errors (tt, 1.32 V, 0.832 ns; sf, 0.75 V, 5.981 ns) | 0 | the stopped checkerboard points run with a 1 Tohm shunt on every node, as their stand-ins |
 | write_window_slack | 9.94 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
 | write_window_slack_0v70 (stretch) | 3.12 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
 | half_select_cold_mismatch | 0 flips | 0 | 32 samples at ss and fs, -40 C, where the droop is deepest |

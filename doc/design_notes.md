@@ -1145,3 +1145,37 @@ With the tables mended, the checkerboard at ff, 1.32 V read 0 bit errors
 (`signoff sim signoff/rhovell.toml trimmed_array` on the tree of 2b72617,
 single points).
 
+## Whole CI on the coupled assist not finished
+
+Three whole CI runs were started on the coupled assist (`CI=true
+HOME=$(mktemp -d) bash .ci/run` on clean clones), and none ended:
+
+- On 7966ab4 the model refused every checkerboard at 1.2 and 1.32 V,
+  because its tables ended at 1.0 V (mended on 2b72617, 'Checkerboard stops
+  after the coupled assist'), and the checkerboard stopped at ss and sf,
+  0.75 V. It was stopped after 20 minutes.
+- On a6f595d the ss stand-in row was found to stop in a single run, and the
+  CI was stopped after 6 minutes.
+- On 7ae221a (started at 00:29) the checkerboards at ff, fs and tt, 0.75 V,
+  tt, 1.2 V and tt and ss, 1.32 V passed the bench's 30-minute limit and
+  were ended by the sign-off command at 00:59, the march had taken 32
+  CPU-minutes in 54 minutes of wall time, and the model part of the 1.32 V
+  checkerboards took 18 to 28 minutes before its deck started. The run
+  shared the 8 cores with this work's own single runs and a model shmoo for
+  its first 45 minutes, so each ngspice run had about 60 % of a core.
+  It was left to run on, and it could not end within the hour that was
+  left.
+
+Cause, as far as it was read: the checkerboard runs of the coupled assist
+are slower than the 14.5 minutes each of the CI run on 2cb7502. A copy of
+the ss, 0.75 V deck with a 0.5 ns largest step took 21 minutes of wall time
+at nice 5 beside the CI. The model's tables now reach 1.35 V (34 bias planes
+and 55 gate points in place of 27 and 41), which lengthens the model part
+at 1.32 V. The redrawn core's extraction holds 12,444 capacitors. None of
+these was timed alone, so their shares are not known, and the 30-minute
+limit of the trimmed_array bench was not raised.
+
+Next: time one checkerboard alone on the redrawn core and one on the
+previous core, and the model part at 0.75 and 1.32 V, before the next whole
+CI run, and run that CI with nothing else on the machine.
+
