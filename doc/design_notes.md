@@ -1157,8 +1157,10 @@ HOME=$(mktemp -d) bash .ci/run` on clean clones), and none ended:
 - On a6f595d the ss stand-in row was found to stop in a single run, and the
   CI was stopped after 6 minutes.
 - On 7ae221a (started at 00:29) the checkerboards at ff, fs and tt, 0.75 V,
-  tt, 1.2 V and tt and ss, 1.32 V passed the bench's 30-minute limit and
-  were ended by the sign-off command at 00:59, the march had taken 32
+  tt, 1.2 V and tt and ss, 1.32 V ended with no result about 30 minutes
+  after they began, the bench's limit (minutes = 30), so they were most
+  likely ended as time-outs (the sign-off report was not read, since the run
+  did not end), the march had taken 32
   CPU-minutes in 54 minutes of wall time, and the model part of the 1.32 V
   checkerboards took 18 to 28 minutes before its deck started. The run
   shared the 8 cores with this work's own single runs and a model shmoo for
