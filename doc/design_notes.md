@@ -1177,6 +1177,12 @@ at 1.32 V. The redrawn core's extraction holds 12,444 capacitors. None of
 these was timed alone, so their shares are not known, and the 30-minute
 limit of the trimmed_array bench was not raised.
 
+Of the benches that the run on 7ae221a reached, the write margin at ss,
+-40 C, 0.75 V, code 3 had 49 of its 64 samples: mean 145.6 mV, sigma
+10.4 mV, 104.1 mV at mean minus 4 sigma (157.6, 13.5 and 103.8 mV with the
+earlier assist on 2cb7502, whose code 3 drooped about 40 % there). The run
+was stopped at 01:23, with the march still running.
+
 Next: time one checkerboard alone on the redrawn core and one on the
 previous core, and the model part at 0.75 and 1.32 V, before the next whole
 CI run, and run that CI with nothing else on the machine.
