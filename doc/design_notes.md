@@ -1183,6 +1183,20 @@ Of the benches that the run on 7ae221a reached, the write margin at ss,
 earlier assist on 2cb7502, whose code 3 drooped about 40 % there). The run
 was stopped at 01:23, with the march still running.
 
+After the run was stopped, single checkerboard runs on an idle machine
+(`signoff sim signoff/rhovell.toml trimmed_array`, one point at a time, on
+the tree of 7ae221a's successors, whose benches and cells are the same) timed
+the model part at 1.5 minutes at tt, 0.75 V and 1.8 minutes at ss, 1.32 V,
+so the tables to 1.35 V cost little. The checkerboard itself took 21.2
+minutes at tt, 0.75 V with the 1 Tohm shunt (code 0, 0 bit errors,
+4.483 ns), against about 11.5 minutes a checkerboard in the CI run on
+2cb7502, and at ss, 1.32 V it had not ended after 23 minutes. The macro runs
+on the redrawn core are therefore about 1.6 to 2 times slower, which alone
+puts the checkerboard near its 30-minute limit and the whole CI well over
+the 10 % that a change may add. Which part of the change costs the time (the
+extraction's added capacitors on K, the shields and VDDC, or the coupled
+column's own steps in each write) was not measured.
+
 Next: time one checkerboard alone on the redrawn core and one on the
 previous core, and the model part at 0.75 and 1.32 V, before the next whole
 CI run, and run that CI with nothing else on the machine.
