@@ -1190,8 +1190,9 @@ the model part at 1.5 minutes at tt, 0.75 V and 1.8 minutes at ss, 1.32 V,
 so the tables to 1.35 V cost little. The checkerboard itself took 21.2
 minutes at tt, 0.75 V with the 1 Tohm shunt (code 0, 0 bit errors,
 4.483 ns), against about 11.5 minutes a checkerboard in the CI run on
-2cb7502, and at ss, 1.32 V it had not ended after 23 minutes. The macro runs
-on the redrawn core are therefore about 1.6 to 2 times slower, which alone
+2cb7502, and 22.9 minutes at ss, 1.32 V (code 0, 0 bit errors, 0.966 ns).
+The macro runs on the redrawn core are therefore about 1.9 times slower,
+which alone
 puts the checkerboard near its 30-minute limit and the whole CI well over
 the 10 % that a change may add. Which part of the change costs the time (the
 extraction's added capacitors on K, the shields and VDDC, or the coupled
