@@ -2,6 +2,9 @@ Rhovell write margin
 
 .param code=3
 .param level=0
+* A shunt from every node to ground, in ohm (0 for none), only for the
+* stand-in run of a sample where ngspice stops.
+.param rshunt=0
 
 * supplies
 * The write driver's pull-down source sits at the trial level for the whole
@@ -101,9 +104,13 @@ Cwwl15 wwl15 0 43f
 
 .option method=gear reltol=1e-4 klu
 .csparam supply={vdd}
+.csparam shunt={rshunt}
 
 .control
 save v(xcell0.q) v(xcell0.qb) v(hdr)
+if $&shunt > 0
+  option rshunt = $&shunt
+end
 set lo = -0.3
 set hi = 0.75
 set step = 1
@@ -155,6 +162,9 @@ end
 * whole and fractional millivolts to keep its digits.
 alterparam level = $lo
 reset
+if $&shunt > 0
+  option rshunt = $&shunt
+end
 tran 100p 52n 0 1n
 meas tran q_second find v(xcell0.q) at=$probe
 let error = abs(1000 * q_second - $first_whole - $first_rest)

@@ -67,9 +67,11 @@ SUPPLY_LOW = 0.3
 BIAS_LOW, BIAS_STEP = LEVEL_FLOOR, 0.05
 BIAS_COUNT = int(round((GRID_HIGH - BIAS_LOW) / BIAS_STEP)) + 1
 
-# column wires of the drawn core, as loaded in the write margin and half-select decks
-WBL_WIRE = 10e-15
-RBL_WIRE = 13e-15
+# column wires of the redrawn core's extraction, as the column decks load them
+WBL_WIRE = 11e-15
+WBLB_WIRE = 14.5e-15
+RBL_WIRE = 11e-15
+VDDC_WIRE = 17.4e-15
 
 # The column transient runs 2 ns past CLK fall (27 ns at the input), so the
 # window's slack to the buffered fall is measured at the lowest supplies too.
@@ -1063,8 +1065,9 @@ def assist_deck(header, netlist, temperatures, patterns=("ones",), prefix="model
         for row in range(16):
             lines.append(f"Xcell_{name}_{row} wwl{row} rwl{row} wbl_{name} wblb_{name} vdd vddc_{name} vdd 0 "
                          "rhovell_bitcell")
-        lines += [f"Cwbl_{name} wbl_{name} 0 11f", f"Cwblb_{name} wblb_{name} 0 14.5f",
-                  f"Cvddc_{name} vddc_{name} 0 17.4f"]
+        lines += [f"Cwbl_{name} wbl_{name} 0 {WBL_WIRE * 1e15:g}f",
+                  f"Cwblb_{name} wblb_{name} 0 {WBLB_WIRE * 1e15:g}f",
+                  f"Cvddc_{name} vddc_{name} 0 {VDDC_WIRE * 1e15:g}f"]
         for row in range(16):
             low = pattern == "zeros"
             lines.append(f".ic v(xcell_{name}_{row}.q)={'0' if low else '{vdd}'} "

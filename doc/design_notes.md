@@ -1202,3 +1202,69 @@ Next: time one checkerboard alone on the redrawn core and one on the
 previous core, and the model part at 0.75 and 1.32 V, before the next whole
 CI run, and run that CI with nothing else on the machine.
 
+
+## Write-margin stop in one sample
+
+The whole CI run on 117ca99 (the first that ended on the coupled assist, 5503 s)
+ended SIGNOFF FAIL: the write margin at ss, -40 C, 0.75 V, code 3 had no
+figure, and so neither had the goal wm_4sigma_mv. Run alone (`signoff sim
+signoff/rhovell.toml wm --corner ss --at vdd=0.75 --at temp=-40 --at code=3
+--samples 64`, 11.7 minutes of wall time on 6 jobs, 67 CPU-minutes), mismatch
+sample 12 stopped with 'timestep too small' at 26.16 ns, reported on a node of
+the data input's kit buffer, whose input is static. The run was taken apart on
+a copy of its deck with signoff's start-up file and every node saved:
+
+- The stop is in the sixth bisection step (level 0.142968 V), and a copy that
+  runs that step alone stops at the same time, so it is not carried over from
+  the earlier steps. A copy at 0.142969 V, the level rounded the other way,
+  runs through.
+- At the last accepted point the written cell sits at Q 0.524 V, QB 0.194 V,
+  resolving back to its old value at about 33 mV/ns, with the headers on
+  (HDR at 0), VDDC at 0.7498 V, both K at VDD, WWL0 at 0 and both bit lines
+  precharged. The step is next to the trip point, where the deck's comment
+  says the cell resolves over tens of ns; the step size is the 1 ns limit.
+- The accepted points hold no NaN and no node beyond a rail by more than
+  50 mV. After the stop `show all` gives NaN for the MOS operating points,
+  the signature of 'Checkerboard stops come from a NaN iterate that ngspice
+  retries'.
+- The same step with a 1 Tohm shunt from every node to ground, or with a
+  0.5 ns largest step, runs through.
+
+Nothing in the circuit is out of order there, so the row is listed as 'tool:'
+on the pending list with its stand-in rows wm_shunt and wm_shunt_repeatable.
+The wm deck takes a shunt (rshunt, 0 for none), set by `option rshunt` before
+the bisection and again after the reset, since the reset drops it: with the
+shunt set once, the repeat check read 1.4 to 3.5 mV. Run as rows (`--at
+rshunt=1e12 --samples 12`, 2.2 minutes of wall time on 6 jobs, 13
+CPU-minutes), the first 12 samples gave the same write margin as the runs
+without the shunt in samples 1 to 11, 138.87 mV in sample 12, a mean of
+144.0 mV, and repeat errors below 1e-13 mV. The other 63 samples of the
+unshunted row give a mean of 145.96 mV, sigma 10.32 mV and 104.69 mV at mean
+minus 4 sigma.
+
+The same run also timed the checkerboard at ss, 1.32 V on the tree of dc7810e,
+the last before the coupled assist and the redrawn foot (`signoff sim
+signoff/rhovell.toml trimmed_array --corner ss --at vdd=1.32 -j 1`, alone
+but for 6 jobs of the write-margin run): 23.9 minutes of wall time, 1285.8 s
+of ngspice analysis and 8599 time points, against 1363.6 s and 9129 time
+points on the coupled assist (117ca99's tree, 'Whole CI on the coupled assist
+not finished'). The coupled assist costs about 6 % of a checkerboard (a write
+cycle takes 164 time points in place of 148, a read cycle the same 113). The
+rest of the difference from the 14.5 minutes a checkerboard of the CI run on
+2cb7502 is this machine's speed, not the design: the tree of dc7810e takes as
+long as the coupled assist does here.
+
+## Model's column wires from the redrawn core
+
+The model kept its own write and read bitline wires (10 and 13 fF, the
+earlier core's) beside the column decks' 11 fF (WBL), 14.5 fF (WBLB), 11 fF
+(RBL) and 17.4 fF (VDDC) of the redrawn core's extraction, and its assist deck
+typed the latter in as literals. The four are now named constants of the
+model at the extracted figures, and the assist deck takes them from there.
+The model's code was run at each checkerboard point of the macro
+configuration (16 points, corners ss, sf, fs, ff and tt at 0.70, 0.75 and
+1.32 V and tt at 1.2 V, with the headers of a sign-off run and the extracted
+core's netlist, `rhovell.trim.choose_code` on the trees before and after) and
+is the same at every point: code 1 at ss and sf, 0.75 V and at sf, 0.70 V,
+code 3 at ss, 0.70 V (no code meets the model's rule there), code 0
+elsewhere.
