@@ -1264,7 +1264,9 @@ model at the extracted figures, and the assist deck takes them from there.
 The model's code was run at each checkerboard point of the macro
 configuration (16 points, corners ss, sf, fs, ff and tt at 0.70, 0.75 and
 1.32 V and tt at 1.2 V, with the headers of a sign-off run and the extracted
-core's netlist, `rhovell.trim.choose_code` on the trees before and after) and
-is the same at every point: code 1 at ss and sf, 0.75 V and at sf, 0.70 V,
+core's netlist, `rhovell.trim.choose_code` on the tree after the change; at
+0.70 V also on the tree before, and at 0.75 and 1.32 V against the codes
+that the checkerboards of the CI run on 7ae221a logged) and is the same at
+every point: code 1 at ss and sf, 0.75 V and at sf, 0.70 V,
 code 3 at ss, 0.70 V (no code meets the model's rule there), code 0
 elsewhere.
