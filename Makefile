@@ -4,6 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The macro's configuration runs in front; the others run beside it, since its
+# last long runs leave cores idle, and their logs follow it.
+MAIN_CONFIG := signoff/rhovell.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 .PHONY: all generated check-generated bist-paths cosim layout layout-png crossings plots demo pytest signoff test clean sigma-fit shmoo vmin-check
 
@@ -67,10 +71,29 @@ pytest:
 signoff: check-generated cosim layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (beside $(MAIN_CONFIG), log in build/signoff-$$name.log)"; \
+		( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG); main=$$?; \
+	wait; \
+	failed=0; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, as it ran beside $(MAIN_CONFIG):"; \
+		cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.rc 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	echo "verdicts:"; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		if [ $$config = $(MAIN_CONFIG) ]; then rc=$$main; else rc=$$(cat build/signoff-$$name.rc 2>/dev/null || echo missing); fi; \
+		echo "  $$config: exit $$rc"; \
+	done; \
+	[ $$main = 0 ] && [ $$failed = 0 ]
 
 test: check-generated pytest signoff
 

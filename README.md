@@ -150,7 +150,10 @@ takes the assist code that the model selects, so the code it prints is the
 model's.
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` before the
-sign-off runs. These targets run outside CI:
+sign-off runs. The core's configuration runs beside the macro's, whose last
+long runs leave cores idle, and its log (build/signoff-rhovell_core.log) is
+printed after the macro's; the last lines give each configuration's exit
+code, and the target fails if either fails. These targets run outside CI:
 
 | target | what it does |
 |---|---|
