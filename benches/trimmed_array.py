@@ -34,8 +34,20 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def render_deck(template, header, netlist, code, from_model, shunt=None):
-    """The checkerboard deck with signoff's models and cells, the chosen code and an optional node shunt."""
+def positive(text, what):
+    """A positive, finite number from a bench parameter."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{what} {text!r} is not positive")
+    return value
+
+
+def render_deck(template, header, netlist, code, from_model, shunt=None, largest_step=None):
+    """The checkerboard deck with signoff's models and cells, the chosen code, an optional node shunt
+    and an optional largest time step (s)."""
     # The netlist from signoff already holds rhovell_core, extracted where the
     # core has a layout, so the schematic core's line gives way to it.
     replacements = {
@@ -52,14 +64,19 @@ def render_deck(template, header, netlist, code, from_model, shunt=None):
             raise MeasurementError(f"{DECK.name}: expected one line '{old}'")
         text = text.replace(old, new)
 
+    # cap the time step, for the stand-in run where every shunt stops too
+    if largest_step is not None:
+        step = positive(largest_step, "largest step")
+        if step > 1e-9:
+            raise MeasurementError(f"largest step {largest_step!r} s is above the deck's own 1 ns")
+        line = "tran 1n $&stop"
+        if text.count(f"\n{line}\n") != 1:
+            raise MeasurementError(f"{DECK.name}: expected one line '{line}'")
+        text = text.replace(f"\n{line}\n", f"\n{line} 0 {step:g}\n")
+
     # add the shunt from every node to ground, for the stand-in run
     if shunt is not None:
-        try:
-            value = float(shunt)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or value <= 0:
-            raise MeasurementError(f"shunt {shunt!r} is not a positive resistance")
+        value = positive(shunt, "shunt")
         if text.count("\n.end") < 1:
             raise MeasurementError(f"{DECK.name}: no .end line")
         head, _, tail = text.rpartition("\n.end")
@@ -128,8 +145,11 @@ def main():
     shunt = os.environ.get("SIGNOFF_RSHUNT")
     if shunt is not None:
         progress(f"checkerboard with {shunt} ohm from every node to ground")
+    largest_step = os.environ.get("SIGNOFF_TMAX")
+    if largest_step is not None:
+        progress(f"checkerboard with a largest time step of {largest_step} s")
     deck = render_deck(DECK.read_text(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                       choice.code, choice.from_model, shunt)
+                       choice.code, choice.from_model, shunt, largest_step)
     log = simulate(folder, deck)
     initial = initial_values(log, supply)
     errors, access_ns = checkerboard(folder)

@@ -42,6 +42,28 @@ def test_bad_shunt_fails(shunt):
         bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, shunt)
 
 
+def test_largest_step_goes_on_the_tran_line():
+    print("rendering the checkerboard deck with a 0.5 ns largest step")
+    text = bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, None, "5e-10")
+    assert text.count("\ntran 1n $&stop 0 5e-10\n") == 1
+    plain = bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True)
+    assert plain.count("\ntran 1n $&stop\n") == 1 and "5e-10" not in plain
+
+
+@pytest.mark.parametrize("step", ["0", "-5e-10", "nan", "half", "2e-9"])
+def test_bad_largest_step_fails(step):
+    print(f"rendering the checkerboard deck with largest step {step}")
+    with pytest.raises(MeasurementError):
+        bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, None, step)
+
+
+def test_largest_step_without_the_tran_line_fails():
+    print("rendering a deck whose tran line is not the expected one")
+    template = bench.DECK.read_text().replace("tran 1n $&stop\n", "tran 2n $&stop\n")
+    with pytest.raises(MeasurementError):
+        bench.render_deck(template, "h", "n", 0, True, None, "5e-10")
+
+
 def test_deck_without_its_include_fails():
     print("rendering a deck that lost its core include")
     template = bench.DECK.read_text().replace(".include ../cells/rhovell_core.spice\n", "")

@@ -1270,3 +1270,23 @@ that the checkerboards of the CI run on 7ae221a logged) and is the same at
 every point: code 1 at ss and sf, 0.75 V and at sf, 0.70 V,
 code 3 at ss, 0.70 V (no code meets the model's rule there), code 0
 elsewhere.
+
+## Stand-ins for the checkerboard stops at 0.75 V
+
+The checkerboard stops at ss and sf, 0.75 V ('Checkerboard stops after the
+coupled assist') void every row that reads those runs, not only array_0v75:
+read_access and array_code_from_model had no figure in the CI run on
+117ca99 either, and neither was on the pending list, which is part of why
+that run ended SIGNOFF FAIL. Both are now listed as 'tool:' with the same
+cause, and project rows read their figures from the stand-in runs:
+read_access_shunt_sf and code_from_model_shunt_sf from array_0v75_shunt_sf,
+read_access_step_ss and code_from_model_step_ss from array_0v75_step_ss.
+They share those runs, so they cost no run time.
+
+The checkerboard bench takes a largest time step (tmax, in s, at most the
+deck's own 1 ns), and the row array_0v75_step_ss runs the ss point with
+0.5 ns, the copy that ran through when every shunted copy stopped. Run as a
+row (`signoff sim signoff/rhovell.toml trimmed_array --corner ss --at
+vdd=0.75 --at tmax=5e-10` on the tree after 29bc97f): the model's code 1,
+0 bit errors, 9.805 ns worst access, 8511 time points and 1214 s of ngspice
+analysis (22.0 minutes of wall time in all).
