@@ -346,12 +346,18 @@ covers the case. A case that is not closed is on the pending list
        solution, and the kit's OSDI models are evaluated at the last
        iterate, so one NaN iterate poisons every retry. Any change of the
        circuit or of the step sequence re-rolls which runs stop.
-     - array_1v32 keeps its 'tool:' row, and the project row
-       array_1v32_shunt runs the same point with a 1 Tohm shunt on every
-       node as its stand-in. A stop that lands on another binding row needs
-       the same evidence and its own stand-in.
-     - array_1v32_shunt; the stops of the whole CI run are recorded in the
-       design notes.
+     - array_1v32 kept its 'tool:' row with the project row
+       array_1v32_shunt (the same point with a 1 Tohm shunt on every node)
+       as its stand-in, until the coupled assist re-rolled the stop away:
+       the tt, 1.32 V point now reads 0 bit errors, and both were removed.
+       A stop that lands on another binding row needs the same evidence and
+       its own stand-in: array_0v75 at ss and sf (array_0v75_step_ss,
+       array_0v75_shunt_sf, and the read_access and code rows on their
+       runs) and the write margin's sample 12 (wm_shunt,
+       wm_shunt_repeatable).
+     - The stand-in rows; the stops of the whole CI run are recorded in the
+       design notes ('Stand-ins for the checkerboard stops at 0.75 V',
+       'Write-margin stop in one sample').
    * - R25
      - serious
      - The budgets contradicted each other: 200 CPU-minutes, and 100

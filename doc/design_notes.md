@@ -1290,3 +1290,15 @@ row (`signoff sim signoff/rhovell.toml trimmed_array --corner ss --at
 vdd=0.75 --at tmax=5e-10` on the tree after 29bc97f): the model's code 1,
 0 bit errors, 9.805 ns worst access, 8511 time points and 1214 s of ngspice
 analysis (22.0 minutes of wall time in all).
+
+## The stop at tt, 1.32 V gone with the coupled assist
+
+The CI run on 117ca99 measured a figure for array_1v32, so its tt, 1.32 V
+point, which had stopped at 652.294 ns on the earlier assist, ran through.
+Run alone (`signoff sim signoff/rhovell.toml trimmed_array --corner tt --at
+vdd=1.32` on the tree after 29bc97f) it read 0 bit errors at the model's
+code 0 (0.832 ns worst access), as its shunted stand-in had. The 'tool:'
+row of array_1v32 is removed from the pending list, since nothing fails
+under it, and with it the stand-in row array_1v32_shunt, which would run the
+same checkerboard a second time (about 22 CPU-minutes on this machine) with
+nothing left to stand in for.
