@@ -35,7 +35,7 @@ simulated:
 * **droop runs of the coupled assist**. ``signoff sim signoff/rhovell.toml
   droop`` at single points (corner, supply and temperature) on the trees
   between 46de539 and 2b72617, schematic columns with lumped loads.
-* **Model shmoo**. The model alone (``make shmoo``) on commit beb2e77. It
+* **Model shmoo**. The model alone (``make shmoo``) on commit 0f73489. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
 * **power bench on c3c7c3d**. ``signoff sim signoff/rhovell.toml power``
@@ -507,19 +507,20 @@ least 50 mV from -40 C to 125 C, with the hold SNM at the VDDC of the
 deeper-drooping of the all-0 and all-1 columns still positive at mean minus
 4 sigma. Each code's sigma comes from a factor fitted to the write-margin
 mismatch runs at that code, raised by the standard error of the runs' sample
-count. At 0.75 V the model selects code 1 at sf and code 0 at the other
-corners. Its thinnest margin at its own code is at ss, -40 C, code 0
-(125.9 mV, sigma 16.5 mV, 59.9 mV at mean minus 4 sigma), next to sf, -40 C,
-code 1 (88.0 mV).
+count. At 0.75 V the model selects code 1 at ss and sf and code 0 at tt, fs
+and ff (Model shmoo on 0f73489). At -40 C its thinnest margin at its own code
+is at tt, code 0 (146.3 mV, sigma 13.4 mV, 92.8 mV at mean minus 4 sigma),
+next to sf, code 1 (102.1 mV) and ff, code 0 (111.9 mV). Code 0 would leave
+41.2 mV at ss and 40.2 mV at sf, below the 50 mV rule, which is why both
+take code 1.
 
 Minimum supply
 ~~~~~~~~~~~~~~
 
 Every figure in this section comes from the model (Model shmoo), not from
-transistors. The shmoo and the checkerboard check below were run on beb2e77,
-with the earlier assist whose legs pulled VDDC down for a timed pulse, and
-they have not been retaken with the coupled assist and the model's mended
-tables. Read them as that design's figures until they are. The model characterises the corner at each supply it judges,
+transistors. The shmoo was run on 0f73489 with the coupled assist and the
+model's tables to 1.35 V (``make shmoo``, 166 CPU-minutes, 37.8 minutes on 5
+jobs). The model characterises the corner at each supply it judges,
 with no waveform scaled from another supply. The array passes a code at a supply only where, at
 -40, 27 and 125 C, all of these hold:
 
@@ -536,7 +537,7 @@ in transistors): the corner of a die is not known at test, so the tester's
 sweep ends at 0.66 V at every corner. The last column names what fails one
 10 mV step below the minimum.
 
-.. list-table:: Programmed minimum supply in V for each code, -40 C to 125 C (Model shmoo on beb2e77, 10 mV steps)
+.. list-table:: Programmed minimum supply in V for each code, -40 C to 125 C (Model shmoo on 0f73489, 10 mV steps)
    :header-rows: 1
    :widths: 10 10 10 10 10 50
 
@@ -547,47 +548,49 @@ sweep ends at 0.66 V at every corner. The last column names what fails one
      - Code 3
      - Set by
    * - tt
-     - 0.68
+     - 0.70
      - 0.66
      - 0.66
      - 0.66
      - write at -40 C for code 0, the self-test otherwise
    * - ss
-     - 0.74
+     - 0.76
      - 0.72
      - 0.72
      - 0.72
      - write at -40 C for code 0, the write window otherwise
    * - sf
-     - 0.78
-     - 0.68
+     - 0.80
      - 0.66
      - 0.66
-     - write at -40 C for codes 0 and 1, the self-test otherwise
+     - 0.66
+     - write at -40 C for code 0, the self-test otherwise
    * - fs
      - 0.66
      - 0.66
      - 0.66
-     - none
-     - the self-test; code 3 fails the model's write rule at 125 C up to 1.0 V
+     - 0.66
+     - the self-test
    * - ff
      - 0.66
      - 0.66
      - 0.66
-     - none
-     - the self-test; code 3 fails the model's write rule at 125 C up to 1.0 V
+     - 0.66
+     - the self-test
 
-In that shmoo the model failed code 3 at fs and ff at 125 C at every supply
-up to 1.0 V. Transistor runs of the write-margin deck showed the cell writing
-there, and the cause was the model's tables, which clipped the bitline at a
-0.6 V source plane. The tables now reach 1.35 V.
+Code 0 needs more than the specification's lowest supply at ss (0.76 V) and
+sf (0.80 V), both set by the write at -40 C, so those dice need code 1 or
+more at 0.75 V, as the model's code at 0.75 V says. Code 3 now passes at fs
+and ff, 125 C: the shmoo on beb2e77 had failed it there at every supply up to
+1.0 V, because the model's tables clipped the bitline at a 0.6 V source
+plane, and transistor runs of the write-margin deck showed the cell writing
+(design notes, 'Code 3 at the fast corners, hot').
 
-At the fast corners and at tt from code 1 up, the self-test's own minimum
-sets the floor. At ss the write window sets it: below 0.72 V at -40 C the
-headers come back on less than 5 ns before CLK fall, and at 0.65 V the write
-is still running at CLK fall.
+At tt, sf and the fast corners the self-test's own minimum sets the floor
+from code 1 up. At ss the write window sets it: below 0.72 V at -40 C the
+headers come back on less than 5 ns before CLK fall.
 
-.. list-table:: The array's own minimum supply in V for each code, -40 C to 125 C (Model shmoo on beb2e77, searched down to 0.55 V)
+.. list-table:: The array's own minimum supply in V for each code, -40 C to 125 C (Model shmoo on 0f73489, searched down to 0.55 V)
    :header-rows: 1
    :widths: 10 10 10 10 10 50
 
@@ -598,35 +601,35 @@ is still running at CLK fall.
      - Code 3
      - Set by
    * - tt
-     - 0.68
+     - 0.70
      - 0.64
      - 0.64
      - 0.64
      - write for code 0, the write window otherwise
    * - ss
-     - 0.74
+     - 0.76
      - 0.72
      - 0.72
      - 0.72
      - write for code 0, the write window otherwise
    * - sf
-     - 0.78
-     - 0.68
+     - 0.80
      - 0.65
      - 0.65
-     - write for codes 0 and 1, write and window for code 2, the window for code 3
+     - 0.65
+     - write for code 0, the write window otherwise
    * - fs
-     - 0.64
-     - 0.64
-     - 0.64
-     - none
-     - the write window; code 3 as above
+     - 0.65
+     - 0.65
+     - 0.65
+     - 0.65
+     - the write window
    * - ff
-     - 0.62
+     - 0.64
      - 0.56
      - 0.56
-     - none
-     - write for code 0, the window for codes 1 and 2; code 3 as above
+     - 0.56
+     - write for code 0, the write window otherwise
 
 .. image:: rhovell_shmoo.png
    :alt: Minimum supply per assist code at each corner, from the model
