@@ -45,9 +45,18 @@ def positive(text, what):
     return value
 
 
+def is_zero(text):
+    """Whether a bench parameter is the number 0."""
+    try:
+        return float(text) == 0
+    except ValueError:
+        return False
+
+
 def render_deck(template, header, netlist, code, from_model, shunt=None, largest_step=None):
     """The checkerboard deck with signoff's models and cells, the chosen code, an optional node shunt
-    and an optional largest time step (s)."""
+    and an optional largest time step (s). A shunt or step given as 0 means none, so that a run
+    outside the stand-in rows can say so."""
     # The netlist from signoff already holds rhovell_core, extracted where the
     # core has a layout, so the schematic core's line gives way to it.
     replacements = {
@@ -65,7 +74,7 @@ def render_deck(template, header, netlist, code, from_model, shunt=None, largest
         text = text.replace(old, new)
 
     # cap the time step, for the stand-in run where every shunt stops too
-    if largest_step is not None:
+    if largest_step is not None and not is_zero(largest_step):
         step = positive(largest_step, "largest step")
         if step > 1e-9:
             raise MeasurementError(f"largest step {largest_step!r} s is above the deck's own 1 ns")
@@ -75,7 +84,7 @@ def render_deck(template, header, netlist, code, from_model, shunt=None, largest
         text = text.replace(f"\n{line}\n", f"\n{line} 0 {step:g}\n")
 
     # add the shunt from every node to ground, for the stand-in run
-    if shunt is not None:
+    if shunt is not None and not is_zero(shunt):
         value = positive(shunt, "shunt")
         if text.count("\n.end") < 1:
             raise MeasurementError(f"{DECK.name}: no .end line")

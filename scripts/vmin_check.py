@@ -95,6 +95,11 @@ def simulate(bench, corner, supply, code, out):
             return runs[0], None
     command = ["signoff", "sim", "signoff/rhovell.toml", bench, "--corner", corner, "--at", f"vdd={supply:.2f}",
                "--samples", "0", "-j", "1", "--out", str(out)]
+    # The stand-in rows' shunt and largest step are held at none, so that one run folder is made.
+    if bench == "trimmed_array":
+        command += ["--at", "rshunt=0", "--at", "tmax=0"]
+    if bench == "wm":
+        command += ["--at", "rshunt=0"]
     if bench != "trimmed_array":
         command += ["--at", f"temp={COLD}"]
     if bench in ("wm", "half_select"):

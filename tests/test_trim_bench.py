@@ -35,7 +35,13 @@ def test_shunt_goes_in_before_end():
     assert "rshunt" not in bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True)
 
 
-@pytest.mark.parametrize("shunt", ["0", "-1e12", "nan", "tera"])
+def test_zero_shunt_and_step_mean_none():
+    print("rendering the checkerboard deck with shunt 0 and largest step 0")
+    plain = bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True)
+    assert bench.render_deck(bench.DECK.read_text(), "h", "n", 0, True, "0", "0.0") == plain
+
+
+@pytest.mark.parametrize("shunt", ["-1e12", "nan", "tera", "inf"])
 def test_bad_shunt_fails(shunt):
     print(f"rendering the checkerboard deck with shunt {shunt}")
     with pytest.raises(MeasurementError):
@@ -50,7 +56,7 @@ def test_largest_step_goes_on_the_tran_line():
     assert plain.count("\ntran 1n $&stop\n") == 1 and "5e-10" not in plain
 
 
-@pytest.mark.parametrize("step", ["0", "-5e-10", "nan", "half", "2e-9"])
+@pytest.mark.parametrize("step", ["-5e-10", "nan", "half", "2e-9"])
 def test_bad_largest_step_fails(step):
     print(f"rendering the checkerboard deck with largest step {step}")
     with pytest.raises(MeasurementError):

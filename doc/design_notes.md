@@ -1302,3 +1302,13 @@ row of array_1v32 is removed from the pending list, since nothing fails
 under it, and with it the stand-in row array_1v32_shunt, which would run the
 same checkerboard a second time (about 22 CPU-minutes on this machine) with
 nothing left to stand in for.
+
+## vmin-check beside the stand-in rows
+
+`signoff sim` runs a bench at every at-point of its rows, so with the
+stand-in rows the checkerboard of `make vmin-check` made three run folders
+(plain, shunted and with the 0.5 ns step) and the wm run two, and the script
+refused them after running all three. The checkerboard bench now reads a
+shunt or a largest step of 0 as none, as the wm deck does, and vmin-check
+passes `--at rshunt=0 --at tmax=0` to the checkerboard and `--at rshunt=0`
+to wm, so each makes one run folder.
