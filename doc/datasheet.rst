@@ -21,32 +21,20 @@ Sources of the figures
 Every figure in this datasheet names the run that produced it and what was
 simulated:
 
-* **CI 2cb7502**. The whole sign-off run (``signoff run`` of the macro
-  configuration) on commit 2cb7502, with the earlier assist, whose legs
-  pulled VDDC down for a timed pulse. The macro benches (checkerboard,
-  self-test, power) simulate the extracted drawn core with the periphery as
-  transistor schematics, and each checkerboard run takes the assist code
-  that the model selects at its corner and supply. The column benches
-  (write margin, half-select, droop) simulate schematic columns with the
-  extracted line loads, at code 3. The model bench compares the model with
-  that column. The coupled assist has had no whole sign-off run that ended
-  yet, so every figure that names this run is the earlier assist's, except
-  where a section gives single runs of the coupled assist.
-* **droop runs of the coupled assist**. ``signoff sim signoff/rhovell.toml
-  droop`` at single points (corner, supply and temperature) on the trees
-  between 46de539 and 2b72617, schematic columns with lumped loads.
+* **CI b0cf52e**. The whole CI run (``.ci/run`` on a clean clone, which
+  runs ``signoff run`` of the macro configuration) on commit b0cf52e, with
+  the coupled assist. The macro benches (checkerboard, self-test, power)
+  simulate the extracted drawn core with the periphery as transistor
+  schematics, and each checkerboard run takes the assist code that the model
+  selects at its corner and supply. The column benches (write margin,
+  half-select, droop, setup and hold) simulate schematic columns with the
+  extracted line loads, at code 3 unless a row names another. The model
+  bench compares the model with that column. Two checkerboard points at
+  0.75 V stopped in the solver, and their figures come from their stand-in
+  runs in the same CI run, named where they are given.
 * **Model shmoo**. The model alone (``make shmoo``) on commit 0f73489. It
   characterises each corner from its own block simulations of the schematic
   column at every supply it judges.
-* **power bench on c3c7c3d**. ``signoff sim signoff/rhovell.toml power``
-  at tt, 1.2 V, 27 C, at code 0 and code 3, on the extracted core.
-* **half-select runs of 2f9c7cf**. ``signoff sim signoff/rhovell.toml
-  half_select`` at every corner and temperature at 0.75 V without mismatch,
-  and with 32 samples at fs and ff, 125 C and at ss and fs, -40 C, on the
-  two-column bench (schematic columns with the extracted line loads).
-* **setup_hold runs of bf5c08e**. ``signoff sim signoff/rhovell.toml
-  setup_hold`` at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C, on input latches,
-  control, decoder and one schematic column, pins driven by kit buffers.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -126,16 +114,16 @@ headers stay on.
 
 **Self-test**. TEST high runs March C- (160 operations) on the macro's own
 VDD. Its registers run on CLK fall, so the macro's inputs are stable around
-CLK rise. In CI 2cb7502 it completed with no fail on the extracted core at
+CLK rise. In CI b0cf52e it completed with no fail on the extracted core at
 tt, 1.2 V (DONE at 8.225 us). Its critical paths, simulated with the kit's
-cells and their routed loads, keep 5.64 ns of slack at ss, -40 C, 0.70 V,
+cells and their routed loads, keep 5.86 ns of slack at ss, -40 C, 0.70 V,
 the tester's lowest supply, and its own minimum supply there is 0.66 V
 (design notes).
 
 Timing
 ------
 
-.. list-table:: Timing at 20 MHz (CI 2cb7502, extracted core for access and Q hold, schematic column for the write window; setup_hold runs of bf5c08e, schematic column, for setup and hold)
+.. list-table:: Timing at 20 MHz (CI b0cf52e, extracted core for access and Q hold, schematic columns for the write window, setup and hold)
    :header-rows: 1
    :widths: 34 22 44
 
@@ -154,23 +142,24 @@ Timing
      - 1.20 ns (ss), 0.13 ns (ff)
      - As above. The project requires at most 25 ns.
    * - Read access, CLK rise to Q
-     - 9.69 ns worst
-     - 0.75 V, ss, -40 C. Q's last crossing before CLK fall, worst read of
-       the checkerboard. Limit 20 ns.
+     - 9.81 ns worst
+     - 0.75 V, ss, -40 C, from the stand-in run with a 0.5 ns largest step.
+       Q's last crossing before CLK fall, worst read of the checkerboard.
+       Limit 20 ns.
    * - Read access at 0.70 V
-     - 15.95 ns worst of the runs that ended
-     - ss, -40 C, code 3, below the specified range. The tt and ff runs
-       stopped in the solver.
+     - 16.26 ns worst of the runs that ended
+     - ss, -40 C, code 3, below the specified range. The ff run stopped in
+       the solver.
    * - Q hold after the next CLK rise
      - 0.35 ns least
      - ff, 1.32 V, 125 C. Q's first crossing of VDD/2 after any CLK rise.
-   * - Write window, CLK rise to VDDC restored
-     - 15.06 ns worst (CI 2cb7502)
-     - 0.75 V, ss, -40 C, 9.94 ns before CLK fall. The project requires
+   * - Write window, CLK rise to headers back on
+     - 15.89 ns worst
+     - 0.75 V, ss, -40 C, 9.13 ns before CLK fall. The project requires
        at least 5 ns before CLK fall.
    * - Write window at 0.70 V
-     - 21.88 ns worst (CI 2cb7502)
-     - ss, -40 C, only 3.12 ns before CLK fall.
+     - 21.77 ns worst
+     - ss, -40 C, only 3.22 ns before CLK fall.
 
 The input latches close shortly after CLK rise, because their enable follows
 CLK through four inverters. An input may therefore change up to 0.06 ns after
@@ -180,8 +169,8 @@ which leaves about 25 ns on each side. A driver that launches on CLK rise
 needs a clock-to-output delay above 1.2 ns at ss, 0.75 V, -40 C. Each input's
 edge was bisected against CLK rise in 62.5 ps steps, so each figure lies at
 most 62.5 ps on the safe side of the failing point. The figures come from a
-schematic column with seven input latches, nominal devices and code 3. tt,
-sf and fs were not run.
+schematic column with seven input latches, nominal devices and code 3 (CI
+b0cf52e). tt, sf and fs were not run.
 
 Electrical characteristics
 --------------------------
@@ -221,11 +210,14 @@ The macro writes a checkerboard and its inverse into all 16 words and reads
 them back (64 cycles). Every run that ended read every bit as written (0 bit
 errors). The figures are the worst read access of the run in ns. Where a
 run is marked stopped, ngspice stopped with 'timestep too small' on the
-extracted core (tt at 0.70 V and 1.32 V, ff at 0.70 V). The design notes
-give the cause of each stop. At ss, 0.70 V no code meets the model's rule,
-and the run takes code 3.
+extracted core (ss and sf at 0.75 V, ff at 0.70 V). The design notes
+give the cause of each stop. At ss and sf, 0.75 V the figure in brackets
+comes from the stand-in run of the same point: with a largest time step of
+0.5 ns at ss, with a 1 Tohm shunt from every node to ground at sf, both with
+0 bit errors. At ss, 0.70 V no code meets the model's rule, and the run
+takes code 3.
 
-.. list-table:: Read access in ns (CI 2cb7502, extracted core, the model's code: 1 at sf below 1.32 V, 3 at ss at 0.70 V, 0 elsewhere)
+.. list-table:: Read access in ns (CI b0cf52e, extracted core, the model's code: 1 at ss and sf at 0.75 V and at sf at 0.70 V, 3 at ss at 0.70 V, 0 elsewhere)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -237,41 +229,41 @@ and the run takes code 3.
      - 1.32 V
    * - tt
      - 27 C
-     - stopped
-     - 4.382
-     - 0.982
-     - stopped
+     - 6.062
+     - 4.483
+     - 1.004
+     - 0.832
    * - ss
      - -40 C
-     - 15.951
-     - 9.691
+     - 16.263
+     - stopped (9.805)
      -
-     - 0.949
+     - 0.966
    * - sf
      - -40 C
-     - 9.248
-     - 5.858
+     - 9.471
+     - stopped (5.981)
      -
-     - 0.777
+     - 0.803
    * - fs
      - 125 C
-     - 4.139
-     - 3.326
+     - 4.230
+     - 3.397
      -
-     - 0.872
+     - 0.897
    * - ff
      - 125 C
      - stopped
-     - 2.291
+     - 2.318
      -
-     - 0.706
+     - 0.719
 
 Q holds the previous read's data for a short time after the next CLK rise,
 before it moves toward the precharged value. The figures below are the
 earliest crossing of VDD/2 by any Q bit after any CLK rise of the same runs,
 taken from their waveforms by ``make plots``.
 
-.. list-table:: Q hold after the next CLK rise in ns (CI 2cb7502, extracted core, the model's code: 1 at sf below 1.32 V, 3 at ss at 0.70 V, 0 elsewhere)
+.. list-table:: Q hold after the next CLK rise in ns (CI b0cf52e, extracted core, the model's code as above; in brackets the stand-in runs)
    :header-rows: 1
    :widths: 16 16 17 17 17 17
 
@@ -283,34 +275,37 @@ taken from their waveforms by ``make plots``.
      - 1.32 V
    * - tt
      - 27 C
-     -
-     - 2.074
-     - 0.497
-     -
+     - 2.695
+     - 2.061
+     - 0.496
+     - 0.410
    * - ss
      - -40 C
-     - 6.625
-     - 4.214
+     - 6.624
+     - (4.207)
      -
-     - 0.471
+     - 0.473
    * - sf
      - -40 C
-     - 3.561
-     - 2.430
+     - 3.565
+     - (2.424)
      -
-     - 0.379
+     - 0.381
    * - fs
      - 125 C
-     - 2.088
-     - 1.674
+     - 2.073
+     - 1.658
      -
-     - 0.435
+     - 0.442
    * - ff
      - 125 C
      -
      - 1.099
      -
-     - 0.354
+     - 0.353
+
+The access plot below draws the runs that ended at the specification's
+supplies and at 0.70 V, without the stand-in runs.
 
 .. image:: rhovell_access.png
    :alt: Read access against VDD at each corner
@@ -324,7 +319,7 @@ real assist, control, word-line driver and write driver. The hold static
 noise margin is the side of the largest square in the smaller lobe of the
 butterfly, at VDDC = VDD.
 
-.. list-table:: Margins (CI 2cb7502, schematic, 64 fixed-seed mismatch samples each)
+.. list-table:: Margins (CI b0cf52e, schematic, 64 fixed-seed mismatch samples each; the write margin from 63, see below)
    :header-rows: 1
    :widths: 30 22 12 12 12 12
 
@@ -336,9 +331,15 @@ butterfly, at VDDC = VDD.
      - Limit
    * - Write margin
      - ss, -40 C, 0.75 V, code 3
-     - 157.6 mV
-     - 13.5 mV
-     - 103.8 mV
+     - 146.0 mV
+     - 10.3 mV
+     - 104.7 mV
+     - 50 mV
+   * - Write margin, the model's code
+     - ss, -40 C, 0.75 V, code 1, 32 samples
+     - 141.0 mV
+     - 12.9 mV
+     - 89.3 mV
      - 50 mV
    * - Hold SNM, tt
      - 125 C, 0.75 V
@@ -374,6 +375,13 @@ butterfly, at VDDC = VDD.
 .. image:: rhovell_write_margin.png
    :alt: Write margin distribution at ss, -40 C, 0.75 V, code 3
 
+Mismatch sample 12 of the write margin at code 3 stopped in the solver in
+its sixth bisection step, with the cell resolving slowly next to its trip
+point; the figures above are the other 63 samples'. The same sample with a
+1 Tohm shunt from every node to ground gave 138.87 mV, and the first 12
+samples with the shunt gave the same figures as without it in samples 1 to
+11 (design notes, 'Write-margin stop in one sample').
+
 .. image:: rhovell_butterfly.png
    :alt: Hold butterfly curve at tt, 125 C, 0.75 V
 
@@ -388,23 +396,23 @@ and decoder, with the extracted wire loads: one holds 1 and the other holds 0
 in rows 1 to 15, and row 0 of both is written with 1, then 0, and read. Each
 write therefore pulls a bitline low under 15 high storage nodes in one of the
 two columns, and the all-0 column droops deeper. In the half-select runs on
-the two-column bench (half-select runs of 2f9c7cf, code 3, 0.75 V) no such cell
-flipped:
+the two-column bench (CI b0cf52e, code 3, 0.75 V) no such cell flipped:
 
 * at all five corners at -40 C, 27 C and 125 C, without mismatch (smallest
-  held differential 476.5 mV, fs, -40 C, all-0 column),
-* with 32 fixed-seed mismatch samples at fs and ff, 125 C (502.6 mV least),
-  and at ss and fs, -40 C, where the droop is deepest (447.0 mV least, fs).
+  held differential 514.0 mV, ss, 27 C),
+* with 32 fixed-seed mismatch samples at fs and ff, 125 C (518.2 mV least,
+  fs), and at ss and fs, -40 C, where the droop is deepest (511.5 mV least,
+  ss).
 
 With the clock held high for 10 us after a write, at all five corners and
-three temperatures, the headers come back on and stay on (CI 2cb7502, one
+three temperatures, the headers come back on and stay on (CI b0cf52e, one
 schematic column). The value that does not discharge the read bitline was
 read correctly under 15 discharging neighbours at ff, 1.32 V, 125 C.
 
 Write window slack
 ~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CLK fall minus the time VDDC is restored, worst of -40, 27 and 125 C, in ns (CI 2cb7502, schematic columns with the extracted HDR and PDP wire, code 3)
+.. list-table:: CLK fall minus the headers' return, worst of -40, 27 and 125 C, in ns (CI b0cf52e, schematic columns with the extracted HDR and PDP wire, code 3)
    :header-rows: 1
    :widths: 20 40 40
 
@@ -412,25 +420,28 @@ Write window slack
      - 0.75 V
      - 0.70 V
    * - tt
-     - 15.54 (-40 C)
-     - 12.55 (-40 C)
+     - 13.44 (125 C)
+     - 11.24 (-40 C)
    * - ss
-     - 9.94 (-40 C)
-     - 3.12 (-40 C)
+     - 9.13 (-40 C)
+     - 3.22 (-40 C)
    * - sf
-     - 15.16 (-40 C)
-     - 11.84 (-40 C)
+     - 13.29 (125 C)
+     - 10.73 (-40 C)
    * - fs
-     - 15.55 (-40 C)
-     - 12.51 (-40 C)
+     - 13.39 (125 C)
+     - 11.08 (-40 C)
    * - ff
-     - 18.54 (125 C)
-     - 17.11 (-40 C)
+     - 15.83 (125 C)
+     - 14.75 (125 C)
+
+At ss, -40 C VDDC is back within 5 % of VDD 0.09 ns (0.75 V) and 0.05 ns
+(0.70 V) after the headers' return, at the latest over every write.
 
 Power
 ~~~~~
 
-.. list-table:: Power at tt, 1.2 V, 27 C (power bench on c3c7c3d, extracted core)
+.. list-table:: Power at tt, 1.2 V, 27 C (CI b0cf52e, extracted core)
    :header-rows: 1
    :widths: 34 16 16 14 20
 
@@ -440,13 +451,13 @@ Power
      - Limit
      - Condition
    * - Energy drawn from VDD per read
-     - 1.546 pJ
-     - 1.546 pJ
+     - 1.593 pJ
+     - 1.593 pJ
      - 2 pJ
      - reads of the all-discharge word
    * - Standby current
-     - 21.30 nA
-     - 21.26 nA
+     - 20.64 nA
+     - 21.70 nA
      - 200 nA
      - clock stopped, from a transient
 
@@ -464,34 +475,32 @@ VDD that a ratio of capacitors sets. The droop is the fall of VDDC at the
 end of the write window, in % of VDD, measured on two columns that hold
 solid 0 and solid 1.
 
-.. list-table:: VDDC droop in % of VDD, all-1 to all-0 column (droop runs of the coupled assist on 0cfd6ce, schematic columns with the extracted line loads)
+.. list-table:: VDDC droop in % of VDD, shallowest to deepest of every corner, -40, 27 and 125 C and both solid columns (CI b0cf52e, schematic columns with the extracted line loads)
    :header-rows: 1
    :widths: 20 40 40
 
    * - Code
-     - ss, -40 C, 0.75 V
-     - ff, -40 C, 1.32 V
+     - 0.75 V
+     - 1.32 V
    * - 0
-     - -0.3
-     - -0.4 to -0.5
+     - -0.43 to -0.22
+     - -0.48 to -0.34
    * - 1
-     - 9.6 to 10.1
-     - 8.8 to 9.5
+     - 8.90 to 10.09
+     - 8.84 to 10.02
    * - 2
-     - 19.5 to 20.5
-     - 18.1 to 19.4
+     - 18.21 to 20.50
+     - 18.12 to 20.39
    * - 3
-     - 29.5 to 31.0
-     - 27.4 to 29.3
+     - 27.57 to 31.03
+     - 27.42 to 30.79
 
-These two points are the deepest and the shallowest that the single droop
-runs found. The other corners and temperatures, run on earlier trees of the
-same design (3.7 um unit capacitors, with lighter VDDC wire), gave code 3
-droops between 27.9 and 31.8 %, inside the design band of 24 % to 36 %. At
-code 0 VDDC rises slightly as HDR turns the headers off. After the window
-VDDC rose at most 9.6 mV above VDD in these runs. The droop table of a whole
-sign-off run, at every corner and temperature at both supply ends, is still
-to come.
+The shallowest code 3 droop is at ff, -40 C on the all-1 column and the
+deepest at ss on the all-0 column (-40 C at 0.75 V, 125 C at 1.32 V), inside
+the design band of 24 % to 36 %. With 32 fixed-seed mismatch samples code 3
+droops at most 31.13 % at ss, -40 C, 0.75 V and at least 27.35 % at ff,
+-40 C, 1.32 V. At code 0 VDDC rises slightly as HDR turns the headers off.
+After the window VDDC rose at most 8.95 mV above VDD at 1.32 V (ff, 125 C).
 
 .. image:: rhovell_droop.png
    :alt: VDDC during a write at each code, ss, -40 C, 0.75 V
@@ -647,8 +656,8 @@ solver. The checkerboard deck runs at reltol 1e-3 for its run time, which
 puts its write up to 1.5 ns late at these supplies, so the window is judged
 on the half-select bench.
 
-The model's write margin agrees with the transistors' within 12.34 mV at
-0.75 V over codes 0 to 3 at every corner (CI 2cb7502, model bench against the
+The model's write margin agrees with the transistors' within 12.29 mV at
+0.75 V over codes 0 to 3 at every corner (CI b0cf52e, model bench against the
 schematic column, limit 25 mV).
 
 Layout

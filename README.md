@@ -34,42 +34,44 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on 2cb7502 (`.ci/run` on a clean
-clone, with the same figures as the run on beb2e77) unless a row names
-another run. That run had the earlier assist, whose legs pulled VDDC down for
-a timed pulse. The coupled assist has had no whole CI run that ended yet (see
-the design notes, 'Whole CI on the coupled assist not finished'), so its own
-figures so far are single bench runs, given in the design notes and the
-datasheet. The macro benches (trimmed_array,
+The figures below come from the whole CI run on b0cf52e (`.ci/run` on a clean
+clone, with the coupled assist, 95.8 minutes on 8 cores), which ended SIGNOFF
+OPEN for the macro with every failed item on the pending list, and SIGNOFF
+PASS for the core. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
 schematics. The column benches (wm, droop, stop_high) and the model bench
 simulate one schematic column with the extraction's line loads, and
 half_select two columns (an all-1 and an all-0 pattern) on the shared control
 and decoder. Each checkerboard run takes the assist code that the model
-selects at its corner and supply: code 1 at sf at 0.75 V, where the model's
-write margin at code 0 is thinnest, and code 0 at every other point. Mismatch
-rows use the fixed seeds of the sign-off command.
+selects at its corner and supply: code 1 at ss and sf at 0.75 V, where the
+model's write margin at code 0 falls below its rule, and code 0 at every
+other point of the specified range. Mismatch rows use the fixed seeds of the
+sign-off command. Three runs stopped with 'timestep too small' (the
+checkerboard at ss and sf, 0.75 V and mismatch sample 12 of the write margin
+at code 3); they are listed as 'tool:' on the pending list with their
+evidence in the design notes, and the project's stand-in rows run the same
+points with a largest step of 0.5 ns (ss) or a 1 Tohm shunt on every node.
 
 | row | figure | limit | corners | source |
 |---|---|---|---|---|
 | march_done, march_fail | DONE 1 (at 8.225 us), FAIL 0 | DONE 1, FAIL 0 | tt, 1.2 V | extracted core, self-test in d_cosim |
-| array_typical | 0 bit errors (0.982 ns) | 0 | tt, 1.2 V, 27 C | extracted core, model's code 0 |
-| array_0v75 | 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code (1 at sf, 0 elsewhere) |
-| array_1v32 | 0 bit errors at ss, sf, fs and ff; tt stopped in the solver (pending) | 0 | all five, 1.32 V | extracted core, model's code 0 |
-| read_access | 9.691 ns worst (ss), 2.291 ns best (ff) | at most 20 ns | all five, 0.75 V | extracted core |
-| wm_mean, wm_sigma | 157.6 mV, 13.5 mV | | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
-| goal wm_4sigma_mv | 103.8 mV | at least 50 mV | as above | schematic |
+| array_typical | 0 bit errors (1.004 ns) | 0 | tt, 1.2 V, 27 C | extracted core, model's code 0 |
+| array_0v75 | 0 bit errors at tt, fs and ff; ss and sf stopped in the solver (pending), their stand-ins 0 bit errors | 0 | all five, 0.75 V | extracted core, model's code (1 at ss and sf, 0 elsewhere) |
+| array_1v32 | 0 bit errors at all five | 0 | all five, 1.32 V | extracted core, model's code 0 |
+| read_access | 4.483 ns (tt), 3.397 ns (fs), 2.318 ns (ff); ss and sf pending, 9.805 and 5.981 ns in their stand-ins | at most 20 ns | all five, 0.75 V | extracted core |
+| wm_mean, wm_sigma | no figure (sample 12 stopped, pending); the other 63 samples 145.96 mV, 10.32 mV | at least 50 mV (mean) | ss, -40 C, 0.75 V, code 3, 64 samples | schematic, one column |
+| goal wm_4sigma_mv | no figure (pending); 104.69 mV from the other 63 samples | at least 50 mV | as above | schematic |
 | hsnm goals, mean minus 4 sigma | 250.7 mV (ff) to 288.1 mV (ss) | at least 80 mV | all five, 0.75 V, 125 C, 64 samples | schematic, one cell |
 | half_select | 0 flips | 0 | all five, 0.75 V, -40/27/125 C, code 3 | schematic, an all-1 and an all-0 column |
 | half_select_mismatch | 0 flips | 0 | fs and ff, 125 C, 32 samples | schematic |
-| read_energy | 1.546 pJ | at most 2 pJ | tt, 1.2 V, 27 C | extracted core |
-| standby_current | 21.30 nA | at most 200 nA | tt, 1.2 V, 27 C | extracted core, from a transient |
+| read_energy | 1.593 pJ | at most 2 pJ | tt, 1.2 V, 27 C | extracted core |
+| standby_current | 20.64 nA | at most 200 nA | tt, 1.2 V, 27 C | extracted core, from a transient |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0 | logic | Icarus Verilog |
 | bist_routed | 0 violations | 0 | logic | stock flow, ihp-sg13g2 |
 | bist_setup_slack, bist_hold_slack | 3.96 ns, 0.19 ns | at least 0 | slow and fast, 5 % derate | stock flow |
-| model_wm_agreement | 12.34 mV worst | at most 25 mV | all five, 0.75 V | model against the schematic column |
-| array_0v70 (stretch) | 0 bit errors at ss (code 3), sf (code 1) and fs (code 0); ff and tt stopped in the solver | 0 | all five, 0.7 V | extracted core, model's code |
+| model_wm_agreement | 12.29 mV worst (sf) | at most 25 mV | all five, 0.75 V | model against the schematic column |
+| array_0v70 (stretch) | 0 bit errors at tt, ss (code 3), sf (code 1) and fs; ff stopped in the solver | 0 | all five, 0.7 V | extracted core, model's code |
 | code0_fast (stretch) | the model selected code 0 | code 0 | ff and fs, 0.75 V | model |
 
 The project adds rows of its own in `signoff/rhovell.toml`:
@@ -78,24 +80,26 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 |---|---|---|---|
 | rbl_worst_read | 0 read errors | 0 | the non-discharging value read under 15 discharging neighbours at ff, 1.32 V, 125 C |
 | stop_high_headers | headers on after 10 us with CLK held high, at every corner and temperature | 0 | a write must end, and stay ended, if the clock stops high |
-| wm_repeatable | 7.9e-14 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
-| array_code_from_model | 1 | at least 1 | the checkerboard runs at the code that the model selects |
-| model_droop_code3 | 33.59 % (earlier assist); 29.53 % in a single model run of the coupled assist | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault coupling_unit_half moves it |
-| bist_low_supply_slack | 5.64 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
-| droop_code3_low, droop_code3_high | coupled assist, single runs: 27.4 % (ff, -40 C, 1.32 V) to 31.0 % (ss, -40 C, 0.75 V); 21.39 to 39.99 % in the CI run on 2cb7502 with the earlier assist | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends |
-| restore_overshoot | single runs: 9.6 mV at most | at most 50 mV | VDDC above VDD after the window, where the K restore lifts VDDC back, at 1.32 V |
-| droop_code3_mismatch_deep, droop_code3_mismatch_shallow | single runs of two samples at ss: 31.5 % deepest, 30.0 % shallowest | at most 36 %, at least 24 % | code 3 with 32 fixed-seed samples at ss, -40 C, 0.75 V and ff, -40 C, 1.32 V |
-| array_1v32_shunt, array_0v75_shunt_sf | single runs: 0 bit errors (tt, 1.32 V, 0.832 ns; sf, 0.75 V, 5.981 ns) | 0 | the stopped checkerboard points run with a 1 Tohm shunt on every node, as their stand-ins |
-| write_window_slack | 9.94 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
-| write_window_slack_0v70 (stretch) | 3.12 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
+| wm_repeatable | no figure (sample 12 stopped, pending); the other 63 samples below 1e-13 mV | at most 0.1 mV | each write-margin sample keeps its mismatch draw through the bisection |
+| array_code_from_model | 1 at tt, fs and ff; ss and sf pending, 1 in their stand-ins | at least 1 | the checkerboard runs at the code that the model selects |
+| array_0v75_step_ss, read_access_step_ss, code_from_model_step_ss | 0 bit errors, 9.805 ns, 1 | 0, at most 20 ns, at least 1 | the ss, 0.75 V checkerboard with a largest step of 0.5 ns, standing in for the stopped point |
+| array_0v75_shunt_sf, read_access_shunt_sf, code_from_model_shunt_sf | 0 bit errors, 5.981 ns, 1 | 0, at most 20 ns, at least 1 | the sf, 0.75 V checkerboard with a 1 Tohm shunt on every node, standing in for the stopped point |
+| wm_shunt, wm_shunt_repeatable | 114.26 mV least of 12 samples (138.87 mV in sample 12), below 1e-13 mV | at least 50 mV in each, at most 0.1 mV | the first 12 write-margin samples with a 1 Tohm shunt, standing in for sample 12 |
+| model_droop_code3 | 29.53 % | at least 24 % | the droop that the model reads at code 3, ss, 0.75 V; the planted fault coupling_unit_half moves it |
+| bist_low_supply_slack | 5.86 ns | at least 0 ns | the self-test's critical paths in transistors at ss, -40 C, 0.70 V |
+| droop_code3_low, droop_code3_high | 27.42 % (ff, -40 C, 1.32 V) to 31.03 % (ss, -40 C, 0.75 V) | 24 to 36 % | the column droop at code 3 at every corner and temperature at both supply ends |
+| restore_overshoot | 8.95 mV at most (ff, 125 C) | at most 50 mV | VDDC above VDD after the window, where the K restore lifts VDDC back, at 1.32 V |
+| droop_code3_mismatch_deep, droop_code3_mismatch_shallow | 31.13 % deepest, 27.35 % shallowest | at most 36 %, at least 24 % | code 3 with 32 fixed-seed samples at ss, -40 C, 0.75 V and ff, -40 C, 1.32 V |
+| write_window_slack | 9.125 ns worst (ss, -40 C) | at least 5 ns | CLK fall minus the headers' return, at 0.75 V |
+| write_window_slack_0v70 (stretch) | 3.219 ns worst (ss, -40 C), missed | at least 5 ns | the same at 0.70 V |
 | half_select_cold_mismatch | 0 flips | 0 | 32 samples at ss and fs, -40 C, where the droop is deepest |
-| read_energy_code3, standby_current_code3 | 1.546 pJ, 21.26 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
+| read_energy_code3, standby_current_code3 | 1.593 pJ, 21.70 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
 | input_setup, input_hold | -0.063 ns and 1.196 ns worst | at most 12.5 and 25 ns | each input's edge bisected against CLK rise at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C |
-| wm_model_code | 119.9 mV mean, 15.1 mV sigma, 59.4 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 0, 32 samples: the model's thinnest margin at its own code |
+| wm_model_code | 141.05 mV mean, 12.93 mV sigma, 89.33 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 1, 32 samples: the model's code there |
 
-`signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run: zero DRC
-errors, an LVS match, and core_column_errors = 0 at tt, ss and ff on the
-extracted core. The planted faults are caught: bist_capture_at_rise
+`signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run, beside the
+macro's configuration: zero DRC errors, an LVS match, and core_column_errors
+= 0 at tt, ss and ff on the extracted core. The planted faults are caught: bist_capture_at_rise
 (bist_bench), ctrl_restore_stage_missing (stop_high_headers),
 coupling_unit_half (model_droop_code3) and core_header_narrow (LVS). The column benches were also run once outside CI at
 the crossings of the ranges (`make crossings`, doc/crossings.md), before they took the extracted
@@ -279,33 +283,49 @@ write margin at codes 0 to 3, and their largest gap.
 
 ## Run time
 
-The figures are from the whole CI run on 2cb7502 on this machine (8 cores),
+The figures are from the whole CI run on b0cf52e on this machine (8 cores),
 with one thread for each ngspice run and nothing else running. A run's minutes
 are its wall time from its run folder's files, which is its CPU time on one
-thread. Three checkerboard runs stopped early in that run (see the results
-above), so the checkerboard's total is a little short of a full one.
+thread, since every run had a core of its own. Four checkerboard runs
+stopped early in that run (ss and sf at 0.75 V, ff at 0.70 V; see the
+results above), and so did one write-margin sample, so those totals are a
+little short of full ones.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|
-| trimmed_array (model part included) | 16 | 232 | 14.5 |
-| wm | 96 | 74 | 0.77 |
-| half_select (default tolerances) | 159 | 44 | 0.28 |
-| march (extracted core) | 1 | 37 | 37 |
-| model | 5 | 22 | 4.4 |
-| droop | 30 | 15 | 0.51 |
-| setup_hold | 2 | 14 | 7.2 |
-| power (extracted core) | 2 | 6 | 3.2 |
-| bist_low_supply | 1 | 5 | 4.7 |
-| stop_high | 15 | 4 | 0.26 |
-| hsnm | 320 | 2 | 0.01 |
-| bist_flow, bist_sim | 1 each | 1.5 | |
-| faults (stop_high at 15 points, the model bench at ss, bist_sim) | | about 5 (290 s wall) | |
-| rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault) | | about 3 | |
-| whole CI (`.ci/run`) | | about 466 | 64 min wall, of which 58 min for the macro configuration's rows |
+| trimmed_array (model part included) | 18 | 321 | 17.8 |
+| wm | 108 | 118 | 1.09 |
+| half_select (default tolerances) | 159 | 66 | 0.41 |
+| march (extracted core) | 1 | 53 | 53 |
+| model | 5 | 36 | 7.2 |
+| droop | 30 | 18 | 0.60 |
+| setup_hold | 2 | 18 | 9.0 |
+| droop_code3 | 64 | 10.5 | 0.16 |
+| power (extracted core) | 2 | 9.5 | 4.8 |
+| stop_high | 15 | 5.7 | 0.38 |
+| bist_low_supply | 1 | 5.5 | 5.5 |
+| hsnm | 320 | 2.7 | 0.01 |
+| bist_flow, bist_sim | 1 each | 1.7 | |
+| faults (the model bench at ss, stop_high at 15 points, bist_sim) | | 10.0 (338 s wall) | |
+| rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault), beside the macro's | | about 7 | |
+| whole CI (`.ci/run`) | | about 682 | 95.8 min wall |
 
-The whole CI is over twice the budget of 200 CPU-minutes, so a machine with
-2 cores would need about 4 hours against CI's 2-hour limit, and the item
-stays on the pending list. The checkerboard alone takes 232 of them. These
+This machine ran slower than the one of the CI run on 2cb7502 (466
+CPU-minutes, 64 minutes of wall time): the benches whose circuits did not
+change take 1.13 (bist_flow) to 1.35 (hsnm) times as long here, and the
+checkerboard at ss, 1.32 V of the tree before the coupled assist (dc7810e)
+took 23.9 minutes here, as long as the coupled assist's (design notes,
+'Write-margin stop in one sample'). Scaled by those factors, the earlier CI
+would take about 530 to 630 CPU-minutes here, so the coupled assist's change
+adds about 8 to 29 %, against the 10 % that a change may add: the new rows
+(droop_code3 with 64 samples, the two stand-in checkerboards, the 12 shunted
+write-margin samples), the tt, 1.32 V checkerboard, which now runs to its end,
+and about 6 % more time points in each checkerboard. That is not shown to be met, and it stays
+on the pending list under ci_cpu_budget.
+
+The whole CI is over three times the budget of 200 CPU-minutes, so a machine
+with 2 cores would need about 6 hours against CI's 2-hour limit, and the item
+stays on the pending list. The checkerboard alone takes 321 of them. These
 were tried and measured to shorten it:
 
 - Looser charge, current and voltage tolerances (abstol = 1e-10,

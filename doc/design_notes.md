@@ -1312,3 +1312,30 @@ refused them after running all three. The checkerboard bench now reads a
 shunt or a largest step of 0 as none, as the wm deck does, and vmin-check
 passes `--at rshunt=0 --at tmax=0` to the checkerboard and `--at rshunt=0`
 to wm, so each makes one run folder.
+
+## Whole CI on b0cf52e
+
+The whole CI run on b0cf52e (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clean clone, nothing else on the machine) ended green in 95.8 minutes on 8
+cores: SIGNOFF OPEN for the macro, with its five failed items (array_0v75,
+read_access, array_code_from_model, wm_mean, wm_repeatable) and the goal
+wm_4sigma_mv all on the pending list, and SIGNOFF PASS for the core, whose
+configuration ran beside the macro's and ended after about 10 minutes. Its
+solver stops, all with 'timestep too small' at a timestep of 1.25e-21 s:
+
+- the checkerboard at ss, 0.75 V at 528.25 ns and at sf, 0.75 V at
+  927.635 ns, the same points and times as in the single runs ('Checkerboard
+  stops after the coupled assist'); their stand-ins ran through (ss with a
+  0.5 ns largest step: 0 bit errors, 9.805 ns; sf with a 1 Tohm shunt: 0 bit
+  errors, 5.981 ns);
+- the checkerboard at ff, 0.70 V (stretch) at 255.404 ns, reported on the WA0
+  bench buffer, as on 2cb7502;
+- mismatch sample 12 of the write margin at code 3 at 26.16 ns of its sixth
+  bisection step ('Write-margin stop in one sample'); its stand-in rows ran
+  through.
+
+Against the CI run on 2cb7502 (earlier assist) the tt, 1.32 V and tt, 0.70 V
+checkerboards now run to their end with 0 bit errors, and the stops at ss and
+sf, 0.75 V are new. The core extracted with the coupling capacitors, DRC,
+LVS and core_column at tt, ss and ff passed, and all four planted faults
+were caught. Per-bench CPU-minutes are in the README's run-time section.
