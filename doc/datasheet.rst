@@ -644,17 +644,17 @@ headers come back on less than 5 ns before CLK fall.
    :alt: Minimum supply per assist code at each corner, from the model
 
 The checkerboard on the extracted core read 0 bit errors at ss, 0.72 V
-(code 1) and 0.70 V (code 3), and at sf, 0.66 and 0.65 V (code 2), each at
--40 C and at the code that the model selected there (``make vmin-check`` on
-the shmoo of beb2e77, no mismatch, recorded in Model minimum supply against
-transistors). 20 mV below each minimum the mechanism that the model names
-fails on the schematic column: at ss the write window's slack falls from
-6.35 ns at 0.72 V to 3.11 ns at 0.70 V (code 1), and at sf the write margin
-from 110.2 to 93.8 mV and the window's slack from 5.99 to 2.30 ns between
-0.65 and 0.63 V (code 2). The checkerboard at sf, 0.63 V stopped in the
-solver. The checkerboard deck runs at reltol 1e-3 for its run time, which
-puts its write up to 1.5 ns late at these supplies, so the window is judged
-on the half-select bench.
+(code 1) and 0.70 V (code 3), each at -40 C and at the code that the model
+selected there (``make vmin-check`` on the shmoo of 0f73489, no mismatch,
+recorded in Model minimum supply against transistors). 20 mV below the ss
+minimum the mechanism that the model names fails on the schematic column: the
+write window's slack falls from 6.00 ns at 0.72 V to 3.22 ns at 0.70 V
+(code 1). At sf the window's slack falls from 5.57 ns at 0.65 V to 2.43 ns
+at 0.63 V (code 1), as the model says, but the checkerboards at sf, 0.66,
+0.65 and 0.63 V all stopped in the solver (at 429.9, 330.6 and 1981.8 ns), so
+the sf minimum is not decided against the transistors. The checkerboard deck
+runs at reltol 1e-3 for its run time, which puts its write up to 1.5 ns late
+at these supplies, so the window is judged on the half-select bench.
 
 The model's write margin agrees with the transistors' within 12.29 mV at
 0.75 V over codes 0 to 3 at every corner (CI b0cf52e, model bench against the

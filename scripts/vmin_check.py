@@ -231,16 +231,26 @@ def verdict(corner, programmed, target_, boards, evidence):
     held = [name for name, item in evidence if item["supply"] >= supply and item["fails"]]
     read = "read" in names and (below["bit_errors"] or 0) > 0
     agrees = first["bit_errors"] == 0 and at["bit_errors"] == 0 and (bool(shown) or read) and not held
-    text = f"{corner}: {first['bit_errors']} bit errors at the programmed minimum {first['supply']:.2f} V"
+    # A checkerboard that stopped at a minimum shows nothing there, so the corner is not judged.
+    undecided = [item for item in (first, at) if item.get("stopped")]
+    text = f"{corner}: {outcome(first)} at the programmed minimum {first['supply']:.2f} V"
     if kind == "array":
         text += (f", set by the self-test's floor alone; the array's own minimum is {supply:.2f} V at code {code}"
-                 f" ({', '.join(names) or 'range'}), with {at['bit_errors']} bit errors there")
-    below_text = below.get("stopped") or f"{below['bit_errors']} bit errors"
-    text += (f" and {below_text} at {below['supply']:.2f} V. The named mechanism "
+                 f" ({', '.join(names) or 'range'}), with {outcome(at)} there")
+    text += (f" and {outcome(below)} at {below['supply']:.2f} V. The named mechanism "
              f"{'fails' if shown or read else 'does not fail'} {1000 * BELOW:.0f} mV below"
-             f"{' but already fails at the minimum' if held else ''}, so the model "
-             f"{'agrees' if agrees else 'disagrees'} with the transistors here.")
+             f"{' but already fails at the minimum' if held else ''}, ")
+    if undecided:
+        text += ("but the checkerboard did not end at the minimum, so the model's minimum is not decided "
+                 "against the transistors here.")
+    else:
+        text += f"so the model {'agrees' if agrees else 'disagrees'} with the transistors here."
     return text
+
+
+def outcome(board):
+    """A checkerboard run's bit errors, or its solver stop."""
+    return board.get("stopped") or f"{board['bit_errors']} bit errors"
 
 
 def main(argv=None):

@@ -159,6 +159,19 @@ def test_stopped_checkerboard_below_is_reported_as_a_stop():
     assert "timestep too small at 531.3 ns at 0.63 V" in text and "model agrees" in text
 
 
+def test_stopped_checkerboard_at_a_minimum_leaves_the_corner_undecided():
+    target = ("array", (0.65, 1, ["window"]))
+    stop = "ngspice stopped, timestep too small at 429.9 ns"
+    for stopped_at in (0.66, 0.65):
+        boards = [("programmed", board(0.66, 0)), ("array", board(0.65, 0)), ("array", board(0.63, 0, 3))]
+        boards = [(kind, dict(each, bit_errors=None, stopped=stop) if each["supply"] == stopped_at else each)
+                  for kind, each in boards]
+        text = vmin_check.verdict("sf", (0.66, 1, ["self-test"]), target, boards,
+                                  [("window", item(0.65, False)), ("window", item(0.63, True))])
+        assert "not decided" in text and "agrees" not in text and "None" not in text
+        assert f"{stop} " in text
+
+
 def test_solver_stop_is_read_from_the_run_log(tmp_path):
     (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.31309e-07, timestep = 1e-21\n")
     assert vmin_check.stop_in(tmp_path) == "ngspice stopped, timestep too small at 531.3 ns"

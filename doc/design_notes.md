@@ -1339,3 +1339,22 @@ checkerboards now run to their end with 0 bit errors, and the stops at ss and
 sf, 0.75 V are new. The core extracted with the coupling capacitors, DRC,
 LVS and core_column at tt, ss and ff passed, and all four planted faults
 were caught. Per-bench CPU-minutes are in the README's run-time section.
+
+## Model minimum supply against transistors, coupled assist
+
+`make vmin-check SHMOO_JOBS=6` on the model shmoo of 0f73489 (62.3
+CPU-minutes, 20.3 minutes of wall time, after the whole CI run had ended)
+read 0 bit errors on the extracted core at ss, -40 C, 0.72 V (code 1) and
+0.70 V (code 3), and the window's slack on the schematic column fell from
+6.00 to 3.22 ns there, so the model's ss minimum of 0.72 V holds. At sf the
+checkerboards at 0.66, 0.65 and 0.63 V (code 1, 1 and 3) all stopped with
+'timestep too small', at 429.9, 330.6 and 1981.8 ns; these stops were not
+taken apart. The half-select bench gave the window's slack at sf, 5.57 ns at
+0.65 V and 2.43 ns at 0.63 V, as the model says.
+
+The script's first report of that run wrote 'None bit errors' for the
+stopped runs and said the model disagreed at sf: a stopped checkerboard was
+read as a result. A stop at or above the checked minimum now leaves the
+corner undecided, with its own test, and the report was written again from
+the same run folders (`scripts/vmin_check.py --reuse`, which marks their CPU
+time as not recorded).
