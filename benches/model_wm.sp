@@ -105,7 +105,7 @@ Cwwl15 wwl15 0 43f
 .control
 save v(xcell0.q) v(xcell0.qb) v(hdr)
 set lo = -0.3
-set hi = 0.75
+set hi = "$&supply"
 set step = 1
 
 * bisect the trial level, one write cycle a step

@@ -112,7 +112,7 @@ if $&shunt > 0
   option rshunt = $&shunt
 end
 set lo = -0.3
-set hi = 0.75
+set hi = "$&supply"
 set step = 1
 
 * bisect the trial level, one write cycle a step

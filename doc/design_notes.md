@@ -1358,3 +1358,14 @@ read as a result. A stop at or above the checked minimum now leaves the
 corner undecided, with its own test, and the report was written again from
 the same run folders (`scripts/vmin_check.py --reuse`, which marks their CPU
 time as not recorded).
+
+## Write-margin bisection from the run's own supply
+
+The wm and model_wm decks began their bisection at a top level of 0.75 V
+whatever the supply, so at any other supply their first bracket was wrong
+(found in a review of the coupled assist's changes; no row runs them above
+0.75 V). Both now start from the run's supply. At 0.75 V the steps are the
+same: three samples of wm at ss, -40 C, code 3 (`signoff sim ... --samples 3`)
+gave the same bisection steps as the CI run on b0cf52e and the same write
+margins (142.97, 155.27 and 114.26 mV). The model bench's model_wm deck was
+not rerun; it runs at 0.75 V only, where its first level is the same.
