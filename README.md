@@ -320,8 +320,13 @@ would take about 530 to 630 CPU-minutes here, so the coupled assist's change
 adds about 8 to 29 %, against the 10 % that a change may add: the new rows
 (droop_code3 with 64 samples, the two stand-in checkerboards, the 12 shunted
 write-margin samples), the tt, 1.32 V checkerboard, which now runs to its end,
-and about 6 % more time points in each checkerboard. That is not shown to be met, and it stays
-on the pending list under ci_cpu_budget.
+and about 6 % more time points in each checkerboard. Counted bench by bench
+instead (15 checkerboards ran to their end here against 13 on 2cb7502, at
+about 20 CPU-minutes each, 6 % fewer time points on the earlier assist, 12
+more write-margin runs, the 64 droop_code3 runs, and the model's larger
+tables), the change adds about 95 of the 682 CPU-minutes, about 16 % over
+the earlier CI. The 10 % is missed, and it stays on the pending list under
+ci_cpu_budget.
 
 The whole CI is over three times the budget of 200 CPU-minutes, so a machine
 with 2 cores would need about 6 hours against CI's 2-hour limit, and the item
