@@ -179,11 +179,12 @@ shift over the five corners. Give the file to the command in place of
 
    $ python3 -m rhovell.tester die.csv --shmoo build/shmoo/shmoo.json --test-temperature 27
 
-The model shmoo on commit beb2e77 gives the guard bands below for a test at
-27 C. Every figure in the table is the model's, and the worst shift of each
-code comes from ss or sf at -40 C. At fs and ff the model gives code 3 no
-minimum supply at 125 C, so program_code never programs code 3 from this map
-(see the datasheet's Minimum supply section).
+The model shmoo on commit 0f73489 (the coupled assist) gives the guard bands
+below for a test at 27 C. Every figure in the table is the model's. The
+worst shift of code 0 comes from sf and of codes 1 to 3 from ss, each at
+-40 C. Code 3 now has a minimum supply at every corner and temperature, so
+program_code may program it from this map (see the datasheet's Minimum
+supply section).
 
 .. list-table:: Guard band from the model shmoo, test at 27 C
    :header-rows: 1
@@ -198,14 +199,14 @@ minimum supply at 125 C, so program_code never programs code 3 from this map
      - 70 mV
      - 0.68 V
    * - 1
-     - 30 mV (ss)
-     - 40 mV
-     - 0.71 V
+     - 10 mV (ss)
+     - 20 mV
+     - 0.73 V
    * - 2
-     - 30 mV (ss)
-     - 40 mV
-     - 0.71 V
+     - 10 mV (ss)
+     - 20 mV
+     - 0.73 V
    * - 3
-     - none at fs and ff, 125 C
-     - none
-     - not programmed
+     - 10 mV (ss)
+     - 20 mV
+     - 0.73 V
