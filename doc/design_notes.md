@@ -1367,5 +1367,7 @@ whatever the supply, so at any other supply their first bracket was wrong
 0.75 V). Both now start from the run's supply. At 0.75 V the steps are the
 same: three samples of wm at ss, -40 C, code 3 (`signoff sim ... --samples 3`)
 gave the same bisection steps as the CI run on b0cf52e and the same write
-margins (142.97, 155.27 and 114.26 mV). The model bench's model_wm deck was
-not rerun; it runs at 0.75 V only, where its first level is the same.
+margins (142.97, 155.27 and 114.26 mV). The model bench, whose model_wm deck
+runs at 0.75 V only, was rerun at ss (`signoff sim signoff/rhovell.toml model
+--corner ss --at vdd=0.75`) and gave the CI run's figures (wm_error_mv 7.88,
+droop at code 3 29.53 %); the other four corners were not rerun.
