@@ -34,23 +34,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def positive(text, what):
-    """A positive, finite number from a bench parameter."""
+def optional_positive(text, what):
+    """A bench parameter's positive, finite value, or None where it is absent or 0 (none)."""
+    if text is None:
+        return None
     try:
         value = float(text)
     except ValueError:
         value = math.nan
-    if not math.isfinite(value) or value <= 0:
+    if value == 0:
+        return None
+    if not math.isfinite(value) or value < 0:
         raise MeasurementError(f"{what} {text!r} is not positive")
     return value
-
-
-def is_zero(text):
-    """Whether a bench parameter is the number 0."""
-    try:
-        return float(text) == 0
-    except ValueError:
-        return False
 
 
 def render_deck(template, header, netlist, code, from_model, shunt=None, largest_step=None):
@@ -74,8 +70,8 @@ def render_deck(template, header, netlist, code, from_model, shunt=None, largest
         text = text.replace(old, new)
 
     # cap the time step, for the stand-in run where every shunt stops too
-    if largest_step is not None and not is_zero(largest_step):
-        step = positive(largest_step, "largest step")
+    step = optional_positive(largest_step, "largest step")
+    if step is not None:
         if step > 1e-9:
             raise MeasurementError(f"largest step {largest_step!r} s is above the deck's own 1 ns")
         line = "tran 1n $&stop"
@@ -84,8 +80,8 @@ def render_deck(template, header, netlist, code, from_model, shunt=None, largest
         text = text.replace(f"\n{line}\n", f"\n{line} 0 {step:g}\n")
 
     # add the shunt from every node to ground, for the stand-in run
-    if shunt is not None and not is_zero(shunt):
-        value = positive(shunt, "shunt")
+    value = optional_positive(shunt, "shunt")
+    if value is not None:
         if text.count("\n.end") < 1:
             raise MeasurementError(f"{DECK.name}: no .end line")
         head, _, tail = text.rpartition("\n.end")
@@ -152,10 +148,10 @@ def main():
     # run the checkerboard at that code
     progress("checkerboard, 64 cycles")
     shunt = os.environ.get("SIGNOFF_RSHUNT")
-    if shunt is not None:
+    if optional_positive(shunt, "shunt") is not None:
         progress(f"checkerboard with {shunt} ohm from every node to ground")
     largest_step = os.environ.get("SIGNOFF_TMAX")
-    if largest_step is not None:
+    if optional_positive(largest_step, "largest step") is not None:
         progress(f"checkerboard with a largest time step of {largest_step} s")
     deck = render_deck(DECK.read_text(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
                        choice.code, choice.from_model, shunt, largest_step)
