@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CODES = (0, 1, 2, 3)
+GUARD_BAND = Path(__file__).resolve().parent / "guard_band.json"
 START_MV = 1200
 STEP_MV = 10
 TARGET_MV = 750
@@ -205,6 +206,26 @@ def guard_band_mv(shift):
     return guard
 
 
+def must_pass_mv(shift):
+    """Supply in mV at which each code must pass at test, 0.75 V less its guard band, or None."""
+    guard = guard_band_mv(shift)
+    return {code: None if guard[code] is None else TARGET_MV - guard[code] for code in CODES}
+
+
+def read_guard_band(path=GUARD_BAND):
+    """Each code's shift in V (None for a code never programmed) from the guard band file that ships."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no guard band file")
+    try:
+        table = json.loads(path.read_text())["shift_v"]
+        shift = {code: None if table[str(code)] is None else float(table[str(code)]) for code in CODES}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ResultsError(f"{path}: garbled guard band file ({error!r})") from None
+    guard_band_mv(shift)
+    return shift
+
+
 # code to program
 
 def program_code(runs, shift):
@@ -218,11 +239,12 @@ def program_code(runs, shift):
         raise ResultsError("no self-test results")
     minimum = {code: minimum_supply(runs, code) for code in CODES}
     guard = guard_band_mv(shift)
+    limit = must_pass_mv(shift)
     code = None
     for candidate in CODES:
-        if minimum[candidate] is None or guard[candidate] is None:
+        if minimum[candidate] is None or limit[candidate] is None:
             continue
-        if minimum[candidate] <= TARGET_MV - guard[candidate]:
+        if minimum[candidate] <= limit[candidate]:
             code = candidate
             break
     return Verdict(minimum_mv=minimum, guard_mv=guard, code=code)
@@ -238,6 +260,7 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--shift", type=float, help="the model's worst minimum-supply shift over -40 to 125 C, in V")
     source.add_argument("--shmoo", help="the model shmoo's JSON, whose worst shift over the corners is taken")
+    source.add_argument("--guard", help=f"a guard band file such as the one that ships, {GUARD_BAND.name}")
     parser.add_argument("--test-temperature", type=float, default=27.0, help="in C, with --shmoo")
     options = parser.parse_args(argv)
 
@@ -247,6 +270,9 @@ def main(argv=None):
         if options.shmoo:
             shift = worst_shift(read_shmoo(options.shmoo), options.test_temperature)
             print(f"tester: model shift from {options.test_temperature:g} C, in V: {shift}")
+        if options.guard:
+            shift = read_guard_band(options.guard)
+            print(f"tester: shift from {options.guard}, in V: {shift}")
         runs = read_results(options.results)
         print(f"tester: {len(runs)} self-test runs read from {options.results}")
         verdict = program_code(runs, shift)
@@ -255,10 +281,9 @@ def main(argv=None):
         print("REJECT: no code")
         return 2
 
+    limit = must_pass_mv(shift)
     for code in CODES:
-        guard = verdict.guard_mv[code]
-        limit = volts(None if guard is None else TARGET_MV - guard)
-        print(f"code {code}: minimum supply {volts(verdict.minimum_mv[code])}, must pass at {limit}")
+        print(f"code {code}: minimum supply {volts(verdict.minimum_mv[code])}, must pass at {volts(limit[code])}")
     if not verdict.accepted:
         print("REJECT: no code passes")
         return 1

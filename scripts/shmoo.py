@@ -16,12 +16,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import sigma_fit  # noqa: E402
-from rhovell import model  # noqa: E402
+from rhovell import model, tester  # noqa: E402
 
 CORNERS = ("tt", "ss", "sf", "fs", "ff")
 NOMINAL = 0.75
 OUTPUT = ROOT / "build" / "shmoo" / "shmoo.json"
 WORKDIR = ROOT / "build" / "shmoo" / "work"
+TEST_TEMPERATURE = 27.0
 
 
 def progress(message):
@@ -101,6 +102,24 @@ def check(result):
                     raise model.ModelError(f"{name}, code {each}: {table} minimum supply {vmin!r}")
 
 
+def write_guard_band(shmoo_path, path=tester.GUARD_BAND):
+    """The guard band file that ships: each code's worst shift over the corners for a test at 27 C."""
+    corners = tester.read_shmoo(shmoo_path)
+    by_corner = {name: tester.temperature_shift(table, TEST_TEMPERATURE) for name, table in corners.items()}
+    shift = tester.worst_shift(corners, TEST_TEMPERATURE)
+    rounded = lambda value: None if value is None else round(value, 6)  # noqa: E731
+    data = {
+        "generated": "by scripts/shmoo.py (make shmoo) from the model shmoo of every corner; do not edit",
+        "commit": json.loads(Path(shmoo_path).read_text())["commit"],
+        "test_temperature": TEST_TEMPERATURE,
+        "shift_v": {str(code): rounded(shift[code]) for code in model.CODES},
+        "shift_v_by_corner": {name: {str(code): rounded(value[code]) for code in model.CODES}
+                              for name, value in by_corner.items()},
+    }
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    progress(f"wrote {path}: shift {data['shift_v']} V, guard band {tester.guard_band_mv(shift)} mV")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model shmoo of every corner, characterised at each supply")
     parser.add_argument("--output", type=Path, default=OUTPUT)
@@ -149,6 +168,8 @@ def main(argv=None):
     plot = {name: corner["shmoo"] for name, corner in result["corners"].items()}
     options.output.with_name(options.output.stem + "_plot.json").write_text(json.dumps(plot, indent=2) + "\n")
     progress(f"wrote {options.output}, {result['cpu_s'] / 60:.1f} CPU-minutes in {result['wall_s'] / 60:.1f} minutes")
+    if corners == list(CORNERS):
+        write_guard_band(options.output)
     return 0
 
 

@@ -1,5 +1,6 @@
 # Model shmoo result tests
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import shmoo  # noqa: E402
-from rhovell import model  # noqa: E402
+from rhovell import model, tester  # noqa: E402
 
 
 def result(programmed=0.66, array=0.62):
@@ -49,3 +50,31 @@ def test_missing_corner_table_or_code_fails(missing):
         del data["corners"]["ss"]["shmoo"][key]
     with pytest.raises(model.ModelError):
         shmoo.check(data)
+
+
+def by_temperature(cold, typical, hot):
+    return {"-40": {str(code): cold for code in model.CODES}, "27": {str(code): typical for code in model.CODES},
+            "125": {str(code): hot for code in model.CODES}}
+
+
+@pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
+def test_guard_band_file_takes_the_worst_corner_in_both_orders(tmp_path, order):
+    print(f"shmoo tests: guard band file from {order}")
+    tables = {"ss": by_temperature(0.72, 0.70, 0.69), "ff": by_temperature(0.66, 0.66, 0.71)}
+    source = tmp_path / "shmoo.json"
+    source.write_text(json.dumps({"commit": "abc1234", "corners": {name: {"shmoo_by_temperature": tables[name]}
+                                                                   for name in order}}))
+    target = tmp_path / "guard_band.json"
+    shmoo.write_guard_band(source, target)
+    data = json.loads(target.read_text())
+    assert data["shift_v"] == {str(code): 0.05 for code in model.CODES}
+    assert data["shift_v_by_corner"]["ss"] == {str(code): 0.02 for code in model.CODES}
+    assert data["commit"] == "abc1234" and data["test_temperature"] == 27.0
+
+
+def test_guard_band_file_from_a_garbled_shmoo_fails(tmp_path):
+    source = tmp_path / "shmoo.json"
+    source.write_text(json.dumps({"commit": "abc1234", "corners": {"ss": {"shmoo_by_temperature": {"27": {}}}}}))
+    with pytest.raises(tester.ResultsError):
+        shmoo.write_guard_band(source, tmp_path / "guard_band.json")
+    assert not (tmp_path / "guard_band.json").exists()

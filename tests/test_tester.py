@@ -4,8 +4,9 @@ import pytest
 
 import json
 
-from rhovell.tester import (CYCLE_LIMIT, SelfTest, ResultsError, guard_band_mv, main, minimum_supply,
-                            program_code, read_results, read_shmoo, temperature_shift, worst_shift)
+from rhovell.tester import (CYCLE_LIMIT, GUARD_BAND, SelfTest, ResultsError, guard_band_mv, main, minimum_supply,
+                            must_pass_mv, program_code, read_guard_band, read_results, read_shmoo, temperature_shift,
+                            worst_shift)
 
 HEADER = "code,vdd_v,done_cycle,fail,fail_addr\n"
 
@@ -288,3 +289,44 @@ def test_command_takes_the_shift_from_the_shmoo(tmp_path, capsys):
     good = write_csv(tmp_path / "good.csv", die([900, 770, 700, 680]))
     assert main([str(good), "--shmoo", str(path)]) == 0
     assert "must pass at 0.71 V" in capsys.readouterr().out
+
+
+# the guard band file that ships
+
+def test_pass_line_is_the_target_less_each_codes_guard_band():
+    print("tester: pass lines of a 60 mV shift at code 0 and 10 mV at codes 1 and 2")
+    assert must_pass_mv({0: 0.06, 1: 0.01, 2: 0.01, 3: None}) == {0: 680, 1: 730, 2: 730, 3: None}
+    assert must_pass_mv(0.02) == {code: 720 for code in range(4)}
+
+
+def test_guard_band_file_reads_each_codes_shift(tmp_path):
+    path = tmp_path / "guard.json"
+    path.write_text(json.dumps({"shift_v": {"0": 0.06, "1": 0.01, "2": None, "3": 0.03}}))
+    assert read_guard_band(path) == {0: 0.06, 1: 0.01, 2: None, 3: 0.03}
+
+
+def test_shipped_guard_band_file_reads():
+    print(f"tester: reading {GUARD_BAND.name}")
+    shift = read_guard_band()
+    assert set(shift) == set(range(4)) and shift[0] is not None
+
+
+@pytest.mark.parametrize("text", ["{", '{"shift_v": {"0": 0.06, "1": 0.01, "2": 0.01}}',
+                                  '{"shift_v": {"0": "x", "1": 0.01, "2": 0.01, "3": 0.01}}',
+                                  '{"shift_v": {"0": -0.01, "1": 0.01, "2": 0.01, "3": 0.01}}', '{"shift": {}}'])
+def test_garbled_guard_band_file_fails(tmp_path, text):
+    path = tmp_path / "guard.json"
+    path.write_text(text)
+    with pytest.raises(ResultsError):
+        read_guard_band(path)
+    with pytest.raises(ResultsError):
+        read_guard_band(tmp_path / "missing.json")
+
+
+def test_command_takes_the_guard_band_file(tmp_path, capsys):
+    path = tmp_path / "guard.json"
+    path.write_text(json.dumps({"shift_v": {"0": 0.06, "1": 0.06, "2": 0.01, "3": 0.01}}))
+    good = write_csv(tmp_path / "good.csv", die([900, 700, 720, 680]))
+    assert main([str(good), "--guard", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "code 1: minimum supply 0.70 V, must pass at 0.68 V" in out and "PROGRAM: code 2" in out

@@ -96,6 +96,7 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | read_energy_code3, standby_current_code3 | 1.593 pJ, 21.70 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
 | input_setup, input_hold | -0.063 ns and 1.196 ns worst | at most 12.5 and 25 ns | each input's edge bisected against CLK rise at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C |
 | wm_model_code | 141.05 mV mean, 12.93 mV sigma, 89.33 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 1, 32 samples: the model's code there |
+| guard_die_writes | 1 failed write at ss and sf, codes 1 to 3, each at -40 C (pending; `signoff sim` on the guard bands of 8074960's model shmoo) | 0 | a die whose own write sets its 27 C minimum at a code's pass line, programmed by the tester's rule, writes at 0.75 V at -40 and 125 C |
 
 `signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run, beside the
 macro's configuration: zero DRC errors, an LVS match, and core_column_errors
