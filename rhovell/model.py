@@ -749,6 +749,7 @@ class Supplies:
         self.temperatures = tuple(temperatures)
         self.parameters = {}
         self.judgements = {}
+        self.margins = {}
 
     def at(self, supply):
         key = round(float(supply), 6)
@@ -764,6 +765,20 @@ class Supplies:
         if key not in self.judgements:
             self.judgements[key] = judge(self.at(supply), code, temperature)
         return self.judgements[key]
+
+    def write_margin(self, code, supply, temperature):
+        """Nominal write margin in mV, nan where the write is still open at the end of the transient."""
+        key = (round(float(supply), 6), code, float(temperature))
+        if key in self.judgements:
+            return self.judgements[key].wm
+        if key not in self.margins:
+            parameters = self.at(supply)
+            if math.isfinite(timing_judgement(parameters, code, temperature).window_slack):
+                corner = parameters.temperatures[float(temperature)]
+                self.margins[key] = 1e3 * float(write_margin(corner, code, parameters.supply)[0])
+            else:
+                self.margins[key] = math.nan
+        return self.margins[key]
 
     def failing(self, code, supply, temperatures=None):
         """Mechanisms that fail at the supply at any of the temperatures."""
@@ -825,6 +840,48 @@ def shmoo_by_temperature(supplies, low=SELF_TEST_SUPPLY, high=SHMOO_RANGE[1], st
     minimum is never under the self-test's floor, so the search ends there.
     """
     return {temperature: shmoo(supplies, low, high, step, (temperature,)) for temperature in supplies.temperatures}
+
+
+# weak die at the tester's pass line
+
+def die_minimum(supplies, code, level_mv, temperature, low, high=SHMOO_RANGE[1], step=SHMOO_STEP):
+    """Lowest supply of the step grid from low up at which the nominal write margin reaches level_mv, or None.
+
+    This is the minimum supply of a die whose write driver pulls its bitline
+    down only to level_mv, with the write margin taken as rising with the supply.
+    """
+    for supply in axis(low, high, step):
+        if supplies.write_margin(code, supply, temperature) >= level_mv:
+            return float(supply)
+    return None
+
+
+def die_shift(supplies, code, pass_line, test_temperature):
+    """Worst rise over temperature, in V, of the minimum supply of a die whose write sets its test minimum at the pass line.
+
+    The die's bitline low level is the nominal write margin at the pass line
+    and the test temperature, so it passes there and fails any lower. Its
+    minimum at the other temperatures is its write's alone, without the
+    self-test's floor. None where it does not write at the top of the range.
+    """
+    level = supplies.write_margin(code, pass_line, test_temperature)
+    if not level > 0:
+        raise ModelError(f"code {code}: the nominal die does not write at {pass_line:g} V, {test_temperature:g} C")
+    worst = 0.0
+    for temperature in supplies.temperatures:
+        if temperature == test_temperature:
+            continue
+        minimum = die_minimum(supplies, code, level, temperature, pass_line)
+        if minimum is None:
+            return None
+        worst = max(worst, minimum - pass_line)
+    return round(float(worst), 6)
+
+
+def die_shifts(supplies, test_temperature, pass_lines):
+    """die_shift of every code at every pass line, {code: {pass line in mV: V or None}}."""
+    return {code: {int(round(1e3 * line)): die_shift(supplies, code, line, test_temperature) for line in pass_lines}
+            for code in CODES}
 
 
 def limiting_mechanisms(supplies, minimums, low=ARRAY_LOW, high=SHMOO_RANGE[1], step=SHMOO_STEP,

@@ -189,6 +189,55 @@ def read_shmoo(path):
     return result
 
 
+def read_die_shifts(path, test_temperature):
+    """{corner: {code: {pass line in mV: V or None}}} of the weak die at each pass line, from the model shmoo's JSON."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no model shmoo")
+    try:
+        result = {}
+        for name, corner in json.loads(path.read_text())["corners"].items():
+            block = corner["die_shift"]
+            if float(block["test_temperature"]) != float(test_temperature):
+                raise ResultsError(f"{path}: the die shifts of {name} are for a test at {block['test_temperature']} C")
+            result[name] = {code: {int(line): None if value is None else float(value)
+                                   for line, value in block["shift_v"][str(code)].items()} for code in CODES}
+    except ResultsError:
+        raise
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ResultsError(f"{path}: garbled die shifts ({error!r})") from None
+    if not result:
+        raise ResultsError(f"{path}: the model's shmoo has no corners")
+    return result
+
+
+def die_covered_shift(shift, dies):
+    """Each code's shift, raised until its guard band covers a die whose own write sets its test minimum at the pass line.
+
+    shift is each code's worst shift of the programmed minimum. dies maps a
+    corner to {code: {pass line in mV: worst shift in V of the die at that
+    line, or None where it never writes}}. The band sets the pass line and
+    the die at that line needs its own band, so the band is stepped up by
+    the sweep's step from the programmed minimum's until it covers that die.
+    A code that no pass line in the tables covers gets None.
+    """
+    guard = guard_band_mv(shift)
+    result = {}
+    for code in CODES:
+        band = guard[code]
+        result[code] = None
+        while band is not None:
+            line = TARGET_MV - band
+            values = [table[code].get(line, math.nan) for table in dies.values()]
+            if any(value is not None and math.isnan(value) for value in values):
+                break
+            if all(value is not None for value in values) and guard_band_mv(max(values))[code] <= band:
+                result[code] = shift[code] if band == guard[code] else (band - STEP_MV) / 1000
+                break
+            band += STEP_MV
+    return result
+
+
 def guard_band_mv(shift):
     """Guard band of each code in mV: the shift rounded up to the step, plus one step."""
     if not isinstance(shift, dict):
@@ -268,7 +317,8 @@ def main(argv=None):
     try:
         shift = options.shift
         if options.shmoo:
-            shift = worst_shift(read_shmoo(options.shmoo), options.test_temperature)
+            shift = die_covered_shift(worst_shift(read_shmoo(options.shmoo), options.test_temperature),
+                                      read_die_shifts(options.shmoo, options.test_temperature))
             print(f"tester: model shift from {options.test_temperature:g} C, in V: {shift}")
         if options.guard:
             shift = read_guard_band(options.guard)

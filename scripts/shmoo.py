@@ -23,6 +23,7 @@ NOMINAL = 0.75
 OUTPUT = ROOT / "build" / "shmoo" / "shmoo.json"
 WORKDIR = ROOT / "build" / "shmoo" / "work"
 TEST_TEMPERATURE = 27.0
+PASS_LINES = model.axis(model.SELF_TEST_SUPPLY, (tester.TARGET_MV - tester.STEP_MV) / 1000, tester.STEP_MV / 1000)
 
 
 def progress(message):
@@ -68,6 +69,8 @@ def corner_shmoo(name, folder):
     limits_by_temperature = {temperature: model.limiting_mechanisms(supplies, table, temperatures=(temperature,))
                              for temperature, table in by_temperature.items()}
     log(f"by temperature {by_temperature}")
+    dies = model.die_shifts(supplies, TEST_TEMPERATURE, PASS_LINES)
+    log(f"die shifts at the pass lines {dies}")
 
     return name, {
         "code_at_0v75": code,
@@ -80,6 +83,9 @@ def corner_shmoo(name, folder):
                                  for temperature, table in by_temperature.items()},
         "limited_by_temperature": {f"{temperature:g}": {str(each): list(names) for each, names in table.items()}
                                    for temperature, table in limits_by_temperature.items()},
+        "die_shift": {"test_temperature": TEST_TEMPERATURE,
+                      "shift_v": {str(each): {str(line): value for line, value in table.items()}
+                                  for each, table in dies.items()}},
         "supplies_characterised": sorted(supplies.parameters),
         "cpu_s": round(model.cpu_seconds() - cpu, 1),
         "wall_s": round(time.monotonic() - start, 1),
@@ -87,7 +93,7 @@ def corner_shmoo(name, folder):
 
 
 def check(result):
-    """Refuse a result with a corner or code missing, or a supply that is not a number."""
+    """Refuse a result with a corner, code or pass line missing, or a supply or shift that is not a number."""
     for name in CORNERS:
         corner = result["corners"].get(name)
         if corner is None:
@@ -100,13 +106,27 @@ def check(result):
                     raise model.ModelError(f"{name}, code {each}: no {table} minimum supply") from None
                 if vmin is not None and not math.isfinite(vmin):
                     raise model.ModelError(f"{name}, code {each}: {table} minimum supply {vmin!r}")
+        for each in model.CODES:
+            try:
+                shifts = [corner["die_shift"]["shift_v"][str(each)][f"{1e3 * line:.0f}"] for line in PASS_LINES]
+            except (KeyError, TypeError):
+                raise model.ModelError(f"{name}, code {each}: no die shift at every pass line") from None
+            if any(shift is not None and not math.isfinite(shift) for shift in shifts):
+                raise model.ModelError(f"{name}, code {each}: die shift {shifts!r}")
 
 
 def write_guard_band(shmoo_path, path=tester.GUARD_BAND):
-    """The guard band file that ships: each code's worst shift over the corners for a test at 27 C."""
+    """The guard band file that ships: each code's worst shift over the corners for a test at 27 C.
+
+    The shift covers both the programmed minimum and a die whose own write
+    sets its test minimum at the code's pass line.
+    """
     corners = tester.read_shmoo(shmoo_path)
-    by_corner = {name: tester.temperature_shift(table, TEST_TEMPERATURE) for name, table in corners.items()}
-    shift = tester.worst_shift(corners, TEST_TEMPERATURE)
+    dies = tester.read_die_shifts(shmoo_path, TEST_TEMPERATURE)
+    by_corner = {name: tester.die_covered_shift(tester.temperature_shift(table, TEST_TEMPERATURE),
+                                                {name: dies[name]})
+                 for name, table in corners.items()}
+    shift = tester.die_covered_shift(tester.worst_shift(corners, TEST_TEMPERATURE), dies)
     rounded = lambda value: None if value is None else round(value, 6)  # noqa: E731
     data = {
         "generated": "by scripts/shmoo.py (make shmoo) from the model shmoo of every corner; do not edit",

@@ -1039,3 +1039,49 @@ def test_current_table_corners_and_axes():
     # a single bias plane serves every bias
     plane = model.CurrentTable(np.array([0.0]), gate, drain, current[:1])
     assert plane(0.4, 0.6, 0.7) == pytest.approx(current[0, 1, 2], rel=1e-12)
+
+
+# weak die at the pass line
+
+class MarginSupplies:
+    """Supplies with a written-out nominal write margin in mV, rising 1 mV per mV of supply."""
+
+    temperatures = (-40.0, 27.0, 125.0)
+
+    def __init__(self, cold_loss=0.0, hot_loss=0.0, ceiling=math.inf):
+        self.losses = {-40.0: cold_loss, 27.0: 0.0, 125.0: hot_loss}
+        self.ceiling = ceiling
+
+    def write_margin(self, code, supply, temperature):
+        if supply > self.ceiling + 1e-9:
+            return math.nan
+        return 100.0 + 1000.0 * (supply - 0.73) + 5.0 * code - self.losses[temperature]
+
+
+@pytest.mark.parametrize("cold, hot, shift", [(35.0, 0.0, 0.04), (0.0, 35.0, 0.04), (35.0, 12.0, 0.04),
+                                              (12.0, 35.0, 0.04), (0.0, 0.0, 0.0), (-20.0, -20.0, 0.0)])
+def test_die_shift_is_the_worst_temperature_on_the_grid(cold, hot, shift):
+    print(f"die at 0.73 V losing {cold} mV cold and {hot} mV hot")
+    assert model.die_shift(MarginSupplies(cold, hot), 1, 0.73, 27.0) == pytest.approx(shift)
+
+
+def test_die_minimum_scans_up_from_the_pass_line():
+    supplies = MarginSupplies(cold_loss=35.0)
+    assert model.die_minimum(supplies, 1, 105.0, -40.0, 0.73) == pytest.approx(0.77)
+    assert model.die_minimum(supplies, 1, 105.0, 27.0, 0.73) == pytest.approx(0.73)
+    assert model.die_minimum(supplies, 1, 105.0, -40.0, 0.73, high=0.75) is None
+
+
+def test_die_that_never_writes_cold_has_no_shift():
+    print("die whose write stays open above 0.75 V")
+    assert model.die_shift(MarginSupplies(cold_loss=35.0, ceiling=0.75), 1, 0.73, 27.0) is None
+
+
+def test_nominal_die_that_fails_at_the_pass_line_is_an_error():
+    with pytest.raises(model.ModelError):
+        model.die_shift(MarginSupplies(), 0, 0.60, 27.0)
+
+
+def test_die_shifts_cover_every_code_and_pass_line():
+    table = model.die_shifts(MarginSupplies(cold_loss=35.0), 27.0, [0.73, 0.72])
+    assert set(table) == set(model.CODES) and table[2] == {730: pytest.approx(0.04), 720: pytest.approx(0.04)}

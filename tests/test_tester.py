@@ -4,9 +4,9 @@ import pytest
 
 import json
 
-from rhovell.tester import (CYCLE_LIMIT, GUARD_BAND, SelfTest, ResultsError, guard_band_mv, main, minimum_supply,
-                            must_pass_mv, program_code, read_guard_band, read_results, read_shmoo, temperature_shift,
-                            worst_shift)
+from rhovell.tester import (CYCLE_LIMIT, GUARD_BAND, SelfTest, ResultsError, die_covered_shift, guard_band_mv, main,
+                            minimum_supply, must_pass_mv, program_code, read_die_shifts, read_guard_band, read_results,
+                            read_shmoo, temperature_shift, worst_shift)
 
 HEADER = "code,vdd_v,done_cycle,fail,fail_addr\n"
 
@@ -252,8 +252,14 @@ def corner_table(cold, typical, hot):
             "125": {str(code): hot for code in range(4)}}
 
 
-def write_shmoo(path, corners):
-    path.write_text(json.dumps({"corners": {name: {"shmoo_by_temperature": table} for name, table in corners.items()}}))
+def write_shmoo(path, corners, die_shift=None):
+    """A model shmoo's JSON; with die_shift (V), a weak die of that shift at every pass line of every corner."""
+    data = {"corners": {name: {"shmoo_by_temperature": table} for name, table in corners.items()}}
+    if die_shift is not None:
+        for corner in data["corners"].values():
+            corner["die_shift"] = {"test_temperature": 27, "shift_v": {
+                str(code): {str(line): die_shift for line in range(660, 750, 10)} for code in range(4)}}
+    path.write_text(json.dumps(data))
     return path
 
 
@@ -285,10 +291,26 @@ def test_garbled_or_empty_shmoo_fails(tmp_path, text):
 
 
 def test_command_takes_the_shift_from_the_shmoo(tmp_path, capsys):
-    path = write_shmoo(tmp_path / "shmoo.json", {"ss": corner_table(0.71, 0.68, 0.67)})
+    path = write_shmoo(tmp_path / "shmoo.json", {"ss": corner_table(0.71, 0.68, 0.67)}, die_shift=0.0)
     good = write_csv(tmp_path / "good.csv", die([900, 770, 700, 680]))
     assert main([str(good), "--shmoo", str(path)]) == 0
     assert "must pass at 0.71 V" in capsys.readouterr().out
+
+
+def test_command_takes_the_weak_die_from_the_shmoo(tmp_path, capsys):
+    print("tester: a weak die 50 mV short at every line, against a 30 mV programmed shift")
+    path = write_shmoo(tmp_path / "shmoo.json", {"ss": corner_table(0.71, 0.68, 0.67)}, die_shift=0.05)
+    good = write_csv(tmp_path / "good.csv", die([900, 770, 690, 680]))
+    assert main([str(good), "--shmoo", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "must pass at 0.69 V" in out and "PROGRAM: code 2" in out
+
+
+def test_command_refuses_a_shmoo_without_the_weak_die(tmp_path, capsys):
+    path = write_shmoo(tmp_path / "shmoo.json", {"ss": corner_table(0.71, 0.68, 0.67)})
+    good = write_csv(tmp_path / "good.csv", die([900, 770, 700, 680]))
+    assert main([str(good), "--shmoo", str(path)]) == 2
+    assert "REJECT: no code" in capsys.readouterr().out
 
 
 # the guard band file that ships
@@ -330,3 +352,77 @@ def test_command_takes_the_guard_band_file(tmp_path, capsys):
     assert main([str(good), "--guard", str(path)]) == 0
     out = capsys.readouterr().out
     assert "code 1: minimum supply 0.70 V, must pass at 0.68 V" in out and "PROGRAM: code 2" in out
+
+
+# the weak die at the pass line
+
+LINES = range(660, 750, 10)
+
+
+def dies(shift_at, codes=range(4)):
+    """One corner's die shifts, shift_at(line in mV) at every pass line of the given codes, 0 at the others."""
+    return {code: {line: shift_at(line) if code in codes else 0.0 for line in LINES} for code in range(4)}
+
+
+def test_band_that_covers_the_die_keeps_the_programmed_shift():
+    print("tester: a die whose shift is under the programmed minimum's")
+    shift = {0: 0.06, 1: 0.01, 2: 0.01, 3: 0.013}
+    assert die_covered_shift(shift, {"ss": dies(lambda line: 0.0)}) == shift
+
+
+def test_band_steps_up_to_cover_the_die_at_its_own_line():
+    print("tester: a die 60 mV short at every line needs a 70 mV band")
+    shift = die_covered_shift({0: 0.06, 1: 0.01, 2: 0.01, 3: 0.01}, {"ss": dies(lambda line: 0.06, codes=[1, 3])})
+    assert shift == {0: 0.06, 1: pytest.approx(0.06), 2: 0.01, 3: pytest.approx(0.06)}
+    assert guard_band_mv(shift) == {0: 70, 1: 70, 2: 20, 3: 70}
+
+
+def test_first_band_that_covers_its_own_line_wins():
+    print("tester: 60 mV at 0.73 V but 20 mV at 0.72 V gives a 30 mV band, not 70 mV")
+    shift = die_covered_shift({code: 0.01 for code in range(4)}, {"ss": dies(lambda line: 0.06 if line == 730 else 0.02)})
+    assert guard_band_mv(shift) == {code: 30 for code in range(4)}
+
+
+@pytest.mark.parametrize("order", [("ss", "sf"), ("sf", "ss")])
+def test_worst_corner_sets_the_band_in_both_orders(order):
+    tables = {"ss": dies(lambda line: 0.04), "sf": dies(lambda line: 0.02)}
+    shift = die_covered_shift({code: 0.01 for code in range(4)}, {name: tables[name] for name in order})
+    assert guard_band_mv(shift) == {code: 50 for code in range(4)}
+
+
+def test_die_that_no_line_covers_is_never_programmed():
+    print("tester: a die that never writes cold, or needs more than the lowest line allows")
+    never = die_covered_shift({code: 0.01 for code in range(4)}, {"ss": dies(lambda line: None, codes=[2])})
+    assert never[2] is None and never[1] == 0.01
+    deep = die_covered_shift({code: 0.01 for code in range(4)}, {"ss": dies(lambda line: 0.09, codes=[3])})
+    assert deep[3] is None
+    assert die_covered_shift({0: None, 1: 0.0, 2: 0.0, 3: 0.0}, {"ss": dies(lambda line: 0.0)})[0] is None
+
+
+def write_dies(path, table, test_temperature=27.0):
+    path.write_text(json.dumps({"corners": {"ss": {"die_shift": {
+        "test_temperature": test_temperature,
+        "shift_v": {str(code): {str(line): value for line, value in lines.items()} for code, lines in table.items()}}}}}))
+    return path
+
+
+def test_die_shifts_read_from_the_shmoo(tmp_path):
+    table = dies(lambda line: None if line == 660 else (750 - line) / 1000)
+    assert read_die_shifts(write_dies(tmp_path / "shmoo.json", table), 27) == {"ss": table}
+
+
+def test_die_shifts_for_another_test_temperature_fail(tmp_path):
+    with pytest.raises(ResultsError, match="for a test at 25"):
+        read_die_shifts(write_dies(tmp_path / "shmoo.json", dies(lambda line: 0.0), 25.0), 27)
+
+
+@pytest.mark.parametrize("text", ["{", '{"corners": {}}', '{"corners": {"ss": {}}}',
+                                  '{"corners": {"ss": {"die_shift": {"test_temperature": 27, "shift_v": '
+                                  '{"0": {"730": "x"}, "1": {}, "2": {}, "3": {}}}}}}'])
+def test_garbled_die_shifts_fail(tmp_path, text):
+    path = tmp_path / "shmoo.json"
+    path.write_text(text)
+    with pytest.raises(ResultsError):
+        read_die_shifts(path, 27)
+    with pytest.raises(ResultsError):
+        read_die_shifts(tmp_path / "missing.json", 27)
