@@ -34,7 +34,8 @@ simulated:
   runs in the same CI run, named where they are given.
 * **Model shmoo**. The model alone (``make shmoo``) on commit 0f73489. It
   characterises each corner from its own block simulations of the schematic
-  column at every supply it judges.
+  column at every supply it judges. The shmoo on 4e58b21 gave the same
+  minimum supplies and added the weak die's shifts that set the guard bands.
 * **hsnm tt**. One run of the hold noise-margin bench at tt, 125 C, 0.75 V with
   no mismatch, made by ``make plots``. Schematic bitcell.
 
@@ -598,6 +599,13 @@ plane, and transistor runs of the write-margin deck showed the cell writing
 At tt, sf and the fast corners the self-test's own minimum sets the floor
 from code 1 up. At ss the write window sets it: below 0.72 V at -40 C the
 headers come back on less than 5 ns before CLK fall.
+
+At test, each code must pass at 0.68 V at 27 C, a guard band of 70 mV under
+the lowest specified supply (Model shmoo on 4e58b21, rhovell/guard_band.json).
+The band covers the shift of these minimums with temperature and also a die
+whose own write sets its minimum supply at the pass line, which needs 50 to
+60 mV more supply at -40 C than at 27 C in the model. The Tester procedure
+document gives the rule.
 
 .. list-table:: The array's own minimum supply in V for each code, -40 C to 125 C (Model shmoo on 0f73489, searched down to 0.55 V)
    :header-rows: 1

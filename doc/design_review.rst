@@ -5,8 +5,8 @@ The plan was reviewed before circuit work, and the faults below were fixed in
 it. A second reading of the plan and the specification added R1 to R4, and a
 review of the first landing added R5 to R13, a review of the drawn core
 and the model added R14 to R20, and a review of the droop's architecture and
-of the modes to come added R21 to R28. Each row names the bench, row or run that
-covers the case. A case that is not closed is on the pending list
+of the modes to come added R21 to R28. A weak die at the tester's pass line
+added R29. Each row names the bench, row or run that covers the case. A case that is not closed is on the pending list
 (signoff/pending) with its reason.
 
 .. list-table::
@@ -396,6 +396,12 @@ covers the case. A case that is not closed is on the pending list
        on request and latched into WA at CLK fall. Open: the monitor is not
        built yet.
      - Not covered yet: the monitor and its rows are still to be built.
+   * - R29
+     - moderate
+     - Codes 1 to 3 had 20 mV guard bands, so a die whose own write sets its
+       27 C minimum at 0.73 V fails at 0.75 V, -40 C.
+     - Bands cover that die at its own pass line.
+     - guard_die_writes
 
 Planted circuit fault of the model
 ----------------------------------

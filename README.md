@@ -96,7 +96,7 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | read_energy_code3, standby_current_code3 | 1.593 pJ, 21.70 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
 | input_setup, input_hold | -0.063 ns and 1.196 ns worst | at most 12.5 and 25 ns | each input's edge bisected against CLK rise at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C |
 | wm_model_code | 141.05 mV mean, 12.93 mV sigma, 89.33 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 1, 32 samples: the model's code there |
-| guard_die_writes | 1 failed write at ss and sf, codes 1 to 3, each at -40 C (pending; `signoff sim` on the guard bands of 8074960's model shmoo) | 0 | a die whose own write sets its 27 C minimum at a code's pass line, programmed by the tester's rule, writes at 0.75 V at -40 and 125 C |
+| guard_die_writes | 0 failed writes at ss and sf, codes 1 to 3 (`signoff sim`, guard bands of the model shmoo on 4e58b21) | 0 | a die whose own write sets its 27 C minimum at a code's pass line, programmed by the tester's rule, writes at 0.75 V at -40 and 125 C |
 
 `signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run, beside the
 macro's configuration: zero DRC errors, an LVS match, and core_column_errors
@@ -166,12 +166,13 @@ code, and the target fails if either fails. These targets run outside CI:
 | `make crossings` | runs the column benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 CPU-minutes) |
 | `make sigma-fit` | fits the model's sigma factors to the mismatch benches and writes rhovell/sigma_fit.json |
 | `make bist-paths` | runs the self-test's stock flow, takes its critical paths into flow/bist/paths.json and writes benches/bist_low_supply.sp |
-| `make shmoo` | characterises the model at each supply that it judges at every corner and writes build/shmoo/shmoo.json: each code's programmed minimum supply (the array's own, raised to the self-test's floor of 0.66 V), the array's own minimum, and what sets each (about 100 CPU-minutes from nothing; `SHMOO_JOBS` runs corners side by side) |
+| `make shmoo` | characterises the model at each supply that it judges at every corner and writes build/shmoo/shmoo.json: each code's programmed minimum supply (the array's own, raised to the self-test's floor of 0.66 V), the array's own minimum, what sets each, and the shift of a weak die at each pass line; it then writes the guard bands that ship, rhovell/guard_band.json (about 180 CPU-minutes from nothing, by the runs on 8074960 and 4e58b21; `SHMOO_JOBS` runs corners side by side) |
 | `make vmin-check` | runs the checkerboard at ss and sf, -40 C, at the model's minimum supply and 20 mV below it, with the bench of the mechanism that the model names, and writes doc/vmin_check.md (about 100 CPU-minutes) |
 | `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (needs matplotlib, which CI does not install); `SHMOO=build/shmoo/shmoo_plot.json` adds the shmoo plot, as {corner: {code: V}} |
 
 The datasheet is doc/datasheet.rst, and the tester procedure, with its code
-rule in rhovell/tester.py, is doc/tester_procedure.rst.
+rule in rhovell/tester.py and the guard bands that ship in
+rhovell/guard_band.json, is doc/tester_procedure.rst.
 
 ## Pins
 

@@ -1371,3 +1371,42 @@ margins (142.97, 155.27 and 114.26 mV). The model bench, whose model_wm deck
 runs at 0.75 V only, was rerun at ss (`signoff sim signoff/rhovell.toml model
 --corner ss --at vdd=0.75`) and gave the CI run's figures (wm_error_mv 7.88,
 droop at code 3 29.53 %); the other four corners were not rerun.
+
+## Guard band of codes 1 to 3 against a weak die
+
+The tester's guard band of each code was the worst temperature shift of the
+model's programmed minimum supply. At codes 1 to 3 that minimum is set by the
+self-test's floor or, at ss, by the write window, and it moved by 10 mV at
+most, so the band was 20 mV and each code had to pass at 0.73 V. A die whose
+own write sets its minimum moves much more with temperature, but for the
+nominal die of every corner the write's limit lies under the floor, so its
+shift never entered the band. The project row guard_die_writes (bench
+guard_die) raises one schematic column's write-driver low level until the
+write sets the die's 27 C minimum at a code's pass line, applies the tester's
+rule, and writes at 0.75 V at -40 and 125 C at the programmed code. On the
+guard bands of the model shmoo on 8074960 it failed at -40 C at ss and sf at
+each of codes 1 to 3 (low levels of 162.54 to 191.05 mV at 0.73 V,
+`signoff sim`), and every die wrote at 125 C.
+
+Fix, at the first attempt: the shmoo also takes, at every pass line from 0.66
+to 0.74 V, a die whose bitline low level is the model's nominal write margin
+at that line at 27 C, and finds its minimum at -40 and 125 C from its write
+alone, without the floor. The tester steps each code's band up from the
+programmed minimum's until the die at the band's own pass line is covered.
+In the shmoo on 4e58b21 that die needs 0.73 to 0.74 V at -40 C at every
+corner and code when it passes at 0.68 V, so the band is 70 mV at every code
+and code 0 keeps its band. guard_die then read no failed write at ss and sf,
+codes 1 to 3 (low levels of 130.16 to 156.72 mV at 0.68 V, `signoff sim`).
+At ss the code-3 die was programmed to code 2, which also passed its line.
+At ss, code 1 the model put the nominal write margin at 0.68 V, 27 C at
+137.9 mV against the bench's 130.16 mV.
+
+The shmoo with the weak die, run on the block simulations that the shmoo on
+8074960 had left (139.5 CPU-minutes, 32.4 minutes on 5 jobs), took 81.0
+CPU-minutes (21.6 minutes) and characterised 17 to 24 supplies a corner; the
+rerun on 4e58b21 took 39.2 CPU-minutes. At ss the model's programmed minimum
+at 27 C (0.71 V, window) now lies above the 0.68 V pass line. The
+half-select bench at ss, 27 C, 0.68 V, code 1 wrote and read without error
+with 2.40 ns of window slack (`signoff sim`, no mismatch), so the window rule
+of 5 ns, which the self-test cannot see, is what puts the model's minimum
+there.
