@@ -114,7 +114,9 @@ def judge(die, use_supply, test_temperature, code, shift):
     progress(f"die: low level {1e3 * level:.2f} mV, minimum supply {pass_line[code]:.2f} V at code {code}, "
              f"{test_temperature:g} C")
 
-    # tester's rule: the smallest code that passes at its own pass line
+    # apply the tester's rule at each lower code's pass line
+    # A pass at the pass line stands for the whole sweep above it, since the
+    # write margin rises with the supply.
     programmed = code
     for lower in range(code):
         if pass_line[lower] is not None and die.writes(pass_line[lower], test_temperature, lower, level):
@@ -122,7 +124,7 @@ def judge(die, use_supply, test_temperature, code, shift):
             break
     progress(f"the tester programs code {programmed}")
 
-    # the programmed code in use at both ends of the temperature range
+    # write at the programmed code at both ends of the temperature range
     failures = {temperature: not die.writes(use_supply, temperature, programmed, level)
                 for temperature in tester.RANGE_TEMPERATURES}
 
