@@ -34,10 +34,10 @@ and the self-test's from Icarus Verilog and the kit's stock OpenROAD flow.
 
 ## Results
 
-The figures below come from the whole CI run on b0cf52e (`.ci/run` on a clean
-clone, with the coupled assist, 95.8 minutes on 8 cores), which ended SIGNOFF
-OPEN for the macro with every failed item on the pending list, and SIGNOFF
-PASS for the core. The macro benches (trimmed_array,
+The figures below come from the whole CI run on 82a0b6c (`.ci/run` on a clean
+clone, with the coupled assist, 97.2 minutes on 8 cores), which gave the same
+figures as the run on b0cf52e and ended SIGNOFF OPEN for the macro with every
+failed item on the pending list, and SIGNOFF PASS for the core. The macro benches (trimmed_array,
 march, power) simulate the extracted core, as each run's cells file says
 ("rhovell_core, extracted by Magic"), with the periphery as transistor
 schematics. The column benches (wm, droop, stop_high) and the model bench
@@ -96,7 +96,7 @@ The project adds rows of its own in `signoff/rhovell.toml`:
 | read_energy_code3, standby_current_code3 | 1.593 pJ, 21.70 nA | at most 2 pJ, 200 nA | the power bench at code 3 as well as at the model's code 0 |
 | input_setup, input_hold | -0.063 ns and 1.196 ns worst | at most 12.5 and 25 ns | each input's edge bisected against CLK rise at ss, 0.75 V, -40 C and ff, 1.32 V, 125 C |
 | wm_model_code | 141.05 mV mean, 12.93 mV sigma, 89.33 mV at mean minus 4 sigma | at least 50 mV | ss, -40 C, 0.75 V, code 1, 32 samples: the model's code there |
-| guard_die_writes | 0 failed writes at ss and sf, codes 1 to 3 (`signoff sim`, guard bands of the model shmoo on 4e58b21) | 0 | a die whose own write sets its 27 C minimum at a code's pass line, programmed by the tester's rule, writes at 0.75 V at -40 and 125 C |
+| guard_die_writes | 0 failed writes at ss and sf, codes 1 to 3 (guard bands of the model shmoo on 4e58b21) | 0 | a die whose own write sets its 27 C minimum at a code's pass line, programmed by the tester's rule, writes at 0.75 V at -40 and 125 C |
 
 `signoff/rhovell_core.toml` ends SIGNOFF PASS in the same run, beside the
 macro's configuration: zero DRC errors, an LVS match, and core_column_errors
@@ -285,7 +285,7 @@ write margin at codes 0 to 3, and their largest gap.
 
 ## Run time
 
-The figures are from the whole CI run on b0cf52e on this machine (8 cores),
+The figures are from the whole CI run on 82a0b6c on this machine (8 cores),
 with one thread for each ngspice run and nothing else running. A run's minutes
 are its wall time from its run folder's files, which is its CPU time on one
 thread, since every run had a core of its own. Four checkerboard runs
@@ -295,24 +295,31 @@ little short of full ones.
 
 | bench | runs | CPU-minutes in all | each |
 |---|---|---|---|
-| trimmed_array (model part included) | 18 | 321 | 17.8 |
-| wm | 108 | 118 | 1.09 |
-| half_select (default tolerances) | 159 | 66 | 0.41 |
-| march (extracted core) | 1 | 53 | 53 |
-| model | 5 | 36 | 7.2 |
-| droop | 30 | 18 | 0.60 |
-| setup_hold | 2 | 18 | 9.0 |
-| droop_code3 | 64 | 10.5 | 0.16 |
-| power (extracted core) | 2 | 9.5 | 4.8 |
-| stop_high | 15 | 5.7 | 0.38 |
-| bist_low_supply | 1 | 5.5 | 5.5 |
-| hsnm | 320 | 2.7 | 0.01 |
-| bist_flow, bist_sim | 1 each | 1.7 | |
-| faults (the model bench at ss, stop_high at 15 points, bist_sim) | | 10.0 (338 s wall) | |
+| trimmed_array (model part included) | 18 | 364 | 20.2 |
+| wm | 108 | 119 | 1.10 |
+| half_select (default tolerances) | 159 | 60 | 0.38 |
+| march (extracted core) | 1 | 55 | 55 |
+| model | 5 | 27 | 5.4 |
+| setup_hold | 2 | 20 | 9.9 |
+| droop | 30 | 18 | 0.61 |
+| droop_code3 | 64 | 11.2 | 0.18 |
+| guard_die | 6 | 8.8 | 1.46 |
+| power (extracted core) | 2 | 7.5 | 3.8 |
+| bist_low_supply | 1 | 6.3 | 6.3 |
+| stop_high | 15 | 5.6 | 0.38 |
+| hsnm | 320 | 2.2 | 0.01 |
+| bist_flow, bist_sim | 1 each | 1.6 | |
+| faults (the model bench at ss, stop_high at 15 points, bist_sim) | | 11.2 (361 s wall) | |
 | rhovell_core.toml (DRC, LVS, extraction, core_column at 3 corners, fault), beside the macro's | | about 7 | |
-| whole CI (`.ci/run`) | | about 682 | 95.8 min wall |
+| whole CI (`.ci/run`) | | about 725 | 97.2 min wall |
 
-This machine ran slower than the one of the CI run on 2cb7502 (466
+The weak-die bench guard_die adds 8.8 of these CPU-minutes, about 1.2 %. The
+checkerboards ran the same circuits and gave the same figures as on
+b0cf52e, where they took 321 CPU-minutes, so the other differences from that
+run (95.8 minutes of wall time, about 682 CPU-minutes) come from this
+machine's speed from run to run.
+
+The run on b0cf52e was slower than the CI run on 2cb7502 (466
 CPU-minutes, 64 minutes of wall time): the benches whose circuits did not
 change take 1.13 (bist_flow) to 1.35 (hsnm) times as long here, and the
 checkerboard at ss, 1.32 V of the tree before the coupled assist (dc7810e)
@@ -326,8 +333,8 @@ and about 6 % more time points in each checkerboard. Counted bench by bench
 instead (15 checkerboards ran to their end here against 13 on 2cb7502, at
 about 20 CPU-minutes each, 6 % fewer time points on the earlier assist, 12
 more write-margin runs, the 64 droop_code3 runs, and the model's larger
-tables), the change adds about 95 of the 682 CPU-minutes, about 16 % over
-the earlier CI. The 10 % is missed, and it stays on the pending list under
+tables), the change adds about 95 of the 682 CPU-minutes of the run on b0cf52e,
+about 16 % over the earlier CI. The 10 % is missed, and it stays on the pending list under
 ci_cpu_budget.
 
 The whole CI is over three times the budget of 200 CPU-minutes, so a machine

@@ -1410,3 +1410,8 @@ half-select bench at ss, 27 C, 0.68 V, code 1 wrote and read without error
 with 2.40 ns of window slack (`signoff sim`, no mismatch), so the window rule
 of 5 ns, which the self-test cannot see, is what puts the model's minimum
 there.
+
+The whole CI on 82a0b6c (clean clone) ended green in 97.2 minutes on 8
+cores, with the same solver stops and figures as the run on b0cf52e.
+guard_die took 8.8 CPU-minutes over its six runs and read the figures of the
+single runs above.
