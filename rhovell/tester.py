@@ -238,6 +238,11 @@ def die_covered_shift(shift, dies):
     return result
 
 
+def shmoo_shift(path, test_temperature):
+    """Each code's shift from the model shmoo's JSON: the worst over the corners, covering the weak die."""
+    return die_covered_shift(worst_shift(read_shmoo(path), test_temperature), read_die_shifts(path, test_temperature))
+
+
 def guard_band_mv(shift):
     """Guard band of each code in mV: the shift rounded up to the step, plus one step."""
     if not isinstance(shift, dict):
@@ -317,8 +322,7 @@ def main(argv=None):
     try:
         shift = options.shift
         if options.shmoo:
-            shift = die_covered_shift(worst_shift(read_shmoo(options.shmoo), options.test_temperature),
-                                      read_die_shifts(options.shmoo, options.test_temperature))
+            shift = shmoo_shift(options.shmoo, options.test_temperature)
             print(f"tester: model shift from {options.test_temperature:g} C, in V: {shift}")
         if options.guard:
             shift = read_guard_band(options.guard)

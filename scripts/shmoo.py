@@ -126,7 +126,7 @@ def write_guard_band(shmoo_path, path=tester.GUARD_BAND):
     by_corner = {name: tester.die_covered_shift(tester.temperature_shift(table, TEST_TEMPERATURE),
                                                 {name: dies[name]})
                  for name, table in corners.items()}
-    shift = tester.die_covered_shift(tester.worst_shift(corners, TEST_TEMPERATURE), dies)
+    shift = tester.shmoo_shift(shmoo_path, TEST_TEMPERATURE)
     rounded = lambda value: None if value is None else round(value, 6)  # noqa: E731
     data = {
         "generated": "by scripts/shmoo.py (make shmoo) from the model shmoo of every corner; do not edit",
